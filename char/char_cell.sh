@@ -1,0 +1,47 @@
+#!/usr/bin/env bash
+# Characterise one driver cell at one corner with ngspice: fills bench_char.sp.in and runs it
+# in its own run folder (one ngspice run, one thread). Writes the raw measurement file.
+#   char_cell.sh <cell> <typ|slow> <netlist.spice> <out.raw>
+set -eu
+here="$(cd "$(dirname "$0")" && pwd)"
+. "$here/../config/kit.sh"
+. "$here/char.env"
+cell="$1"; corner="$2"; netlist="$(realpath "$3")"; raw="$(realpath -m "$4")"
+case "$corner" in
+  typ)  moslib=$TYP_LIB;  temp=$TYP_TEMP;  vdd=$VDD_TYP; slews=$SLEW_TYP;  settle=$SETTLE_TYP ;;
+  slow) moslib=$SLOW_LIB; temp=$SLOW_TEMP; vdd=$VDD_MIN; slews=$SLEW_SLOW; settle=$SETTLE_SLOW ;;
+  *) echo "char_cell: unknown corner $corner" >&2; exit 2 ;;
+esac
+# Logic from cells/CELLS; pin order from the netlist's own .subckt line.
+. "$here/cell_logic.sh"
+cell_logic "$cell" || exit 2
+in="$in_pin"; out="$out_pin"
+pins="$(awk -v c="$cell" 'tolower($1)==".subckt" && $2==c {for(i=3;i<=NF;i++) if ($i !~ /=/) printf "%s ", $i; exit}' "$netlist")"
+[ -n "$pins" ] || { echo "char_cell: no .subckt $cell in $netlist" >&2; exit 2; }
+for p in "$in" "$out" VDD VSS; do
+  echo " $pins" | grep -qi " $p " || { echo "char_cell: pin $p missing from $cell in $netlist" >&2; exit 2; }
+done
+case "$sense" in
+  positive_unate) o_r=rise; o_f=fall ;;
+  negative_unate) o_r=fall; o_f=rise ;;
+  *) echo "char_cell: sense $sense not handled" >&2; exit 2 ;;
+esac
+run="$(dirname "$raw")/run_${cell}"
+rm -rf "$run"; mkdir -p "$run"
+bash "$here/../sim/spiceinit.sh" "$run"
+sed -e "s|@CELL@|$cell|g" -e "s|@CORNER@|$corner|g" -e "s|@MOSLIB@|$moslib|g" \
+    -e "s|@NETLIST@|$netlist|g" -e "s|@TEMP@|$temp|g" -e "s|@VDD@|$vdd|g" \
+    -e "s|@IN@|$in|g" -e "s|@OUT@|$out|g" -e "s|@PINS@|$pins|g" \
+    -e "s|@OR@|$o_r|g" -e "s|@OF@|$o_f|g" -e "s|@SLEWS@|${slews//,/ }|g" \
+    -e "s|@LOADS@|${LOAD//,/ }|g" -e "s|@SETTLE@|$settle|g" -e "s|@TRIES@|$MAX_TRIES|g" \
+    -e "s|@RAW@|$run/out.raw|g" "$here/bench_char.sp.in" > "$run/bench.sp"
+(cd "$run" && ngspice -b bench.sp > ngspice.out 2>&1) || { tail -20 "$run/ngspice.out" >&2; exit 1; }
+# Complete only with every table point settled and the end marker written.
+n=$(grep -c '^pt ' "$run/out.raw" || true)
+want=$(( $(echo "$slews" | tr ',' '\n' | wc -l) * $(echo "$LOAD" | tr ',' '\n' | wc -l) ))
+if [ "$n" -ne "$want" ] || ! grep -q '^end' "$run/out.raw"; then
+  echo "char_cell: $cell $corner: $n of $want points measured" >&2
+  grep -E 'unsettled|rror' "$run/out.raw" "$run/ngspice.out" | head >&2 || true
+  exit 1
+fi
+mv "$run/out.raw" "$raw"

@@ -1,0 +1,68 @@
+"""Shared helpers of the characterisation scripts: read the KEY=VALUE files and the cell lists."""
+import os
+import sys
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+
+
+def read_env(path):
+    """KEY=VALUE lines (config/corners.env, char/char.env); '#' starts a comment."""
+    env = {}
+    with open(path) as f:
+        for line in f:
+            line = line.split("#", 1)[0].strip()
+            if "=" in line:
+                key, val = line.split("=", 1)
+                env[key.strip()] = val.strip()
+    return env
+
+
+def floats(text):
+    return [float(v) for v in text.split(",")]
+
+
+def corner(name):
+    """Corner 'typ' or 'slow' from config/corners.env plus its axes from char/char.env."""
+    c = read_env(os.path.join(ROOT, "config", "corners.env"))
+    ch = read_env(os.path.join(ROOT, "char", "char.env"))
+    key = {"typ": "TYP", "slow": "SLOW"}[name]
+    return {
+        "corner": name,
+        "name": c[key + "_NAME"],
+        "moslib": c[key + "_LIB"],
+        "temp": float(c[key + "_TEMP"]),
+        "vdd": float(c["VDD_TYP" if name == "typ" else "VDD_MIN"]),
+        "slews": floats(ch["SLEW_" + key]),
+        "loads": floats(ch["LOAD"]),
+        "spec_i": int(ch["SPECIFY_SLEW_INDEX"]),
+        "spec_j": int(ch["SPECIFY_LOAD_INDEX"]),
+    }
+
+
+def cell_list():
+    """(name, kind) in the order of cells/CELLS."""
+    out = []
+    with open(os.path.join(ROOT, "cells", "CELLS")) as f:
+        for line in f:
+            w = line.split("#", 1)[0].split()
+            if w:
+                out.append((w[0], w[1]))
+    return out
+
+
+def logic_table():
+    """Drivers of cells/CELLS: cell -> dict(input, output, function, sense), function and
+    sense derived from the logic column (buf: A, positive_unate; inv: !A, negative_unate)."""
+    out = {}
+    with open(os.path.join(ROOT, "cells", "CELLS")) as f:
+        for line in f:
+            w = line.split("#", 1)[0].split()
+            if len(w) < 2 or w[1] != "driver":
+                continue
+            if len(w) < 5 or w[4] not in ("buf", "inv"):
+                sys.exit("cells/CELLS: driver %s needs input, output and logic buf|inv" % w[0])
+            name, _, pin_in, pin_out, logic = w[:5]
+            out[name] = dict(input=pin_in, output=pin_out,
+                             function=pin_in if logic == "buf" else "!" + pin_in,
+                             sense="positive_unate" if logic == "buf" else "negative_unate")
+    return out

@@ -1,0 +1,219 @@
+"""Assemble one flboost Liberty file from the raw ngspice measurements of char/bench_char.sp.in.
+
+    make_lib.py <typ|slow> <raw_dir> <lef> <out.lib>
+
+Conventions (stated in the header of the file written):
+- delays at 50 % of VDD, slews between 20 % and 80 %, stored as measured (slew_derate 1);
+- internal energy (pJ) = supply energy of the half window - leakage of the states held
+  - C*VDD^2 on the edge where the supply charges the load (rising output). STA adds
+  0.5*C*VDD^2 per output toggle as switching power, so a full cycle sums to the supply energy;
+- input capacitance = input charge of a full input edge / VDD, the largest over the table;
+- leakage per input state from a DC operating point; cell_leakage_power is their mean.
+Physical cells (tap, filler) get area, pg_pins and dont_use/dont_touch only.
+"""
+import os
+import sys
+
+from flboost_char import cell_list, corner, logic_table
+
+
+def fmt(v):
+    # Fixed formatting so that two runs give byte-equal files.
+    s = "%.6g" % v
+    return "0" if s == "-0" else s
+
+
+def read_raw(path, ns, nl):
+    leak, pts = {}, {}
+    with open(path) as f:
+        for line in f:
+            w = line.split()
+            if not w or w[0].startswith("#"):
+                continue
+            if w[0] == "leak":
+                leak[int(w[1])] = float(w[2])
+            elif w[0] == "pt":
+                pts[(int(w[1]), int(w[2]))] = [float(x) for x in w[3:]]
+    missing = [(i, j) for i in range(ns) for j in range(nl) if (i, j) not in pts]
+    if missing or set(leak) != {0, 1}:
+        sys.exit("make_lib: %s incomplete (missing %s)" % (path, missing[:5]))
+    return leak, pts
+
+
+def lef_areas(path):
+    """MACRO name ... SIZE w BY h -> area in um^2."""
+    areas, cur = {}, None
+    with open(path) as f:
+        for line in f:
+            w = line.replace(";", " ").split()
+            if len(w) >= 2 and w[0] == "MACRO":
+                cur = w[1]
+            elif cur and len(w) >= 4 and w[0] == "SIZE" and w[2] == "BY":
+                areas[cur] = float(w[1]) * float(w[3])
+    return areas
+
+
+def table(name, tmpl, slews, loads, vals, ind):
+    s = [ind + "%s (%s) {" % (name, tmpl),
+         ind + '  index_1 ("%s");' % ", ".join(fmt(x) for x in slews),
+         ind + '  index_2 ("%s");' % ", ".join(fmt(x) for x in loads),
+         ind + "  values ( \\"]
+    rows = ['"%s"' % ", ".join(fmt(v) for v in row) for row in vals]
+    s += [ind + "    " + r + (", \\" if k < len(rows) - 1 else " \\") for k, r in enumerate(rows)]
+    s += [ind + "  );", ind + "}"]
+    return s
+
+
+def driver_cell(cell, logic, c, leak, pts, area):
+    vdd, slews, loads = c["vdd"], c["slews"], c["loads"]
+    ns, nl = len(slews), len(loads)
+    a, x = logic["input"], logic["output"]
+    pos = logic["sense"] == "positive_unate"
+    cr, cf, rt, ft, er, ef, cin_r, cin_f = ([[0.0] * nl for _ in range(ns)] for _ in range(8))
+    for i in range(ns):
+        for j in range(nl):
+            td, tr, tb, tstop, d_r, d_f, s_r, s_f, qv1, qv2, qa1, qa2 = pts[(i, j)]
+            cload = loads[j] * 1e-12
+            # window 1: input rises at td+tr/2; window 2: input falls at tb+tr/2 (states 0 -> 1 -> 0)
+            t1 = td + tr / 2
+            e1 = -vdd * qv1 - leak[0] * t1 - leak[1] * (tb - t1)
+            e2 = -vdd * qv2 - leak[1] * (tr / 2) - leak[0] * (tstop - tb - tr / 2)
+            e_up, e_dn = (e1, e2) if pos else (e2, e1)
+            # output rise = input rise for a positive-unate cell; swap for negative unate
+            cr[i][j], cf[i][j] = d_r * 1e9, d_f * 1e9
+            rt[i][j], ft[i][j] = s_r * 1e9, s_f * 1e9
+            er[i][j] = (e_up - cload * vdd * vdd) * 1e12
+            ef[i][j] = e_dn * 1e12
+            cin_r[i][j] = -qa1 / vdd * 1e12
+            cin_f[i][j] = qa2 / vdd * 1e12
+    c_r = max(max(r) for r in cin_r)
+    c_f = max(max(r) for r in cin_f)
+    L = ["  cell (%s) {" % cell,
+         "    area : %s;" % fmt(area),
+         "    cell_leakage_power : %s;" % fmt((leak[0] + leak[1]) / 2 * 1e12),
+         "    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
+         "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }",
+         "    leakage_power () {", '      when : "!%s";' % a, "      value : %s;" % fmt(leak[0] * 1e12), "    }",
+         "    leakage_power () {", '      when : "%s";' % a, "      value : %s;" % fmt(leak[1] * 1e12), "    }",
+         "    pin (%s) {" % a,
+         "      direction : input;",
+         "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+         "      capacitance : %s;" % fmt(max(c_r, c_f)),
+         "      rise_capacitance : %s;" % fmt(c_r),
+         "      fall_capacitance : %s;" % fmt(c_f),
+         "      max_transition : %s;" % fmt(slews[-1]),
+         "    }",
+         "    pin (%s) {" % x,
+         "      direction : output;",
+         "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+         '      function : "%s";' % logic["function"],
+         "      max_capacitance : %s;" % fmt(loads[-1]),
+         "      timing () {",
+         '        related_pin : "%s";' % a,
+         "        timing_sense : %s;" % logic["sense"],
+         "        timing_type : combinational;"]
+    ind = "        "
+    L += table("cell_rise", "delay_template", slews, loads, cr, ind)
+    L += table("rise_transition", "delay_template", slews, loads, rt, ind)
+    L += table("cell_fall", "delay_template", slews, loads, cf, ind)
+    L += table("fall_transition", "delay_template", slews, loads, ft, ind)
+    L += ["      }",
+          "      internal_power () {",
+          '        related_pin : "%s";' % a]
+    L += table("rise_power", "energy_template", slews, loads, er, ind)
+    L += table("fall_power", "energy_template", slews, loads, ef, ind)
+    L += ["      }", "    }", "  }"]
+    return L
+
+
+def physical_cell(cell, kind, area):
+    L = ["  cell (%s) {" % cell,
+         "    area : %s;" % fmt(area),
+         "    dont_touch : true;",
+         "    dont_use : true;"]
+    if kind == "filler":
+        L.append("    is_filler_cell : true;")
+    L += ["    cell_leakage_power : 0;",
+          "    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
+          "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }",
+          "  }"]
+    return L
+
+
+def main():
+    cname, raw_dir, lef, out = sys.argv[1:5]
+    c = corner(cname)
+    logic = logic_table()
+    areas = lef_areas(lef)
+    lib = "flboost_" + c["name"]
+    v = fmt(c["vdd"])
+    L = ["/* %s: flboost large-RC-load drivers, IHP SG13G2, %s %s C %s V." % (lib, c["moslib"], fmt(c["temp"]), v),
+         "   Written by char/make_lib.py from ngspice runs of char/bench_char.sp.in on the netlists",
+         "   given to make (extracted, build/extract/<cell>/<cell>.rc.spice). Do not edit by hand.",
+         "   Delays 50 % -> 50 % of VDD; slews 20 % - 80 % as measured (slew_derate_from_library 1);",
+         "   the bench ramps the input linearly over slew/0.6 (0 - 100 %).",
+         "   Internal energy = supply energy - leakage - C*VDD^2 of the rising output (STA counts",
+         "   0.5*C*VDD^2 per toggle as switching power). Input cap = max over the table of the",
+         "   input charge per edge / VDD. Leakage per input state from DC operating points. */",
+         "library (%s) {" % lib,
+         "  delay_model : table_lookup;",
+         "  technology (cmos);",
+         '  time_unit : "1ns";',
+         '  voltage_unit : "1V";',
+         '  current_unit : "1uA";',
+         '  pulling_resistance_unit : "1kohm";',
+         '  leakage_power_unit : "1pW";',
+         "  capacitive_load_unit (1, pf);",
+         "  nom_process : 1;",
+         "  nom_temperature : %s;" % fmt(c["temp"]),
+         "  nom_voltage : %s;" % v,
+         "  voltage_map (VDD, %s);" % v,
+         "  voltage_map (VSS, 0);",
+         "  input_threshold_pct_rise : 50;",
+         "  input_threshold_pct_fall : 50;",
+         "  output_threshold_pct_rise : 50;",
+         "  output_threshold_pct_fall : 50;",
+         "  slew_lower_threshold_pct_rise : 20;",
+         "  slew_lower_threshold_pct_fall : 20;",
+         "  slew_upper_threshold_pct_rise : 80;",
+         "  slew_upper_threshold_pct_fall : 80;",
+         "  slew_derate_from_library : 1;",
+         "  default_cell_leakage_power : 0;",
+         "  default_input_pin_cap : 0;",
+         "  default_output_pin_cap : 0;",
+         "  default_inout_pin_cap : 0;",
+         "  default_fanout_load : 1;",
+         "  default_max_transition : %s;" % fmt(c["slews"][-1]),
+         "  default_max_capacitance : %s;" % fmt(c["loads"][-1]),
+         "  operating_conditions (%s) {" % c["name"],
+         "    process : 1;",
+         "    temperature : %s;" % fmt(c["temp"]),
+         "    voltage : %s;" % v,
+         "  }",
+         "  default_operating_conditions : %s;" % c["name"]]
+    for tmpl, kind in (("delay_template", "lu_table_template"), ("energy_template", "power_lut_template")):
+        L += ["  %s (%s) {" % (kind, tmpl),
+              "    variable_1 : %s;" % ("input_net_transition" if tmpl == "delay_template" else "input_transition_time"),
+              "    variable_2 : total_output_net_capacitance;",
+              '    index_1 ("%s");' % ", ".join(fmt(x) for x in c["slews"]),
+              '    index_2 ("%s");' % ", ".join(fmt(x) for x in c["loads"]),
+              "  }"]
+    for cell, kind in cell_list():
+        if cell not in areas:
+            sys.exit("make_lib: %s not in %s" % (cell, lef))
+        if kind == "driver":
+            if cell not in logic:
+                sys.exit("make_lib: driver %s has no input/output/logic in cells/CELLS" % cell)
+            leak, pts = read_raw(os.path.join(raw_dir, cell + ".raw"), len(c["slews"]), len(c["loads"]))
+            L += driver_cell(cell, logic[cell], c, leak, pts, areas[cell])
+        elif kind in ("tap", "filler"):
+            L += physical_cell(cell, kind, areas[cell])
+        else:
+            sys.exit("make_lib: kind %s of %s not handled" % (kind, cell))
+    L.append("}")
+    with open(out, "w") as f:
+        f.write("\n".join(L) + "\n")
+
+
+if __name__ == "__main__":
+    main()

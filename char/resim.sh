@@ -1,0 +1,67 @@
+#!/usr/bin/env bash
+# Re-simulate the delay arcs of one cell directly in ngspice and hold them against a Liberty file.
+#   resim.sh <cell> <libfile> <typ|slow> [netlist]
+# Every index point of cell_rise and cell_fall is simulated with resim_bench.sp.in (its own
+# bench, not the characterisation one), so a damaged (e.g. halved) delay anywhere in either
+# table is caught. Pass: |lib - sim| <= max(5 % of sim, 2 ps) at every point.
+# The netlist defaults to the extracted one; CHAR_NETLIST_DIR / CHAR_NETLIST_EXT as in char.mk.
+set -eu
+here="$(cd "$(dirname "$0")" && pwd)"
+. "$here/../config/kit.sh"
+. "$here/char.env"
+cell="$1"; lib="$(realpath "$2")"; corner="$3"
+netlist="${4:-${CHAR_NETLIST_DIR:-$FLBOOST_ROOT/build/extract}/$cell/$cell${CHAR_NETLIST_EXT:-.rc.spice}}"
+[ -f "$netlist" ] || { echo "resim: no netlist $netlist" >&2; exit 2; }
+netlist="$(realpath "$netlist")"
+case "$corner" in
+  typ)  moslib=$TYP_LIB;  temp=$TYP_TEMP;  vdd=$VDD_TYP; settle=$SETTLE_TYP ;;
+  slow) moslib=$SLOW_LIB; temp=$SLOW_TEMP; vdd=$VDD_MIN; settle=$SETTLE_SLOW ;;
+  *) echo "resim: unknown corner $corner" >&2; exit 2 ;;
+esac
+. "$here/cell_logic.sh"
+cell_logic "$cell" || exit 2
+in="$in_pin"; out="$out_pin"
+case "$sense" in
+  positive_unate) o_r=rise; o_f=fall ;;
+  negative_unate) o_r=fall; o_f=rise ;;
+esac
+pins="$(awk -v c="$cell" 'tolower($1)==".subckt" && $2==c {for(i=3;i<=NF;i++) if ($i !~ /=/) printf "%s ", $i; exit}' "$netlist")"
+run="$FLBOOST_ROOT/build/resim/$corner/$cell.$$"
+rm -rf "$run"; mkdir -p "$run"
+bash "$here/../sim/spiceinit.sh" "$run"
+"$FLBOOST_ROOT/.venv/bin/python" "$here/lib_table.py" "$lib" "$cell" > "$run/lib.txt"
+# The file must be of the corner asked for.
+nom=$(awk '$1=="nom_voltage" {print $2}' "$run/lib.txt")
+awk -v a="$nom" -v b="$vdd" 'BEGIN {exit !(a+0 == b+0)}' || { echo "resim: $lib is at $nom V, corner $corner is $vdd V" >&2; exit 1; }
+col() { awk -v c="$1" 'NR>1 {printf "%s ", $c}' "$run/lib.txt"; }
+sed -e "s|@CELL@|$cell|g" -e "s|@CORNER@|$corner|g" -e "s|@MOSLIB@|$moslib|g" \
+    -e "s|@NETLIST@|$netlist|g" -e "s|@TEMP@|$temp|g" -e "s|@VDD@|$vdd|g" \
+    -e "s|@IN@|$in|g" -e "s|@OUT@|$out|g" -e "s|@PINS@|$pins|g" \
+    -e "s|@OR@|$o_r|g" -e "s|@OF@|$o_f|g" -e "s|@SETTLE@|$settle|g" \
+    -e "s|@PI@|$(col 1)|" -e "s|@PJ@|$(col 2)|" -e "s|@PS@|$(col 3)|" -e "s|@PL@|$(col 4)|" \
+    -e "s|@RAW@|$run/sim.txt|g" "$here/resim_bench.sp.in" > "$run/bench.sp"
+(cd "$run" && ngspice -b bench.sp > ngspice.out 2>&1) || { tail -20 "$run/ngspice.out" >&2; exit 1; }
+grep -q '^end' "$run/sim.txt" || { echo "resim: bench did not finish, see $run" >&2; exit 1; }
+# Join lib and sim on (i, j) and judge each figure; a point never simulated is a miss.
+awk -v cell="$cell" -v corner="$corner" '
+  FNR==1 && NR==1 {next}
+  NR==FNR {key=$1" "$2; s[key]=$3; l[key]=$4; lib["r " key]=$5; lib["f " key]=$6; n++; next}
+  $1=="nocross" {bad++; print "MISS no output crossing at point " $2 " " $3; next}
+  $1=="r" || $1=="f" {
+    key=$1" "$2" "$3; k2=$2" "$3
+    if (!(key in lib)) next
+    sv = $4*1e9; lv = lib[key]; done[key]=1
+    tol = 0.05*sv; if (tol < 0.002) tol = 0.002
+    d = lv - sv; if (d < 0) d = -d
+    if (d > tol) bad++
+    printf "%s %s %s slew %s ns load %s pF: lib %s ns, sim %.6g ns\n", (d <= tol) ? "ok  " : "MISS", \
+      ($1=="r") ? "cell_rise" : "cell_fall", corner, s[k2], l[k2], lv, sv
+  }
+  END {
+    for (key in lib) if (!(key in done)) {print "MISS not simulated: " key; bad++}
+    printf "resim %s %s: %d index points x 2 arcs, %d misses\n", cell, corner, n, bad
+    exit (bad > 0)
+  }' "$run/lib.txt" "$run/sim.txt"
+rc=$?
+rm -rf "$run"
+exit $rc

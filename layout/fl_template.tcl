@@ -1,0 +1,259 @@
+# flboost cell template: Magic Tcl procedures for double-height cells on IHP SG13G2.
+#
+# One cell = two kit rows (2 x 3.78 um) on the 0.48 um grid:
+#   y = 0     VSS rail (Metal1, 0.44 um, centred on the edge), p-tap strip under it
+#   y = 3.78  VDD rail shared by both rows, n-tap strip under it, NWell around it
+#   y = 7.56  VSS rail, p-tap strip under it
+# Row 0 (bottom) is drawn as the kit draws a row; row 1 (top) is its mirror about y = 3.78,
+# so PMOS sit next to the middle rail and NMOS next to the outer rails.
+# All numbers are microns. Procedures take row-local y (0 = the row's VSS edge) and a row
+# index, so a device is described once and lands in either row.
+#
+# Rules of the template that make any two cells abut (mirrored or not, and next to kit cells):
+#  - every flboost cell carries its own substrate and well taps under the rails (tap policy);
+#  - NWell band spans y 1.75 .. 5.81 and reaches 0.24 um past both cell edges (as the kit);
+#  - PMOS Activ stays at least 0.65 um from the cell edges. Magic derives pSD from it (0.18 um
+#    past p+ Activ, 0.30 um past PMOS gates), so our pSD keeps 0.47 um from the edge: the
+#    0.31 um pSD space (pSD.b) to the up to 0.16 um a kit cell's pSD band reaches across it.
+#    (A band reaching the edge would merge with ours but leave pSD.b notches against the kit's
+#    drawn band, because Magic's pSD is higher over gates than over source/drain.)
+#  - Metal1 other than the rails stays 0.09 um inside the cell edges; Activ other than the tap
+#    strips 0.21 um (kit cells bring Activ to 0.11 um of their edge).
+
+namespace eval fl {
+    variable W 0          ;# cell width
+    variable H 7.56       ;# cell height
+    variable ROW 3.78     ;# kit row height
+    variable GRID 0.48    ;# site width
+    # Row-local device bands (row 0 coordinates; the kit's own inverter is the ruler).
+    variable N_Y0 0.59    ;# NMOS Activ bottom
+    variable N_Y1 1.33    ;# NMOS Activ top (0.74 um finger)
+    variable P_Y0 2.075   ;# PMOS Activ bottom
+    variable P_Y1 3.195   ;# PMOS Activ top (1.12 um finger)
+    variable GEXT 0.18    ;# GatPoly end cap past Activ
+    variable CW   0.16    ;# Cont size
+    variable CS   0.18    ;# Cont space
+    variable CENC 0.07    ;# Activ / GatPoly enclosure of Cont
+    variable MENC 0.05    ;# Metal1 end enclosure of Cont
+    variable GC   0.11    ;# Cont to gate space
+    variable GL   0.13    ;# gate length
+    variable PITCH 0.51   ;# finger pitch: Cont + 2 x Cont-to-gate + gate
+}
+
+# Row-local y to cell y. Row 1 is mirrored about the middle rail.
+proc fl::ry {row y} {
+    if {$row == 0} { return $y }
+    return [expr {$fl::H - $y}]
+}
+
+# Paint a rectangle given in cell coordinates (corners in any order).
+proc fl::rect {type x1 y1 x2 y2} {
+    set xa [expr {min($x1,$x2)}]; set xb [expr {max($x1,$x2)}]
+    set ya [expr {min($y1,$y2)}]; set yb [expr {max($y1,$y2)}]
+    box values $xa $ya $xb $yb
+    paint $type
+}
+
+# Paint a rectangle given in row-local y.
+proc fl::rrect {type row x1 y1 x2 y2} {
+    fl::rect $type $x1 [fl::ry $row $y1] $x2 [fl::ry $row $y2]
+}
+
+# Start a new cell of the given width in sites.
+proc fl::begin {name sites} {
+    set fl::W [expr {$sites * $fl::GRID}]
+    load $name -silent
+    box values 0 0 0 0
+    select top cell
+    erase *
+    property FIXED_BBOX "0 0 $fl::W $fl::H"
+    property LEFclass CORE
+    property LEFsite FlDoubleSite
+    property LEFsymmetry "X Y"
+}
+
+# Metal1 rails, 0.44 um wide and centred on the cell edges and on the middle.
+proc fl::rails {} {
+    set W $fl::W
+    fl::rect m1 0 -0.22 $W 0.22
+    fl::rect m1 0 [expr {$fl::ROW - 0.22}] $W [expr {$fl::ROW + 0.22}]
+    fl::rect m1 0 [expr {$fl::H - 0.22}] $W [expr {$fl::H + 0.22}]
+}
+
+# NWell band around the middle rail, past both cell edges as the kit's cells do.
+proc fl::nwell {} {
+    fl::rect nwell -0.24 1.75 [expr {$fl::W + 0.24}] [expr {$fl::H - 1.75}]
+}
+
+# Tap strips under the rails: p-tap (psd) under both VSS rails, n-tap (nsd) under VDD.
+# Strips run edge to edge so neighbours merge. gaps: list of {x1 x2} openings in the n-tap
+# strip, where GatPoly crosses the middle rail from one row to the other.
+# Contacts sit on the 0.48 grid (x = 0.16 + 0.48 k), one per site, skipping the gaps.
+proc fl::taps {{gaps {}}} {
+    set W $fl::W
+    foreach yc [list 0 $fl::H] {
+        fl::rect psd 0 [expr {$yc - 0.15}] $W [expr {$yc + 0.15}]
+        for {set x 0.16} {$x + 0.16 <= $W - 0.16 + 1e-6} {set x [expr {$x + $fl::GRID}]} {
+            fl::rect psc $x [expr {$yc - 0.08}] [expr {$x + 0.16}] [expr {$yc + 0.08}]
+        }
+    }
+    # n-tap strip in pieces between the gaps
+    set yc $fl::ROW
+    set pieces {}
+    set x0 0
+    foreach g [lsort -real -index 0 $gaps] {
+        lappend pieces [list $x0 [lindex $g 0]]
+        set x0 [lindex $g 1]
+    }
+    lappend pieces [list $x0 $W]
+    foreach p $pieces {
+        lassign $p a b
+        if {$b - $a < 0.30} continue
+        fl::rect nsd $a [expr {$yc - 0.15}] $b [expr {$yc + 0.15}]
+        for {set x 0.16} {$x + 0.16 <= $W - 0.16 + 1e-6} {set x [expr {$x + $fl::GRID}]} {
+            if {$x >= $a + 0.07 - 1e-6 && $x + 0.16 <= $b - 0.07 + 1e-6} {
+                fl::rect nsc $x [expr {$yc - 0.08}] [expr {$x + 0.16}] [expr {$yc + 0.08}]
+            }
+        }
+    }
+}
+
+# Contact column centres for a multi-finger device whose Activ starts at x0:
+# nf fingers give nf+1 contact columns.
+proc fl::columns {x0 nf} {
+    set c [expr {$x0 + $fl::CENC + $fl::CW/2.0}]
+    set out {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend out [expr {$c + $k*$fl::PITCH}]
+    }
+    return $out
+}
+
+# Gate centres for the same device.
+proc fl::gates {x0 nf} {
+    set out {}
+    foreach c [lrange [fl::columns $x0 $nf] 0 end-1] {
+        lappend out [expr {$c + $fl::CW/2.0 + $fl::GC + $fl::GL/2.0}]
+    }
+    return $out
+}
+
+# Right end of the Activ of such a device.
+proc fl::activ_end {x0 nf} {
+    return [expr {[lindex [fl::columns $x0 $nf] end] + $fl::CW/2.0 + $fl::CENC}]
+}
+
+# A column of diffusion contacts over the band y0..y1 (row-local), centred in x at xc,
+# with a Metal1 strip 0.26 um wide enclosing the cuts by 0.05 um. Returns the strip's
+# row-local y extent {ylo yhi}.
+proc fl::contact_column {ctype row xc y0 y1} {
+    set span [expr {$y1 - $y0 - 2*$fl::CENC}]
+    set n [expr {int(floor(($span + $fl::CS) / ($fl::CW + $fl::CS) + 1e-6))}]
+    set used [expr {$n*$fl::CW + ($n-1)*$fl::CS}]
+    set yb [expr {$y0 + ($y1 - $y0 - $used)/2.0}]
+    for {set i 0} {$i < $n} {incr i} {
+        set ya [expr {$yb + $i*($fl::CW + $fl::CS)}]
+        fl::rrect $ctype $row [expr {$xc - 0.08}] $ya [expr {$xc + 0.08}] [expr {$ya + $fl::CW}]
+    }
+    set mlo [expr {$yb - $fl::MENC}]
+    set mhi [expr {$yb + $used + $fl::MENC}]
+    fl::rrect m1 $row [expr {$xc - 0.13}] $mlo [expr {$xc + 0.13}] $mhi
+    return [list $mlo $mhi]
+}
+
+# A multi-finger MOS in one row. kind: n | p. x0: Activ left edge. nf: fingers.
+# Gates are drawn only over the Activ plus the end cap on the rail side; the caller
+# joins them (fl::gate_bar) and extends them (fl::poly).
+# Returns a dict: columns (x centres), gates (x centres), strips (Metal1 y extents).
+proc fl::mos {kind row x0 nf} {
+    if {$kind eq "n"} {
+        set y0 $fl::N_Y0; set y1 $fl::N_Y1; set diff ndiff; set fet nmos; set ct ndc
+    } else {
+        set y0 $fl::P_Y0; set y1 $fl::P_Y1; set diff pdiff; set fet pmos; set ct pdc
+    }
+    fl::rrect $diff $row $x0 $y0 [fl::activ_end $x0 $nf] $y1
+    set strips {}
+    foreach xc [fl::columns $x0 $nf] {
+        lappend strips [fl::contact_column $ct $row $xc $y0 $y1]
+    }
+    foreach xg [fl::gates $x0 $nf] {
+        fl::rrect $fet $row [expr {$xg - $fl::GL/2.0}] $y0 [expr {$xg + $fl::GL/2.0}] $y1
+        # end cap and the stretch to the middle of the row, where gates are joined
+        if {$kind eq "n"} {
+            fl::rrect poly $row [expr {$xg - $fl::GL/2.0}] [expr {$y0 - $fl::GEXT}] \
+                [expr {$xg + $fl::GL/2.0}] $y0
+            fl::rrect poly $row [expr {$xg - $fl::GL/2.0}] $y1 \
+                [expr {$xg + $fl::GL/2.0}] 1.70
+        } else {
+            fl::rrect poly $row [expr {$xg - $fl::GL/2.0}] $y1 \
+                [expr {$xg + $fl::GL/2.0}] [expr {$y1 + $fl::GEXT}]
+            fl::rrect poly $row [expr {$xg - $fl::GL/2.0}] 1.60 \
+                [expr {$xg + $fl::GL/2.0}] $y0
+        }
+    }
+    return [dict create columns [fl::columns $x0 $nf] gates [fl::gates $x0 $nf] strips $strips]
+}
+
+# Horizontal GatPoly bar in the gap between NMOS and PMOS of a row, joining gates.
+proc fl::gate_bar {row xa xb} {
+    fl::rrect poly $row $xa 1.60 $xb 1.80
+}
+
+# Vertical GatPoly in row-local y of a row (for risers and extensions).
+proc fl::poly {row xc y0 y1 {w 0.13}} {
+    fl::rrect poly $row [expr {$xc - $w/2.0}] $y0 [expr {$xc + $w/2.0}] $y1
+}
+
+# Poly contact centred at (xc, cell y yc) with a GatPoly pad and a Metal1 pad of the
+# given size (Metal1 area >= 0.09 um^2 for a lone pad).
+proc fl::polycontact {xc yc {mw 0.26} {mh 0.26}} {
+    fl::rect poly [expr {$xc - 0.15}] [expr {$yc - 0.15}] [expr {$xc + 0.15}] [expr {$yc + 0.15}]
+    fl::rect pc [expr {$xc - 0.08}] [expr {$yc - 0.08}] [expr {$xc + 0.08}] [expr {$yc + 0.08}]
+    fl::rect m1 [expr {$xc - $mw/2.0}] [expr {$yc - $mh/2.0}] [expr {$xc + $mw/2.0}] [expr {$yc + $mh/2.0}]
+}
+
+# Metal1 in cell coordinates.
+proc fl::m1 {x1 y1 x2 y2} { fl::rect m1 $x1 $y1 $x2 $y2 }
+
+# Metal1 in row-local coordinates.
+proc fl::rm1 {row x1 y1 x2 y2} { fl::rrect m1 $row $x1 $y1 $x2 $y2 }
+
+# Join a contact strip to the row's rail: VSS (n) runs to the outer edge, VDD (p) to the middle.
+proc fl::strap_to_rail {kind row xc strip} {
+    lassign $strip lo hi
+    if {$kind eq "n"} {
+        fl::rm1 $row [expr {$xc - 0.13}] 0 [expr {$xc + 0.13}] $hi
+    } else {
+        fl::rm1 $row [expr {$xc - 0.13}] $lo [expr {$xc + 0.13}] $fl::ROW
+    }
+}
+
+# A pin: label on Metal1 over the box, made a port with the given index and LEF use.
+proc fl::pin {name index x1 y1 x2 y2 {dir input} {use signal}} {
+    box values $x1 $y1 $x2 $y2
+    label $name FreeSans 0.2 0 0 0 center m1
+    select area label
+    port make $index
+    port class $dir
+    port use $use
+}
+
+# Supply pins: VSS on both outer rails (one port, two shapes), VDD on the middle rail.
+proc fl::supply_pins {vdd_index vss_index} {
+    set W $fl::W
+    fl::pin VDD $vdd_index 0 [expr {$fl::ROW - 0.22}] $W [expr {$fl::ROW + 0.22}] inout power
+    fl::pin VSS $vss_index 0 -0.22 $W 0.22 inout ground
+    fl::pin VSS $vss_index 0 [expr {$fl::H - 0.22}] $W [expr {$fl::H + 0.22}] inout ground
+}
+
+# Write the cell: Magic database and GDS into the build folder.
+proc fl::finish {name builddir} {
+    select top cell
+    file mkdir $builddir/mag $builddir/gds
+    # save from inside the folder so the cell keeps its plain name
+    set here [pwd]
+    cd $builddir/mag
+    save $name
+    gds write $builddir/gds/$name.gds
+    cd $here
+}

@@ -1,0 +1,111 @@
+# Build the DRC test layouts (KLayout Python, run with $PYTHON_EXE):
+#   single_<cell>.gds : the cell between two fl_tap cells, and a 45 um row of the cell alone
+#                       (no fl_tap): the tap policy says every cell carries its own taps,
+#                       so LU.a/LU.b (20 um) must hold in that row too
+#   abut.gds          : every cell against itself and every other cell, in R0/MX/MY/R180,
+#                       between fl_tap cells, with clusters stacked so rails abut in y too,
+#                       and every cell beside every kit standard cell (kit rows R0 + MX).
+# Usage: make_arrays.py <gds_dir> <out_dir> <kit_stdcell_gds> cell...
+import sys
+import klayout.db as db
+
+gds_dir, out, kit_gds, cells = sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4:]
+H = 7.56
+ROW = 3.78
+ORIENT = {"R0": db.DTrans.R0, "MX": db.DTrans.M0, "MY": db.DTrans.M90, "R180": db.DTrans.R180}
+
+
+def load(ly, path):
+    """Read a GDS into ly; cells keep their names."""
+    ly.read(path)
+
+
+def width(cell):
+    # The prBoundary (189/4) is the placement outline, as in the kit.
+    li = cell.layout().find_layer(189, 4)
+    return round(cell.dbbox_per_layer(li).width(), 3)
+
+
+def place(top, cell, x, y, orient):
+    """Place cell with its outline's lower-left corner at (x, y) whatever the orientation."""
+    w = width(cell)
+    h = round(cell.dbbox_per_layer(cell.layout().find_layer(189, 4)).height(), 3)
+    t = ORIENT[orient]
+    # displacement that brings the transformed outline back to the origin
+    dx = {"R0": 0, "MX": 0, "MY": w, "R180": w}[orient]
+    dy = {"R0": 0, "MX": h, "MY": 0, "R180": h}[orient]
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(t, db.DVector(x + dx, y + dy))))
+    return w
+
+
+def new_layout():
+    ly = db.Layout()
+    ly.dbu = 0.001
+    for c in cells:
+        load(ly, f"{gds_dir}/{c}.gds")
+    return ly
+
+
+# Singles: between two taps, and a tap-free row of copies (alternately mirrored in Y).
+for c in cells:
+    ly = new_layout()
+    top = ly.create_cell(f"single_{c}")
+    cell = ly.cell(c)
+    tap = ly.cell("fl_tap")
+    x = 0.0
+    x += place(top, tap, x, 0, "R0")
+    x += place(top, cell, x, 0, "R0")
+    place(top, tap, x, 0, "R0")
+    x, k = 0.0, 0
+    while x < 45.0:
+        x += place(top, cell, x, 2 * H, "R0" if k % 2 == 0 else "MY")
+        k += 1
+    ly.write(f"{out}/single_{c}.gds")
+
+# Abutment array.
+ly = new_layout()
+tap = ly.cell("fl_tap")
+top = ly.create_cell("abut")
+x, y, rowlen = 0.0, 0.0, 0
+for a in cells:
+    for b in cells:
+        for oa in ORIENT:
+            for ob in ORIENT:
+                xx = x
+                xx += place(top, tap, xx, y, "R0")
+                xx += place(top, ly.cell(a), xx, y, oa)
+                xx += place(top, ly.cell(b), xx, y, ob)
+                xx += place(top, tap, xx, y, "R0")
+                rowlen += 1
+                # four clusters per row, rows abut so VSS rails are shared in y
+                if rowlen == 4:
+                    x, y, rowlen = 0.0, y + H, 0
+                else:
+                    x = xx + 4.32  # 9 sites: clusters stay on the site grid, so tap contacts of stacked rows coincide
+
+# Beside kit cells: a kit cell in row 0 (R0) and row 1 (MX) forms one double-height slot.
+kit = db.Layout()
+kit.read(kit_gds)
+kit_names = sorted(c.name for c in kit.each_cell() if c.name.startswith("sg13g2_")
+                   and kit.cell(c.name).dbbox_per_layer(kit.find_layer(189, 4)).height() > 3.7
+                   and kit.cell(c.name).dbbox_per_layer(kit.find_layer(189, 4)).height() < 3.8)
+# copy the kit cells into ly (read at run time, never stored in the repository)
+ly.read(kit_gds)
+y += 2 * H
+for k in kit_names:
+    kc = ly.cell(k)
+    x = 0.0
+    for c in cells:
+        for oc in ("R0", "MY"):
+            xx = x
+            xx += place(top, tap, xx, y, "R0")
+            xx += place(top, ly.cell(c), xx, y, oc)
+            kw = place(top, kc, xx, y, "R0")
+            place(top, kc, xx, y + ROW, "MX")
+            xx += kw
+            xx += place(top, ly.cell(c), xx, y, "MY" if oc == "R0" else "R0")
+            xx += place(top, tap, xx, y, "R0")
+            x = xx + 4.32  # 9 sites: clusters stay on the site grid, so tap contacts of stacked rows coincide
+    y += H
+ly.write(f"{out}/abut.gds")
+print(f"abut: {len(cells)} cells, {len(kit_names)} kit cells")

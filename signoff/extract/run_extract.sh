@@ -1,0 +1,30 @@
+#!/usr/bin/env bash
+# Parasitic extraction of one cell (extract_rc.tcl) into OUT_DIR/CELL.rc.spice.
+#   run_extract.sh CELL MAG_DIR SCHEMATIC OUT_DIR
+# The result must be a .subckt of the same name and pin order as the schematic, so that
+# benches and characterisation can swap one for the other; it must hold R and C.
+set -u
+here="$(cd "$(dirname "$0")" && pwd)"
+. "$here/../../config/kit.sh"
+cell="$1"; mag_dir="$(cd "$2" && pwd)"; sch="$(readlink -f "$3")"; out="$4"
+mkdir -p "$out"; out="$(cd "$out" && pwd)"
+net="$out/$cell.rc.spice"
+rm -f "$net"
+[ -f "$mag_dir/$cell.mag" ] || { echo "extract $cell: no layout $mag_dir/$cell.mag" >&2; exit 1; }
+
+(cd "$out" && CELL="$cell" MAG_DIR="$mag_dir" OUT_DIR="$out" \
+  magic -dnull -noconsole -rcfile "$MAGICRC" "$here/extract_rc.tcl" > magic.log 2>&1 < /dev/null)
+[ -s "$net" ] || { echo "extract $cell: no netlist (see $out/magic.log)" >&2; exit 1; }
+
+# Pin list of a .subckt line (continuation lines joined), in order.
+pins() { awk -v c="$2" 'tolower($1)==".subckt" && $2==c {on=1; for(i=3;i<=NF;i++) printf "%s ", $i; next}
+                        on && /^\+/ {sub(/^\+/,""); printf "%s ", $0; next} on {exit}' "$1" | xargs; }
+lp="$(pins "$net" "$cell")"; sp="$(pins "$sch" "$cell")"
+if [ -z "$sp" ] || [ "$lp" != "$sp" ]; then
+  echo "extract $cell: pin order: extracted [$lp] schematic [$sp]" >&2; rm -f "$net"; exit 1
+fi
+nr=$(grep -c '^R' "$net"); nc=$(grep -c '^C' "$net"); nd=$(grep -c '^X' "$net")
+echo "extract $cell: $nd devices, $nr resistors, $nc capacitors -> $net"
+if [ "$nd" -gt 0 ] && { [ "$nr" -eq 0 ] || [ "$nc" -eq 0 ]; }; then
+  echo "extract $cell: parasitics missing" >&2; rm -f "$net"; exit 1
+fi

@@ -1,0 +1,47 @@
+#!/usr/bin/env bash
+# LVS of one cell: Magic extraction (extract_lvs.tcl) + netgen with the kit's setup.
+#   run_lvs.sh CELL MAG_DIR SCHEMATIC OUT_DIR
+# Writes OUT_DIR/verdict (one word: match | mismatch) and exits 1 on mismatch.
+# netgen exits 0 on a mismatch, so the verdict is read from its report; netgen also
+# matches pins by name only, so the pin order of the two .subckt lines is compared here.
+set -u
+here="$(cd "$(dirname "$0")" && pwd)"
+. "$here/../../config/kit.sh"
+cell="$1"; mag_dir="$(cd "$2" && pwd)"; sch="$(readlink -f "$3")"; out="$4"
+mkdir -p "$out"; out="$(cd "$out" && pwd)"
+rm -f "$out/verdict" "$out/$cell.lvs.spice" "$out/netgen.out"
+fail() { echo "LVS $cell: $*" | tee -a "$out/reasons"; }
+: > "$out/reasons"
+
+[ -f "$mag_dir/$cell.mag" ] || { echo "no layout $mag_dir/$cell.mag" >&2; echo mismatch > "$out/verdict"; exit 1; }
+[ -f "$sch" ] || { echo "no schematic $sch" >&2; echo mismatch > "$out/verdict"; exit 1; }
+
+(cd "$out" && CELL="$cell" MAG_DIR="$mag_dir" OUT_DIR="$out" \
+  magic -dnull -noconsole -rcfile "$MAGICRC" "$here/extract_lvs.tcl" > magic.log 2>&1 < /dev/null)
+(cd "$out" && netgen -batch lvs "$out/$cell.lvs.spice $cell" "$sch $cell" \
+  "$NETGEN_SETUP" "$out/netgen.out" > netgen.log 2>&1 < /dev/null)
+
+# Pin list of a .subckt line (continuation lines joined), in order.
+pins() { awk -v c="$2" 'tolower($1)==".subckt" && $2==c {on=1; for(i=3;i<=NF;i++) printf "%s ", $i; next}
+                        on && /^\+/ {sub(/^\+/,""); printf "%s ", $0; next} on {exit}' "$1" | xargs; }
+
+# Device lines inside the cell's .subckt.
+devices() { awk -v c="$2" 'tolower($1)==".subckt" && $2==c {on=1; next} on && tolower($1) ~ /^\.ends/ {exit}
+                           on && /^[xXmMrRcCdDqQ]/ {n++} END {print n+0}' "$1"; }
+
+ok=1
+[ -s "$out/$cell.lvs.spice" ] || { fail "no extracted netlist (see $out/magic.log)"; ok=0; }
+if [ "$(devices "$sch" "$cell")" = 0 ] && [ "$(devices "$out/$cell.lvs.spice" "$cell")" = 0 ]; then
+  # Tap and filler cells: netgen does not check a circuit without devices ("Not checked"),
+  # so both sides having no device and the same ports (a short merges ports) is the match.
+  :
+else
+  grep -q "^Final result: Circuits match uniquely\." "$out/netgen.out" 2>/dev/null || { fail "netgen: circuits do not match"; ok=0; }
+fi
+grep -qi "property errors" "$out/netgen.out" 2>/dev/null && { fail "netgen: property errors (w/l)"; ok=0; }
+grep -qiE "pin matching|pins? (mismatch|failed)|altered to match" "$out/netgen.out" 2>/dev/null && { fail "netgen: pin mismatch"; ok=0; }
+lp="$(pins "$out/$cell.lvs.spice" "$cell")"; sp="$(pins "$sch" "$cell")"
+[ -n "$sp" ] && [ "$lp" = "$sp" ] || { fail "pin order: layout [$lp] schematic [$sp]"; ok=0; }
+
+if [ $ok = 1 ]; then echo match > "$out/verdict"; echo "LVS $cell: match"; exit 0; fi
+echo mismatch > "$out/verdict"; exit 1

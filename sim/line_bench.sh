@@ -1,0 +1,120 @@
+#!/usr/bin/env bash
+# Line bench: one driver cell (extracted netlist) drives the RC line of config/line.env
+# at one corner of config/corners.env; ngspice measures delays and energy, this script
+# checks the logic (cells/CELLS, or $CELL_TABLE) and the far-end swing (sim/limits.env).
+#   line_bench.sh CELL CORNER NETLIST OUT_TXT        CORNER: typ | slow
+# Writes OUT_TXT (key value lines, last "verdict pass|fail") and one run folder beside it.
+# Exits 1 on any miss.
+set -u
+here="$(cd "$(dirname "$0")" && pwd)"
+. "$here/../config/kit.sh"
+cell="$1"; corner="$2"; netlist="$(readlink -f "$3")"; out_txt="$4"
+. "$here/../char/cell_logic.sh"
+set -a; . "$here/limits.env"; set +a
+
+case "$corner" in
+  typ)  lib=$TYP_LIB;  temp=$TYP_TEMP;  vdd=$VDD_TYP; cname=$TYP_NAME ;;
+  slow) lib=$SLOW_LIB; temp=$SLOW_TEMP; vdd=$VDD_MIN; cname=$SLOW_NAME ;;
+  *) echo "line_bench: corner must be typ or slow" >&2; exit 2 ;;
+esac
+# BENCH_TEMP overrides the corner's temperature (the corner-temperature test sweeps it).
+temp="${BENCH_TEMP:-$temp}"
+[ -s "$netlist" ] || { echo "line_bench: no netlist $netlist" >&2; exit 1; }
+cell_logic "$cell" || exit 1
+func="$logic"
+
+mkdir -p "$(dirname "$out_txt")"
+out_txt="$(cd "$(dirname "$out_txt")" && pwd)/$(basename "$out_txt")"
+run="$(dirname "$out_txt")/run/$(basename "$out_txt" .txt)"   # one run folder per ngspice run
+rm -rf "$run"; mkdir -p "$run"
+bash "$here/spiceinit.sh" "$run"
+rc_sum="$(tclsh "$here/rcline.tcl" "$FLBOOST_ROOT/config/line.env" "$KIT_TECH_LEF" "$run/rcline.spice")" || exit 1
+
+# Instance line in the subckt's own pin order: input->in, output->out, VDD->vdd, VSS->0.
+pins="$(awk -v c="$cell" 'tolower($1)==".subckt" && $2==c {on=1; for(i=3;i<=NF;i++) printf "%s ", $i; next}
+                          on && /^\+/ {sub(/^\+/,""); printf "%s ", $0; next} on {exit}' "$netlist")"
+conn=""
+for p in $pins; do
+  case "$p" in
+    "$in_pin") conn+=" in" ;; "$out_pin") conn+=" out" ;; VDD) conn+=" vdd" ;; VSS) conn+=" 0" ;;
+    *) echo "line_bench: pin $p of $cell has no bench net" >&2; exit 1 ;;
+  esac
+done
+
+# Timing in seconds. Input low, high from P/4 to 3P/4, ...; measured in the second cycle:
+# input rises at 5P/4, falls at 7P/4; the run ends at 9P/4 so both halves are P/2 long.
+P=$(awk -v p="$PERIOD_NS" 'BEGIN{printf "%.6g", p*1e-9}')
+TR=$(awk -v t="$IN_TR_PS" 'BEGIN{printf "%.6g", t*1e-12}')
+t() { awk -v p="$P" -v k="$1" 'BEGIN{printf "%.6g", p*k}'; }
+vh=$(awk -v v="$vdd" 'BEGIN{printf "%.6g", v/2}')
+# Output edge that follows an input rise.
+if [ "$func" = buf ]; then e_up=RISE; e_dn=FALL; else e_up=FALL; e_dn=RISE; fi
+
+cat > "$run/bench.spice" <<SPICE
+* flboost line bench: $cell ($func) drives ${rc_sum#rcline: }
+* corner $corner: $lib, ${temp} C, VDD ${vdd} V
+.lib cornerMOSlv.lib $lib
+.temp $temp
+.include $netlist
+.include rcline.spice
+Vdd vdd 0 $vdd
+Vin in 0 PULSE(0 $vdd $(t 0.25) $TR $TR $(awk -v p="$P" -v r="$TR" 'BEGIN{printf "%.6g", p/2-r}') $P)
+Xdut$conn $cell
+Xline out far rcline
+.control
+tran $(t 0.0002) $(t 2.25)
+meas tran d_out_inrise TRIG v(in) VAL=$vh RISE=2 TARG v(out) VAL=$vh $e_up=2
+meas tran d_out_infall TRIG v(in) VAL=$vh FALL=2 TARG v(out) VAL=$vh $e_dn=2
+meas tran d_far_inrise TRIG v(in) VAL=$vh RISE=2 TARG v(far) VAL=$vh $e_up=2
+meas tran d_far_infall TRIG v(in) VAL=$vh FALL=2 TARG v(far) VAL=$vh $e_dn=2
+meas tran v_far_inhigh FIND v(far) AT=$(t 1.745)
+meas tran v_far_inlow  FIND v(far) AT=$(t 2.245)
+meas tran v_out_inhigh FIND v(out) AT=$(t 1.745)
+meas tran v_out_inlow  FIND v(out) AT=$(t 2.245)
+meas tran q_vdd INTEG i(vdd) FROM=$(t 1.25) TO=$(t 2.25)
+.endc
+.end
+SPICE
+
+(cd "$run" && ngspice -b bench.spice > ngspice.log 2>&1 < /dev/null)
+
+# Measured value of NAME from the log ("name = value ..."), empty if the measure failed.
+m() { awk -v n="$1" '$1==n && $2=="=" {print $3; exit}' "$run/ngspice.log"; }
+fail=()
+declare -A v
+for k in d_out_inrise d_out_infall d_far_inrise d_far_infall v_far_inhigh v_far_inlow v_out_inhigh v_out_inlow q_vdd; do
+  v[$k]="$(m $k)"
+  [ -n "${v[$k]}" ] || fail+=("measure $k failed (see $run/ngspice.log)")
+done
+# Checks, in one awk for floating point. Expected level while the input is high / low.
+if [ -n "${v[v_far_inhigh]}${v[v_far_inlow]}" ] && [ -n "${v[v_out_inhigh]}${v[v_out_inlow]}" ]; then
+  hi=1; [ "$func" = inv ] && hi=0
+  while read -r line; do fail+=("$line"); done < <(awk -v vdd="$vdd" -v tol="$SWING_TOL" -v hi=$hi \
+      -v fh="${v[v_far_inhigh]}" -v fl="${v[v_far_inlow]}" -v oh="${v[v_out_inhigh]}" -v ol="${v[v_out_inlow]}" \
+      -v d1="${v[d_far_inrise]}" -v d2="${v[d_far_infall]}" 'BEGIN{
+    # logic: each node on the expected side of VDD/2 in both input states
+    split("far out", nm); fhv["far"]=fh; flv["far"]=fl; fhv["out"]=oh; flv["out"]=ol
+    for (i = 1; i <= 2; i++) { n = nm[i]; a = fhv[n]; b = flv[n]
+      if ((a > vdd/2) != hi || (b > vdd/2) != 1-hi) printf "logic: %s is %.3f V (input high), %.3f V (input low)\n", n, a, b }
+    # full swing at the far end: within tol*VDD of each rail
+    top = hi ? fh : fl; bot = hi ? fl : fh
+    if (top < (1-tol)*vdd) printf "swing: far end high %.4f V < %.4f V\n", top, (1-tol)*vdd
+    if (bot > tol*vdd)     printf "swing: far end low %.4f V > %.4f V\n", bot, tol*vdd
+    if (d1 != "" && d2 != "" && (d1 <= 0 || d2 <= 0)) printf "delay: not positive (%g, %g)\n", d1, d2 }')
+fi
+
+{
+  echo "cell $cell"; echo "function $func"; echo "corner $corner $cname"
+  echo "model $lib"; echo "temp_C $temp"; echo "vdd_V $vdd"; echo "netlist $netlist"
+  echo "line ${rc_sum#rcline: }"
+  echo "swing_tol $SWING_TOL"
+  for k in d_out_inrise d_out_infall d_far_inrise d_far_infall; do echo "${k}_s ${v[$k]:-nan}"; done
+  for k in v_far_inhigh v_far_inlow v_out_inhigh v_out_inlow; do echo "${k}_V ${v[$k]:-nan}"; done
+  # Energy drawn from VDD over one input cycle: VDD * charge (i(vdd) is negative when sourcing).
+  echo "energy_per_cycle_J $(awk -v q="${v[q_vdd]:-nan}" -v vdd="$vdd" 'BEGIN{ if (q=="nan") print "nan"; else printf "%.4e", -q*vdd}')"
+  for r in "${fail[@]}"; do echo "miss $r"; done
+  if [ ${#fail[@]} -eq 0 ]; then echo "verdict pass"; else echo "verdict fail"; fi
+} > "$out_txt"
+echo "line_bench $cell $corner: $(tail -n 1 "$out_txt")  far-end delays $(awk '$1 ~ /^d_far/ {printf "%s ", $2}' "$out_txt")s -> $out_txt"
+grep '^miss' "$out_txt" >&2
+[ ${#fail[@]} -eq 0 ]

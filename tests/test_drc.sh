@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# DRC sign-off: every cell between two fl_tap cells (and in a tap-free 45 um row), and the
+# abutment array, give zero items in the kit's run_drc.py --no_density. Then a damaged copy
+# (a Metal1 gap cut below M1.b) must be reported by the same deck.
+set -u
+root="$(cd "$(dirname "$0")/.." && pwd)"
+. "$root/config/kit.sh"
+mk() { make -s -C "$root" ${MAKE_ARGS:-} "$@"; }
+misses=0
+miss() { echo "MISS: $*"; misses=$((misses+1)); }
+
+mk drc || miss "make drc failed on the cells as drawn"
+
+build="$(mk print-BUILD)"
+work="$build/tests/drc"; rm -rf "$work"; mkdir -p "$work/gds"
+while read -r cell x1 y1 x2 y2; do
+  cp "$build"/gds/*.gds "$work/gds/"
+  "$PYTHON_EXE" "$root/tests/cases/drc/m1_spacing_cut.py" "$build/gds/$cell.gds" "$work/gds/$cell.gds" \
+      "$cell" "$x1" "$y1" "$x2" "$y2" || { miss "could not damage $cell"; continue; }
+  "$PYTHON_EXE" "$root/signoff/drc/make_arrays.py" "$work/gds" "$work" "$KIT_STD_GDS" "$cell" fl_tap > /dev/null
+  if bash "$root/signoff/drc/run_drc.sh" "$work/single_$cell.gds" "single_$cell" "$work/run_$cell" > "$work/$cell.log" 2>&1; then
+    miss "Metal1 spacing cut in $cell passed DRC"
+  elif ! grep -q "M1.b" "$work/run_$cell"/*_full.lyrdb; then
+    miss "Metal1 spacing cut in $cell failed DRC, but not on M1.b"
+  else
+    echo "caught: Metal1 spacing cut in $cell ($(cat "$work/run_$cell/count") items)"
+  fi
+done < <(awk '!/^#/ && NF' "$root/tests/cases/drc/spacing_cuts.txt")
+
+echo "test_drc: $misses misses"
+[ "$misses" -eq 0 ]

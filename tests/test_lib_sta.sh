@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# OpenSTA reads each committed Liberty file (views/lib) with no Warning and no Error, and finds
+# every cell of cells/CELLS in it. Self-check first: a damaged copy must make OpenSTA complain,
+# so that a silent reader cannot pass this test.
+set -u
+root="$(cd "$(dirname "$0")/.." && pwd)"
+. "$root/config/kit.sh"
+out="$root/build/tests/lib_sta"; rm -rf "$out"; mkdir -p "$out"
+fail=0
+libs=("$root/views/lib/flboost_$TYP_NAME.lib" "$root/views/lib/flboost_$SLOW_NAME.lib")
+read_libs() {  # $1 log, rest: files; returns 1 on any Warning/Error or sta failure
+  local log="$1"; shift
+  LIBS="$*" sta -no_init -no_splash -exit "$root/char/sta_read.tcl" > "$log" 2>&1 || return 1
+  grep -q 'sta_read: done' "$log" || return 1
+  ! grep -qiE 'warning|error' "$log"
+}
+# Self-check: an unknown table template in a copy must be reported.
+sed 's/cell_rise (delay_template)/cell_rise (no_such_template)/' "${libs[0]}" > "$out/flboost_$TYP_NAME.lib"
+if read_libs "$out/damaged.log" "$out/flboost_$TYP_NAME.lib"; then
+  echo "FAIL: OpenSTA read a damaged Liberty copy without a Warning/Error"; fail=1
+fi
+for lib in "${libs[@]}"; do
+  [ -f "$lib" ] || { echo "FAIL: missing $lib"; fail=1; continue; }
+  log="$out/$(basename "$lib" .lib).log"
+  if read_libs "$log" "$lib"; then echo "ok: OpenSTA reads $(basename "$lib") cleanly"
+  else echo "FAIL: OpenSTA on $lib:"; grep -iE 'warning|error' "$log" | head; fail=1; fi
+  for cell in $(awk '!/^#/ && NF {print $1}' "$root/cells/CELLS"); do
+    grep -q "^  $cell\b" "$log" || { echo "FAIL: $cell not in $(basename "$lib")"; fail=1; }
+  done
+done
+exit $fail

@@ -1,0 +1,71 @@
+#!/usr/bin/env bash
+# views/verilog/flboost.v is what char/make_verilog.py writes from the committed typical
+# Liberty file; it compiles with iverilog (with and without USE_POWER_PINS); and a testbench
+# shows, for every driver of cells/CELLS, that the output follows its function with the
+# specify delays (cell_rise / cell_fall at the stated index point).
+# Self-check: the testbench must fail on a model whose gate is inverted.
+set -u
+root="$(cd "$(dirname "$0")/.." && pwd)"
+. "$root/config/kit.sh"
+out="$root/build/tests/verilog"; rm -rf "$out"; mkdir -p "$out"
+v="$root/views/verilog/flboost.v"
+fail=0
+make -C "$root" verilog-regen || { echo "FAIL: make verilog-regen"; exit 1; }
+if diff -u "$v" "$root/build/char/flboost.v"; then echo "ok: flboost.v matches the Liberty file"
+else echo "FAIL: views/verilog/flboost.v is not the one written from views/lib"; fail=1; fi
+for def in "" "-DUSE_POWER_PINS"; do
+  iverilog $def -o "$out/lib.vvp" "$v" || { echo "FAIL: iverilog $def"; fail=1; }
+done
+# Every driver needs its pins and logic in cells/CELLS before the testbench is written.
+. "$root/char/cell_logic.sh"
+drivers=$(awk '!/^#/ && $2=="driver" {print $1}' "$root/cells/CELLS")
+[ -n "$drivers" ] || { echo "FAIL: no driver in cells/CELLS"; exit 1; }
+for cell in $drivers; do cell_logic "$cell" || { echo "FAIL: $cell"; exit 1; }; done
+# Testbench: per driver, raise then lower the input; check the output value and its time.
+tb="$out/tb.v"
+{
+  echo '`timescale 1ns/1ps'
+  echo 'module tb;'
+  echo '  integer errors = 0; real t0;'
+  for cell in $drivers; do
+    cell_logic "$cell"
+    in="$in_pin"; o="$out_pin"
+    # Specify values of this cell: "(A => X) = (rise, fall);"
+    read -r dr df < <(awk -v c="module $cell " 'index($0, c)==1 {on=1} on && /=>/ {
+        gsub(/[(),;=]/, " "); print $(NF-1), $NF; exit}' "$v")
+    inv=$([ "$sense" = negative_unate ] && echo 1 || echo 0)
+    cat <<TB
+  reg ${cell}_a = 0; wire ${cell}_x;
+  $cell u_$cell (.$in(${cell}_a), .$o(${cell}_x));
+  initial begin
+    #100 ${cell}_a = 1; t0 = \$realtime;
+    @(${cell}_x); check("$cell rise", ${cell}_x === !$inv, \$realtime - t0, $inv ? $df : $dr);
+    #100 ${cell}_a = 0; t0 = \$realtime;
+    @(${cell}_x); check("$cell fall", ${cell}_x === $inv, \$realtime - t0, $inv ? $dr : $df);
+  end
+TB
+  done
+  cat <<'TB'
+  task check(input [8*40:1] what, input ok, input real dt, input real want);
+    begin
+      if (!ok || dt < want - 0.002 || dt > want + 0.002) begin
+        $display("MISS %0s: value ok=%0d, delay %f ns, specify %f ns", what, ok, dt, want);
+        errors = errors + 1;
+      end else $display("ok   %0s: delay %f ns", what, dt);
+    end
+  endtask
+  initial begin
+    #1000;
+    if (errors == 0) $display("TB PASS"); else $display("TB FAIL");
+    $finish;
+  end
+endmodule
+TB
+} > "$tb"
+run_tb() {  # $1 model file; passes when the testbench prints TB PASS
+  iverilog -gspecify -o "$out/tb.vvp" "$1" "$tb" && vvp -n "$out/tb.vvp" | tee "$out/tb.out" && grep -q 'TB PASS' "$out/tb.out"
+}
+run_tb "$v" || { echo "FAIL: testbench"; fail=1; }
+sed 's/^  buf (/  not (/' "$v" > "$out/inverted.v"
+if run_tb "$out/inverted.v" > /dev/null; then echo "FAIL: self-check: an inverted model passed"; fail=1; fi
+exit $fail

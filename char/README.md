@@ -1,0 +1,42 @@
+# char: characterisation (Liberty, Verilog, re-simulation)
+
+From our own ngspice runs on the **extracted** netlists
+(`build/extract/<cell>/<cell>.rc.spice`, make variables `CHAR_NETLIST_DIR`, `CHAR_NETLIST_EXT`)
+to `views/lib/flboost_<corner name>.lib` and `views/verilog/flboost.v`.
+
+| file | what |
+| --- | --- |
+| `char.env` | slew axes per corner, load axis, settle guess, Verilog index point |
+| `cell_logic.sh` | shell reader of cells/CELLS (the one cell table: kind, pins, logic buf/inv): pins, Liberty function, sense |
+| `bench_char.sp.in`, `char_cell.sh` | one ngspice run per (cell, corner): every table point, leakage |
+| `make_lib.py` | raw measurements -> Liberty (areas from the LEF `SIZE`) |
+| `make_verilog.py` | Liberty -> Verilog models |
+| `sta_read.tcl` | OpenSTA reads the files (tests fail on any Warning/Error) |
+| `compare_lib.py` | committed vs regenerated Liberty, 1 % or 0.5 ps per figure |
+| `resim.sh`, `resim_bench.sp.in`, `lib_table.py` | item 8: direct re-simulation of the delay tables |
+
+Corners come from `config/corners.env` only: typical = TYP_LIB, TYP_TEMP, VDD_TYP; slow =
+SLOW_LIB, SLOW_TEMP, VDD_MIN.
+
+Conventions (also in each Liberty header):
+- Delays 50 % -> 50 % of VDD. Slews 20 % - 80 %, stored as measured, so
+  `slew_derate_from_library : 1`; an index slew s is a linear 0-100 % input ramp of s/0.6.
+- Load axis 0.001 - 1.44 pF: 0.18 pF is 2 mm of 2 um TopMetal2 (tech LEF: 9.0e-5 pF/um),
+  1.44 pF is 16 mm, past 10 mm (0.90 pF). Slew axes: typical 0.05 - 25 ns, slow 0.5 - 250 ns
+  (near threshold the slow corner is ~10x slower).
+- A point counts only once the output sits within 0.1 % of the rails at both ends of its window
+  (the window doubles, at most MAX_TRIES times); looser settling shifted slow-corner small-load
+  figures by 3 %.
+- Internal energy (pJ) = supply energy of the half window - leakage of the held states
+  - C*VDD^2 on the rising output (STA adds 0.5*C*VDD^2 per toggle: a cycle sums to the supply
+  energy). Input capacitance = largest input charge per edge / VDD over the table.
+  Leakage per input state from DC operating points (pW); cell_leakage_power is their mean.
+- Tap and filler cells: area, pg_pins, dont_use / dont_touch, fillers `is_filler_cell`.
+- Verilog specify delays = typical cell_rise / cell_fall at slew index 3 (1.5 ns), load index 3
+  (0.18 pF, 2 mm TopMetal2).
+- Re-simulation: every index point of cell_rise and cell_fall, one input edge per transient from
+  its own DC state; pass when |lib - sim| <= max(5 %, 2 ps) everywhere, so a halved delay at any
+  point is caught.
+
+Development against the schematics (never for the committed files):
+`make -j2 char CHAR_NETLIST_DIR=$PWD/cells CHAR_NETLIST_EXT=.spice CHAR_LEF=<a LEF>`.
