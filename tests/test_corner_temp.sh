@@ -4,11 +4,7 @@
 # Near threshold the delay falls with temperature, so today that is the cold end; if a later
 # supply window moves VDD_MIN, this test says when the slow corner must move with it.
 set -u
-root="$(cd "$(dirname "$0")/.." && pwd)"
-. "$root/config/kit.sh"
-mk() { make -s -C "$root" ${MAKE_ARGS:-} "$@"; }
-misses=0
-miss() { echo "MISS: $*"; misses=$((misses+1)); }
+. "$(dirname "$0")/lib.sh"
 
 mk extract || miss "make extract failed"
 build="$(mk print-BUILD)"
@@ -25,5 +21,4 @@ for cell in $(mk print-DRIVERS); do
   done
   [ "$worst" = "$SLOW_TEMP" ] || miss "$cell: slowest temperature is $worst C, corners.env says SLOW_TEMP=$SLOW_TEMP"
 done
-echo "test_corner_temp: $misses misses"
-[ "$misses" -eq 0 ]
+finish

@@ -3,11 +3,7 @@
 # abutment array, give zero items in the kit's run_drc.py --no_density. Then a damaged copy
 # (a Metal1 gap cut below M1.b) must be reported by the same deck.
 set -u
-root="$(cd "$(dirname "$0")/.." && pwd)"
-. "$root/config/kit.sh"
-mk() { make -s -C "$root" ${MAKE_ARGS:-} "$@"; }
-misses=0
-miss() { echo "MISS: $*"; misses=$((misses+1)); }
+. "$(dirname "$0")/lib.sh"
 
 mk drc || miss "make drc failed on the cells as drawn"
 
@@ -27,5 +23,4 @@ while read -r cell x1 y1 x2 y2; do
   fi
 done < <(awk '!/^#/ && NF' "$root/tests/cases/drc/spacing_cuts.txt")
 
-echo "test_drc: $misses misses"
-[ "$misses" -eq 0 ]
+finish

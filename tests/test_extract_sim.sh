@@ -5,11 +5,7 @@
 # fail: the inner node between the stages cut, and the opposite logic in cells/CELLS.
 # MAKE_ARGS (optional) points make at other cells, e.g. a stand-in while layouts are drawn.
 set -u
-root="$(cd "$(dirname "$0")/.." && pwd)"
-. "$root/config/kit.sh"
-mk() { make -s -C "$root" ${MAKE_ARGS:-} "$@"; }
-misses=0
-miss() { echo "MISS: $*"; misses=$((misses+1)); }
+. "$(dirname "$0")/lib.sh"
 
 # 1. Extract every driver and run both corners.
 mk sim || miss "make sim failed"
@@ -58,5 +54,4 @@ expect_fail inner_node_cut "$work/cut_inner.rc.spice"
 awk -v c="$driver" '$1==c {$5 = ($5=="buf") ? "inv" : "buf"} {print}' "$root/cells/CELLS" > "$work/CELLS_flipped"
 expect_fail logic_flipped "$net" "$work/CELLS_flipped"
 
-echo "test_extract_sim: $misses misses"
-[ "$misses" -eq 0 ]
+finish

@@ -3,11 +3,7 @@
 # now, and its pins lie on the layout's pin metal. A copy with one pin shape moved off its
 # metal must fail the LEF-vs-layout check.
 set -u
-root="$(cd "$(dirname "$0")/.." && pwd)"
-. "$root/config/kit.sh"
-mk() { make -s -C "$root" ${MAKE_ARGS:-} "$@"; }
-misses=0
-miss() { echo "MISS: $*"; misses=$((misses+1)); }
+. "$(dirname "$0")/lib.sh"
 
 mk lef-same || miss "committed views/lef/flboost.lef differs from the regenerated LEF"
 mk lefcheck || miss "LEF-vs-layout check failed on the committed LEF"
@@ -25,5 +21,4 @@ else
   echo "caught: $(grep -m1 MISS "$work/pin_moved.log")"
 fi
 
-echo "test_lef: $misses misses"
-[ "$misses" -eq 0 ]
+finish

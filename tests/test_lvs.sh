@@ -4,11 +4,7 @@
 # with a device width doubled, and a layout with the input's gate contact removed.
 # MAKE_ARGS (optional) points make at other cells, e.g. a stand-in while layouts are drawn.
 set -u
-root="$(cd "$(dirname "$0")/.." && pwd)"
-. "$root/config/kit.sh"
-mk() { make -s -C "$root" ${MAKE_ARGS:-} "$@"; }
-misses=0
-miss() { echo "MISS: $*"; misses=$((misses+1)); }
+. "$(dirname "$0")/lib.sh"
 
 # 1. The real cells.
 mk lvs || miss "make lvs failed on the cells as drawn"
@@ -72,5 +68,4 @@ else
   fi
 fi
 
-echo "test_lvs: $misses misses"
-[ "$misses" -eq 0 ]
+finish

@@ -5,11 +5,7 @@
 # The damaged GDS files are made here from the kit at test time and never committed.
 # MAKE_ARGS (optional) points make at other cells, e.g. a stand-in while layouts are drawn.
 set -u
-root="$(cd "$(dirname "$0")/.." && pwd)"
-. "$root/config/kit.sh"
-mk() { make -s -C "$root" ${MAKE_ARGS:-} "$@"; }
-misses=0
-miss() { echo "MISS: $*"; misses=$((misses+1)); }
+. "$(dirname "$0")/lib.sh"
 
 # 1. Our cells.
 mk xor || miss "make xor failed: a cell equals a kit cell, or the check did not run"
@@ -30,5 +26,4 @@ done
 bash "$root/signoff/xor/run_xor.sh" "$work/out" "$work/fl_nudged.gds" > "$work/nudged.log" 2>&1 \
   || miss "control (poly moved 10 nm) flagged as a copy"
 
-echo "test_xor: $misses misses"
-[ "$misses" -eq 0 ]
+finish
