@@ -67,4 +67,5 @@ v=$(block_lvs_verdict "$out/fl_block.gds" "$out/fl_block_pg.v" "$out/lvs") || fa
 say "LVS: $v (Magic + netgen vs fl_block_pg.v + $(basename "$FL_SPICE"))"
 [ "$v" = match ] || fail "LVS"
 
-say "block run time: $(( $(date +%s) - start )) s"
+# run time goes to the log only, so the committed report does not change from run to run
+echo "block run time: $(( $(date +%s) - start )) s"
