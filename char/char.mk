@@ -21,7 +21,7 @@ CHAR_LIBS  := $(foreach c,$(CHAR_CORNERS),$(CHAR_BUILD)/lib/$(CHAR_LIBNAME_$(c))
 CHAR_VIEWS := $(foreach c,$(CHAR_CORNERS),$(ROOT)/views/lib/$(CHAR_LIBNAME_$(c)))
 CHAR_NETLIST = $(CHAR_NETLIST_DIR)/$(1)/$(1)$(CHAR_NETLIST_EXT)
 CHAR_BENCH := $(addprefix $(ROOT)/,char/bench_char.sp.in char/char_cell.sh char/char.env \
-              char/cell_logic.sh cells/CELLS config/corners.env sim/spiceinit.sh)
+              char/cell_logic.sh cells/CELLS config/corners.env sim/spiceinit.sh sim/subckt.sh)
 CHAR_PYSRC := $(addprefix $(ROOT)/char/,make_lib.py flboost_char.py)
 
 .PHONY: char lib verilog verilog-regen resim

@@ -16,10 +16,11 @@ esac
 . "$here/cell_logic.sh"
 cell_logic "$cell" || exit 2
 in="$in_pin"; out="$out_pin"
-pins="$(awk -v c="$cell" 'tolower($1)==".subckt" && $2==c {for(i=3;i<=NF;i++) if ($i !~ /=/) printf "%s ", $i; exit}' "$netlist")"
+. "$here/../sim/subckt.sh"
+pins="$(subckt_pins "$netlist" "$cell")"
 [ -n "$pins" ] || { echo "char_cell: no .subckt $cell in $netlist" >&2; exit 2; }
 for p in "$in" "$out" VDD VSS; do
-  echo " $pins" | grep -qi " $p " || { echo "char_cell: pin $p missing from $cell in $netlist" >&2; exit 2; }
+  echo " $pins " | grep -qi " $p " || { echo "char_cell: pin $p missing from $cell in $netlist" >&2; exit 2; }
 done
 case "$sense" in
   positive_unate) o_r=rise; o_f=fall ;;

@@ -25,7 +25,8 @@ case "$sense" in
   positive_unate) o_r=rise; o_f=fall ;;
   negative_unate) o_r=fall; o_f=rise ;;
 esac
-pins="$(awk -v c="$cell" 'tolower($1)==".subckt" && $2==c {for(i=3;i<=NF;i++) if ($i !~ /=/) printf "%s ", $i; exit}' "$netlist")"
+. "$here/../sim/subckt.sh"
+pins="$(subckt_pins "$netlist" "$cell")"
 run="$FLBOOST_ROOT/build/resim/$corner/$cell.$$"
 rm -rf "$run"; mkdir -p "$run"
 bash "$here/../sim/spiceinit.sh" "$run"

@@ -8,8 +8,8 @@ LVS_CELLS ?= $(CELLS)
 EXT_CELLS ?= $(DRIVERS)
 XOR_CELLS ?= $(CELLS)
 
-LVS_SRC := $(ROOT)/signoff/lvs/run_lvs.sh $(ROOT)/signoff/lvs/extract_lvs.tcl
-EXT_SRC := $(ROOT)/signoff/extract/run_extract.sh $(ROOT)/signoff/extract/extract_rc.tcl
+LVS_SRC := $(ROOT)/signoff/lvs/run_lvs.sh $(ROOT)/signoff/lvs/extract_lvs.tcl $(ROOT)/sim/subckt.sh
+EXT_SRC := $(ROOT)/signoff/extract/run_extract.sh $(ROOT)/signoff/extract/extract_rc.tcl $(ROOT)/sim/subckt.sh
 XOR_SRC := $(ROOT)/signoff/xor/run_xor.sh $(ROOT)/signoff/xor/xor_kit.py
 
 .PHONY: lvs extract xor

@@ -31,8 +31,8 @@ bash "$here/spiceinit.sh" "$run"
 rc_sum="$(tclsh "$here/rcline.tcl" "$FLBOOST_ROOT/config/line.env" "$KIT_TECH_LEF" "$run/rcline.spice")" || exit 1
 
 # Instance line in the subckt's own pin order: input->in, output->out, VDD->vdd, VSS->0.
-pins="$(awk -v c="$cell" 'tolower($1)==".subckt" && $2==c {on=1; for(i=3;i<=NF;i++) printf "%s ", $i; next}
-                          on && /^\+/ {sub(/^\+/,""); printf "%s ", $0; next} on {exit}' "$netlist")"
+. "$here/subckt.sh"
+pins="$(subckt_pins "$netlist" "$cell")"
 conn=""
 for p in $pins; do
   case "$p" in

@@ -3,7 +3,7 @@
 # Results: build/sim/<cell>_<corner>.txt (delays, energy, far-end levels, verdict).
 SIM_CELLS   ?= $(EXT_CELLS)
 SIM_CORNERS := typ slow
-SIM_SRC := $(ROOT)/sim/line_bench.sh $(ROOT)/sim/rcline.tcl $(ROOT)/sim/spiceinit.sh \
+SIM_SRC := $(ROOT)/sim/line_bench.sh $(ROOT)/sim/rcline.tcl $(ROOT)/sim/spiceinit.sh $(ROOT)/sim/subckt.sh \
            $(ROOT)/cells/CELLS $(ROOT)/char/cell_logic.sh $(ROOT)/sim/limits.env $(ROOT)/config/line.env $(ROOT)/config/corners.env
 SIM_OUT := $(foreach c,$(SIM_CELLS),$(foreach k,$(SIM_CORNERS),$(BUILD)/sim/$(c)_$(k).txt))
 

@@ -16,10 +16,8 @@ rm -f "$net"
   magic -dnull -noconsole -rcfile "$MAGICRC" "$here/extract_rc.tcl" > magic.log 2>&1 < /dev/null)
 [ -s "$net" ] || { echo "extract $cell: no netlist (see $out/magic.log)" >&2; exit 1; }
 
-# Pin list of a .subckt line (continuation lines joined), in order.
-pins() { awk -v c="$2" 'tolower($1)==".subckt" && $2==c {on=1; for(i=3;i<=NF;i++) printf "%s ", $i; next}
-                        on && /^\+/ {sub(/^\+/,""); printf "%s ", $0; next} on {exit}' "$1" | xargs; }
-lp="$(pins "$net" "$cell")"; sp="$(pins "$sch" "$cell")"
+. "$here/../../sim/subckt.sh"   # subckt_pins
+lp="$(subckt_pins "$net" "$cell")"; sp="$(subckt_pins "$sch" "$cell")"
 if [ -z "$sp" ] || [ "$lp" != "$sp" ]; then
   echo "extract $cell: pin order: extracted [$lp] schematic [$sp]" >&2; rm -f "$net"; exit 1
 fi

@@ -21,9 +21,7 @@ fail() { echo "LVS $cell: $*" | tee -a "$out/reasons"; }
 (cd "$out" && netgen -batch lvs "$out/$cell.lvs.spice $cell" "$sch $cell" \
   "$NETGEN_SETUP" "$out/netgen.out" > netgen.log 2>&1 < /dev/null)
 
-# Pin list of a .subckt line (continuation lines joined), in order.
-pins() { awk -v c="$2" 'tolower($1)==".subckt" && $2==c {on=1; for(i=3;i<=NF;i++) printf "%s ", $i; next}
-                        on && /^\+/ {sub(/^\+/,""); printf "%s ", $0; next} on {exit}' "$1" | xargs; }
+. "$here/../../sim/subckt.sh"   # subckt_pins
 
 # Device lines inside the cell's .subckt.
 devices() { awk -v c="$2" 'tolower($1)==".subckt" && $2==c {on=1; next} on && tolower($1) ~ /^\.ends/ {exit}
@@ -40,7 +38,7 @@ else
 fi
 grep -qi "property errors" "$out/netgen.out" 2>/dev/null && { fail "netgen: property errors (w/l)"; ok=0; }
 grep -qiE "pin matching|pins? (mismatch|failed)|altered to match" "$out/netgen.out" 2>/dev/null && { fail "netgen: pin mismatch"; ok=0; }
-lp="$(pins "$out/$cell.lvs.spice" "$cell")"; sp="$(pins "$sch" "$cell")"
+lp="$(subckt_pins "$out/$cell.lvs.spice" "$cell")"; sp="$(subckt_pins "$sch" "$cell")"
 [ -n "$sp" ] && [ "$lp" = "$sp" ] || { fail "pin order: layout [$lp] schematic [$sp]"; ok=0; }
 
 if [ $ok = 1 ]; then echo match > "$out/verdict"; echo "LVS $cell: match"; exit 0; fi
