@@ -10,6 +10,8 @@ export PDK_ROOT ?= /opt/pdk
 # Cells in the order of cells/CELLS (comment lines skipped).
 CELLS   := $(shell awk '!/^#/ && NF {print $$1}' $(ROOT)/cells/CELLS)
 DRIVERS := $(shell awk '!/^#/ && $$2=="driver" {print $$1}' $(ROOT)/cells/CELLS)
+# Cells without a function (taps, fillers): left out of timing netlists.
+PHYSICAL := $(shell awk '!/^#/ && ($$2=="tap" || $$2=="filler") {print $$1}' $(ROOT)/cells/CELLS)
 
 .PHONY: all test kit venv
 # Each folder's .mk adds its targets as prerequisites of all; the report is written last.

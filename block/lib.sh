@@ -8,16 +8,13 @@ block_route_violations() {   # report
   grep -c 'violation type:' "$1" || true
 }
 
-# run_drc.py with only --no_density; prints the number of <item> in the full report.
-# run_drc.py exits nonzero when it finds violations, so the fresh .lyrdb decides, not the code.
+# The kit's DRC through signoff/drc/run_drc.sh (the one place that runs it); prints the
+# number of items it counted. run_drc.sh exits 1 on items too, so its count file decides.
 block_drc_count() {   # gds topcell run_dir
-  local gds=$1 top=$2 dir=$3
-  rm -rf "$dir"; mkdir -p "$dir"
-  "$PYTHON_EXE" "$KIT_DRC" --path="$gds" --topcell="$top" --no_density \
-    --run_dir="$dir" --mp="${BLOCK_DRC_MP:-2}" > "$dir/run_drc.log" 2>&1 || true
-  local db="$dir/$(basename "$gds" .gds)_${top}_full.lyrdb"
-  [ -s "$db" ] || { echo "no report $db" >&2; return 1; }
-  grep -c "<item>" "$db" || true
+  bash "$BLOCK_DIR/../signoff/drc/run_drc.sh" "$1" "$2" "$3" "${BLOCK_DRC_MP:-2}" >&2 || true
+  local n; n=$(cat "$3/count" 2>/dev/null)
+  [[ "$n" =~ ^[0-9]+$ ]] || { echo "run_drc.py wrote no report in $3" >&2; return 1; }
+  echo "$n"
 }
 
 # Magic extraction of the merged GDS + netgen against the block netlist from the cell

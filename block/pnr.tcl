@@ -126,8 +126,8 @@ puts "ROUTE DRC: [detailed_route_num_drvs]"
 foreach ob [[ord::get_db_block] getObstructions] { odb::dbObstruction_destroy $ob }
 write_db $out/fl_block.odb
 write_def $out/fl_block.def
-# the timing netlist leaves out cells without a function (taps, fillers)
-write_verilog -remove_cells {fl_tap fl_fill_1 fl_fill_2} $out/fl_block.v
+# the timing netlist leaves out cells without a function (taps, fillers; from cells/CELLS)
+write_verilog -remove_cells [env BLOCK_PHYS_CELLS] $out/fl_block.v
 # the LVS netlist keeps every cell and the supply connections
 write_verilog -include_pwr_gnd $out/fl_block_pg.v
 define_process_corner -ext_model_index 0 X

@@ -4,15 +4,12 @@
 # Views come from block/block.mk's defaults; FL_LEF, FL_LIB_TYP, FL_LIB_SLOW, FL_SPICE and
 # FL_GDS_DIR in the environment override them.
 set -u
-root="$(cd "$(dirname "$0")/.." && pwd)"
-. "$root/config/kit.sh"          # stops here with "nokit" when there is no kit
+. "$(dirname "$0")/lib.sh"       # stops here with "nokit" when there is no kit
 . "$root/block/lib.sh"
 out="$root/build/tests/block"
 eval "$(make -s -C "$root" --no-print-directory block-env BLOCK_OUT="$out")"
 dmg="$out/damage"
-misses=0
-miss() { echo "MISS: $*"; misses=$((misses + 1)); }
-ok()   { echo "ok: $*"; }
+ok() { echo "ok: $*"; }
 
 # --- 1. the clean block ------------------------------------------------------------------------
 rm -rf "$out"     # nothing of an earlier run may pass for this one
@@ -25,7 +22,7 @@ expect '^worst slack typ: [0-9]+\.[0-9]+ ns'     "STA typ, slack >= 0"  "worst s
 expect '^worst slack slow: [0-9]+\.[0-9]+ ns'    "STA slow, slack >= 0" "worst slack slow"
 expect '^DRC items: 0 '                          "DRC 0"            DRC
 expect '^LVS: match '                            "LVS match"        LVS
-[ -s "$out/fl_block.gds" ] || { echo "no block GDS: damage checks cannot run"; echo "$misses misses"; exit 1; }
+[ -s "$out/fl_block.gds" ] || { miss "no block GDS: damage checks cannot run"; finish; exit 1; }
 rm -rf "$dmg"; mkdir -p "$dmg"
 
 # --- 2. each check catches its damage ----------------------------------------------------------
@@ -75,5 +72,4 @@ fi
 v=$(block_lvs_verdict "$dmg/tm2_open.gds" "$out/fl_block_pg.v" "$dmg/lvs")
 [ "$v" = mismatch ] && ok "LVS catches the opened long nets" || miss "LVS passed opened long nets ($v)"
 
-echo "$misses misses"
-[ "$misses" -eq 0 ]
+finish
