@@ -5,9 +5,9 @@ set -eu
 cell="$1"; build="${2:-$FLBOOST_ROOT/build}"
 mkdir -p "$build/layout"
 # an earlier result must not pass for this run
-rm -f "$build/gds/$cell.gds" "$build/mag/$cell.mag"
+rm -f "$build/gds/$cell.gds" "$build/mag/$cell.mag" "$build/layout/$cell.marks"
 cd "$build/layout"
 FL_CELL="$cell" FL_BUILD="$build" magic -dnull -noconsole -rcfile "$MAGICRC" \
     "$FLBOOST_ROOT/layout/build_cell.tcl" > "$build/layout/$cell.out" 2>&1 </dev/null
 grep -q "^MAGIC_DRC $cell" "$build/layout/$cell.out" || { cat "$build/layout/$cell.out"; exit 1; }
-test -s "$build/gds/$cell.gds"
+test -s "$build/gds/$cell.gds" && test -f "$build/layout/$cell.marks"

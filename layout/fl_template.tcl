@@ -60,6 +60,7 @@ namespace eval fl {
     variable GC   0.11    ;# Cont to gate space
     variable GL   0.13    ;# gate length
     variable PITCH 0.51   ;# finger pitch: Cont + 2 x Cont-to-gate + gate
+    variable MARKS {}     ;# named boxes for the tests' damages (fl::mark)
 }
 
 # Row-local y to cell y. Row 1 is mirrored about the middle rail.
@@ -84,6 +85,7 @@ proc fl::rrect {type row x1 y1 x2 y2} {
 # Start a new cell of the given width in sites.
 proc fl::begin {name sites} {
     set fl::W [expr {$sites * $fl::GRID}]
+    set fl::MARKS {}
     load $name -silent
     box values 0 0 0 0
     select top cell
@@ -271,10 +273,23 @@ proc fl::supply_pins {vdd_index vss_index} {
     fl::pin VSS $vss_index 0 [expr {$fl::H - $hw}] $W [expr {$fl::H + $hw}] inout ground
 }
 
-# Write the cell: Magic database and GDS into the build folder.
+# Name a box of one layer (cell coordinates) that a test damages: an inner node's only
+# connection, a capacitor plate's only contact. The generator that draws a shape knows where it
+# is, so no test keeps coordinates of a layout that a parameter can move. fl::finish writes the
+# marks to build/layout/<cell>.marks, one "name layer x1 y1 x2 y2" line each; a test that cuts
+# a mark must still see its check fail, so a mark that missed its shape shows up there.
+proc fl::mark {name layer x1 y1 x2 y2} {
+    lappend fl::MARKS [list $name $layer [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
+        [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
+}
+
+# Write the cell: Magic database and GDS into the build folder, and its marks.
 proc fl::finish {name builddir} {
     select top cell
-    file mkdir $builddir/mag $builddir/gds
+    file mkdir $builddir/mag $builddir/gds $builddir/layout
+    set f [open $builddir/layout/$name.marks w]
+    foreach m $fl::MARKS { puts $f [join [lmap v $m {expr {[string is double $v] ? [format %.3f $v] : $v}}] " "] }
+    close $f
     # save from inside the folder so the cell keeps its plain name
     set here [pwd]
     cd $builddir/mag

@@ -4,7 +4,7 @@
 LAYOUT_SRC := $(wildcard $(ROOT)/layout/*.tcl) $(ROOT)/layout/build.sh $(ROOT)/config/template.env
 
 define CELL_RULE
-$(BUILD)/gds/$(1).gds $(BUILD)/mag/$(1).mag &: $(wildcard $(ROOT)/cells/$(1)/*.tcl) $(LAYOUT_SRC)
+$(BUILD)/gds/$(1).gds $(BUILD)/mag/$(1).mag $(BUILD)/layout/$(1).marks &: $(wildcard $(ROOT)/cells/$(1)/*.tcl) $(LAYOUT_SRC)
 	$$(call step,layout $(1),$(BUILD)/layout/$(1).log) bash $(ROOT)/layout/build.sh $(1) $(BUILD)
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULE,$(c))))

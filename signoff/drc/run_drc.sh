@@ -6,7 +6,9 @@
 # run_drc.py logs a part that died ("generated an exception") and still merges the other
 # parts into a full database that may hold no item. KLayout at times crashes (signal 11) on
 # leaving a part whose checks have finished; such a run is repeated, at most DRC_TRIES times
-# in all, and a run that never completes is a failure, never a count.
+# in all, and a run that never completes is a failure, never a count. Each part runs
+# DRC_THREADS threads (default 2: with one per core on an 8-core machine KLayout 0.30.8 crashed
+# on leaving every try of the block's run; at 2 it did not, and CI has 2 cores).
 set -eu
 . "$(dirname "$0")/../../config/kit.sh"
 gds="$1"; top="$2"; dir="$3"; parts="${4:-1}"
@@ -17,7 +19,7 @@ complete=0
 for try in $(seq 1 "$tries"); do
   rm -rf "$dir/run"; mkdir -p "$dir/run"
   rc=0
-  "$PYTHON_EXE" "$KIT_DRC" --path="$gds" --topcell="$top" --no_density --run_dir="$dir/run" --mp="$parts" \
+  "$PYTHON_EXE" "$KIT_DRC" --path="$gds" --topcell="$top" --no_density --run_dir="$dir/run" --mp="$parts" --density_thr="${DRC_THREADS:-2}" \
       > "$dir/run_drc.out" 2>&1 || rc=$?
   cp "$dir/run_drc.out" "$dir/run_drc.try$try.out"
   part_db="$dir/run/$(basename "$db")"
