@@ -16,9 +16,17 @@ export PDK_ROOT
 # The cell table (cells/CELLS) is the one source of cell names and kinds.
 CELL_TABLE := $(ROOT)/cells/CELLS
 CELLS    := $(shell awk '!/^#/ && NF {print $$1}' $(CELL_TABLE))
-DRIVERS  := $(shell awk '!/^#/ && $$2=="driver" {print $$1}' $(CELL_TABLE))
-TAPS     := $(shell awk '!/^#/ && $$2=="tap" {print $$1}' $(CELL_TABLE))
-FILLERS  := $(shell awk '!/^#/ && $$2=="filler" {print $$1}' $(CELL_TABLE))
+kind_of   = $(shell awk '!/^#/ && $$2=="$(1)" {print $$1}' $(CELL_TABLE))
+# Drivers: the RC-load drivers (each on a long net in the block, in the first look).
+DRIVERS  := $(call kind_of,driver)
+# Logic cells: a function too (fl_inv_1), but no long line to drive.
+LOGIC    := $(call kind_of,logic)
+# Every cell with a timing arc: extracted, benched on the line, characterised, verified.
+TIMED    := $(DRIVERS) $(LOGIC)
+# Tie cells: a constant output, checked at DC.
+TIES     := $(call kind_of,tie)
+TAPS     := $(call kind_of,tap)
+FILLERS  := $(call kind_of,filler)
 # Cells without a function (taps, fillers): left out of timing netlists.
 PHYSICAL := $(TAPS) $(FILLERS)
 # The corners (config/corners.env); each corner's Liberty file name from config/corners.sh.

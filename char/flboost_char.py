@@ -46,18 +46,33 @@ def cell_list():
 
 
 def logic_table():
-    """Drivers of cells/CELLS: cell -> dict(input, output, function, sense), function and
-    sense derived from the logic column (buf: A, positive_unate; inv: !A, negative_unate)."""
+    """Cells with a timing arc (kind driver or logic) of cells/CELLS: cell -> dict(input, output,
+    function, sense), function and sense derived from the logic column (buf: A, positive_unate;
+    inv: !A, negative_unate)."""
     out = {}
     with open(os.path.join(ROOT, "cells", "CELLS")) as f:
         for line in f:
             w = line.split("#", 1)[0].split()
-            if len(w) < 2 or w[1] != "driver":
+            if len(w) < 2 or w[1] not in ("driver", "logic"):
                 continue
             if len(w) < 5 or w[4] not in ("buf", "inv"):
-                sys.exit("cells/CELLS: driver %s needs input, output and logic buf|inv" % w[0])
+                sys.exit("cells/CELLS: %s %s needs input, output and logic buf|inv" % (w[1], w[0]))
             name, _, pin_in, pin_out, logic = w[:5]
             out[name] = dict(input=pin_in, output=pin_out,
                              function=pin_in if logic == "buf" else "!" + pin_in,
                              sense="positive_unate" if logic == "buf" else "negative_unate")
+    return out
+
+
+def tie_table():
+    """Tie cells of cells/CELLS: cell -> dict(output, function "1" | "0")."""
+    out = {}
+    with open(os.path.join(ROOT, "cells", "CELLS")) as f:
+        for line in f:
+            w = line.split("#", 1)[0].split()
+            if len(w) < 2 or w[1] != "tie":
+                continue
+            if len(w) < 5 or w[4] not in ("hi", "lo"):
+                sys.exit("cells/CELLS: tie %s needs an output and logic hi|lo" % w[0])
+            out[w[0]] = dict(output=w[3], function="1" if w[4] == "hi" else "0")
     return out

@@ -2,7 +2,14 @@
 # make in the root, and a count of misses that the test ends on with `finish`.
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 . "$root/config/kit.sh"
-mk() { make -s -C "$root" ${MAKE_ARGS:-} "$@"; }
+# make runs as many jobs as there are cores: every run has its own folder (DEVELOPERS.md).
+mk() { make -s -C "$root" -j"$(nproc)" ${MAKE_ARGS:-} "$@"; }
 misses=0
 miss() { echo "MISS: $*"; misses=$((misses+1)); }
 finish() { echo "$(basename "$0" .sh): $misses misses"; [ "$misses" -eq 0 ]; }
+# The boxes a cell's layout generator named for the tests (fl::mark, build/layout/<cell>.marks,
+# made with the cell): `mark CELL NAME` prints "LAYER X1 Y1 X2 Y2" and fails when the cell has
+# no such mark; `marks_named CELL PREFIX` prints "NAME LAYER X1 Y1 X2 Y2" of every mark whose
+# name starts with PREFIX.
+mark() { awk -v n="$2" '$1 == n {print $2, $3, $4, $5, $6; f = 1; exit} END {exit !f}' "$root/build/layout/$1.marks" 2>/dev/null; }
+marks_named() { awk -v p="$2" 'index($1, p) == 1' "$root/build/layout/$1.marks" 2>/dev/null; }

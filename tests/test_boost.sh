@@ -4,7 +4,8 @@
 #  1. The line bench of every corner records every boosted node of the extracted cell, each past
 #     its rail by BOOST_MIN_V and within FWD_BIAS_MAX_V (make sim); a copy of the cell table
 #     that gives a node the wrong side must fail the bench.
-#  2. Faults (a box of one layer erased from the layout, the damaged cell extracted):
+#  2. Faults (the box of one of the cell's marks erased from the layout, the damaged cell
+#     extracted):
 #       resim  the damaged cell, re-simulated, leaves the committed typical Liberty's delay table
 #              (char/resim.sh misses at some point: outside 5 % / 2 ps);
 #       droop  over a held state of HOLD_NS (sim/hold_bench.sh, typical corner) the node named
@@ -43,8 +44,9 @@ for cell in $boosted; do
 
   # --- 2. faults -------------------------------------------------------------------------------
   intact_hold=""
-  while read -r _ fault layer x1 y1 x2 y2 expect hold_node; do
+  while read -r _ fault expect hold_node; do
     d="$work/$cell-$fault"; mkdir -p "$d/mag"
+    read -r layer x1 y1 x2 y2 < <(mark "$cell" "$fault") || { miss "$cell has no mark $fault"; continue; }
     (cd "$d/mag" && CELL="$cell" MAG_DIR="$mag_dir" LAYER="$layer" BOX="$x1 $y1 $x2 $y2" OUT_MAG_DIR="$d/mag" \
       magic -dnull -noconsole -rcfile "$MAGICRC" "$root/tests/cases/lvs/cut_box.tcl" > "$d/cut.log" 2>&1 < /dev/null)
     [ -f "$d/mag/$cell.mag" ] || { miss "$cell $fault: could not cut the layout (see $d/cut.log)"; continue; }
@@ -94,6 +96,9 @@ for cell in $boosted; do
       esac
     done
   done < <(awk -v c="$cell" '!/^#/ && $1==c' "$root/tests/cases/boost/faults.txt")
-  grep -q "^$cell " "$root/tests/cases/boost/faults.txt" || miss "$cell has no fault in tests/cases/boost/faults.txt"
+done
+# every cell the fault table names is a bootstrapped driver of cells/CELLS
+for c in $(awk '!/^#/ && NF {print $1}' "$root/tests/cases/boost/faults.txt"); do
+  case " $boosted " in *" $c "*) ;; *) miss "tests/cases/boost/faults.txt names $c, no bootstrapped driver of cells/CELLS" ;; esac
 done
 finish

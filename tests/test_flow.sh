@@ -72,7 +72,8 @@ if PATH="$work/killbin:$PATH" bash "$root/signoff/drc/run_drc.sh" "$gds1" "$top1
 else echo "ok: a DRC run in two parts, one killed, fails ($(tail -n 1 "$work/drc_mp2.log"))"; fi
 
 # --- 3. a new driver that fails DRC ------------------------------------------------------------
-read -r x1 y1 x2 y2 < <(awk -v c="$driver" '!/^#/ && $1==c {print $2, $3, $4, $5}' "$root/tests/cases/drc/spacing_cuts.txt")
+# the first driver's mark m1_gap: a Metal1 box that leaves 0.175 um to another net (M1.b 0.18)
+read -r _ x1 y1 x2 y2 < <(mark "$driver" m1_gap) || miss "$driver has no mark m1_gap"
 add_driver fl_bufrc_bad_4 "fl::m1 $x1 $y1 $x2 $y2"
 # serial, as a person runs it: the cheap checks come first and the run stops at the miss
 if cmake all > "$work/bad.log" 2>&1; then miss "a driver with a Metal1 spacing cut passed make all"

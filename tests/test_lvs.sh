@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
 # LVS sign-off (signoff/lvs): every cell matches its schematic, and damaged copies of every
-# driver fail: a schematic with two pins swapped, one with a device's gate moved to another
-# net, one with a device width doubled; a layout with the input's gate contact removed, one
-# with the inner node cut and, for a bootstrapped cell, one per boost capacitor plate with
-# its only contact removed (tests/cases/lvs/plate_cuts.txt).
+# cell with a function (drivers, logic cells, ties) fail: a schematic with two pins swapped,
+# one with a device's gate moved to another net, one with a device width doubled; a layout with
+# the input's gate contact removed, one with the inner node cut (the generator's mark
+# inner_cut) and, for a bootstrapped cell, one per boost capacitor plate with its only contact
+# removed (its marks cap_*). Marks: fl::mark, build/layout/<cell>.marks.
 # MAKE_ARGS (optional) points make at other cells, e.g. a stand-in while layouts are drawn.
 set -u
 . "$(dirname "$0")/lib.sh"
@@ -14,8 +15,8 @@ mk lvs || miss "make lvs failed on the cells as drawn"
 mag_dir="$(mk print-MAG_DIR)"; sch_dir="$(mk print-SCH_DIR)"; build="$(mk print-BUILD)"
 . "$root/char/cell_logic.sh"
 work="$build/tests/lvs"; rm -rf "$work"; mkdir -p "$work"
-drivers="$(mk print-DRIVERS)"
-[ -n "$drivers" ] || { echo "MISS: no driver cell"; exit 1; }
+drivers="$(mk print-TIMED) $(mk print-TIES)"
+[ -n "$(mk print-DRIVERS)" ] || { echo "MISS: no driver cell"; exit 1; }
 
 # A damaged copy must end in "mismatch" and a non-zero exit.
 expect_fail() {  # name mag_dir schematic
@@ -27,7 +28,7 @@ expect_fail() {  # name mag_dir schematic
     echo "caught: $1 ($(head -n 1 "$work/$1/reasons"))"
   fi
 }
-# Layout damage: erase LAYER in BOX of the driver (tests/cases/lvs/*.txt rows), then LVS.
+# Layout damage: erase LAYER in BOX of the cell (one of its marks), then LVS.
 cut_layout() {  # name layer x1 y1 x2 y2
   mkdir -p "$work/mag_$1"
   (cd "$work/mag_$1" && CELL="$driver" MAG_DIR="$mag_dir" LAYER="$2" BOX="$3 $4 $5 $6" \
@@ -38,17 +39,20 @@ cut_layout() {  # name layer x1 y1 x2 y2
 }
 
 for driver in $drivers; do
-  cell_logic "$driver" || in_pin=""
+  cell_logic "$driver" 2>/dev/null || tie_logic "$driver" || out_pin=""
   sch="$sch_dir/$driver/$driver.spice"
-  [ -n "$in_pin" ] && [ -f "$sch" ] || { miss "$driver: no pins / schematic"; continue; }
+  [ -n "$out_pin" ] && [ -f "$sch" ] || { miss "$driver: no pins / schematic"; continue; }
+  # a tie has no input: its output is swapped with the supply, and its inner node's gate moved
+  a_pin="$in_pin"; [ "$kind" = tie ] && a_pin=VDD
 
   # 2. Input and output pins swapped in the .subckt line (netgen alone would pass this).
-  awk -v c="$driver" -v a="$in_pin" -v b="$out_pin" 'tolower($1)==".subckt" && $2==c {
+  awk -v c="$driver" -v a="$a_pin" -v b="$out_pin" 'tolower($1)==".subckt" && $2==c {
        for (i=3;i<=NF;i++) { if ($i==a) $i=b; else if ($i==b) $i=a } } {print}' "$sch" > "$work/${driver}_pins_swapped.spice"
   expect_fail "${driver}_pins_swapped" "$mag_dir" "$work/${driver}_pins_swapped.spice"
 
-  # 3. The gate of the first device on the input moved to the output.
-  awk -v a="$in_pin" -v b="$out_pin" '!done && /^[xX]/ && $3==a {$3=b; done=1} {print}' "$sch" > "$work/${driver}_gate_moved.spice"
+  # 3. The gate of the first device on the input moved to the output (a tie: the first device's).
+  awk -v a="$in_pin" -v b="$out_pin" -v t="$kind" '!done && /^[xX]/ && ($3==a || t=="tie") && $3!=b {$3=b; done=1} {print}' \
+    "$sch" > "$work/${driver}_gate_moved.spice"
   expect_fail "${driver}_gate_moved" "$mag_dir" "$work/${driver}_gate_moved.spice"
 
   # 4. The first device twice as wide.
@@ -57,6 +61,7 @@ for driver in $drivers; do
   expect_fail "${driver}_w_doubled" "$mag_dir" "$work/${driver}_w_doubled.spice"
 
   # 5. Layout: the gate contact of the input removed (the input's only contact to its poly).
+  if [ "$kind" != tie ]; then
   mkdir -p "$work/mag_${driver}_cut"
   (cd "$work/mag_${driver}_cut" && CELL="$driver" MAG_DIR="$mag_dir" NODE="$in_pin" OUT_MAG_DIR="$work/mag_${driver}_cut" \
     magic -dnull -noconsole -rcfile "$MAGICRC" "$root/tests/cases/lvs/cut_contact.tcl" > "$work/${driver}_cut_contact.log" 2>&1 < /dev/null)
@@ -65,19 +70,17 @@ for driver in $drivers; do
   else
     miss "could not remove the input contact of $driver (see $work/${driver}_cut_contact.log)"
   fi
+  fi
 
-  # 6. Layout: the inner node cut (inner_cuts.txt, every driver has a row), and for a
-  #    bootstrapped cell the only contact of each boost capacitor plate (plate_cuts.txt).
+  # 6. Layout: the inner node cut (every such cell's mark inner_cut), and for a bootstrapped
+  #    cell the only contact of each boost capacitor plate (its marks cap_*).
+  if m=$(mark "$driver" inner_cut); then cut_layout "${driver}_inner_node_cut" $m
+  else miss "$driver has no mark inner_cut (build/layout/$driver.marks)"; fi
   n=0
-  while read -r _ layer x1 y1 x2 y2; do
-    cut_layout "${driver}_inner_node_cut" "$layer" "$x1" "$y1" "$x2" "$y2"; n=$((n+1))
-  done < <(awk -v c="$driver" '!/^#/ && $1==c' "$root/tests/cases/lvs/inner_cuts.txt")
-  [ "$n" -gt 0 ] || miss "no inner-node cut for $driver in tests/cases/lvs/inner_cuts.txt"
-  n=0
-  while read -r _ name layer x1 y1 x2 y2; do
+  while read -r name layer x1 y1 x2 y2; do
     cut_layout "${driver}_$name" "$layer" "$x1" "$y1" "$x2" "$y2"; n=$((n+1))
-  done < <(awk -v c="$driver" '!/^#/ && $1==c' "$root/tests/cases/lvs/plate_cuts.txt")
-  [ "$boost" = - ] || [ "$n" -gt 0 ] || miss "bootstrapped $driver has no plate cut in tests/cases/lvs/plate_cuts.txt"
+  done < <(marks_named "$driver" cap_)
+  [ "${boost:--}" = - ] || [ "$n" -ge 3 ] || miss "bootstrapped $driver has $n cap_* marks (a top contact per cap and the bottom plate's)"
 done
 
 finish

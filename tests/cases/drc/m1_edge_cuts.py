@@ -1,7 +1,7 @@
-"""DRC edge damage (tests/test_drc.sh): add the Metal1 boxes of spacing_edges.txt for one cell
+"""DRC edge damage (tests/test_drc.sh): add the Metal1 boxes of an edge table (tests/test_drc.sh writes it from the cells' marks m1_gap, m1_gap_ok) for one cell
 and check that each leaves the gap its row states (so a moved layout cannot make the case
 silently miss its edge).
-    $PYTHON_EXE m1_edge_cuts.py <in.gds> <out.gds> <cell> <spacing_edges.txt>
+    $PYTHON_EXE m1_edge_cuts.py <in.gds> <out.gds> <cell> <edges.txt>
 Prints one line per box with the measured gap; exits 1 if a box has no row or a gap is off."""
 import sys
 
