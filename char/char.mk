@@ -27,11 +27,20 @@ $(CHAR_BUILD)/$(1)/$(2).raw: $(call CHAR_NETLIST,$(2)) $(BUILD)/rows/$(2) $(CHAR
 	@mkdir -p $$(@D)
 	$$(call step,characterise $(2) at $(1),$(CHAR_BUILD)/$(1)/$(2).log) bash $(ROOT)/char/char_cell.sh $(2) $(1) $$< $$@
 endef
-$(foreach c,$(CORNERS),$(foreach d,$(DRIVERS),$(eval $(call CHAR_RAW_RULE,$(c),$(d)))))
+$(foreach c,$(CORNERS),$(foreach d,$(TIMED),$(eval $(call CHAR_RAW_RULE,$(c),$(d)))))
+
+# A tie cell at one corner: its DC levels and static power from the tie bench (sim/tie_bench.sh)
+# on the characterised netlist; the Liberty takes its leakage.
+define CHAR_TIE_RULE
+$(CHAR_BUILD)/$(1)/$(2).raw: $(call CHAR_NETLIST,$(2)) $(BUILD)/rows/$(2) $(TIE_SRC)
+	@mkdir -p $$(@D)
+	$$(call step,characterise $(2) at $(1),$(CHAR_BUILD)/$(1)/$(2).log) bash $(ROOT)/sim/tie_bench.sh $(2) $(1) $$< $$@
+endef
+$(foreach c,$(CORNERS),$(foreach d,$(TIES),$(eval $(call CHAR_TIE_RULE,$(c),$(d)))))
 
 # One Liberty file per corner from its raw files, the cell list and the regenerated LEF (areas).
 define CHAR_LIB_RULE
-$(VIEWS)/lib/$(LIBNAME_$(1)): $(foreach d,$(DRIVERS),$(CHAR_BUILD)/$(1)/$(d).raw) \
+$(VIEWS)/lib/$(LIBNAME_$(1)): $(foreach d,$(TIMED) $(TIES),$(CHAR_BUILD)/$(1)/$(d).raw) \
     $(CHAR_LEF) $(CHAR_PYSRC) $(BUILD)/cells.list | $(CHAR_PY)
 	@mkdir -p $$(@D)
 	$$(call step,Liberty $(LIBNAME_$(1)),$(CHAR_BUILD)/$(1).lib.log) $(CHAR_PY) $(ROOT)/char/make_lib.py $(1) $(CHAR_BUILD)/$(1) $(CHAR_LEF) $$@.tmp
@@ -61,4 +70,4 @@ resim-$(1)-$(2): $(call CHAR_NETLIST,$(2)) | $(CHAR_PY)
 	@tail -n 1 $(CHAR_BUILD)/resim-$(1)-$(2).txt
 resim: resim-$(1)-$(2)
 endef
-$(foreach c,$(CORNERS),$(foreach d,$(DRIVERS),$(eval $(call CHAR_RESIM_RULE,$(c),$(d)))))
+$(foreach c,$(CORNERS),$(foreach d,$(TIMED),$(eval $(call CHAR_RESIM_RULE,$(c),$(d)))))

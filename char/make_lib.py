@@ -9,12 +9,13 @@ Conventions (stated in the header of the file written):
   0.5*C*VDD^2 per output toggle as switching power, so a full cycle sums to the supply energy;
 - input capacitance = input charge of a full input edge / VDD, the largest over the table;
 - leakage per input state from a DC operating point; cell_leakage_power is their mean.
+Tie cells get their output's constant function and the leakage of the tie bench (DC).
 Physical cells (tap, filler) get area, pg_pins and dont_use/dont_touch only.
 """
 import os
 import sys
 
-from flboost_char import cell_list, corner, logic_table
+from flboost_char import cell_list, corner, logic_table, tie_table
 
 
 def fmt(v):
@@ -126,6 +127,35 @@ def driver_cell(cell, logic, c, leak, pts, area):
     return L
 
 
+def read_tie(path):
+    """The tie bench's key-value file (sim/tie_bench.sh): its static power, W."""
+    vals = {}
+    with open(path) as f:
+        for line in f:
+            w = line.split()
+            if len(w) >= 2:
+                vals[w[0]] = w[1]
+    if vals.get("verdict") != "pass" or "leak_W" not in vals:
+        sys.exit("make_lib: %s: no passing tie bench" % path)
+    return float(vals["leak_W"])
+
+
+def tie_cell(cell, tie, c, leak, area):
+    """A tie cell: its output's constant function, no timing; leakage from the tie bench."""
+    return ["  cell (%s) {" % cell,
+            "    area : %s;" % fmt(area),
+            "    cell_leakage_power : %s;" % fmt(leak * 1e12),
+            "    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
+            "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }",
+            "    pin (%s) {" % tie["output"],
+            "      direction : output;",
+            "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+            '      function : "%s";' % tie["function"],
+            "      max_capacitance : %s;" % fmt(c["max_capacitance"]),
+            "    }",
+            "  }"]
+
+
 def physical_cell(cell, kind, area):
     L = ["  cell (%s) {" % cell,
          "    area : %s;" % fmt(area),
@@ -148,6 +178,7 @@ def main():
         sys.exit("make_lib: %s limits %g ns / %g pF past the table axes (%g ns, %g pF)"
                  % (cname, c["max_transition"], c["max_capacitance"], c["slews"][-1], c["loads"][-1]))
     logic = logic_table()
+    ties = tie_table()
     areas = lef_areas(lef)
     # The library is named after its file (config/corners.sh makes the name; make may write
     # to <name>.lib.tmp first); the operating conditions drop the flboost_ prefix.
@@ -213,11 +244,13 @@ def main():
     for cell, kind in cell_list():
         if cell not in areas:
             sys.exit("make_lib: %s not in %s" % (cell, lef))
-        if kind == "driver":
+        if kind in ("driver", "logic"):
             if cell not in logic:
-                sys.exit("make_lib: driver %s has no input/output/logic in cells/CELLS" % cell)
+                sys.exit("make_lib: %s %s has no input/output/logic in cells/CELLS" % (kind, cell))
             leak, pts = read_raw(os.path.join(raw_dir, cell + ".raw"), len(c["slews"]), len(c["loads"]))
             L += driver_cell(cell, logic[cell], c, leak, pts, areas[cell])
+        elif kind == "tie":
+            L += tie_cell(cell, ties[cell], c, read_tie(os.path.join(raw_dir, cell + ".raw")), areas[cell])
         elif kind in ("tap", "filler"):
             L += physical_cell(cell, kind, areas[cell])
         else:

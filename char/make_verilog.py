@@ -5,7 +5,7 @@
 One module per cell, in the Liberty file's order. Drivers: the pin function as a gate, and a
 specify path whose (rise, fall) delays are the Liberty cell_rise / cell_fall at the index point
 SPECIFY_SLEW_INDEX x SPECIFY_LOAD_INDEX of char/char.env (mid slew, 2 mm TopMetal2 load).
-Physical cells (no signal pins) are empty modules. Supply ports only with USE_POWER_PINS.
+Tie cells assign their constant. Physical cells (no signal pins) are empty modules. Supply ports only with USE_POWER_PINS.
 """
 import re
 import sys
@@ -51,6 +51,10 @@ def main():
             x = unq(p.args[0])
             fn = unq(p["function"]).replace(" ", "")
             L.append("  output %s;" % x)
+            if fn in ("0", "1"):
+                # a tie: its constant, no timing
+                L.append("  assign %s = 1'b%s;" % (x, fn))
+                continue
             if re.fullmatch(r"\w+", fn):
                 L.append("  buf (%s, %s);" % (x, fn))
             elif re.fullmatch(r"!\w+", fn):

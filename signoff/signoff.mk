@@ -5,7 +5,7 @@ MAG_DIR   ?= $(BUILD)/mag
 GDS_DIR   ?= $(BUILD)/gds
 SCH_DIR   ?= $(ROOT)/cells
 LVS_CELLS ?= $(CELLS)
-EXT_CELLS ?= $(DRIVERS)
+EXT_CELLS ?= $(TIMED) $(TIES)
 XOR_CELLS ?= $(CELLS)
 
 LVS_SRC := $(ROOT)/signoff/lvs/run_lvs.sh $(ROOT)/signoff/lvs/extract_lvs.tcl $(ROOT)/sim/subckt.sh

@@ -1,12 +1,14 @@
-# Line benches: each driver cell, extracted (signoff/extract), drives the RC line of
-# config/line.env at every corner of config/corners.env.
-# Results: build/sim/<cell>_<corner>.txt (delays, energy, far-end levels, verdict); a result
-# file exists only when its bench passed (line_bench.sh exits 1 otherwise).
-SIM_CELLS   ?= $(EXT_CELLS)
+# Line benches: each cell with a timing arc, extracted (signoff/extract), drives the RC line of
+# config/line.env at every corner of config/corners.env; each tie cell, extracted, is checked
+# at DC (sim/tie_bench.sh).
+# Results: build/sim/<cell>_<corner>.txt (delays, energy, far-end levels, or the tie's levels;
+# verdict); a result file exists only when its bench passed (the benches exit 1 otherwise).
+SIM_CELLS   ?= $(TIMED)
+SIM_TIES    ?= $(TIES)
 SIM_SRC := $(ROOT)/sim/line_bench.sh $(ROOT)/sim/line_verdict.sh $(ROOT)/sim/rcline.tcl $(ROOT)/sim/spiceinit.sh $(ROOT)/sim/subckt.sh \
            $(ROOT)/char/cell_logic.sh $(ROOT)/sim/limits.env $(ROOT)/config/line.env \
            $(ROOT)/config/corners.env $(ROOT)/config/corners.sh $(ROOT)/config/rc.tcl
-SIM_OUT := $(foreach c,$(SIM_CELLS),$(foreach k,$(CORNERS),$(BUILD)/sim/$(c)_$(k).txt))
+SIM_OUT := $(foreach c,$(SIM_CELLS) $(SIM_TIES),$(foreach k,$(CORNERS),$(BUILD)/sim/$(c)_$(k).txt))
 
 .PHONY: sim rcline
 
@@ -15,6 +17,14 @@ $(BUILD)/sim/$(1)_$(2).txt: $(BUILD)/extract/$(1)/$(1).rc.spice $(BUILD)/rows/$(
 	$$(call step,line bench $(1) at $(2),$(BUILD)/sim/$(1)_$(2).log) bash $(ROOT)/sim/line_bench.sh $(1) $(2) $$< $$@
 endef
 $(foreach c,$(SIM_CELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k)))))
+
+TIE_SRC := $(ROOT)/sim/tie_bench.sh $(ROOT)/sim/tie_verdict.sh $(ROOT)/sim/spiceinit.sh $(ROOT)/sim/subckt.sh \
+           $(ROOT)/char/cell_logic.sh $(ROOT)/sim/limits.env $(ROOT)/config/corners.env $(ROOT)/config/corners.sh
+define TIE_RULE
+$(BUILD)/sim/$(1)_$(2).txt: $(BUILD)/extract/$(1)/$(1).rc.spice $(BUILD)/rows/$(1) $(TIE_SRC)
+	$$(call step,tie bench $(1) at $(2),$(BUILD)/sim/$(1)_$(2).log) bash $(ROOT)/sim/tie_bench.sh $(1) $(2) $$< $$@
+endef
+$(foreach c,$(SIM_TIES),$(foreach k,$(CORNERS),$(eval $(call TIE_RULE,$(c),$(k)))))
 
 sim: $(SIM_OUT)
 	@grep -H '^verdict' $(SIM_OUT)

@@ -51,7 +51,7 @@ done < <(awk -v s="$SLOW_TEMP" -v lo="$TEMP_MIN" -v hi="$TEMP_MAX" 'BEGIN {
       print line } }')
 
 # 2. The real benches at SLOW_MODEL / SLOW_VDD, at each temperature.
-for cell in $(mk print-DRIVERS); do
+for cell in $(mk print-TIMED); do
   args=()
   for T in "${temps[@]}"; do
     out="$work/${cell}_T$T.txt"

@@ -7,7 +7,9 @@
 # logic in cells/CELLS. The bench's judgement (sim/line_verdict.sh) is fed values just past
 # and just inside each limit of sim/limits.env at every corner: the far-end swing (SWING_TOL
 # at each rail, buf and inv), the logic level (VDD/2, each input state), positive delays, and
-# a boosted node of each side at BOOST_MIN_V and at FWD_BIAS_MAX_V.
+# a boosted node of each side at BOOST_MIN_V and at FWD_BIAS_MAX_V. Tie cells: extracted with
+# parasitics and checked at DC (sim/tie_bench.sh, part of make sim); its judgement
+# (sim/tie_verdict.sh) is fed levels 0.1 mV past and inside TIE_TOL of each rail.
 # MAKE_ARGS (optional) points make at other cells, e.g. a stand-in while layouts are drawn.
 set -u
 . "$(dirname "$0")/lib.sh"
@@ -24,7 +26,7 @@ drivers="$(mk print-SIM_CELLS)"
 # 2. Every extracted netlist carries parasitics of both kinds (a copy without its R, or its
 #    C, elements must fail).
 parasitics_ok() { grep -q '^R' "$1" || { echo "no resistor in $1"; return 1; }; grep -q '^C' "$1" || { echo "no capacitor in $1"; return 1; }; }
-for driver in $drivers; do
+for driver in $drivers $(mk print-SIM_TIES); do
   net="$build/extract/$driver/$driver.rc.spice"
   [ -s "$net" ] || { miss "no extracted netlist $net"; continue; }
   r=$(parasitics_ok "$net") || miss "$r"
@@ -113,6 +115,15 @@ verdict_case() {  # NAME EXPECT FUNC VDD KEY VALUE  (KEY "boost:NODE" for a boos
   if [ "$got" = "$2" ]; then echo "ok: verdict $1: $got $(head -n 1 "$work/verdict_$1.out")"
   else miss "verdict $1 should $2, did $got: $(tr '\n' ' ' < "$work/verdict_$1.out")"; fi
 }
+tie_case() {  # NAME EXPECT LOGIC VDD KEY VALUE  (VALUE "-" drops KEY); the other level at the rail
+  local got rail
+  rail=$([ "$3" = hi ] && echo "$4" || echo 0)
+  { echo "logic $3"; echo "vdd_V $4"; echo "v_out_V $rail"; echo "v_out_loaded_V $rail"; } |
+    awk -v k="$5" -v v="$6" '$1 == k {if (v == "-") next; $2 = v} {print}' > "$work/tie_$1.txt"
+  if bash "$root/sim/tie_verdict.sh" < "$work/tie_$1.txt" > "$work/tie_$1.out"; then got=pass; else got=fail; fi
+  if [ "$got" = "$2" ]; then echo "ok: tie verdict $1: $got $(head -n 1 "$work/tie_$1.out")"
+  else miss "tie verdict $1 should $2, did $got: $(tr '\n' ' ' < "$work/tie_$1.out")"; fi
+}
 for k in $(corner_list); do
   corner "$k" || { miss "no corner $k"; continue; }
   V=$c_vdd
@@ -141,6 +152,18 @@ for k in $(corner_list); do
   verdict_case "${k}_boost_pos_min_inside" pass buf "$V" boost:vpos "$(x "$V+$BOOST_MIN_V+$e")"
   verdict_case "${k}_boost_pos_fwd_past"   fail buf "$V" boost:vpos "$(x "$V+$FWD_BIAS_MAX_V+$e")"
   verdict_case "${k}_boost_pos_fwd_inside" pass buf "$V" boost:vpos "$(x "$V+$FWD_BIAS_MAX_V-$e")"
+  # ties: each level within TIE_TOL * VDD of the tie's rail
+  for t in hi lo; do
+    rail=$([ $t = hi ] && echo "$V" || echo 0); dir=$([ $t = hi ] && echo -1 || echo 1)
+    for lv in v_out_V v_out_loaded_V; do
+      for c in "past 1" "inside -1"; do
+        set -- $c
+        tie_case "${k}_tie_${t}_${lv}_$1" "$([ $1 = past ] && echo fail || echo pass)" $t "$V" $lv \
+          "$(x "$rail + $dir*($TIE_TOL*$V + $2*$e)")"
+      done
+    done
+  done
+  tie_case "${k}_tie_value_missing" fail hi "$V" v_out_loaded_V -
 done
 
 finish

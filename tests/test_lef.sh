@@ -44,7 +44,7 @@ rect_past() {  # CELL PIN: the pin's first RECT 1 nm wider, past its metal
 # The miss each kind of case must give.
 declare -A why=([pin]="/" [size]="LEF SIZE" [pins]="layout pins" [metal]="is not on the pin's Metal1")
 
-for driver in $(mk print-DRIVERS); do
+for driver in $(mk print-TIMED); do
   cell_logic "$driver" || { miss "no pins of $driver in cells/CELLS"; continue; }
   if ! lefcheck "$lef" "$driver" > "$work/committed_$driver.log" 2>&1; then
     miss "cases of $driver skipped: its committed macro fails ($(grep -m1 MISS "$work/committed_$driver.log"))"; continue

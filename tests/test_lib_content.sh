@@ -89,12 +89,19 @@ check() {  # $1 lib  $2 vdd  $3 temp ; prints misses, returns their count
     for w in 'area :' 'pg_pin (VDD)' 'pg_pin (VSS)'; do
       grep -qF "$w" <<<"$body" || { echo "  $cell: no $w"; miss=$((miss+1)); }
     done
-    if [ "$(awk -v c="$cell" '$1==c {print $2}' "$root/cells/CELLS")" = driver ]; then
-      for w in cell_rise cell_fall rise_transition fall_transition rise_power fall_power \
-               rise_capacitance fall_capacitance 'leakage_power ()' 'timing_sense'; do
-        grep -qF "$w" <<<"$body" || { echo "  $cell: no $w"; miss=$((miss+1)); }
-      done
-    fi
+    case "$(awk -v c="$cell" '$1==c {print $2}' "$root/cells/CELLS")" in
+      driver|logic)
+        for w in cell_rise cell_fall rise_transition fall_transition rise_power fall_power \
+                 rise_capacitance fall_capacitance 'leakage_power ()' 'timing_sense'; do
+          grep -qF "$w" <<<"$body" || { echo "  $cell: no $w"; miss=$((miss+1)); }
+        done ;;
+      tie)
+        # its output's constant (cells/CELLS logic hi | lo) and its leakage
+        want=$(awk -v c="$cell" '$1==c {print ($5 == "hi") ? 1 : 0}' "$root/cells/CELLS")
+        for w in "function : \"$want\";" 'cell_leakage_power'; do
+          grep -qF "$w" <<<"$body" || { echo "  $cell: no $w"; miss=$((miss+1)); }
+        done ;;
+    esac
   done
   rm -f "$facts"
   return $miss

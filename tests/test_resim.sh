@@ -23,7 +23,7 @@ judge() {
   if [ "$got" != "$2" ]; then echo "FAIL: $1 should $2, did $got:"; grep -v '^ok' "$out/$1.txt" | head -5; fail=1
   else echo "ok: $1: $got $(grep -m1 '^MISS' "$out/$1.txt")"; fi
 }
-for driver in $(awk '!/^#/ && $2=="driver" {print $1}' "$root/cells/CELLS"); do
+for driver in $(awk '!/^#/ && ($2=="driver" || $2=="logic") {print $1}' "$root/cells/CELLS"); do
   sim="$root/build/resim/typ/$driver.sim.txt"
   [ -s "$sim" ] || { echo "FAIL: make resim kept no simulation of $driver ($sim)"; fail=1; continue; }
   # the edge cases say something only where the committed tables pass
@@ -51,7 +51,7 @@ for driver in $(awk '!/^#/ && $2=="driver" {print $1}' "$root/cells/CELLS"); do
   done
 done
 # A kept simulation is not reused for another cell.
-set -- $(awk '!/^#/ && $2=="driver" {print $1}' "$root/cells/CELLS")
+set -- $(awk '!/^#/ && ($2=="driver" || $2=="logic") {print $1}' "$root/cells/CELLS")
 if [ $# -ge 2 ]; then
   RESIM_SIM="$root/build/resim/typ/$1.sim.txt" bash "$root/char/resim.sh" "$2" "$lib" typ > "$out/other_cell.txt" 2>&1
   [ $? -eq 2 ] && echo "ok: a simulation of $1 is refused for $2" || { echo "FAIL: the simulation of $1 was used for $2"; fail=1; }

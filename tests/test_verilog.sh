@@ -21,7 +21,7 @@ for def in "" "-DUSE_POWER_PINS"; do
 done
 # Every driver needs its pins and logic in cells/CELLS before the testbench is written.
 . "$root/char/cell_logic.sh"
-drivers=$(awk '!/^#/ && $2=="driver" {print $1}' "$root/cells/CELLS")
+drivers=$(awk '!/^#/ && ($2=="driver" || $2=="logic") {print $1}' "$root/cells/CELLS")
 [ -n "$drivers" ] || { echo "FAIL: no driver in cells/CELLS"; exit 1; }
 for cell in $drivers; do cell_logic "$cell" || { echo "FAIL: $cell"; exit 1; }; done
 # Testbench: per driver, raise then lower the input; check the output value and its time.

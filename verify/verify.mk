@@ -12,7 +12,7 @@ VERIFY_SRC := $(addprefix $(ROOT)/verify/,bench_verify.sp.in measure.sh verify.e
               sim/spiceinit.sh sim/subckt.sh)
 # the last corner (the slow one) first: its runs are the longest, so -j2 ends sooner
 verify_reverse = $(if $(1),$(call verify_reverse,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
-VERIFY_MEAS := $(foreach c,$(call verify_reverse,$(CORNERS)),$(foreach d,$(DRIVERS),$(VERIFY_BUILD)/meas/$(c)/$(d).meas))
+VERIFY_MEAS := $(foreach c,$(call verify_reverse,$(CORNERS)),$(foreach d,$(TIMED),$(VERIFY_BUILD)/meas/$(c)/$(d).meas))
 
 .PHONY: verify verify-measure
 
@@ -21,12 +21,12 @@ $(VERIFY_BUILD)/meas/$(1)/$(2).meas: $(BUILD)/extract/$(2)/$(2).rc.spice $(BUILD
 	@mkdir -p $$(@D)
 	$$(call step,verify: measure $(2) at $(1),$(VERIFY_BUILD)/meas/$(1)/$(2).log) bash $(ROOT)/verify/measure.sh $(2) $(1) $$@ "" $$<
 endef
-$(foreach c,$(CORNERS),$(foreach d,$(DRIVERS),$(eval $(call VERIFY_MEAS_RULE,$(c),$(d)))))
+$(foreach c,$(CORNERS),$(foreach d,$(TIMED),$(eval $(call VERIFY_MEAS_RULE,$(c),$(d)))))
 
 verify-measure: $(VERIFY_MEAS)
 
 verify: verify-measure
-	@fail=0; for c in $(CORNERS); do for d in $(DRIVERS); do \
+	@fail=0; for c in $(CORNERS); do for d in $(TIMED); do \
 	  bash $(ROOT)/verify/check.sh $$d $$c $(VERIFY_BUILD)/meas/$$c/$$d.meas $(ROOT)/views/lib/$$(bash $(ROOT)/config/corners.sh lib $$c) \
 	    > $(VERIFY_BUILD)/check-$$c-$$d.txt || { grep -E '^MISS' $(VERIFY_BUILD)/check-$$c-$$d.txt; fail=1; }; \
 	  tail -n 1 $(VERIFY_BUILD)/check-$$c-$$d.txt; done; done; exit $$fail
