@@ -15,11 +15,13 @@ proc template {key} {
 
 # The plan that block/make_block.sh wrote from cells/CELLS, into the array plan:
 #   plan(double_rows)  plan(tap)  plan(fillers)  plan(pin,NAME) = west|east
+#   plan(pins) = the pin names in the plan's order
 #   plan(stages) = list of {K INST CELL END ROW IN_NET OUT_NET}
+#   plan(gates) = list of {K INST CELL IN_NET OUT_NET}   plan(ties) = list of {INST CELL NET}
 proc read_plan {file} {
   global plan
   array unset plan
-  array set plan {stages {} fillers {} tap {}}
+  array set plan {stages {} fillers {} tap {} pins {} gates {} ties {}}
   set fh [open $file]
   set text [read $fh]
   close $fh
@@ -29,8 +31,10 @@ proc read_plan {file} {
       double_rows { set plan(double_rows) [lindex $w 1] }
       tap         { set plan(tap) [lindex $w 1] }
       filler      { lappend plan(fillers) [lindex $w 1] }
-      pin         { set plan(pin,[lindex $w 1]) [lindex $w 2] }
+      pin         { set plan(pin,[lindex $w 1]) [lindex $w 2]; lappend plan(pins) [lindex $w 1] }
       stage       { lappend plan(stages) [lrange $w 1 end] }
+      gate        { lappend plan(gates) [lrange $w 1 end] }
+      tie         { lappend plan(ties) [lrange $w 1 end] }
     }
   }
   if {![info exists plan(double_rows)] || $plan(tap) eq {} || $plan(fillers) eq {} || $plan(stages) eq {}} {

@@ -5,7 +5,8 @@
 #   fl_block.sdc     the constraints (the clock period grows with the number of stages)
 #   fl_block.plan    what pnr.tcl places and run.sh checks, one fact a line:
 #                      double_rows N | tap CELL | filler CELL | pin NAME west|east |
-#                      stage K INST CELL west|east ROW IN_NET OUT_NET
+#                      stage K INST CELL west|east ROW IN_NET OUT_NET |
+#                      gate K INST CELL IN_NET OUT_NET | tie INST CELL NET
 # Usage: make_block.sh CELL_TABLE OUT_DIR   (knobs BLOCK_MIN_STAGES, BLOCK_MIN_DOUBLE_ROWS from
 # the environment, set by block/block.mk; the constraints' values, SDC_*, from the spec,
 # config/corners.env, or the copy FLBOOST_SPEC names)
@@ -21,6 +22,10 @@
 # still gives a few long nets. The output pin sits on the edge opposite the last stage, so its
 # net crosses the die as well. Taps and fillers are placed by pnr.tcl: the one cell of kind
 # tap, and every cell of kind filler (each at least once).
+# The cells that drive no long line take their places at the west end, by the input pin: the
+# logic cells (kind logic) one after another between the input pin and the first stage (an
+# inverter there flips the chain's sense, which STA follows), and each tie cell (kind tie) on
+# an output port of its own, tie_<cell>, on the west edge.
 set -euo pipefail
 table="$1"; out="$2"
 : "${BLOCK_MIN_STAGES:?}" "${BLOCK_MIN_DOUBLE_ROWS:?}"
@@ -50,9 +55,19 @@ $2 == "driver" {
   if ($5 != "buf" && $5 != "inv") fail("driver " $1 ": logic \"" $5 "\" is neither buf nor inv")
   nd++; drv[nd] = $1; pin_in[nd] = $3; pin_out[nd] = $4; logic[nd] = $5; next
 }
+$2 == "logic" {
+  if (NF < 5 || $3 == "-" || $4 == "-") fail("logic cell " $1 " has no input/output pin")
+  if ($5 != "buf" && $5 != "inv") fail("logic cell " $1 ": logic \"" $5 "\" is neither buf nor inv")
+  ng++; gate[ng] = $1; gin[ng] = $3; gout[ng] = $4; next
+}
+$2 == "tie" {
+  if (NF < 5 || $4 == "-") fail("tie " $1 " has no output pin")
+  if ($5 != "hi" && $5 != "lo") fail("tie " $1 ": logic \"" $5 "\" is neither hi nor lo")
+  ntie++; tiec[ntie] = $1; tout[ntie] = $4; next
+}
 $2 == "tap"    { nt++; tap = $1; next }
 $2 == "filler" { nf++; filler[nf] = $1; next }
-{ fail("cell " $1 ": kind \"" $2 "\" is none of driver, tap, filler") }
+{ fail("cell " $1 ": kind \"" $2 "\" is none of driver, logic, tie, tap, filler") }
 END {
   if (bad) exit 1
   if (nd < 1) fail("no cell of kind driver")
@@ -70,22 +85,37 @@ END {
   for (i = 1; i <= nf; i++) print "filler " filler[i] > p
   print "pin in west" > p
   print "pin out " out_side > p
+  for (i = 1; i <= ntie; i++) print "pin tie_" tiec[i] " west" > p
 
   print "// fl_block: written by block/make_block.sh from " table "; do not edit." > v
   print "// " n " driver stages in a chain, each at the far end opposite the one before, so every" > v
   print "// stage output is a routed net across the die (about 1 mm). Taps and fillers are added" > v
   print "// by the flow (block/pnr.tcl)." > v
-  print "module fl_block (in, out);" > v
+  ports = "in, out"; for (i = 1; i <= ntie; i++) ports = ports ", tie_" tiec[i]
+  print "module fl_block (" ports ");" > v
   print "  input  in;    // pin on the west edge" > v
   print "  output out;   // pin on the " out_side " edge, opposite the last stage" > v
-  if (n > 1) {
-    wires = "n1"; for (k = 2; k < n; k++) wires = wires ", n" k
-    print "  wire " wires ";" > v
+  for (i = 1; i <= ntie; i++) print "  output tie_" tiec[i] ";   // pin on the west edge" > v
+  wires = ""
+  for (k = 1; k <= ng; k++) wires = wires (wires == "" ? "" : ", ") "g" k
+  for (k = 1; k < n; k++) wires = wires (wires == "" ? "" : ", ") "n" k
+  if (wires != "") print "  wire " wires ";" > v
+  # the logic cells in a row from the input pin; the first stage takes the output of the last
+  for (k = 1; k <= ng; k++) {
+    a = (k == 1) ? "in" : "g" (k - 1)
+    print "  // logic cell " (k - 1) ": " gate[k] ", west end, by the input pin" > v
+    print "  " gate[k] " u_g" (k - 1) " (." gin[k] "(" a "), ." gout[k] "(g" k "));" > v
+    print "gate " (k - 1) " u_g" (k - 1) " " gate[k] " " a " g" k > p
+  }
+  for (i = 1; i <= ntie; i++) {
+    print "  // tie: " tiec[i] " on its own output port" > v
+    print "  " tiec[i] " u_t" (i - 1) " (." tout[i] "(tie_" tiec[i] "));" > v
+    print "tie u_t" (i - 1) " " tiec[i] " tie_" tiec[i] > p
   }
   for (k = 0; k < n; k++) {
     d = k % nd + 1
     end = (k % 2 == 0) ? "west" : "east"; row = int(k / 2)
-    a = (k == 0) ? "in" : "n" k
+    a = (k == 0) ? (ng ? "g" ng : "in") : "n" k
     x = (k == n - 1) ? "out" : "n" (k + 1)
     print "  // stage " k ": " drv[d] " (" logic[d] "), " end " end, double row " row > v
     print "  " drv[d] " u_s" k " (." pin_in[d] "(" a "), ." pin_out[d] "(" x "));" > v

@@ -41,12 +41,16 @@ source $::env(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
 # asked for along a row is passed (the edge rows get twice as many).
 tapcell -tapcell_master $plan(tap) -distance [expr {[env BLOCK_TAP_PITCH] / 2.0}]
 
-# --- IO pins at the two far edges of the die (two pins on one edge kept apart) ---------------
+# --- IO pins at the two far edges of the die: in, out, then the tie ports, in the plan's order,
+# each at its own height (5.04 um below the middle, 5.04 above, 10.08 below, ...) ------------
 set mid [expr {$die_h / 2.0}]
-foreach {pin dy} {in -5.04 out 5.04} {
+set k 0
+foreach pin $plan(pins) {
+  set dy [expr {($k % 2 ? 1 : -1) * 5.04 * ($k / 2 + 1)}]
   set x [expr {$plan(pin,$pin) eq "west" ? 0 : $die_w}]
   place_pin -pin_name $pin -layer Metal3 -location [list $x [expr {$mid + $dy}]] -pin_size {0.6 0.6} \
     -force_to_die_boundary
+  incr k
 }
 
 # --- drivers: each stage at its end of the die, on its own double row -------------------------
@@ -60,6 +64,20 @@ foreach s $plan(stages) {
   set x [expr {$end eq "west" ? $core_x0 + $end_gap : $core_x0 + $core_w - $end_gap - $w}]
   set x [expr {$core_x0 + $site_w * round(($x - $core_x0) / $site_w)}]
   place_inst -name $inst -location [list $x [expr {$core_y0 + $cell_h * $row}]] -orientation R0 -status PLACED
+}
+# --- logic and tie cells: at the west end by the input pin, in double row 0 right of the first
+# stage, a site apart, in the plan's order -----------------------------------------------------
+set x [expr {$core_x0 + $end_gap}]
+foreach s $plan(stages) {
+  lassign $s k inst cell end row
+  if {$end eq "west" && $row == 0} { set x [expr {$x + double([[$db findMaster $cell] getWidth]) / $dbu}] }
+}
+foreach g [concat $plan(gates) $plan(ties)] {
+  set inst [expr {[llength $g] == 5 ? [lindex $g 1] : [lindex $g 0]}]
+  set cell [expr {[llength $g] == 5 ? [lindex $g 2] : [lindex $g 1]}]
+  set x [expr {$x + $site_w}]
+  place_inst -name $inst -location [list $x $core_y0] -orientation R0 -status PLACED
+  set x [expr {$x + double([[$db findMaster $cell] getWidth]) / $dbu}]
 }
 detailed_placement
 
@@ -114,6 +132,10 @@ set_routing_layers -signal Metal2-TopMetal2
 # are routing aids only and are deleted before anything is written.
 set west_x1 $core_x0
 set east_x0 [expr {$core_x0 + $core_w}]
+foreach g [concat $plan(gates) $plan(ties)] {
+  set inst [expr {[llength $g] == 5 ? [lindex $g 1] : [lindex $g 0]}]
+  set west_x1 [expr {max($west_x1, double([[[[ord::get_db_block] findInst $inst] getBBox] xMax]) / $dbu)}]
+}
 set long_nets {}
 foreach s $plan(stages) {
   lassign $s k inst cell end row in_net out_net

@@ -53,7 +53,7 @@ say "constraints: $(awk '$1 == "create_clock" {p = $NF} $1 == "set_input_delay" 
   $1 == "set_input_transition" {t = $2} $1 == "set_load" {l = $2} $1 == "set_timing_derate" {d = d (d ? ", " : "") $2 " " $3}
   END {printf "clock %s ns, input delay %s ns, output delay %s ns, input transition %s ns, load %s pF, derates %s",
        p, i, o, t, l, (d ? d : "none")}' "$out/fl_block.sdc") (fl_block.sdc from config/corners.env)"
-say "block: $nstages driver stages on $(awk '$1=="double_rows" {print $2}' "$plan") double rows, drivers $(awk '$1=="stage" && !seen[$4]++ {printf "%s%s", (n++ ? " " : ""), $4}' "$plan"); tap $(awk '$1=="tap" {print $2}' "$plan"); fillers $(awk '$1=="filler" {printf "%s%s", (n++ ? " " : ""), $2}' "$plan")"
+say "block: $nstages driver stages on $(awk '$1=="double_rows" {print $2}' "$plan") double rows, drivers $(awk '$1=="stage" && !seen[$4]++ {printf "%s%s", (n++ ? " " : ""), $4}' "$plan"); logic cells $(awk '$1=="gate" {printf "%s%s", (n++ ? " " : ""), $4} END {if (!n) printf "none"}' "$plan"); ties $(awk '$1=="tie" {printf "%s%s", (n++ ? " " : ""), $3} END {if (!n) printf "none"}' "$plan"); tap $(awk '$1=="tap" {print $2}' "$plan"); fillers $(awk '$1=="filler" {printf "%s%s", (n++ ? " " : ""), $2}' "$plan")"
 
 # 1. place and route (fixed seed; any Tcl error stops openroad with a nonzero code)
 step "place and route" "$out/pnr.log" openroad -no_init -exit "$here/pnr.tcl" || fail "openroad, see $out/pnr.log"
