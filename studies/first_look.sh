@@ -68,5 +68,21 @@ val() { awk -v k="$2" '$1==k {print $2}' "$1"; }
   else
     echo "Target: $TARGET_CELL or $TARGET_REF not in cells/CELLS: not evaluated"
   fi
+  # issue 9: each plain buffer against its kit peer, in area and on every line
+  for c in $drivers; do
+    case "$c" in "$PLAIN_PREFIX"*) ;; *) continue ;; esac
+    n="${c#"$PLAIN_PREFIX"}"; k="sg13g2_buf_$n"
+    case " $KIT_PEERS " in *" $k "*) ;; *) echo "Target: $c has no kit peer $k among KIT_PEERS: not evaluated"; continue ;; esac
+    a=$(area "$c" "$lef"); b=$(area "$k" "$KIT_STD_LEF")
+    ratios=""; for L in $LINES_UM; do
+      ratios+="$L $(awk '$1 ~ /^d_far_in(rise|fall)_s$/ {s += $2} END {printf "%.6g", s}' "$run/$c.${L}um.txt") "
+      ratios+="$(awk '$1 ~ /^d_far_in(rise|fall)_s$/ {s += $2} END {printf "%.6g", s}' "$run/$k.${L}um.txt") "
+    done
+    awk -v c="$c" -v k="$k" -v a="$a" -v b="$b" -v ka="$PLAIN_AREA_RATIO" -v kd="$PLAIN_DELAY_RATIO" -v r="$ratios" 'BEGIN {
+      n = split(r, v, " "); ok = (a / b <= ka); s = ""
+      for (i = 1; i + 2 <= n; i += 3) { d = v[i+1] / v[i+2]; ok = ok && (d <= kd); s = s sprintf(", %g mm %.3f x", v[i] / 1000, d) }
+      printf "Target: %s area %.2f um^2 = %.3f x %s (target <= %s); mean far-end delay%s its (target <= %s): %s\n",
+        c, a, a / b, k, ka, s, kd, ok ? "met" : "NOT MET (a GAPS.md row)" }'
+  done
 } > "$out"
 cat "$out"

@@ -1,10 +1,12 @@
 #!/usr/bin/env bash
 # Every figure flboost publishes in reports/ is recomputed from the results it came from: the
 # sign-off report (make report: DRC counts, LVS verdicts, line-bench delays, areas, the block's
-# lengths and slacks), the first look at the rivals (make studies) and the EE design study
-# (make ee-design) are written anew into build/reports and must equal the committed files; a
-# copy with one figure changed must fail the same comparison. The Liberty area of every cell
-# equals its LEF SIZE (a copy with one area changed must fail).
+# lengths and slacks) and every study of the main job (make studies: the first look at the
+# rivals, the EE design study, the reading of the conventional driver, the retention look) are
+# written anew into build/reports and must equal the committed files; a copy with one figure
+# changed must fail the same comparison. Every target a report marks NOT MET has its row in
+# GAPS.md (a copy of GAPS.md without it must fail). The Liberty area of every cell equals its
+# LEF SIZE (a copy with one area changed must fail).
 set -u
 . "$(dirname "$0")/lib.sh"
 build="$(mk print-BUILD)"
@@ -15,15 +17,15 @@ same() { diff -u "$1" "$2" > "$work/$(basename "$1").diff"; }
 
 mk report || miss "make report failed"
 mk studies || miss "make studies failed"
-mk ee-design || miss "make ee-design failed"
-for r in signoff.md first_look.md ee_design.md; do
+reports="signoff.md $(for r in $(mk print-STUDY_REPORTS); do basename "$r"; done)"
+for r in $reports; do
   if [ ! -s "$build/reports/$r" ]; then miss "no regenerated $r"; continue; fi
   if same "$root/reports/$r" "$build/reports/$r"; then echo "ok: reports/$r equals its recomputation"
   else miss "reports/$r differs from its recomputation:"; head -n 20 "$work/$r.diff"; fi
 done
 
 # Self-check: the first number of the first table row of each report changed in a copy.
-for r in signoff.md first_look.md ee_design.md; do
+for r in $reports; do
   [ -s "$root/reports/$r" ] || continue
   awk '!done && /^\| [a-z]/ && match($0, /[0-9]+\.[0-9]+/) {
          v = substr($0, RSTART, RLENGTH); $0 = substr($0, 1, RSTART-1) (v + 0.001) substr($0, RSTART+RLENGTH); done = 1 }
@@ -32,6 +34,25 @@ for r in signoff.md first_look.md ee_design.md; do
   elif same "$work/damaged_$r" "$build/reports/$r"; then miss "self-check: a changed figure of $r passed"
   else echo "caught: a changed figure of $r"; fi
 done
+
+# Every target a committed report marks NOT MET ("Target: CELL ... NOT MET") names its cell in a
+# row of GAPS.md; a GAPS.md without that row must fail.
+gaps_ok() {  # GAPS_FILE: prints the unmet targets without a row
+  local bad=0 c
+  for c in $(cat "$root"/reports/*.md | awk '/^Target: / && /NOT MET/ {print $2}' | sort -u); do
+    grep -q "^| .*$c" "$1" || { echo "$c"; bad=1; }
+  done
+  return $bad
+}
+unmet=$(cat "$root"/reports/*.md | awk '/^Target: / && /NOT MET/ {print $2}' | sort -u | tr '\n' ' ')
+if m=$(gaps_ok "$root/GAPS.md"); then echo "ok: every unmet target has its GAPS.md row (${unmet:-none unmet})"
+else miss "unmet targets without a GAPS.md row: $m"; fi
+if [ -n "$unmet" ]; then
+  first=${unmet%% *}
+  grep -v "$first" "$root/GAPS.md" > "$work/gaps_without.md"
+  gaps_ok "$work/gaps_without.md" > /dev/null && miss "self-check: GAPS.md without $first's row passed" \
+    || echo "caught: GAPS.md without the row of $first"
+fi
 
 # Liberty area = LEF SIZE, for every cell of every corner's Liberty.
 lef="$root/views/lef/flboost.lef"
