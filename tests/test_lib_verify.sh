@@ -12,6 +12,7 @@
 #      tolerances fails for every entry type. Recipe 09 (rise/fall capacitance swapped) is a
 #      damage only where the file's two values differ by more than both tolerances; where they
 #      differ by less than half a tolerance the swapped file must pass.
+#   4. Tie cells: their function and leakage against verify/tie.sh, with damaged copies.
 set -u
 . "$(dirname "$0")/lib.sh"
 out="$root/build/verify/test"; rm -rf "$out"; mkdir -p "$out"
@@ -90,6 +91,38 @@ AWK
       if [ -n "$stray" ]; then miss "$tag: misses name entry types not damaged: $stray"; grep '^MISS' "$res" | head -5
       elif [ -n "$absent" ]; then miss "$tag: no miss names $absent"
       else echo "ok: $tag caught, naming $named ($(grep -c '^MISS' "$res") misses), e.g.: $(grep -m1 '^MISS' "$res")"; fi
+    done
+  done
+done
+
+# 4. Tie cells (verify/tie.sh: a DC sweep of the supply, the leakage from the ground lead): the
+#    committed entries pass; the function turned to the other constant fails on function, the
+#    leakage doubled on cell_leakage_power, the leakage moved by half its tolerance passes.
+for corner in $corners; do
+  . "$root/config/corners.sh"; corner "$corner" || continue
+  lib="$root/views/lib/$c_lib"
+  for cell in $(mk print-TIES); do
+    tag="$corner $cell"
+    if bash "$root/verify/tie.sh" "$cell" "$corner" "$lib" > "$out/$corner-$cell-tie.txt"; then
+      echo "ok: $c_lib $cell: $(tr '\n' ';' < "$out/$corner-$cell-tie.txt")"
+    else miss "$c_lib $cell fails the check: $(grep MISS "$out/$corner-$cell-tie.txt")"; continue; fi
+    sim=$(awk '$2 == "cell_leakage_power" {for (i = 1; i <= NF; i++) if ($i == "sim") {print $(i+1); exit}}' "$out/$corner-$cell-tie.txt")
+    tol=$(awk '$2 == "cell_leakage_power" {for (i = 1; i <= NF; i++) if ($i == "tol") {v = $(i+1); sub(/\)/, "", v); print v; exit}}' "$out/$corner-$cell-tie.txt")
+    body() { awk -v c="  cell ($cell) {" -v k="$1" -v v="$2" '$0 == c {on = 1} on && /^  }$/ {on = 0}
+      on && k == "function" && $1 == "function" {$0 = "      function : \"" v "\";"}
+      on && k == "leak" && $1 == "cell_leakage_power" {$0 = "    cell_leakage_power : " v ";"} {print}' "$lib"; }
+    lk=$(awk -v c="  cell ($cell) {" '$0 == c {on = 1} on && $1 == "cell_leakage_power" {v = $3; sub(/;/, "", v); print v; exit}' "$lib")
+    fn=$(awk -v c="  cell ($cell) {" '$0 == c {on = 1} on && $1 == "function" {v = $3; gsub(/[";]/, "", v); print v; exit}' "$lib")
+    for c in "function_flipped function $([ "$fn" = 1 ] && echo 0 || echo 1) fail function" \
+             "leakage_doubled leak $(awk -v v="$lk" 'BEGIN {printf "%.6g", 2 * v}') fail cell_leakage_power" \
+             "leakage_half_tol leak $(awk -v v="$sim" -v t="$tol" 'BEGIN {printf "%.6g", v + t / 2}') pass -" \
+             "leakage_1.5_tol leak $(awk -v v="$sim" -v t="$tol" 'BEGIN {printf "%.6g", v + 1.5 * t}') fail cell_leakage_power"; do
+      set -- $c
+      body "$2" "$3" > "$out/$corner-$cell-$1.lib"
+      if bash "$root/verify/tie.sh" "$cell" "$corner" "$out/$corner-$cell-$1.lib" > "$out/$corner-$cell-$1.txt"; then got=pass; else got=fail; fi
+      if [ "$got" != "$4" ]; then miss "$tag $1 should $4, did $got: $(tr '\n' ' ' < "$out/$corner-$cell-$1.txt")"
+      elif [ "$got" = fail ] && ! grep -q "^MISS $5 " "$out/$corner-$cell-$1.txt"; then miss "$tag $1 failed, not on $5: $(grep MISS "$out/$corner-$cell-$1.txt")"
+      else echo "ok: $tag $1: $got $(grep -m1 MISS "$out/$corner-$cell-$1.txt")"; fi
     done
   done
 done

@@ -25,8 +25,10 @@ $(foreach c,$(CORNERS),$(foreach d,$(TIMED),$(eval $(call VERIFY_MEAS_RULE,$(c),
 
 verify-measure: $(VERIFY_MEAS)
 
-verify: verify-measure
-	@fail=0; for c in $(CORNERS); do for d in $(TIMED); do \
+verify: verify-measure $(foreach t,$(TIES),$(BUILD)/extract/$(t)/$(t).rc.spice)
+	@fail=0; for c in $(CORNERS); do for t in $(TIES); do \
+	  bash $(ROOT)/verify/tie.sh $$t $$c $(ROOT)/views/lib/$$(bash $(ROOT)/config/corners.sh lib $$c) || fail=1; done; done; \
+	for c in $(CORNERS); do for d in $(TIMED); do \
 	  bash $(ROOT)/verify/check.sh $$d $$c $(VERIFY_BUILD)/meas/$$c/$$d.meas $(ROOT)/views/lib/$$(bash $(ROOT)/config/corners.sh lib $$c) \
 	    > $(VERIFY_BUILD)/check-$$c-$$d.txt || { grep -E '^MISS' $(VERIFY_BUILD)/check-$$c-$$d.txt; fail=1; }; \
 	  tail -n 1 $(VERIFY_BUILD)/check-$$c-$$d.txt; done; done; exit $$fail
