@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# Write the sign-off report from the build results: one row per cell, one for the abutment
-# array and the block summary. A missing result reads "-", never "pass".
+# Write the sign-off report from the build results: one row per cell and the block summary. A missing result reads "-", never "pass".
 #   make_signoff.sh OUT.md
 set -u
 root="$(cd "$(dirname "$0")/.." && pwd)"
@@ -27,7 +26,9 @@ boosted=$(awk '!/^#/ && $2=="driver" && $6!="" && $6!="-" {print $1}' "$root/cel
   echo "# flboost sign-off"
   echo
   echo "Written by the main job (reports/make_signoff.sh) from build/. DRC: kit run_drc.py --no_density,"
-  echo "result items of the cell between two tap cells plus a 45 um tap-free row of it. LVS: Magic"
+  echo "result items of the cell's array: between two tap cells, a 45 um tap-free row of it, beside every"
+  echo "kit standard cell, and against itself and every cell before it in cells/CELLS in R0/MX/MY/R180"
+  echo "(together the arrays hold every abutment of the library). LVS: Magic"
   echo "extraction + netgen against cells/<cell>/<cell>.spice. Sim: extracted cell driving the RC line of"
   echo "config/line.env; delay input to far end, rise / fall, ns; a tie cell: its output at DC with the"
   echo "load of sim/limits.env, V. XOR: against every kit standard cell. Area: the LEF SIZE; a bootstrapped"
@@ -56,10 +57,6 @@ boosted=$(awk '!/^#/ && $2=="driver" && $6!="" && $6!="-" {print $1}' "$root/cel
     ratio=$([ -n "$pa" ] && [ -n "$own" ] && awk -v a="$own" -v b="$pa" 'BEGIN {printf "%.2f", a/b}')
     echo "$row $xor | $(area "$c") | ${dev:--} | ${p:--} | ${pa:--} | ${ratio:--} |"
   done
-  echo
-  echo "| array | DRC errors |"
-  echo "|---|---|"
-  echo "| abutment (all pairs x R0/MX/MY/R180, stacked rows, beside every kit cell) | $(val "$b/drc/abut/count") |"
   echo
   echo "## Block"
   echo

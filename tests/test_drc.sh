@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# DRC sign-off: every cell between two tap cells (and in a tap-free 45 um row), and the
-# abutment array, give zero items in the kit's run_drc.py --no_density. Then the edge of
+# DRC sign-off: every cell's array (between two tap cells, a tap-free 45 um row, beside every kit
+# cell, against the cells before it: signoff/drc/drc.mk) gives zero items in the kit's
+# run_drc.py --no_density. Then the edge of
 # M1.b (Metal1 space 0.18 um) in a damaged copy of every cell with a function: its generator's
 # marks m1_gap and m1_gap_ok (build/layout/<cell>.marks) are Metal1 boxes that leave a gap of
 # 0.175 um and of exactly 0.180 um to another net (tests/cases/drc/m1_edge_cuts.py measures
@@ -38,15 +39,15 @@ for cell in $cells; do
   done
 done
 tap="$(mk print-DRC_TAP)"
-# edge_run CELL: the cell's single array with both boxes added, DRC, judged (output in $work/CELL.*)
+# edge_run CELL: the cell between two taps with both boxes added, DRC, judged (output in $work/CELL.*)
 edge_run() {
   local cell=$1 d="$work/$1"
   mkdir -p "$d/gds"
   cp "$build/gds/$cell.gds" "$build/gds/$tap.gds" "$d/gds/"
   "$PYTHON_EXE" "$root/tests/cases/drc/m1_edge_cuts.py" "$build/gds/$cell.gds" "$d/gds/$cell.gds" "$cell" "$edges" > "$d.cuts" 2>&1 \
     || { echo "MISS: could not damage $cell at the M1.b edge: $(tr '\n' ' ' < "$d.cuts")"; return; }
-  "$PYTHON_EXE" "$root/signoff/drc/make_arrays.py" "$d/gds" "$d" "$KIT_STD_GDS" "$tap" single "$cell" > /dev/null
-  if bash "$root/signoff/drc/run_drc.sh" "$d/single_$cell.gds" "single_$cell" "$d/run" > "$d.log" 2>&1; then
+  "$PYTHON_EXE" "$root/signoff/drc/make_arrays.py" "$d/gds" "$d" "$KIT_STD_GDS" "$tap" bare "$cell" > /dev/null
+  if bash "$root/signoff/drc/run_drc.sh" "$d/bare_$cell.gds" "bare_$cell" "$d/run" > "$d.log" 2>&1; then
     echo "MISS: Metal1 gap 5 nm under M1.b in $cell passed DRC"
   elif judge "$d/run"/*_full.lyrdb "$cell" "$edges" > "$d.judge"; then
     echo "caught: M1.b edge in $cell ($(cat "$d/run/count" 2>/dev/null) items):"; sed 's/^/  /' "$d.cuts" "$d.judge"

@@ -124,7 +124,7 @@ grep -qE "^ *- [^ ]+ fl_bufrc_copy_4 " "$S/build/block/fl_block.def" && echo "ok
 
 # --- 6. the new driver removed -----------------------------------------------------------------
 drop_driver fl_bufrc_copy_4
-smk views "$S/build/drc/abut.gds" > "$work/removed.log" 2>&1 || miss "make views after removing a cell failed"
+smk views drc-arrays > "$work/removed.log" 2>&1 || miss "make views after removing a cell failed"
 left=$(grep -l fl_bufrc_copy_4 -r "$S/build/views" "$S"/build/drc/*.gds 2>/dev/null)
 [ -z "$left" ] && echo "ok: removed driver gone from every view and DRC array" || miss "removed driver still in: $left"
 left=$(find "$S/build" -path "$S/build/tests" -prune -o -name "*fl_bufrc_copy_4*" -print)

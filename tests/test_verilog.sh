@@ -48,6 +48,18 @@ tb="$out/tb.v"
   end
 TB
   done
+  # ties: the output holds its constant
+  for cell in $(awk '!/^#/ && $2=="tie" {print $1}' "$root/cells/CELLS"); do
+    tie_logic "$cell"
+    k=$([ "$logic" = hi ] && echo 1 || echo 0)
+    cat <<TB
+  wire ${cell}_x;
+  $cell u_$cell (.$out_pin(${cell}_x));
+  initial begin
+    #50 check("$cell level", ${cell}_x === 1'b$k, 0.0, 0.0);
+  end
+TB
+  done
   cat <<'TB'
   task check(input [8*40:1] what, input ok, input real dt, input real want);
     begin

@@ -1,34 +1,39 @@
-# DRC with the kit's deck (run_drc.py --no_density, nothing else switched off):
-#  - each cell between two tap cells, plus a 45 um tap-free row of it (tap policy): its array
-#    depends on that cell and the tap only, so a new or changed cell re-runs its own;
-#  - the abutment array: every cell against every cell in R0/MX/MY/R180, rows stacked,
-#    and every cell beside every kit standard cell.
+# DRC with the kit's deck (run_drc.py --no_density, nothing else switched off), one array per
+# cell (signoff/drc/make_arrays.py): the cell between two tap cells, a 45 um tap-free row of it
+# (tap policy), the cell beside every kit standard cell, and the cell against itself and every
+# cell before it in cells/CELLS in R0/MX/MY/R180. Together the arrays hold every abutment of the
+# library once; a cell's array depends on it, the tap and the cells before it (build/drc/
+# prior_<cell>), so a new cell re-runs its own array and a changed one its own and those after it.
 # A count file exists only after a complete run with 0 items (run_drc.sh exits 1 otherwise and
 # .DELETE_ON_ERROR removes it), so a failed or killed run fails again on the next make.
 DRC_CELLS ?= $(CELLS)
 DRC_GDS_DIR ?= $(BUILD)/gds
 DRC_TAP ?= $(firstword $(TAPS))
 DRC_SRC := $(ROOT)/signoff/drc/make_arrays.py $(ROOT)/signoff/drc/run_drc.sh $(ROOT)/config/template.env $(ROOT)/config/envfile.py
-MAKE_ARRAYS = bash -c '. $(ROOT)/config/kit.sh && "$$PYTHON_EXE" $(ROOT)/signoff/drc/make_arrays.py $(DRC_GDS_DIR) $(BUILD)/drc "$$KIT_STD_GDS" $(DRC_TAP) $(1)'
+MAKE_ARRAY = bash -c '. $(ROOT)/config/kit.sh && "$$PYTHON_EXE" $(ROOT)/signoff/drc/make_arrays.py $(DRC_GDS_DIR) $(BUILD)/drc "$$KIT_STD_GDS" $(DRC_TAP) single $(1)'
 
-.PHONY: drc
-# the arrays are made by a pattern rule: kept, not removed as intermediate files
+.PHONY: drc drc-arrays
+# the arrays are intermediate files of the counts: kept
 .SECONDARY: $(DRC_CELLS:%=$(BUILD)/drc/single_%.gds)
 
-$(BUILD)/drc/single_%.gds: $(DRC_GDS_DIR)/%.gds $(DRC_GDS_DIR)/$(DRC_TAP).gds $(DRC_SRC)
-	@mkdir -p $(@D)
-	$(call step,DRC array of $*,$(BUILD)/drc/single_$*.arrays.log) $(call MAKE_ARRAYS,single $*)
+define DRC_RULE
+# the names of the cells before it, rewritten only when they change (not on every table change)
+$(BUILD)/drc/prior_$(1): FORCE
+	@mkdir -p $$(@D)
+	@echo '$(DRC_PRIOR_$(1))' > $$@.new
+	@if cmp -s $$@.new $$@; then rm -f $$@.new; else mv $$@.new $$@; fi
+$(BUILD)/drc/single_$(1).gds: $(foreach c,$(1) $(DRC_PRIOR_$(1)) $(DRC_TAP),$(DRC_GDS_DIR)/$(c).gds) $(DRC_SRC) $(BUILD)/drc/prior_$(1)
+	@mkdir -p $$(@D)
+	$$(call step,DRC array of $(1),$(BUILD)/drc/single_$(1).arrays.log) $$(call MAKE_ARRAY,$(1) $(DRC_PRIOR_$(1)))
+$(BUILD)/drc/single_$(1)/count: $(BUILD)/drc/single_$(1).gds
+	$$(call step,DRC of $(1) (between taps / tap-free / beside kit cells / against the cells before it),$(BUILD)/drc/single_$(1).log) bash $(ROOT)/signoff/drc/run_drc.sh $$< single_$(1) $(BUILD)/drc/single_$(1)
+endef
+# DRC_PRIOR_<cell>: the cells before it in the table
+$(foreach c,$(DRC_CELLS),$(eval DRC_PRIOR_$(c) := $(shell awk -v c=$(c) '!/^#/ && NF {if ($$1 == c) exit; print $$1}' $(CELL_TABLE))))
+$(foreach c,$(DRC_CELLS),$(eval $(call DRC_RULE,$(c))))
 
-# The abutment array holds exactly the cells of cells/CELLS (build/cells.list).
-$(BUILD)/drc/abut.gds: $(DRC_CELLS:%=$(DRC_GDS_DIR)/%.gds) $(DRC_SRC) $(BUILD)/cells.list
-	@mkdir -p $(@D)
-	$(call step,DRC abutment array,$(BUILD)/drc/abut.arrays.log) $(call MAKE_ARRAYS,abut $(DRC_CELLS))
-
-$(BUILD)/drc/single_%/count: $(BUILD)/drc/single_%.gds
-	$(call step,DRC of $* between taps and in a tap-free row,$(BUILD)/drc/single_$*.log) bash $(ROOT)/signoff/drc/run_drc.sh $< single_$* $(BUILD)/drc/single_$*
-$(BUILD)/drc/abut/count: $(BUILD)/drc/abut.gds
-	$(call step,DRC of the abutment array,$(BUILD)/drc/abut.log) bash $(ROOT)/signoff/drc/run_drc.sh $< abut $(BUILD)/drc/abut 2
-
-drc: $(DRC_CELLS:%=$(BUILD)/drc/single_%/count) $(BUILD)/drc/abut/count
+drc: $(DRC_CELLS:%=$(BUILD)/drc/single_%/count)
 	@for f in $^; do printf '%-40s %s\n' "$${f#$(BUILD)/}" "$$(cat $$f)"; done
 	@for f in $^; do [ "$$(cat $$f)" = 0 ] || { echo "DRC: $$f is not 0"; exit 1; }; done
+
+drc-arrays: $(DRC_CELLS:%=$(BUILD)/drc/single_%.gds)

@@ -1,23 +1,27 @@
-# Build the DRC test layouts (KLayout Python, run with $PYTHON_EXE):
-#   single_<cell>.gds : the cell between two tap cells, and a 45 um row of the cell alone
-#                       (no tap cell): the tap policy says every cell carries its own taps,
-#                       so LU.a/LU.b (20 um) must hold in that row too
-#   abut.gds          : every cell against itself and every other cell, in R0/MX/MY/R180
-#                       (each distinct abutment once), chained in rows that stack so rails
-#                       abut in y too, and every cell beside every kit standard cell
-#                       (kit rows R0 + MX), both of its edges against both of theirs.
-# Usage: make_arrays.py <gds_dir> <out_dir> <kit_stdcell_gds> <tap_cell> single|abut cell...
-#   tap_cell: <gds_dir>/<tap_cell>.gds, the tap placed around each cell (need not be in cell...)
-#   single: single_<cell>.gds for each cell given (it depends on that cell and the tap only);
-#   abut:   abut.gds of the cells given (all of them).
+# Build the DRC test layouts (KLayout Python, run with $PYTHON_EXE), one per cell:
+#   single_<cell>.gds : 1. the cell between two tap cells;
+#                       2. a 45 um row of the cell alone (no tap cell): the tap policy says every
+#                          cell carries its own taps, so LU.a/LU.b (20 um) must hold there too;
+#                       3. the cell beside every kit standard cell (kit rows R0 + MX), both of
+#                          its edges against both of theirs;
+#                       4. the cell against itself and against every cell before it in
+#                          cells/CELLS, in R0/MX/MY/R180 (each distinct abutment once), chained
+#                          in rows that stack so rails abut in y too.
+#                       So the arrays of all cells hold every abutment of the library once, and
+#                       a new cell (added at the table's end) or a changed one re-runs its own
+#                       array and those of the cells after it, never the whole library's.
+#   bare_<cell>.gds   : the cell between two tap cells only (part 1), for the tests' damages.
+# Usage: make_arrays.py <gds_dir> <out_dir> <kit_stdcell_gds> <tap_cell> single|bare <cell> [prior...]
+#   tap_cell: <gds_dir>/<tap_cell>.gds, the tap placed around the cell (need not be in prior);
+#   prior: the cells before <cell> in cells/CELLS (part 4).
 import os
 import sys
 import klayout.db as db
 
-gds_dir, out, kit_gds, tap_name, what, cells = sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4], sys.argv[5], sys.argv[6:]
-if what not in ("single", "abut") or not cells:
-    sys.exit("usage: make_arrays.py gds_dir out_dir kit_gds tap_cell single|abut cell...")
-
+if len(sys.argv) < 7 or sys.argv[5] not in ("single", "bare"):
+    sys.exit("usage: make_arrays.py gds_dir out_dir kit_gds tap_cell single|bare cell [prior...]")
+gds_dir, out, kit_gds, tap_name, what, cell_name, prior = (sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4],
+                                                           sys.argv[5], sys.argv[6], sys.argv[7:])
 
 # The template's facts: config/template.env, relative to this script.
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "config"))
@@ -27,13 +31,8 @@ TEMPLATE = config_env("template")
 H = float(TEMPLATE["CELL_H"])
 ROW = float(TEMPLATE["ROW_H"])
 SITE = float(TEMPLATE["SITE_W"])
-GAP = round(9 * SITE, 3)  # between clusters: whole sites, so tap contacts of stacked rows coincide
 ORIENT = {"R0": db.DTrans.R0, "MX": db.DTrans.M0, "MY": db.DTrans.M90, "R180": db.DTrans.R180}
-
-
-def load(ly, path):
-    """Read a GDS into ly; cells keep their names."""
-    ly.read(path)
+ROW_LEN = 60.0   # um of abutting pairs in one row before the next row starts
 
 
 def width(cell):
@@ -54,43 +53,67 @@ def place(top, cell, x, y, orient):
     return w
 
 
-def new_layout(names):
-    ly = db.Layout()
-    ly.dbu = 0.001
-    for c in names + ([] if tap_name in names else [tap_name]):
-        load(ly, f"{gds_dir}/{c}.gds")
-    return ly
+ly = db.Layout()
+ly.dbu = 0.001
+names = [cell_name] + [c for c in prior if c != cell_name]
+for c in names + ([] if tap_name in names else [tap_name]):
+    ly.read(f"{gds_dir}/{c}.gds")
+cell = ly.cell(cell_name)
+tap = ly.cell(tap_name)
+top = ly.create_cell(f"{what}_{cell_name}")
 
-
-# Singles: between two tap cells, and a tap-free row of copies (alternately mirrored in Y).
-for c in (cells if what == "single" else []):
-    ly = new_layout([c])
-    top = ly.create_cell(f"single_{c}")
-    cell = ly.cell(c)
-    tap = ly.cell(tap_name)
-    x = 0.0
-    x += place(top, tap, x, 0, "R0")
-    x += place(top, cell, x, 0, "R0")
-    place(top, tap, x, 0, "R0")
-    x, k = 0.0, 0
-    while x < 45.0:
-        x += place(top, cell, x, 2 * H, "R0" if k % 2 == 0 else "MY")
-        k += 1
-    ly.write(f"{out}/single_{c}.gds")
-
-if what == "single":
+# 1. between two tap cells
+x = 0.0
+x += place(top, tap, x, 0, "R0")
+x += place(top, cell, x, 0, "R0")
+place(top, tap, x, 0, "R0")
+if what == "bare":
+    ly.write(f"{out}/bare_{cell_name}.gds")
     sys.exit(0)
 
-# Abutment array.
-ly = new_layout(cells)
-tap = ly.cell(tap_name)
-top = ly.create_cell("abut")
+# 2. a tap-free row of copies (alternately mirrored in Y)
+x, k = 0.0, 0
+while x < 45.0:
+    x += place(top, cell, x, 2 * H, "R0" if k % 2 == 0 else "MY")
+    k += 1
+y = 4 * H
 
-# Every pair (a, b) of cells in every orientation pair (oa, ob), a's right edge against b's left
-# edge. Mirroring or flipping a whole pair gives the same abutment (DRC does not care about
-# direction, and the rails make a row look the same flipped): (a, oa | b, ob) is the abutment of
-# (b, MY.ob | a, MY.oa), of (a, MX.oa | b, MX.ob) and of (b, R180.ob | a, R180.oa). One pair of
-# each such set of four is placed; that is every abutment, each once.
+# 3. beside kit cells: a kit cell in row 0 (R0) and row 1 (MX) forms one double-height slot, so
+# only the kit's single-row cells (one ROW_H high) take part. Two rows, the cell in R0 (its right
+# edge against each kit cell's left, its left edge against each kit cell's right) and in MY (the
+# other edge against each): the cell and the kit cells in turn, "cell, kit 1, cell, kit 2, ...,
+# cell", so every copy of the cell serves two kit cells. A one-site cell takes a copy of its own
+# on each side of every kit cell instead: between two kit cells it would set their pSD bands
+# 0.48 um apart, which no kit cell allows either (sg13g2_fill_1).
+kit = db.Layout()
+kit.read(kit_gds)
+kit_names = sorted(c.name for c in kit.each_cell() if c.name.startswith("sg13g2_")
+                   and abs(kit.cell(c.name).dbbox_per_layer(kit.find_layer(189, 4)).height() - ROW) < 1e-3)
+# copy the kit cells into ly (read at run time, never stored in the repository)
+ly.read(kit_gds)
+one_site = width(cell) < 2 * SITE - 1e-6
+for oc in ("R0", "MY"):
+    x = 0.0
+    x += place(top, cell, x, y, oc)
+    for k in kit_names:
+        kc = ly.cell(k)
+        kw = place(top, kc, x, y, "R0")
+        place(top, kc, x, y + ROW, "MX")
+        x += kw
+        x += place(top, cell, x, y, oc)
+        if one_site:
+            x += place(top, cell, x, y, oc)
+    y += H
+y += H
+
+# 4. the cell against itself and every cell before it, in every orientation pair, each distinct
+# abutment once. (a, oa | b, ob) puts a's right edge against b's left edge. Mirroring or
+# flipping a whole pair gives the same abutment (DRC does not care about direction, and the rails
+# make a row look the same flipped): (a, oa | b, ob) is the abutment of (b, MY.ob | a, MY.oa), of
+# (a, MX.oa | b, MX.ob) and of (b, R180.ob | a, R180.oa); one pair of each such set of four is
+# placed. Pairs are chained along rows (each cell then abuts two others: every abutment above,
+# and some more), a tap cell at each row end; rows stack so the VSS rails are shared in y. Our
+# cells carry their own taps, so rows need no tap cell inside them (part 2 proves it).
 COMPOSE = {"MY": {"R0": "MY", "MY": "R0", "MX": "R180", "R180": "MX"},
            "MX": {"R0": "MX", "MX": "R0", "MY": "R180", "R180": "MY"},
            "R180": {"R0": "R180", "R180": "R0", "MX": "MY", "MY": "MX"}}
@@ -98,12 +121,12 @@ OKEY = {o: k for k, o in enumerate(ORIENT)}
 
 
 def key(a, oa, b, ob):
-    return (cells.index(a), OKEY[oa], cells.index(b), OKEY[ob])
+    return (names.index(a), OKEY[oa], names.index(b), OKEY[ob])
 
 
 pairs = []
-for a in cells:
-    for b in cells:
+for other in names:
+    for a, b in ((cell_name, other), (other, cell_name)) if other != cell_name else ((cell_name, cell_name),):
         for oa in ORIENT:
             for ob in ORIENT:
                 same = [(a, oa, b, ob),
@@ -112,13 +135,7 @@ for a in cells:
                         (b, COMPOSE["R180"][ob], a, COMPOSE["R180"][oa])]
                 if min(same, key=lambda t: key(*t)) == (a, oa, b, ob):
                     pairs.append((a, oa, b, ob))
-
-# The pairs are chained along rows (each cell then abuts two others: every abutment above, and
-# some more), a tap cell at each row end; rows stack so the VSS rails are shared in y. Our cells
-# carry their own taps, so rows need no tap cell inside them (the tap-free row of each single
-# array proves it).
-ROW_LEN = 60.0
-x, y = 0.0, 0.0
+x = 0.0
 x += place(top, tap, x, y, "R0")
 for a, oa, b, ob in pairs:
     x += place(top, ly.cell(a), x, y, oa)
@@ -128,30 +145,5 @@ for a, oa, b, ob in pairs:
         x, y = 0.0, y + H
         x += place(top, tap, x, y, "R0")
 place(top, tap, x, y, "R0")
-
-# Beside kit cells: a kit cell in row 0 (R0) and row 1 (MX) forms one double-height slot,
-# so only the kit's single-row cells (one ROW_H high) take part. For each of our cells two
-# rows of triplets "cell, kit cell, cell", one per kit cell: in R0 (its right edge against
-# each kit cell's left, its left edge against each kit cell's right) and in MY (the other edge
-# against each). A copy of our cell never sits between two kit cells: a one-site cell there
-# would set their pSD bands 0.48 um apart, which no kit cell allows either (sg13g2_fill_1).
-kit = db.Layout()
-kit.read(kit_gds)
-kit_names = sorted(c.name for c in kit.each_cell() if c.name.startswith("sg13g2_")
-                   and abs(kit.cell(c.name).dbbox_per_layer(kit.find_layer(189, 4)).height() - ROW) < 1e-3)
-# copy the kit cells into ly (read at run time, never stored in the repository)
-ly.read(kit_gds)
-y += 2 * H
-for c in cells:
-    for oc in ("R0", "MY"):
-        x = 0.0
-        for k in kit_names:
-            kc = ly.cell(k)
-            x += place(top, ly.cell(c), x, y, oc)
-            kw = place(top, kc, x, y, "R0")
-            place(top, kc, x, y + ROW, "MX")
-            x += kw
-            x += place(top, ly.cell(c), x, y, oc)
-        y += H
-ly.write(f"{out}/abut.gds")
-print(f"abut: {len(cells)} cells, {len(pairs)} abutting pairs, {len(kit_names)} kit cells")
+ly.write(f"{out}/single_{cell_name}.gds")
+print(f"single_{cell_name}: {len(kit_names)} kit cells, {len(pairs)} abutting pairs with {len(names) - 1} cells before it")
