@@ -540,49 +540,36 @@ proc fl::boost_caps {cneg cpos sneg spos vxdrop} {
     return [dict create cn $cn cp $cp plate $bb plates $boxes via4 [list $x4 $y4]]
 }
 
-# The bootstrap block of the leakage-free driver (Lu & Chuang, Figure 2): both bootstrap halves
-# in row 1 (push-up left with its output column at xpush, pull-down right with its output column
-# at xpull), the inverter A -> vx in row 0 under the pull-down half, the two boost caps over the
-# cell on one plate (vx). sizes: dict of
-#   push  dict pass_out pass_b2 keeper pre_out pre_b2   (MN4 MN6 MN5 MP2 MP3, um)
-#   pull  dict pass_out pass_b2 keeper pre_out pre_b2   (MP4 MP6 MP5 MN2 MN3, um)
-#   inv_nf inv_wn inv_wp                                (inverter fingers, finger widths)
-#   cneg cpos                                           (MIM sides, um)
-# Drawn too: the A gates of both halves on one GatPoly bar, the pull-down half's first gate
-# running down onto the inverter's gates (A crosses the VDD rail there), and the vp and vn
-# output columns brought to gate contacts just above the VDD rail, their GatPoly running down
-# through the rail to row 0 (y 3.375), where the cell's output pair takes them on.
-# Nodes labelled: vp vn (GatPoly), vneg1 vpos1 vx (Metal2), vneg2 vpos2 (GatPoly).
-# Returns a dict: xvp xvn (crossing x), gaps (n-tap openings for fl::taps), apin (the A gate
-# contact's Metal1 box, for fl::pin), bn bp (fl::boost_half dicts), caps (fl::boost_caps dict).
-proc fl::boost_block {sizes xpush xpull {ystack 5.93}} {
-    set nf [dict get $sizes inv_nf]
-    if {$nf % 2} { error "inverter fingers must be even (sources at both ends)" }
-    set bn [fl::boost_half neg 1 $xpush -1 [dict get $sizes push] {out vp b1 vneg1 b2 vneg2} $ystack]
-    set bp [fl::boost_half pos 1 $xpull  1 [dict get $sizes pull] {out vn b1 vpos1 b2 vpos2} $ystack]
-    # A bar across row 1's gap from one half to the other
-    set abar [dict get $bn abar]
-    fl::rrect poly 1 [expr {[lindex [dict get $bn gates] 0] - $fl::GL/2.0}] [lindex $abar 0] \
-                     [expr {[lindex [dict get $bp gates] 0] + $fl::GL/2.0}] [lindex $abar 1]
-    # vp: beside the push-up precharge Activ (Cont 0.14 from it, Cnt.e); vn: 0.30 left of the
-    # pull-down output column (GatPoly 0.18 from the A crossing, 0.07 from the inverter Activ)
-    set xvp [expr {$xpush + $fl::CW/2.0 + $fl::CENC + 0.14 + $fl::CW/2.0}]
-    set xvn [expr {$xpull - 0.30}]
-    # gate contacts 0.22 (M1.e) above the VDD rail, GatPoly down through the rail
+# --- the pieces both topologies share ---------------------------------------------------------
+
+# A boosted gate node crossing the VDD rail: from a row-1 output column xo (its P strip pstrip,
+# row-local {lo hi}) Metal1 down to a gate contact 0.22 (M1.e) above the rail at xc, GatPoly from
+# it down through the rail to row 0 (y 3.375, where the output pair takes it on). Labelled on
+# that GatPoly. Returns the Metal1 box from the column to the contact (cell).
+proc fl::gate_crossing {name xo pstrip xc} {
     set ypc [expr {$fl::ROW + $fl::RAIL_HW + 0.22 + 0.08}]
     set yrow0 [expr {$fl::P_Y1 + $fl::GEXT}]
-    foreach b [list $bn $bp] xc [list $xvp $xvn] ch {pre pass} name {vp vn} {
-        set xo [lindex [dict get $b cols] 0]
-        set pstrip [lindex [dict get [dict get $b $ch] strips] 0]
-        fl::m1 [expr {$xo - 0.13}] [expr {$ypc - 0.08}] [expr {$xo + 0.13}] [fl::ry 1 [lindex $pstrip 0]]
-        fl::m1 [expr {min($xo,$xc) - 0.13}] [expr {$ypc - 0.08}] [expr {max($xo,$xc) + 0.13}] [expr {$ypc + 0.08}]
-        fl::polycontact $xc $ypc 0.26 0.16
-        fl::rect poly [expr {$xc - $fl::GL/2.0}] $yrow0 [expr {$xc + $fl::GL/2.0}] [expr {$ypc - 0.15}]
-        fl::node_label $name poly $xc [expr {$yrow0 + 0.05}]
-    }
-    # inverter A -> vx in row 0, its first column under the pull-down output column
-    set ni [fl::mosw n 0 [expr {$xpull - $fl::CW/2.0 - $fl::CENC}] $nf [dict get $sizes inv_wn]]
-    set pi [fl::mosw p 0 [expr {$xpull - $fl::CW/2.0 - $fl::CENC}] $nf [dict get $sizes inv_wp]]
+    fl::m1 [expr {$xo - 0.13}] [expr {$ypc - 0.08}] [expr {$xo + 0.13}] [fl::ry 1 [lindex $pstrip 0]]
+    set h [list [expr {min($xo,$xc) - 0.13}] [expr {$ypc - 0.08}] [expr {max($xo,$xc) + 0.13}] [expr {$ypc + 0.08}]]
+    fl::m1 {*}$h
+    fl::polycontact $xc $ypc 0.26 0.16
+    fl::rect poly [expr {$xc - $fl::GL/2.0}] $yrow0 [expr {$xc + $fl::GL/2.0}] [expr {$ypc - 0.15}]
+    fl::node_label $name poly $xc [expr {$yrow0 + 0.05}]
+    return $h
+}
+
+# The inverter A -> vx in row 0, nf fingers (even: rails at both ends) of wn / wp, its first
+# column at x xl. Rail columns strapped, output columns joined (in the gap when nf > 2), the
+# gates joined above the PMOS Activ (y 3.375 .. 3.56) and the first one run up to cell y atop
+# (where the bootstrap block takes A), the A gate contact in the gap at the last column (the pin),
+# the first output column down to the plate's stack at y 0.60 (vx). Labelled vx (Metal2, on
+# the stack fl::boost_caps draws). Returns a dict: ic ig (columns, gates) apin (pin box) xvx
+# (vx stack x) cut (a Metal1 box across the vx column in the gap: erased, vx splits).
+proc fl::boost_inverter {xl nf wn wp atop} {
+    if {$nf % 2} { error "inverter fingers must be even (sources at both ends)" }
+    set x0 [expr {$xl - $fl::CW/2.0 - $fl::CENC}]
+    set ni [fl::mosw n 0 $x0 $nf $wn]
+    set pi [fl::mosw p 0 $x0 $nf $wp]
     set ic [dict get $ni cols]
     set ig [dict get $ni gates]
     for {set k 0} {$k <= $nf} {incr k} {
@@ -601,9 +588,7 @@ proc fl::boost_block {sizes xpush xpull {ystack 5.93}} {
         fl::poly 0 $g $fl::P_Y1 3.56
     }
     fl::rrect poly 0 [expr {[lindex $ig 0] - $fl::GL/2.0}] 3.375 [expr {[lindex $ig end] + $fl::GL/2.0}] 3.56
-    if {abs([lindex $ig 0] - [lindex [dict get $bp gates] 0]) > 1e-6} { error "A crossing misaligned" }
-    set ytop1 [fl::ry 1 [expr {[lindex [lindex [dict get [dict get $bp pass] ys] 0] 1] + $fl::GEXT}]]
-    fl::rect poly [expr {[lindex $ig 0] - $fl::GL/2.0}] 3.375 [expr {[lindex $ig 0] + $fl::GL/2.0}] $ytop1
+    fl::rect poly [expr {[lindex $ig 0] - $fl::GL/2.0}] 3.375 [expr {[lindex $ig 0] + $fl::GL/2.0}] $atop
     # A gate contact in row 0's gap at the inverter's last (source) column
     set xa [lindex $ic end]
     set ya 1.70
@@ -611,13 +596,143 @@ proc fl::boost_block {sizes xpush xpull {ystack 5.93}} {
     fl::rect pc [expr {$xa - 0.08}] [expr {$ya - 0.08}] [expr {$xa + 0.08}] [expr {$ya + 0.08}]
     set apin [list [expr {$xa - 0.13}] [expr {$ya - 0.13}] [expr {$xa + 0.45}] [expr {$ya + 0.13}]]
     fl::m1 {*}$apin
-    # vx: first output column down to the plate's stack (its Via4 where it keeps 0.81 from the MIMs)
+    # vx: first output column down to the plate's stack
     set xvx [lindex $ic 1]
     fl::rm1 0 [expr {$xvx - 0.13}] 0.45 [expr {$xvx + 0.13}] [lindex [lindex [dict get $ni strips] 1] 1]
-    set caps [fl::boost_caps [dict get $sizes cneg] [dict get $sizes cpos] \
-        [dict get $bn stack] [dict get $bp stack] [list $xvx 0.60 0.33]]
-    fl::node_label vx m2 [expr {$xvx + 0.15}] 0.60
+    set cut [list [expr {$xvx - 0.16}] 1.45 [expr {$xvx + 0.16}] 1.95]
+    return [dict create ic $ic ig $ig apin $apin xvx $xvx cut $cut]
+}
+
+# The output pair MN1 / MP1 in row 0: nf fingers (even: rails at both ends) of wn / wp, the last
+# gate under the vp crossing xvp. Rail columns strapped, output columns joined N to P and in the
+# gap (X); MP1's gates joined above its Activ (Gat.d 0.07 to the n-tap strip) under the vp
+# crossing; MN1's gates up into the gap, a bar to the vn riser at xvn, which rises to the rail.
+# Returns a dict: oc og (columns, gates) xpin (the X bar, the pin) gap gap_ok (Metal1 boxes that
+# widen a strip to 0.175 / 0.180 um of a strip of another net, for the DRC edge test).
+proc fl::output_pair {nf wn wp xvp xvn} {
+    if {$nf % 2} { error "output pair fingers must be even (sources at both ends)" }
+    set x0 [expr {$xvp - $fl::GL/2.0 - $fl::GC - $fl::CW/2.0 - ($nf-1)*$fl::PITCH - $fl::CW/2.0 - $fl::CENC}]
+    set n2 [fl::mosw n 0 $x0 $nf $wn]
+    set p2 [fl::mosw p 0 $x0 $nf $wp]
+    set oc [dict get $n2 cols]
+    set og [dict get $n2 gates]
+    if {abs([lindex $og end] - $xvp) > 1e-6} { error "MP1's last gate is not under the vp crossing" }
+    if {$xvn - $fl::GL/2.0 < [lindex $oc end] + $fl::CW/2.0 + $fl::CENC + 0.07 - 1e-6} { error "vn riser < 0.07 from the output pair's Activ" }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xc [lindex $oc $k]
+        if {$k % 2 == 0} {
+            fl::strap_to_rail n 0 $xc [lindex [dict get $n2 strips] $k]
+            fl::strap_to_rail p 0 $xc [lindex [dict get $p2 strips] $k]
+        } else {
+            fl::rm1 0 [expr {$xc - 0.13}] [lindex [lindex [dict get $n2 strips] $k] 0] \
+                      [expr {$xc + 0.13}] [lindex [lindex [dict get $p2 strips] $k] 1]
+        }
+    }
+    # X: the drains joined in the gap
+    set xpin [list [expr {[lindex $oc 1] - 0.13}] 1.47 [expr {[lindex $oc end-1] + 0.13}] 1.73]
+    fl::m1 {*}$xpin
+    # MN1 gates (vn): up into the gap, a bar to the vn riser, which rises to the crossing
+    foreach g $og { fl::poly 0 $g $fl::N_Y1 1.65 }
+    fl::rrect poly 0 [expr {[lindex $og 0] - $fl::GL/2.0}] 1.45 [expr {$xvn + $fl::GL/2.0}] 1.65
+    fl::poly 0 $xvn 1.45 [expr {$fl::P_Y1 + $fl::GEXT}]
+    # MP1 gates (vp): joined above the Activ under the vp crossing
+    foreach g $og { fl::poly 0 $g $fl::P_Y1 3.56 }
+    fl::rrect poly 0 [expr {[lindex $og 0] - $fl::GL/2.0}] 3.375 [expr {[lindex $og end] + $fl::GL/2.0}] 3.56
+    # DRC edge boxes: X's first strip widened on the NMOS side toward the next (VSS) strip, 0.175
+    # from it; that VSS column widened on the PMOS side toward the next (X) strip, 0.180 from it
+    set x1 [lindex $oc 1]; set x2 [lindex $oc 2]
+    set gap [list [expr {$x1 + 0.13}] 0.70 [expr {$x2 - 0.13 - 0.175}] 1.20]
+    set gap_ok [list [expr {$x2 + 0.13}] 2.30 [expr {[lindex $oc 3] - 0.13 - 0.180}] 2.90]
+    return [dict create oc $oc og $og xpin $xpin gap $gap gap_ok $gap_ok]
+}
+
+# --- the bootstrap block of each topology -----------------------------------------------------
+
+# Leakage-free driver (Lu & Chuang, Figure 2): both bootstrap halves in row 1 (push-up left with
+# its output column at xpush, pull-down right with its output column xpull = xpush + 1.21: as
+# near as the vn riser allows, GatPoly 0.07 from MP1's and the inverter's Activ), the inverter
+# A -> vx in row 0 under the pull-down half. sizes: dict of
+#   push  dict pass_out pass_b2 keeper pre_out pre_b2   (MN4 MN6 MN5 MP2 MP3, um)
+#   pull  dict pass_out pass_b2 keeper pre_out pre_b2   (MP4 MP6 MP5 MN2 MN3, um)
+#   inv_nf inv_wn inv_wp                                (inverter fingers, finger widths)
+# Drawn too: the A gates of both halves on one GatPoly bar, the pull-down half's first gate
+# running down onto the inverter's gates (A crosses the VDD rail there), and the vp and vn
+# output columns brought to gate contacts just above the VDD rail, their GatPoly running down
+# through the rail to row 0, where the output pair takes them on.
+# Nodes labelled: vp vn (GatPoly), vneg1 vpos1 vx (Metal2), vneg2 vpos2 (GatPoly).
+# Returns a dict: xvp xvn gaps (n-tap openings) inv (fl::boost_inverter) sneg spos (the cap
+# stacks) marks (fault boxes of this topology: mn6_drain).
+proc fl::ee_block {sizes xpush {ystack 5.93}} {
+    set xpull [expr {$xpush + 1.21}]
+    set bn [fl::boost_half neg 1 $xpush -1 [dict get $sizes push] {out vp b1 vneg1 b2 vneg2} $ystack]
+    set bp [fl::boost_half pos 1 $xpull  1 [dict get $sizes pull] {out vn b1 vpos1 b2 vpos2} $ystack]
+    # A bar across row 1's gap from one half to the other
+    set abar [dict get $bn abar]
+    fl::rrect poly 1 [expr {[lindex [dict get $bn gates] 0] - $fl::GL/2.0}] [lindex $abar 0] \
+                     [expr {[lindex [dict get $bp gates] 0] + $fl::GL/2.0}] [lindex $abar 1]
+    # vp: beside the push-up precharge Activ (Cont 0.14 from it, Cnt.e); vn: 0.30 left of the
+    # pull-down output column (GatPoly 0.18 from the A crossing, 0.07 from the inverter Activ)
+    set xvp [expr {$xpush + $fl::CW/2.0 + $fl::CENC + 0.14 + $fl::CW/2.0}]
+    set xvn [expr {$xpull - 0.30}]
+    fl::gate_crossing vp $xpush [lindex [dict get [dict get $bn pre] strips] 0] $xvp
+    fl::gate_crossing vn $xpull [lindex [dict get [dict get $bp pass] strips] 0] $xvn
+    # inverter A -> vx in row 0, its first column under the pull-down output column; its first
+    # gate runs up onto the pull-down half's first (A) gate
+    set ytop1 [fl::ry 1 [expr {[lindex [lindex [dict get [dict get $bp pass] ys] 0] 1] + $fl::GEXT}]]
+    set inv [fl::boost_inverter $xpull [dict get $sizes inv_nf] [dict get $sizes inv_wn] [dict get $sizes inv_wp] $ytop1]
+    if {abs([lindex [dict get $inv ig] 0] - [lindex [dict get $bp gates] 0]) > 1e-6} { error "A crossing misaligned" }
     set gaps {}
-    foreach x [list $xvp $xvn [lindex $ig 0]] { lappend gaps [list [expr {$x - 0.135}] [expr {$x + 0.135}]] }
-    return [dict create xvp $xvp xvn $xvn gaps $gaps apin $apin bn $bn bp $bp caps $caps]
+    foreach x [list $xvp $xvn [lindex [dict get $inv ig] 0]] { lappend gaps [list [expr {$x - 0.135}] [expr {$x + 0.135}]] }
+    # fault: MN6's drain (vneg2 side, the push-up pass band's b2 column) cut from vneg2: the
+    # column's Metal1 between its NMOS strip and the keeper gate's Metal1 in the gap
+    set x2 [lindex [dict get $bn cols] 2]
+    set s2 [lindex [dict get [dict get $bn pass] strips] 2]
+    set yk [expr {[fl::ry 1 [expr {$fl::N_GAPEDGE + 0.24}]] + 0.08}]
+    set marks [list [list mn6_drain m1 [expr {$x2 - 0.17}] [expr {$yk + 0.03}] [expr {$x2 + 0.18}] [expr {[fl::ry 1 [lindex $s2 1]] - 0.03}]]]
+    return [dict create xvp $xvp xvn $xvn gaps $gaps inv $inv sneg [dict get $bn stack] spos [dict get $bp stack] marks $marks]
+}
+
+# --- the whole cell ---------------------------------------------------------------------------
+
+# A bootstrapped driver of topology ee | conv in the cell fl::begin opened: the bootstrap block
+# of the topology (fl::ee_block from its push-up output column, fl::conv_block from its first
+# column: anchor) and what both share: the inverter (drawn by the block, which places it), the
+# two boost caps over the cell on the vx plate (fl::boost_caps), the output pair (fl::output_pair),
+# rails, taps, NWell and pins (A 1, X 2, VDD 3, VSS 4). sizes: the block's dict plus
+#   out_nf out_wn out_wp     output pair fingers and finger widths (MN1, MP1)
+#   cneg cpos                MIM sides (um) of the push-up and pull-down caps
+#   capnames                 their names for the marks, e.g. {cneg cpos} | {cbp cbn}
+# Marks (fl::mark): cap_top_contact_<name> (each cap's only Vmim), cap_bottom_contact (the
+# plate's only Via4 to vx), inner_cut (the inverter's vx column in the gap), m1_gap / m1_gap_ok
+# (the DRC edge boxes of fl::output_pair), and the block's own.
+proc fl::boost_driver {topo sizes anchor} {
+    switch -- $topo {
+        ee      { set bb [fl::ee_block $sizes $anchor] }
+        default { error "topology $topo: ee | conv" }
+    }
+    set inv [dict get $bb inv]
+    set xvx [dict get $inv xvx]
+    set caps [fl::boost_caps [dict get $sizes cneg] [dict get $sizes cpos] \
+        [dict get $bb sneg] [dict get $bb spos] [list $xvx 0.60 0.33]]
+    fl::node_label vx m2 [expr {$xvx + 0.15}] 0.60
+    set op [fl::output_pair [dict get $sizes out_nf] [dict get $sizes out_wn] [dict get $sizes out_wp] \
+        [dict get $bb xvp] [dict get $bb xvn]]
+    fl::rails
+    fl::taps [dict get $bb gaps]
+    fl::nwell
+    fl::pin A 1 {*}[dict get $inv apin] input
+    fl::pin X 2 {*}[dict get $op xpin] output
+    fl::supply_pins 3 4
+    # marks
+    lassign [dict get $sizes capnames] nneg npos
+    fl::mark cap_top_contact_$nneg mimcc {*}[dict get [dict get $caps cn] vmim]
+    fl::mark cap_top_contact_$npos mimcc {*}[dict get [dict get $caps cp] vmim]
+    lassign [dict get $caps via4] x4 y4
+    set h [expr {$fl::VIA_W/2.0}]
+    fl::mark cap_bottom_contact via4 [expr {$x4 - $h}] [expr {$y4 - $h}] [expr {$x4 + $h}] [expr {$y4 + $h}]
+    fl::mark inner_cut m1 {*}[dict get $inv cut]
+    fl::mark m1_gap m1 {*}[dict get $op gap]
+    fl::mark m1_gap_ok m1 {*}[dict get $op gap_ok]
+    foreach m [dict get $bb marks] { fl::mark {*}$m }
+    return [dict create block $bb caps $caps out $op]
 }
