@@ -692,6 +692,96 @@ proc fl::ee_block {sizes xpush {ystack 5.93}} {
     return [dict create xvp $xvp xvn $xvn gaps $gaps inv $inv sneg [dict get $bn stack] spos [dict get $bp stack] marks $marks]
 }
 
+# Conventional driver (Lu & Chuang, Figure 1, read as cells/fl_bufrc_conv_4/fl_bufrc_conv_4.spice):
+# the whole bootstrap block in one chain of three gates across row 1, columns c0..c3 from x c0:
+#   NMOS band:  [v1p] A [v2p] vx [VSS] A [v1n]     MN3, MN4, MN2
+#   PMOS band:  [v1p] A [VDD] vx [v2n] A [v1n]     MP2, MP4, MP3
+# so MN4 and MP4 share one vx gate line, the only node that must reach row 1 from the inverter:
+# it runs down past MP4 through the VDD rail into row 0 and takes a gate contact there, above
+# MN1's gate bar; Metal1 in row 0's gap joins it to the inverter's output column. The A gates
+# on either side of it are joined by a GatPoly bar above the NMOS band (0.07 from MN2's Activ,
+# 0.17 from the p-tap strip), which the inverter's first gate reaches from row 0 past c3.
+# v2p and v2n go to their caps' stacks in row 1's gap (c1's NMOS strip down, c2's PMOS strip
+# up); the vx gate's Cont-to-gate spaces are widened so the stacks sit 0.70 apart (their Metal5
+# islands 0.24 apart, M5.e). v1p and v1n take the gate crossings: vp left of c0 (Cont 0.14 from
+# MP2's Activ) over MP1's last gate, vn just right of c2 under MP3 (its GatPoly 0.18 from the vx
+# gate's); the inverter's first column 0.03 right of c3, so its first gate (A) rises 0.07 past
+# c3's Activ. sizes: dict of
+#   push  dict pass keeper pre      (MN3 MN4 MP2, um)
+#   pull  dict pass keeper pre      (MP3 MP4 MN2, um)
+#   inv_nf inv_wn inv_wp            (inverter fingers, finger widths)
+# Nodes labelled: v1p v1n (GatPoly), v2p v2n vx (Metal2).
+# Returns a dict as fl::ee_block's; marks: mn3_cbp_cut (v2p: c1's Metal1 between MN3/MN4's
+# strip and Cbp's stack).
+proc fl::conv_block {sizes c0 {ystack 5.93}} {
+    set push [dict get $sizes push]; set pull [dict get $sizes pull]
+    set nw [list [dict get $push pass] [dict get $push keeper] [dict get $pull pre]]
+    set pw [list [dict get $push pre]  [dict get $pull keeper] [dict get $pull pass]]
+    set gcs [fl::chain_gcs [list $nw $pw]]
+    # the vx gate: Cont-to-gate spaces so that c1 .. c2 is 0.70 (the stacks' islands)
+    set sv [expr {(0.70 - $fl::CW - $fl::GL)/2.0}]
+    lassign [lindex $gcs 1] a b
+    lset gcs 1 [list [expr {max($a,$sv)}] [expr {max($b,$sv)}]]
+    set c [fl::chain_cols $c0 1 $gcs]
+    set cols [dict get $c cols]; set gates [dict get $c gates]
+    lassign $cols x0 x1 x2 x3
+    lassign $gates g0 g1 g2
+    set nch [fl::mos_chain n 1 $cols $gates $nw]
+    set pch [fl::mos_chain p 1 $cols $gates $pw]
+    set ns [dict get $nch strips]; set ps [dict get $pch strips]
+    # gates straight across the gap (the N band's gap edge to the P band's)
+    foreach g $gates { fl::poly 1 $g $fl::N_GAPEDGE $fl::P_GAPEDGE }
+    # v1p (c0) and v1n (c3): NMOS and PMOS strips joined across the gap
+    foreach j {0 3} {
+        set xc [lindex $cols $j]
+        fl::rm1 1 [expr {$xc - 0.13}] [lindex [lindex $ns $j] 0] [expr {$xc + 0.13}] [lindex [lindex $ps $j] 1]
+    }
+    # rails: c1's PMOS strip to VDD, c2's NMOS strip to the outer VSS rail
+    fl::strap_to_rail p 1 $x1 [lindex $ps 1]
+    fl::strap_to_rail n 1 $x2 [lindex $ns 2]
+    # v2p: c1's NMOS strip down into the gap to Cbp's stack; v2n: c2's PMOS strip up to Cbn's
+    set ysr [expr {$fl::H - $ystack}]
+    set hs [expr {$fl::VIA_W/2.0 + 0.05}]
+    foreach xc [list $x1 $x2] s [list [lindex $ns 1] [lindex $ps 2]] name {v2p v2n} {
+        fl::rm1 1 [expr {$xc - 0.13}] [expr {min([lindex $s 0], $ysr - $hs)}] [expr {$xc + 0.13}] [expr {max([lindex $s 1], $ysr + $hs)}]
+        fl::via_stack $xc $ystack 1 4 0 1
+        fl::node_label $name m2 [expr {$xc + 0.15}] $ystack
+    }
+    # crossings of v1p and v1n
+    set xvp [expr {$x0 - $fl::CW/2.0 - $fl::CENC - 0.14 - $fl::CW/2.0}]
+    set xvn [expr {$x2 + 0.10}]
+    if {$xvn - 0.15 < $g1 + $fl::GL/2.0 + 0.18 - 1e-6} { error "vn contact < 0.18 from the vx gate" }
+    fl::gate_crossing v1p $x0 [lindex $ps 0] $xvp
+    fl::gate_crossing v1n $x3 [lindex $ps 3] $xvn
+    # the A bar above the NMOS band: 0.07 from the widest NMOS finger's Activ
+    set nmax [expr {max([lindex $nw 0], [lindex $nw 1], [lindex $nw 2])}]
+    set ab0 [expr {[lindex [fl::band n $nmax] 0] - 0.07}]
+    set ab1 [expr {$ab0 - 0.20}]
+    # the inverter: first column 0.03 right of c3, its first gate up to the A bar
+    set inv [fl::boost_inverter [expr {$x3 + 0.03}] [dict get $sizes inv_nf] [dict get $sizes inv_wn] [dict get $sizes inv_wp] [fl::ry 1 $ab1]]
+    set xa [lindex [dict get $inv ig] 0]
+    if {$xa - $fl::GL/2.0 < $x3 + $fl::CW/2.0 + $fl::CENC + 0.07 - 1e-6} { error "A riser < 0.07 from c3's Activ" }
+    fl::rrect poly 1 [expr {$g0 - $fl::GL/2.0}] $ab1 [expr {$xa + $fl::GL/2.0}] $ab0
+    foreach k {0 2} {
+        fl::poly 1 [lindex $gates $k] $ab0 [lindex [lindex [dict get $nch ys] $k] 0]
+    }
+    # the vx gate: down past MP4 through the rail into row 0, a contact 0.20 above MN1's gate
+    # bar (y 1.45 .. 1.65), Metal1 in the gap (between the NMOS and PMOS strips, 0.18 from each)
+    # to the inverter's output column
+    set yvc 2.00
+    fl::rect poly [expr {$g1 - $fl::GL/2.0}] [expr {$yvc + 0.15}] [expr {$g1 + $fl::GL/2.0}] [fl::ry 1 $fl::P_GAPEDGE]
+    fl::polycontact $g1 $yvc
+    set xvx [dict get $inv xvx]
+    fl::m1 [expr {$g1 - 0.13}] 1.60 [expr {$g1 + 0.13}] [expr {$yvc + 0.13}]
+    fl::m1 [expr {$g1 - 0.13}] 1.60 [expr {$xvx + 0.13}] 1.86
+    set gaps {}
+    foreach x [list $xvp $g1 $xvn $xa] { lappend gaps [list [expr {$x - 0.135}] [expr {$x + 0.135}]] }
+    # fault: v2p cut between MN3 / MN4 (c1's NMOS strip) and Cbp's stack
+    set s1 [lindex $ns 1]
+    set marks [list [list mn3_cbp_cut m1 [expr {$x1 - 0.17}] [expr {$ystack + $hs + 0.03}] [expr {$x1 + 0.17}] [expr {[fl::ry 1 [lindex $s1 1]] - 0.03}]]]
+    return [dict create xvp $xvp xvn $xvn gaps $gaps inv $inv sneg [list $x1 $ystack] spos [list $x2 $ystack] marks $marks]
+}
+
 # --- the whole cell ---------------------------------------------------------------------------
 
 # A bootstrapped driver of topology ee | conv in the cell fl::begin opened: the bootstrap block
@@ -708,6 +798,7 @@ proc fl::ee_block {sizes xpush {ystack 5.93}} {
 proc fl::boost_driver {topo sizes anchor} {
     switch -- $topo {
         ee      { set bb [fl::ee_block $sizes $anchor] }
+        conv    { set bb [fl::conv_block $sizes $anchor] }
         default { error "topology $topo: ee | conv" }
     }
     set inv [dict get $bb inv]

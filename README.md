@@ -91,8 +91,8 @@ Fixed for every cell; its facts are stated once in `config/template.env` and dra
 The circuit of Lu & Chuang (Figure 2, rebuilt from Section 2 and Table 1; every device and the
 reason for each connection is the comment of `cells/fl_bufrc_ee_4/fl_bufrc_ee_4.spice`), sized
 for sg13_lv devices: output pair MP1/MN1 equal to fl_bufrc_plain_4's (4 fingers each), the
-bootstrap block and the inverter drawn by one procedure (`fl::boost_block`, parameters: device
-sizes and capacitor sides), 26 sites, 12.48 x 7.56 = 94.35 um^2 (the capacitors sit over the
+bootstrap block and the inverter drawn by one procedure (`fl::boost_driver ee`, shared with
+fl_bufrc_conv_4; parameters: device sizes and capacitor sides), 26 sites, 12.48 x 7.56 = 94.35 um^2 (the capacitors sit over the
 devices: the area is the same with or without them; the two plates and the TopVia1 of Cneg, which
 sits in a gap between them, set the width). `make ee-design` checks every device's
 T1/T2 state against the paper and writes `reports/ee_design.md`.
@@ -122,6 +122,16 @@ T1/T2 state against the paper and writes `reports/ee_design.md`.
 - **First look** (`reports/first_look.md`, typ, extracted): on 16 mm of 2 um TopMetal2 ee_4's
   mean far-end delay is 2.45 ns against plain_4's 9.75 ns (0.252 x, target <= 0.35 x) at 1.04 x
   its energy per cycle (target <= 1.2 x); its input capacitance is 18.0 fF against 4.0 fF.
+
+## fl_bufrc_conv_4: the conventional bootstrapped driver
+
+The rival fl_bufrc_ee_4 improves on (the paper's Figure 1, read from Section 1 and Table 1 in
+`cells/fl_bufrc_conv_4/fl_bufrc_conv_4.spice`, with the leakage paths through MN4 and MP4 kept).
+Drawn by the same procedure (`fl::boost_driver conv`, layout/fl_boost.tcl): the same output pair,
+inverter, caps (Cbp 4.4 um = Cneg, Cbn 4.0 um = Cpos, on the vx plate), rails, taps and pins; only
+the bootstrap block differs (`fl::conv_block`: MN3 MN4 MN2 / MP2 MP4 MP3 in one three-gate chain,
+the vx gate of MN4 and MP4 crossing the VDD rail to the inverter). 26 sites, the caps set the
+width. Boosted nodes v1p, v2p (below ground) and v1n, v2n (above VDD).
 
 ## Corners
 
