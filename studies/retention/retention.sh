@@ -50,6 +50,18 @@ bad=0
       done
     done
   done
+  # per temperature: each cell's largest and smallest droop (the paper: the conventional cell's
+  # boosted nodes decay through MN4/MP4, the leakage-free cell's hold)
+  echo
+  for t in $TEMPS; do
+    line="At $t C the droop over $HOLD_NS ns is"; sep=" "
+    for c in $CELLS; do
+      r=$(awk '$1 ~ /_droop_V$/ {v = $2 * 1000; if (n++ == 0 || v > hi) hi = v; if (n == 1 || v < lo) lo = v}
+        END {if (n) printf "%.1f to %.1f mV", lo, hi}' "$run/${c}_$t.txt" 2>/dev/null)
+      line+="$sep${r:-no result} for $c"; sep="; "
+    done
+    echo "$line."
+  done
 } > "$out"
 cat "$out"
 exit $bad
