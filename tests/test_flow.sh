@@ -10,8 +10,8 @@
 #      fails too.
 #   3. A new driver with a Metal1 spacing cut: make all fails, naming the cell, the check, the log.
 #   4. A pip install that fails (no index reachable): no venv is left; the next run installs.
-#   5. A clean new driver (a copy of the first driver under another name) added to CELLS, the
-#      first driver one site wider, a truncated committed Liberty and a LEF with a syntax
+#   5. A clean new driver (a copy of the last driver under another name) added to CELLS, the
+#      last driver one site wider, a truncated committed Liberty and a LEF with a syntax
 #      error: one `make all` passes, the new driver is in every view and in the block, and
 #      the committed views equal the regenerated ones.
 #   6. The new driver removed from CELLS: it leaves every view, the DRC arrays and build/.
@@ -30,8 +30,10 @@ snapshot() { (cd "$S" && find views reports -type f | sort | xargs sha256sum); }
 before="$(snapshot)"
 unchanged() { [ "$(snapshot)" = "$before" ] && echo "ok: views/ and reports/ unchanged after: $1" \
                 || miss "$1: views/ or reports/ changed"; }
-driver="$(awk '!/^#/ && $2=="driver" {print $1; exit}' "$S/cells/CELLS")"
-# add_driver NAME [extra Tcl]: a copy of the first driver under NAME, appended to CELLS.
+# The last driver of the table: a cell's DRC array holds its abutments with the cells before it
+# (signoff/drc/drc.mk), so changing the last one and adding one after it re-run two arrays.
+driver="$(awk '!/^#/ && $2=="driver" {d = $1} END {print d}' "$S/cells/CELLS")"
+# add_driver NAME [extra Tcl]: a copy of the last driver under NAME, appended to CELLS.
 add_driver() {
   mkdir -p "$S/cells/$1"
   sed "s/$driver/$1/g" "$S/cells/$driver/$driver.tcl" > "$S/cells/$1/$1.tcl"
@@ -72,7 +74,7 @@ if PATH="$work/killbin:$PATH" bash "$root/signoff/drc/run_drc.sh" "$gds1" "$top1
 else echo "ok: a DRC run in two parts, one killed, fails ($(tail -n 1 "$work/drc_mp2.log"))"; fi
 
 # --- 3. a new driver that fails DRC ------------------------------------------------------------
-# the first driver's mark m1_gap: a Metal1 box that leaves 0.175 um to another net (M1.b 0.18)
+# the driver's mark m1_gap: a Metal1 box that leaves 0.175 um to another net (M1.b 0.18)
 read -r _ x1 y1 x2 y2 < <(mark "$driver" m1_gap) || miss "$driver has no mark m1_gap"
 add_driver fl_bufrc_bad_4 "fl::m1 $x1 $y1 $x2 $y2"
 # serial, as a person runs it: the cheap checks come first and the run stops at the miss
@@ -99,8 +101,10 @@ else miss "make venv after a failed install (see $work/pip_retry.log)"; fi
 # --- 5. new driver, wider driver, broken committed views: one make all -------------------------
 drop_driver fl_bufrc_bad_4
 add_driver fl_bufrc_copy_4
-sites=$(awk '$1=="fl::begin" {print $3}' "$S/cells/$driver/$driver.tcl")
-sed -i "s/^fl::begin $driver $sites\$/fl::begin $driver $((sites + 1))/" "$S/cells/$driver/$driver.tcl"
+# one empty site more at its right edge (fl::extend_right, after its generator drew it)
+site_w=$(awk -F= '$1=="SITE_W" {print $2}' "$root/config/template.env")
+sites=$(awk -v c="$driver" -v s="$site_w" '$1=="MACRO" {m=$2} m==c && $1=="SIZE" {printf "%d", $2/s + 0.5; exit}' "$root/views/lef/flboost.lef")
+echo "fl::extend_right 1" >> "$S/cells/$driver/$driver.tcl"
 lib1="$(ls "$S"/views/lib/*.lib | head -n 1)"
 head -c 2000 "$lib1" > "$lib1.cut" && mv "$lib1.cut" "$lib1"
 sed -i '0,/^END /s/^END \(.*\)$/END \1 ;;; syntax error/' "$S/views/lef/flboost.lef"
@@ -108,7 +112,6 @@ if smk all > "$work/new.log" 2>&1; then echo "ok: make all with a new driver, a 
 else miss "make all with a new driver / wider driver / broken views failed:"; grep '^FAILED' -A12 "$work/new.log" | head -20; fi
 tail -n 1 "$work/new.log"
 w=$(awk -v c="$driver" '$1=="MACRO" {m=$2} m==c && $1=="SIZE" {print $2}' "$S/views/lef/flboost.lef")
-site_w=$(awk -F= '$1=="SITE_W" {print $2}' "$root/config/template.env")
 awk -v w="$w" -v s="$site_w" -v n="$((sites + 1))" 'BEGIN {exit !((w - n*s)^2 < 1e-8)}' \
   && echo "ok: $driver is $((sites + 1)) sites in the LEF" || miss "$driver LEF width $w, want $((sites + 1)) sites"
 for f in views/lef/flboost.lef views/spice/flboost.spice views/verilog/flboost.v "$(cd "$S" && ls views/lib/*.lib)"; do
