@@ -24,7 +24,7 @@ corner "$first"; first_lib="$FL_LIB_DIR/$c_lib"
 
 # --- 1. the clean block ------------------------------------------------------------------------
 rm -rf "$out"     # nothing of an earlier run may pass for this one
-if make -C "$root" --no-print-directory block BLOCK_OUT="$out"; then ok "make block"; else miss "make block"; fi
+if make -C "$root" -j"$(nproc)" --no-print-directory block BLOCK_OUT="$out"; then ok "make block"; else miss "make block"; fi
 s="$out/summary.txt"
 plan="$out/fl_block.plan"
 expect() { grep -qE "$1" "$s" 2>/dev/null && ok "$2" || miss "$2 (summary: $(grep -E "^${3}" "$s" 2>/dev/null))"; }

@@ -25,7 +25,7 @@ tar -C "$root" --exclude=./.git --exclude=./build/tests --exclude=./.venv -cf - 
 # make in the copy, free of anything this run's own make passes down (MAKEFLAGS carries its
 # command-line variables): the copy must stand on its own files.
 cmake() { env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$S" --no-print-directory "$@"; }
-smk() { cmake -j2 "$@"; }
+smk() { cmake -j"$(nproc)" "$@"; }
 snapshot() { (cd "$S" && find views reports -type f | sort | xargs sha256sum); }
 before="$(snapshot)"
 unchanged() { [ "$(snapshot)" = "$before" ] && echo "ok: views/ and reports/ unchanged after: $1" \

@@ -10,7 +10,7 @@ set -u
 root="$(cd "$(dirname "$0")/.." && pwd)"
 . "$root/config/kit.sh"
 out="$root/build/tests/lib_compare"; rm -rf "$out"; mkdir -p "$out"
-make -C "$root" -j2 char || { echo "FAIL: make char"; exit 1; }
+make -C "$root" -j"$(nproc)" char || { echo "FAIL: make char"; exit 1; }
 py="$root/.venv/bin/python"
 fail=0
 libs=$(bash "$root/config/corners.sh" libnames)

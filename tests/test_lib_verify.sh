@@ -18,7 +18,7 @@ set -u
 out="$root/build/verify/test"; rm -rf "$out"; mkdir -p "$out"
 cases="$root/tests/cases/lib_damage"
 py="$root/.venv/bin/python"
-mk -j2 verify-measure || miss "make verify-measure"
+mk verify-measure || miss "make verify-measure"
 drivers="$(mk print-TIMED)"; corners="$(mk print-CORNERS)"
 # The committed files are checked as `make verify` does (check.sh reads the file itself); the
 # damaged copies, "cell corner file result" in $jobs, through one lib_entries.py --batch run.

@@ -13,7 +13,7 @@ root="$(cd "$(dirname "$0")/.." && pwd)"
 . "$root/config/kit.sh"
 out="$root/build/tests/resim"; rm -rf "$out"; mkdir -p "$out"
 fail=0
-make -C "$root" -j2 resim || { echo "FAIL: make resim"; fail=1; }
+make -C "$root" -j"$(nproc)" resim || { echo "FAIL: make resim"; fail=1; }
 lib="$root/views/lib/$(bash "$root/config/corners.sh" lib typ)"
 . "$root/tests/lib_edit.sh"   # set_value
 # judge NAME EXPECT LIB DRIVER SIM: char/resim.sh on LIB against the kept simulation SIM

@@ -3,7 +3,8 @@
 #                       2. a 45 um row of the cell alone (no tap cell): the tap policy says every
 #                          cell carries its own taps, so LU.a/LU.b (20 um) must hold there too;
 #                       3. the cell beside every kit standard cell (kit rows R0 + MX), both of
-#                          its edges against both of theirs;
+#                          its edges against both of theirs, unless a cell before it has the
+#                          same edges as a kit cell sees them (below: KIT_REACH);
 #                       4. the cell against itself and against every cell before it in
 #                          cells/CELLS, in R0/MX/MY/R180 (each distinct abutment once), chained
 #                          in rows that stack so rails abut in y too.
@@ -33,6 +34,11 @@ ROW = float(TEMPLATE["ROW_H"])
 SITE = float(TEMPLATE["SITE_W"])
 ORIENT = {"R0": db.DTrans.R0, "MX": db.DTrans.M0, "MY": db.DTrans.M90, "R180": db.DTrans.R180}
 ROW_LEN = 60.0   # um of abutting pairs in one row before the next row starts
+# What a kit cell beside ours can see of it: the kit cells bring front-end layers, Metal1 and
+# Metal2 only, whose largest space, width and notch rules reach 0.62 um (NW.b, NWell space): two
+# of our cells whose shapes on those layers agree within KIT_REACH of each edge (the NWell past
+# the edge included) abut every kit cell alike, and one set of kit rows proves both.
+KIT_REACH = 1.0
 
 
 def width(cell):
@@ -89,10 +95,33 @@ kit = db.Layout()
 kit.read(kit_gds)
 kit_names = sorted(c.name for c in kit.each_cell() if c.name.startswith("sg13g2_")
                    and abs(kit.cell(c.name).dbbox_per_layer(kit.find_layer(189, 4)).height() - ROW) < 1e-3)
+KIT_LAYERS = {(kit.get_info(li).layer, kit.get_info(li).datatype) for li in kit.layer_indexes()} - {(189, 4)}
+
+
+def kit_view(c):
+    """What a kit cell beside c sees of it: c's shapes on the kit's layers within KIT_REACH of
+    each edge, merged and moved so that the edge is at x = 0, as text."""
+    b = c.bbox_per_layer(ly.find_layer(189, 4))
+    d = round(KIT_REACH / ly.dbu)
+    view = []
+    for edge in (b.left, b.right):
+        clip = db.Region(db.Box(edge - d, b.bottom - d, edge + d, b.top + d))
+        for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
+            info = ly.get_info(li)
+            if (info.layer, info.datatype) not in KIT_LAYERS:
+                continue
+            r = (db.Region(c.begin_shapes_rec(li)) & clip).merged().moved(-edge, 0)
+            if not r.is_empty():
+                view.append(f"{info.layer}/{info.datatype}: " + " ".join(sorted(str(p) for p in r.each())))
+        view.append("|")
+    return "\n".join(view)
+
+
+same_as = next((p for p in prior if p != cell_name and kit_view(ly.cell(p)) == kit_view(cell)), None)
 # copy the kit cells into ly (read at run time, never stored in the repository)
 ly.read(kit_gds)
 one_site = width(cell) < 2 * SITE - 1e-6
-for oc in ("R0", "MY"):
+for oc in (("R0", "MY") if same_as is None else ()):
     x = 0.0
     x += place(top, cell, x, y, oc)
     for k in kit_names:
@@ -146,4 +175,5 @@ for a, oa, b, ob in pairs:
         x += place(top, tap, x, y, "R0")
 place(top, tap, x, y, "R0")
 ly.write(f"{out}/single_{cell_name}.gds")
-print(f"single_{cell_name}: {len(kit_names)} kit cells, {len(pairs)} abutting pairs with {len(names) - 1} cells before it")
+kit_rows = f"beside {len(kit_names)} kit cells" if same_as is None else f"kit cells see it as {same_as} (its array has the kit rows)"
+print(f"single_{cell_name}: {kit_rows}, {len(pairs)} abutting pairs with {len(names) - 1} cells before it")
