@@ -9,7 +9,9 @@ kit's tech file and signed off with the kit's own decks. See DEVELOPERS.md for t
 
 Today: `fl_bufrc_plain_4`, the central rival `fl_bufrc_ee_4` (issue 6), `fl_tap`, `fl_fill_1`,
 `fl_fill_2`, each through layout, DRC, LVS, extraction, line simulation, Liberty, LEF, Verilog and
-a routed block.
+a routed block; the bootstrapped drivers `fl_bufrc_conv_4` and, at drives 8 and 16, `fl_bufrc_ee_8`,
+`fl_bufrc_ee_16`, `fl_bufrc_conv_8` and `fl_bufrc_conv_16` (issue 9) through layout, DRC, LVS, XOR,
+extraction and line simulation.
 
 ## Two commands
 
@@ -132,6 +134,23 @@ inverter, caps (Cbp 4.4 um = Cneg, Cbn 4.0 um = Cpos, on the vx plate), rails, t
 the bootstrap block differs (`fl::conv_block`: MN3 MN4 MN2 / MP2 MP4 MP3 in one three-gate chain,
 the vx gate of MN4 and MP4 crossing the VDD rail to the inverter). 26 sites, the caps set the
 width. Boosted nodes v1p, v2p (below ground) and v1n, v2n (above VDD).
+
+## Drives 8 and 16 (issue 9)
+
+`fl_bufrc_ee_8`, `fl_bufrc_ee_16`, `fl_bufrc_conv_8`, `fl_bufrc_conv_16`. One generator per
+topology (`fl::bufrc_ee` / `fl::bufrc_conv NAME N CAPNEG CAPPOS`, layout/fl_boost.tcl) makes
+every drive, the _4 cells included:
+- output pair as the kit's sg13g2_buf_N (N fingers of 0.74 / 1.12 um), inverter N/2 fingers;
+- the bootstrap devices of drive 4 in N/4 units, the units' nodes joined on Metal2 buses in
+  row 1 (ee: further halves of pass, precharge and keeper devices; conv: mirrored three-gate
+  chains);
+- from drive 8 the PMOS keeper of the pull-down cap (ee MP5, conv MP4) is 0.45 um a unit;
+- both caps as 6.12 um tall MIMs with their TopVia1s in one gap (`fl::boost_caps_tall`),
+  sized on the extracted cell so every boosted node passes its rail by >= 0.15 V at the slow
+  corner.
+
+The cell is the fewest sites that hold the devices and the caps: ee_8 29, ee_16 49 (caps),
+conv_8 26, conv_16 46 (devices). PHASE2.md has the figures.
 
 ## Corners
 
