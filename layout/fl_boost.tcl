@@ -1098,17 +1098,18 @@ proc fl::boost_driver {topo sizes anchor {xt ""}} {
 #  - the bootstrap devices of drive 4 in N/4 units (ee: halves a side, the b2 devices single;
 #    conv: chains of three gates), so the pass, precharge and keeper devices grow as the gate
 #    capacitance the boosted nodes carry and the caps they precharge;
-#  - from drive 8 the PMOS keeper that precharges the pull-down cap to VDD (ee's MP5, conv's MP4)
-#    is 0.45 um a unit, not 0.30: at ss / -40 C / 0.54 V a 0.30 um keeper leaves that cap short of
-#    VDD at the end of the bench's 100 ns half period (conv_4: v2n at 0.385 V), and the boost starts
-#    from there (conv_8: vn +0.141 V with 0.30 um, +0.237 V with 0.45 um; ee_16: +0.153 V with
-#    0.30 um and a 10.46 um Cpos, +0.166 V with 0.45 um and 9.5 um); the push-up side's NMOS keeper
-#    gains nothing from it. The drive-4 cells keep the 0.30 um of their signed-off schematics.
+#  - the PMOS keeper that precharges the pull-down cap to VDD (ee's MP5, conv's MP4) is 0.45 um a
+#    unit, not 0.30: at ss / -40 C / 0.54 V a 0.30 um keeper leaves that cap short of VDD at the end
+#    of the bench's 100 ns half period (conv_4: v2n at 0.385 V, v1n only 1.3 mV past BOOST_MIN_V),
+#    and the boost starts from there (conv_4: v1n +0.101 V with 0.30 um, +0.209 V with 0.45 um;
+#    conv_8: +0.141 / +0.237 V; ee_16: +0.153 V with 0.30 um and a 10.46 um Cpos, +0.166 V with
+#    0.45 um and 9.5 um); the push-up side's NMOS keeper gains nothing from it. fl_bufrc_ee_4 keeps
+#    the 0.30 um of its signed-off schematic (its vpos1 is precharged in time: +0.152 V).
 proc fl::boost_sizes {topo N} {
     if {$N % 4 || $N < 4} { error "drive $N: a multiple of 4" }
     set s [dict create units [expr {$N/4}] inv_nf [expr {$N/2}] inv_wn 0.74 inv_wp 1.12 \
         out_nf $N out_wn 0.74 out_wp 1.12]
-    set kp [expr {$N == 4 ? 0.30 : 0.45}]
+    set kp [expr {$N == 4 && $topo eq "ee" ? 0.30 : 0.45}]
     if {$topo eq "ee"} {
         dict set s push [dict create pass_out 0.30 pass_b2 0.30 keeper 0.30 pre_out 1.12 pre_b2 0.30]
         dict set s pull [dict create pass_out 0.40 pass_b2 0.30 keeper $kp pre_out 0.74 pre_b2 0.30]

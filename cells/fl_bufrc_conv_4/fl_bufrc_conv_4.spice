@@ -29,7 +29,11 @@
 * on vx (its parasitic loads the inverter, not the boosted node), as in fl_bufrc_ee_4.
 * Sizes as fl_bufrc_ee_4's counterparts (the paper sizes both drivers alike): MP2 = ee's MP2,
 * MN3 = ee's MN4 (the pass device onto MP1's gate), MN4 = ee's MN5 (the device that precharges
-* the cap's top side); MN2, MP3, MP4 likewise from MN2, MP4, MP5.
+* the cap's top side); MN2, MP3 likewise from MN2, MP4. MP4 is 0.45 um where ee's MP5 is 0.30:
+* with 0.30 um it precharged v2n only to 0.385 V within the line bench's 100 ns half period at
+* ss / -40 C / 0.54 V (gate vx = 0, |Vgs| = VDD), so the next boost started low and v1n passed
+* VDD by only 0.101 V after extraction (BOOST_MIN_V 0.10); with 0.45 um, +0.209 V. The larger
+* drives take the same 0.45 um a unit (layout/fl_boost.tcl, fl::boost_sizes).
 .subckt fl_bufrc_conv_4 A X VDD VSS
 * --- basic driver block (as fl_bufrc_ee_4) ---
 XMP1 X v1p VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=4
@@ -53,7 +57,7 @@ XMN2 v1n A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 * MP3: v1n <-> v2n, gate A: on at T1 (passes the boosted v2n to MN1's gate), off at T2.
 XMP3 v1n A v2n VDD sg13_lv_pmos w=0.40u l=0.13u ng=1
 * MP4: VDD -> v2n, gate vx: precharges v2n to VDD at T2; leaks at T1 (Vsg ~ VDD).
-XMP4 v2n vx VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XMP4 v2n vx VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 * Cbn: v2n to vx. At the input fall vx rises 0 -> VDD and couples v2n VDD -> above VDD.
 XCBN v2n vx cap_cmim w=4.0u l=4.0u
 .ends fl_bufrc_conv_4
