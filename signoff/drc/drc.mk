@@ -1,8 +1,8 @@
 # DRC with the kit's deck (run_drc.py --no_density, nothing else switched off), one array per
 # cell (signoff/drc/make_arrays.py): the cell between two tap cells, a 45 um tap-free row of it
-# (tap policy), the cell beside every kit standard cell, and the cell against itself and every
-# cell before it in cells/CELLS in R0/MX/MY/R180. Together the arrays hold every abutment of the
-# library once; a cell's array depends on it, the tap and the cells before it (build/drc/
+# (tap policy), the cell beside every kit standard cell (unless cells before it already showed
+# the kit cells the same edges), and the cell against itself and every cell before it in
+# cells/CELLS in R0/MX/MY/R180, chained. Together the arrays hold every abutment of the library; a cell's array depends on it, the tap and the cells before it (build/drc/
 # prior_<cell>), so a new cell re-runs its own array and a changed one its own and those after it.
 # A count file exists only after a complete run with 0 items (run_drc.sh exits 1 otherwise and
 # .DELETE_ON_ERROR removes it), so a failed or killed run fails again on the next make.
