@@ -68,7 +68,8 @@ if PATH="$work/killbin:$PATH" cmake -s drc > "$work/killed2.log" 2>&1; then miss
 else echo "ok: the next make drc runs DRC again and fails again"; fi
 unchanged "killed DRC"
 # the kit's parallel mode merges the parts that finished: that must not pass either
-gds1="$(ls "$S"/build/drc/single_*.gds | head -n 1)"; top1="$(basename "$gds1" .gds)"
+# the smallest array: its parts die at the second deck whatever its size
+gds1="$(ls -S "$S"/build/drc/single_*.gds | tail -n 1)"; top1="$(basename "$gds1" .gds)"
 if PATH="$work/killbin:$PATH" bash "$root/signoff/drc/run_drc.sh" "$gds1" "$top1" "$work/drc_mp2" 2 > "$work/drc_mp2.log" 2>&1; then
   miss "a DRC run in two parts, one killed, passed"
 else echo "ok: a DRC run in two parts, one killed, fails ($(tail -n 1 "$work/drc_mp2.log"))"; fi
@@ -103,7 +104,7 @@ drop_driver fl_bufrc_bad_4
 add_driver fl_bufrc_copy_4
 # one empty site more at its right edge (fl::extend_right, after its generator drew it)
 site_w=$(awk -F= '$1=="SITE_W" {print $2}' "$root/config/template.env")
-sites=$(awk -v c="$driver" -v s="$site_w" '$1=="MACRO" {m=$2} m==c && $1=="SIZE" {printf "%d", $2/s + 0.5; exit}' "$root/views/lef/flboost.lef")
+sites=$(awk -v c="$driver" -v s="$site_w" '$1=="MACRO" {m=$2} m==c && $1=="SIZE" {printf "%d", $2/s + 0.5; exit}' "$S/build/views/lef/flboost.lef")
 echo "fl::extend_right 1" >> "$S/cells/$driver/$driver.tcl"
 lib1="$(ls "$S"/views/lib/*.lib | head -n 1)"
 head -c 2000 "$lib1" > "$lib1.cut" && mv "$lib1.cut" "$lib1"
