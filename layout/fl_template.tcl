@@ -61,6 +61,8 @@ namespace eval fl {
     variable GL   0.13    ;# gate length
     variable PITCH 0.51   ;# finger pitch: Cont + 2 x Cont-to-gate + gate
     variable MARKS {}     ;# named boxes for the tests' damages (fl::mark)
+    variable HINTS {}     ;# mask-hint boxes of the cell (fl::hint), {layer x1 y1 x2 y2} each
+    variable NAME {}      ;# the cell fl::begin started
 }
 
 # Row-local y to cell y. Row 1 is mirrored about the middle rail.
@@ -86,6 +88,8 @@ proc fl::rrect {type row x1 y1 x2 y2} {
 proc fl::begin {name sites} {
     set fl::W [expr {$sites * $fl::GRID}]
     set fl::MARKS {}
+    set fl::HINTS {}
+    set fl::NAME $name
     load $name -silent
     box values 0 0 0 0
     select top cell
@@ -294,6 +298,152 @@ proc fl::finish {name builddir} {
     set here [pwd]
     cd $builddir/mag
     save $name
+    fl::save_hints $name.mag
     gds write $builddir/gds/$name.gds
     cd $here
+}
+
+# ==== Folded cells: the kit's pSD band, generic devices and contacts =========================
+# Used by layout/fl_plain.tcl (the tapered plain buffers) and layout/fl_logic.tcl (inverter and
+# ties). Coordinates here are cell coordinates (um) unless a name says "row".
+
+namespace eval fl {
+    variable PSD_Y0 [dict get $TEMPLATE KIT_PSD_Y0]        ;# kit pSD band, row-local
+    variable PSD_Y1 [dict get $TEMPLATE KIT_PSD_Y1]
+    variable PSD_EXT [dict get $TEMPLATE KIT_PSD_EXT]
+    variable PSD_ZONE_EDGE [dict get $TEMPLATE PSD_ZONE_EDGE]
+    variable ACTIV_EDGE [dict get $TEMPLATE ACTIV_EDGE]
+    variable M1_EDGE [dict get $TEMPLATE M1_EDGE]
+    variable SDX 0.23     ;# Activ source/drain extension past a gate (Act.c)
+    variable NARROW 0.12  ;# Activ past a contact column's centre where it holds no contact:
+                          ;# 0.31 past the gate on its side (>= Act.c), 0.07 from the next
+                          ;# gate (Gat.d), so a neighbour finger may end there with its poly
+                          ;# running on (GatPoly end cap beside it)
+    variable CNT_ACT 0.14 ;# Cont on GatPoly to Activ (Cnt.e)
+}
+
+# A mask hint: a box of a mask layer (Magic's cifoutput layer name, e.g. PSD) that the GDS
+# gets besides what Magic derives from the layout. Magic 8.3 keeps MASKHINTS_<layer> as a cell
+# property: set here for the GDS written in this session; fl::finish writes it into the .mag
+# (Magic saves it empty), so the saved cell gives the same GDS.
+proc fl::hint {layer x1 y1 x2 y2} {
+    lappend fl::HINTS [list $layer [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
+    set vals {}
+    foreach h $fl::HINTS {
+        if {[lindex $h 0] eq $layer} { lappend vals {*}[lrange $h 1 4] }
+    }
+    property MASKHINTS_$layer [join $vals " "]
+}
+
+# Rewrite the MASKHINTS_ lines of a saved .mag from fl::HINTS (internal units, as Magic reads them).
+proc fl::save_hints {magfile} {
+    if {[llength $fl::HINTS] == 0} return
+    set f [open $magfile]; set text [read $f]; close $f
+    # the file's unit: magscale 1 2 means half of a lambda of 0.01 um
+    set unit 0.01
+    if {[regexp {magscale (\d+) (\d+)} $text -> a b]} { set unit [expr {0.01 * $a / $b}] }
+    set lines {}
+    foreach layer [lsort -unique [lmap h $fl::HINTS {lindex $h 0}]] {
+        set vals {}
+        foreach h $fl::HINTS {
+            if {[lindex $h 0] ne $layer} continue
+            foreach v [lrange $h 1 4] { lappend vals [expr {round($v / $unit)}] }
+        }
+        lappend lines "string MASKHINTS_$layer [join $vals { }]"
+    }
+    set out {}
+    foreach line [split $text \n] {
+        if {[string match "string MASKHINTS_*" $line]} continue
+        if {$line eq "<< end >>" && [llength $lines]} {
+            if {[lsearch -exact $out "<< properties >>"] < 0} { lappend out "<< properties >>" }
+            lappend out {*}$lines
+            set lines {}
+        }
+        lappend out $line
+    }
+    set f [open $magfile w]; puts -nonewline $f [join $out \n]; close $f
+}
+
+# The kit's pSD band in both rows (config/template.env KIT_PSD_*): row-local y PSD_Y0 .. PSD_Y1,
+# PSD_EXT past both edges. A kit neighbour's band then merges with ours, and our PMOS Activ
+# needs keep only ACTIV_EDGE from the edges. The bands stop where the kit's do (0.03 from the
+# n-tap Activ under the VDD rail); pSD between them keeps PSD_ZONE_EDGE from the edges.
+proc fl::psd_band {} {
+    set e $fl::PSD_EXT
+    foreach row {0 1} {
+        fl::hint PSD -$e [fl::ry $row $fl::PSD_Y0] [expr {$fl::W + $e}] [fl::ry $row $fl::PSD_Y1]
+    }
+}
+
+# A contact of the given type (ndc pdc psc nsc pc) centred at (x, y).
+proc fl::cut {type x y} {
+    fl::rect $type [expr {$x - $fl::CW/2.0}] [expr {$y - $fl::CW/2.0}] [expr {$x + $fl::CW/2.0}] [expr {$y + $fl::CW/2.0}]
+}
+
+# Contacts in a column at x over the Activ span ylo..yhi (Cnt.c 0.07 inside it, Cnt.b pitch,
+# centred), and a Metal1 strip over them mw wide with 0.05 end caps. Returns {mlo mhi}, the
+# strip's y extent; no contact (and no strip) when the span holds none: returns {}.
+proc fl::cut_column {type x ylo yhi {mw 0.16}} {
+    set span [expr {$yhi - $ylo - 2*$fl::CENC}]
+    set n [expr {int(floor(($span + $fl::CS) / ($fl::CW + $fl::CS) + 1e-6))}]
+    if {$n < 1} { return {} }
+    set used [expr {$n*$fl::CW + ($n-1)*$fl::CS}]
+    # on the 5 nm grid
+    set yb [expr {round(($ylo + ($yhi - $ylo - $used)/2.0) / 0.005) * 0.005}]
+    for {set i 0} {$i < $n} {incr i} {
+        set yc [expr {$yb + $i*($fl::CW + $fl::CS) + $fl::CW/2.0}]
+        fl::cut $type $x $yc
+    }
+    set mlo [expr {$yb - $fl::MENC}]
+    set mhi [expr {$yb + $used + $fl::MENC}]
+    fl::m1 [expr {$x - $mw/2.0}] $mlo [expr {$x + $mw/2.0}] $mhi
+    return [list $mlo $mhi]
+}
+
+# A poly contact at (x, y): GatPoly pad 0.30 square, Metal1 over the cut with its 0.05 end caps
+# left and right (dir h: 0.26 x 0.16) or above and below (dir v: 0.16 x 0.26).
+proc fl::pcont {x y {dir h}} {
+    fl::rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    fl::cut pc $x $y
+    if {$dir eq "h"} {
+        fl::m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+    } else {
+        fl::m1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
+    }
+}
+
+# A gate line at x: GatPoly from ylo to yhi, a transistor (nmos | pmos) over each of the fets,
+# {kind y0 y1} each (the Activ under it, drawn by the caller), GatPoly elsewhere.
+proc fl::gate_line {x ylo yhi fets} {
+    set hw [expr {$fl::GL / 2.0}]
+    set y $ylo
+    foreach f [lsort -real -index 1 $fets] {
+        lassign $f kind y0 y1
+        if {$y0 > $y + 1e-6} { fl::rect poly [expr {$x - $hw}] $y [expr {$x + $hw}] $y0 }
+        fl::rect $kind [expr {$x - $hw}] $y0 [expr {$x + $hw}] $y1
+        set y $y1
+    }
+    if {$yhi > $y + 1e-6} { fl::rect poly [expr {$x - $hw}] $y [expr {$x + $hw}] $yhi }
+}
+
+# Where a layout's Metal1 offers a router Via1 (0.29 x 0.21 enclosure either way) on the track
+# grid (x = k SITE_W, y = k 0.42): the grid points whose enclosure fits in one of the boxes.
+# boxes: Metal1 rectangles of one pin. Returns a list of {x y}.
+proc fl::access_points {boxes} {
+    set out {}
+    for {set i 1} {$i * $fl::GRID < $fl::W - 1e-6} {incr i} {
+        set x [expr {$i * $fl::GRID}]
+        for {set j 0} {$j * 0.42 <= $fl::H + 1e-6} {incr j} {
+            set y [expr {$j * 0.42}]
+            foreach b $boxes {
+                lassign $b x1 y1 x2 y2
+                set ok 0
+                foreach {hx hy} {0.145 0.105 0.105 0.145} {
+                    if {$x - $hx >= $x1 - 1e-6 && $x + $hx <= $x2 + 1e-6 && $y - $hy >= $y1 - 1e-6 && $y + $hy <= $y2 + 1e-6} { set ok 1 }
+                }
+                if {$ok} { lappend out [list $x $y]; break }
+            }
+        }
+    }
+    return $out
 }
