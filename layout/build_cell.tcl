@@ -6,6 +6,7 @@ set cell $env(FL_CELL)
 source $root/layout/fl_template.tcl
 source $root/layout/fl_boost.tcl
 source $root/layout/fl_plain.tcl
+source $root/layout/fl_logic.tcl
 source $root/cells/$cell/$cell.tcl
 fl::finish $cell $env(FL_BUILD)
 # Magic's own DRC as a first screen; sign-off is the kit's KLayout deck.
