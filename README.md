@@ -7,9 +7,12 @@ driver and the leakage-free bootstrapped driver of Lu & Chuang (../shared/refs/)
 4, 8 and 16, with fillers, taps, ties and an inverter. Cells are drawn in Magic Tcl against the
 kit's tech file and signed off with the kit's own decks. See DEVELOPERS.md for the rules.
 
-Today: `fl_bufrc_plain_4`, the central rival `fl_bufrc_ee_4` (issue 6), `fl_tap`, `fl_fill_1`,
-`fl_fill_2`, each through layout, DRC, LVS, extraction, line simulation, Liberty, LEF, Verilog and
-a routed block.
+Today: the plain buffers `fl_bufrc_plain_4`, `_8`, `_16` (one generator, `layout/fl_plain.tcl`),
+the central rival `fl_bufrc_ee_4` (issue 6), the inverter `fl_inv_1` and the ties `fl_tiehi`,
+`fl_tielo` (`layout/fl_logic.tcl`), `fl_tap`, `fl_fill_1`, `fl_fill_2`. The drivers go through
+layout, DRC, LVS, extraction, line simulation, Liberty, LEF, Verilog and a routed block; the
+logic and tie cells through layout, DRC, LVS, XOR and LEF (their Liberty and the block's use of
+them are not there yet).
 
 ## Two commands
 
@@ -66,7 +69,11 @@ Fixed for every cell; its facts are stated once in `config/template.env` and dra
   Signal pins are Metal1 too.
 - **Rows**: the lower row is drawn as a kit row (NMOS next to VSS, PMOS next to VDD); the upper
   row is its mirror about the middle rail. Nodes cross the VDD rail in GatPoly through a gap in
-  the n-tap strip, so plain cells need no Metal2. A bootstrapped cell uses Metal2..Metal5 only in
+  the n-tap strip, so plain cells need no Metal2. The two rows share one NWell, so a PMOS finger
+  may run through the middle across the VDD rail (Metal1 rail over its source contacts): its
+  drain diffusion joins the node's Metal1 of both halves, and the upper half's Metal1 of an
+  output is a second shape of its pin. NMOS fingers stay within row-local y 0.48 .. 1.44 (0.96 um
+  at most): their gates keep 0.33 um from the p-tap strip under the rail, also the next row's. A bootstrapped cell uses Metal2..Metal5 only in
   the via stacks of its MIM capacitors (over the cell, Metal5 / TopMetal1); its LEF carries them
   as OBS.
 - **NWell** spans y 1.75 .. 5.81 and runs 0.24 um past both cell edges (as the kit's cells).
@@ -74,9 +81,16 @@ Fixed for every cell; its facts are stated once in `config/template.env` and dra
   edges, so our pSD keeps the 0.31 um pSD space to the up to 0.16 um a kit cell's pSD band reaches
   across the edge; n+ Activ needs no nSD in this kit. Activ other than taps keeps 0.21 um from
   the edges, Metal1 other than rails 0.09 um.
+  A cell may instead draw the kit's own pSD band in both rows (`fl::psd_band`: row-local y
+  1.76 .. 3.60, 0.07 um past both edges, `KIT_PSD_*` in `config/template.env`; Magic writes it into
+  the GDS as a mask hint): a kit neighbour's band then merges with it, and its PMOS Activ keeps
+  only the 0.21 um. Between the two bands (y 3.60 .. 3.96, where kit cells have only their n-tap)
+  such a cell's pSD keeps `PSD_ZONE_EDGE` = 0.35 um from the edges (two such cells leave a pSD hole
+  of 0.25 um^2, pSD.l). The plain buffers, the inverter and the ties draw it.
 - **Tap policy**: every cell carries its own taps, as the kit's cells do: a p-tap strip (Activ,
   psd/psc) under each VSS rail and an n-tap strip (nsd/nsc) under the VDD rail, edge to edge,
-  with one contact per site. So any row of flboost cells meets LU.a/LU.b (20 um) without help;
+  with one contact per site (the n-tap strip broken where a line crosses the rail: a plain
+  buffer keeps it left of its first gate line, one contact, or more). So any row of flboost cells meets LU.a/LU.b (20 um) without help;
   `fl_tap` (three sites, large p-tap and n-tap blocks) is placed in blocks as well, at a pitch
   under 20 um. Enforced by DRC: each cell between two `fl_tap` cells, and a 45 um row of the cell
   alone with no `fl_tap`, must both be clean.
