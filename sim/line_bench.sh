@@ -29,8 +29,15 @@ out_txt="$(cd "$(dirname "$out_txt")" && pwd)/$(basename "$out_txt")"
 run="$(dirname "$out_txt")/run/$(basename "$out_txt" .txt)"   # one run folder per ngspice run
 rm -rf "$run"; mkdir -p "$run"
 bash "$here/spiceinit.sh" "$run"
-# the line's R is the corner's RC corner (config/corners.env) at the bench's temperature
-rc_sum="$(tclsh "$here/rcline.tcl" "${LINE_ENV:-$FLBOOST_ROOT/config/line.env}" "$KIT_TECH_LEF" "$run/rcline.spice" "$corner" "$temp")" || exit 1
+# the line's R is the corner's RC corner (config/corners.env) at the bench's temperature; a logic
+# cell takes LOGIC_LINE_L_UM of it (config/line.env), unless LINE_ENV names a line of its own
+line_env="${LINE_ENV:-$FLBOOST_ROOT/config/line.env}"
+if [ "$kind" = logic ] && [ -z "${LINE_ENV:-}" ]; then
+  logic_l=$(awk -F= '$1=="LOGIC_LINE_L_UM" {print $2}' "$line_env")
+  [ -n "$logic_l" ] || { echo "line_bench: no LOGIC_LINE_L_UM in $line_env" >&2; exit 1; }
+  sed "s/^LINE_L_UM=.*/LINE_L_UM=$logic_l/" "$line_env" > "$run/line.env"; line_env="$run/line.env"
+fi
+rc_sum="$(tclsh "$here/rcline.tcl" "$line_env" "$KIT_TECH_LEF" "$run/rcline.spice" "$corner" "$temp")" || exit 1
 
 # Instance line in the subckt's own pin order: input->in, output->out, VDD->vdd, VSS->0.
 . "$here/subckt.sh"
