@@ -63,26 +63,36 @@ set ::lu_limit_um 20.0
 
 # Largest gap along a double row between tap centres (row ends count as gaps too), in um.
 # Belt and braces over the taps each cell carries: it must stay under the kit's 20 um
-# latch-up distance (LU.a / LU.b).
+# latch-up distance (LU.a / LU.b). A cell at least half that distance wide (a drive-16
+# driver: 22-24 um) holds no tap cell within and no two taps fit round it inside the limit;
+# it carries its own tap strips edge to edge (template tap policy, which its tap-free row's DRC
+# proves), so its span counts as tapped and the gaps are measured to its edges.
 proc max_tap_gap {tap_master} {
   set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
   set site [template SITE_NAME]
+  set wide [expr {round($::lu_limit_um / 2.0 * $dbu)}]
   set worst 0
   foreach r [[ord::get_db_block] getRows] {
     if {[[$r getSite] getName] ne $site} continue
     set bb [$r getBBox]
-    set xs {}
+    set spans {}
+    set ntap 0
     foreach i [[ord::get_db_block] getInsts] {
-      if {[[$i getMaster] getName] ne $tap_master} continue
       set ib [$i getBBox]
       if {[$ib yMin] != [$bb yMin]} continue
-      lappend xs [expr {([$ib xMin] + [$ib xMax]) / 2}]
+      if {[[$i getMaster] getName] eq $tap_master} {
+        set c [expr {([$ib xMin] + [$ib xMax]) / 2}]
+        lappend spans [list $c $c]; incr ntap
+      } elseif {[$ib getDX] >= $wide} {
+        lappend spans [list [$ib xMin] [$ib xMax]]
+      }
     }
-    if {$xs eq {}} { error "row [$r getName] has no $tap_master" }
+    if {!$ntap} { error "row [$r getName] has no $tap_master" }
     set prev [$bb xMin]
-    foreach x [concat [lsort -integer $xs] [$bb xMax]] {
-      set worst [expr {max($worst, $x - $prev)}]
-      set prev $x
+    foreach s [concat [lsort -integer -index 0 $spans] [list [list [$bb xMax] [$bb xMax]]]] {
+      lassign $s a b
+      set worst [expr {max($worst, $a - $prev)}]
+      set prev [expr {max($prev, $b)}]
     }
   }
   return [expr {double($worst) / $dbu}]

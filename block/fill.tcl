@@ -1,5 +1,5 @@
-# Fillers of fl_block's double rows (sourced by block/pnr.tcl; tests/test_block.sh tests
-# fill_gap on its own). filler_placement fills kit rows one at a time and cannot put a
+# Taps and fillers of fl_block's double rows (sourced by block/pnr.tcl; tests/test_block.sh
+# tests fill_gap on its own). filler_placement fills kit rows one at a time and cannot put a
 # double-height filler there, so the double rows are filled here. Every filler of cells/CELLS
 # must be placed (the block proves every cell places and routes), whatever the cell widths and
 # the core width: each gap takes first one of each filler not used yet (widest first) where
@@ -88,4 +88,47 @@ proc fill_double_rows {site_name filler_names} {
   }
   if {$unused ne {}} { error "fillers found no gap to fill: $unused" }
   return $count
+}
+
+# Taps along every row of site site_name: one at the row's start and then one pitch (um) after
+# the last, on the site grid; where a placed cell takes that place, the tap goes just past it.
+# Returns how many were placed.
+proc place_taps {site_name tap pitch} {
+  set block [ord::get_db_block]
+  set m [[ord::get_db] findMaster $tap]
+  if {$m eq "NULL" || $m eq ""} { error "tap $tap is not in the LEF" }
+  set tw [$m getWidth]
+  set n 0
+  foreach r [$block getRows] {
+    if {[[$r getSite] getName] ne $site_name} continue
+    set sw [[$r getSite] getWidth]
+    set bb [$r getBBox]
+    set y [lindex [$r getOrigin] 1]
+    set step [expr {int(floor($pitch * [[ord::get_db_tech] getDbUnitsPerMicron] / $sw)) * $sw}]
+    set spans {}
+    foreach i [$block getInsts] {
+      set ib [$i getBBox]
+      if {[$ib yMin] < [$bb yMax] && [$ib yMax] > [$bb yMin]} { lappend spans [list [$ib xMin] [$ib xMax]] }
+    }
+    set x [$bb xMin]
+    while {$x + $tw <= [$bb xMax]} {
+      # past every placed cell the tap would overlap
+      set moved 1
+      while {$moved} {
+        set moved 0
+        foreach s $spans {
+          lassign $s a b
+          if {$x < $b && $x + $tw > $a} { set x [expr {[$bb xMin] + int(ceil(double($b - [$bb xMin]) / $sw)) * $sw}]; set moved 1 }
+        }
+      }
+      if {$x + $tw > [$bb xMax]} break
+      set inst [odb::dbInst_create $block $m "TAP_[incr n]"]
+      $inst setOrient [$r getOrient]
+      $inst setLocation $x $y
+      $inst setPlacementStatus PLACED
+      lappend spans [list $x [expr {$x + $tw}]]
+      set x [expr {$x + $step}]
+    }
+  }
+  return $n
 }

@@ -36,11 +36,6 @@ initialize_floorplan -site [template KIT_SITE] -additional_sites $site_name \
   -core_area [list $core_x0 $core_y0 [expr {$core_x0 + $core_w}] [expr {$core_y0 + $core_h}]]
 source $::env(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
 
-# --- taps: belt and braces over the per-cell taps, pitch is a variable (LU.a/LU.b: 20 um) ----
-# tapcell staggers its taps: inner rows get one every 2 x -distance, so half the pitch
-# asked for along a row is passed (the edge rows get twice as many).
-tapcell -tapcell_master $plan(tap) -distance [expr {[env BLOCK_TAP_PITCH] / 2.0}]
-
 # --- IO pins at the two far edges of the die: in, out, then the tie ports, in the plan's order,
 # each at its own height (5.04 um below the middle, 5.04 above, 10.08 below, ...) ------------
 set mid [expr {$die_h / 2.0}]
@@ -54,8 +49,8 @@ foreach pin $plan(pins) {
 }
 
 # --- drivers: each stage at its end of the die, on its own double row -------------------------
-# Placed by hand (the placer would pull a chain together and shorten the nets we want
-# long), then legalised by detailed_placement around the taps.
+# Placed by hand (the placer would pull a chain together and shorten the nets we want long),
+# on the site grid; the taps then go around them.
 set site_w  [template SITE_W]
 set end_gap 4.8 ;# um from the core edge to the outer side of a driver
 foreach s $plan(stages) {
@@ -79,10 +74,15 @@ foreach g [concat $plan(gates) $plan(ties)] {
   place_inst -name $inst -location [list $x $core_y0] -orientation R0 -status PLACED
   set x [expr {$x + double([[$db findMaster $cell] getWidth]) / $dbu}]
 }
+# --- taps: belt and braces over the per-cell taps, one every BLOCK_TAP_PITCH along each double
+# row (LU.a/LU.b: 20 um), moved past a cell that sits where one would go (block/fill.tcl).
+# tapcell cannot do it: it puts its taps first at a fixed pitch, and a drive-16 cell, 22-24 um
+# wide, then fits between no two of them.
+source [file join [file dirname [info script]] fill.tcl]
+puts "TAPS: [place_taps $site_name $plan(tap) [env BLOCK_TAP_PITCH]]"
 detailed_placement
 
 # --- fillers (block/fill.tcl): every filler of cells/CELLS at least once, widest first ------
-source [file join [file dirname [info script]] fill.tcl]
 puts "FILLERS: [fill_double_rows $site_name $plan(fillers)]"
 check_placement -verbose -report_file_name $out/check_placement.rpt
 check_double_rows $core_y0
