@@ -4,44 +4,6 @@
 `timescale 1ns/1ps
 
 `celldefine
-module fl_bufrc_plain_4 (A, X
-`ifdef USE_POWER_PINS
-  , VDD, VSS
-`endif
-);
-`ifdef USE_POWER_PINS
-  inout VDD, VSS;
-`endif
-  input A;
-  output X;
-  buf (X, A);
-  specify
-    // slew 1.5 ns, load 0.18 pF
-    (A => X) = (2.84265, 2.93117);
-  endspecify
-endmodule
-`endcelldefine
-
-`celldefine
-module fl_bufrc_ee_4 (A, X
-`ifdef USE_POWER_PINS
-  , VDD, VSS
-`endif
-);
-`ifdef USE_POWER_PINS
-  inout VDD, VSS;
-`endif
-  input A;
-  output X;
-  buf (X, A);
-  specify
-    // slew 1.5 ns, load 0.18 pF
-    (A => X) = (1.84024, 1.73267);
-  endspecify
-endmodule
-`endcelldefine
-
-`celldefine
 module fl_tap (
 `ifdef USE_POWER_PINS
   VDD, VSS
@@ -74,5 +36,223 @@ module fl_fill_2 (
 `ifdef USE_POWER_PINS
   inout VDD, VSS;
 `endif
+endmodule
+`endcelldefine
+
+`celldefine
+module fl_tiehi (L_HI
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  output L_HI;
+  assign L_HI = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
+module fl_tielo (L_LO
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  output L_LO;
+  assign L_LO = 1'b0;
+endmodule
+`endcelldefine
+
+`celldefine
+module fl_inv_1 (A, Y
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  input A;
+  output Y;
+  not (Y, A);
+  specify
+    // slew 1.5 ns, load 0.18 pF
+    (A => Y) = (5.72198, 5.13808);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module fl_bufrc_ee_4 (A, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  input A;
+  output X;
+  buf (X, A);
+  specify
+    // slew 1.5 ns, load 0.18 pF
+    (A => X) = (1.83999, 1.73286);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module fl_bufrc_ee_8 (A, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  input A;
+  output X;
+  buf (X, A);
+  specify
+    // slew 1.5 ns, load 0.18 pF
+    (A => X) = (1.70178, 1.60338);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module fl_bufrc_ee_16 (A, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  input A;
+  output X;
+  buf (X, A);
+  specify
+    // slew 1.5 ns, load 0.18 pF
+    (A => X) = (1.59598, 1.50689);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module fl_bufrc_conv_4 (A, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  input A;
+  output X;
+  buf (X, A);
+  specify
+    // slew 1.5 ns, load 0.18 pF
+    (A => X) = (1.79209, 1.69955);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module fl_bufrc_conv_8 (A, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  input A;
+  output X;
+  buf (X, A);
+  specify
+    // slew 1.5 ns, load 0.18 pF
+    (A => X) = (1.69398, 1.54817);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module fl_bufrc_conv_16 (A, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  input A;
+  output X;
+  buf (X, A);
+  specify
+    // slew 1.5 ns, load 0.18 pF
+    (A => X) = (1.57339, 1.45554);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module fl_bufrc_plain_16 (A, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  input A;
+  output X;
+  buf (X, A);
+  specify
+    // slew 1.5 ns, load 0.18 pF
+    (A => X) = (1.61245, 1.58882);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module fl_bufrc_plain_8 (A, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  input A;
+  output X;
+  buf (X, A);
+  specify
+    // slew 1.5 ns, load 0.18 pF
+    (A => X) = (1.89845, 1.92094);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module fl_bufrc_plain_4 (A, X
+`ifdef USE_POWER_PINS
+  , VDD, VSS
+`endif
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  input A;
+  output X;
+  buf (X, A);
+  specify
+    // slew 1.5 ns, load 0.18 pF
+    (A => X) = (2.57504, 2.55829);
+  endspecify
 endmodule
 `endcelldefine
