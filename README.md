@@ -32,12 +32,14 @@ Regenerate, check, then publish (`flow/flow.mk`):
 1. **Regenerate** every view from the cells into `build/` only: GDS and Magic views
    (`build/gds`, `build/mag`), and under `build/views/` the LEF, the Liberty of every corner
    (areas from that LEF), the Verilog (from the typical Liberty) and the SPICE view.
-2. **Check** every cell and the block: LVS, XOR against the kit, DRC (cells between taps, a
-   tap-free row, the abutment array), LEF pins against the layout, extraction and the line
-   bench at every corner, and the routed block built from the `build/` views.
+2. **Check** every cell and the block: LVS, XOR against the kit, DRC (each cell's array, below),
+   LEF pins against the layout and their router access, extraction and the line bench (a DC
+   bench for the ties) at every corner, the studies, and the routed block built from the
+   `build/` views.
 3. **Publish** only when every step passed: the `build/views` files are copied over `views/`
-   (a view no longer produced is removed) and `reports/signoff.md` is written. A failing run
-   leaves `views/` and `reports/` as they were and ends naming the step, the cell and its log.
+   (a view no longer produced is removed) and `reports/signoff.md` and the study reports are
+   written. A failing run leaves `views/` and `reports/` as they were and ends naming the step,
+   the cell and its log.
 
 Long steps print one line each (`-- DRC of fl_tap ... (log: build/drc/single_fl_tap.log)`); the
 main job's last line names the report. Rules depend on `build/cells.list` (rewritten only when
@@ -47,9 +49,12 @@ resizing a cell rebuilds what it touches. A step's result file exists only when 
 (`.DELETE_ON_ERROR`; a DRC run that was killed or lost a part leaves no count).
 
 One source for each fact:
-- `cells/CELLS`: cell names and kinds (driver, tap, filler) and driver logic. The block's
-  netlist, taps and fillers, the DRC arrays' tap cell and the Liberty follow it: a driver added
-  there goes through `make all`, into every view and onto its own long net in the block.
+- `cells/CELLS`: cell names, kinds and logic. Kinds: `driver` (an RC-load driver: characterised,
+  line bench, a long net of the block, the first look), `logic` (fl_inv_1: characterised and
+  benched as a driver, in the block off the long nets, on a 1 mm line), `tie` (a constant: DC
+  bench, an output port of the block), `tap`, `filler`. The block's netlist, taps and fillers,
+  the DRC arrays and the Liberty follow it: a driver added there goes through `make all`, into
+  every view and onto its own long net in the block. Its order sets the DRC arrays (below).
 - `config/template.env`: site, row and cell height, rail width, NWell band, edge keep-outs;
   read by the layout template, the LEF writer, the DRC arrays, the XOR, the block and the checks.
 - `config/corners.env`: the corners (models, temperatures, supplies); `config/corners.sh` makes
@@ -93,22 +98,98 @@ Fixed for every cell; its facts are stated once in `config/template.env` and dra
   `fl_tap` (three sites, large p-tap and n-tap blocks) is placed in blocks as well, at a pitch
   under 20 um. Enforced by DRC: each cell between two `fl_tap` cells, and a 45 um row of the cell
   alone with no `fl_tap`, must both be clean.
-- **Abutment** is proven by the kit's DRC on an array of every cell against every cell in
-  R0/MX/MY/R180 with rows stacked, and beside every kit standard cell (signoff/drc). Each
-  distinct abutment is placed once (a pair mirrored or flipped as a whole is the same
-  abutment), chained in rows, so the array grows as 4 N^2 pairs plus 2 N kit rows.
+- **Abutment** is proven by the kit's DRC on one array per cell (`signoff/drc/make_arrays.py`):
+  the cell between two `fl_tap`, a 45 um tap-free row of it, the cell beside every kit standard
+  cell, and the cell against itself and every cell before it in `cells/CELLS` in R0/MX/MY/R180
+  with rows stacked. Together the arrays hold every abutment of the library. Each distinct
+  abutment is placed once (a pair mirrored or flipped as a whole is the same abutment), and the
+  abutments are chained as Euler trails, one copy of a cell per abutment. Kit rows are drawn for
+  a cell only where its edges, as a kit cell sees them (its shapes on the kit's layers within
+  0.7 um of the edge; the largest rule between such shapes of one net reaches 0.62 um), were not
+  shown to the kit cells by a cell before it: the six bootstrapped drivers share fl_fill_2's
+  edges and take none. The kit cells sit flat in the arrays (a third of the run time). A new
+  cell at the table's end runs one array; a changed cell its own and those after it.
 - **Boost capacitors**: cap_cmim over the cell (below), drawn by `layout/fl_boost.tcl`.
+- **Pins**: every signal pin offers a router at least `PIN_ACCESS_MIN` = 2 on-grid access points
+  (a Metal2 track crossing a Metal1 track of the tech LEF where a Via1 lands whole on the pin,
+  its Metal2 pad clear of other Metal2): `signoff/lefcheck/pin_access.py`, part of `make
+  lefcheck`; its count of the kit's sg13g2_buf_4 (X 4 points, A 1) is its ruler in the test.
+- **Marks**: each generator names, with `fl::mark`, the boxes the tests damage (a node's only
+  connection `inner_cut`, each capacitor plate's only contact `cap_*`, the faults of
+  tests/cases/boost/faults.txt, Metal1 boxes leaving 0.175 / 0.180 um to another net `m1_gap`,
+  `m1_gap_ok`); `build/layout/<cell>.marks`. A test that cuts a mark must see its check fail, so
+  a mark that missed its shape fails the test.
 
-## fl_bufrc_ee_4: the leakage-free bootstrapped driver
+## The cells and their generators
+
+One Magic Tcl procedure per topology lays out every drive from its parameters; each
+`cells/<cell>/<cell>.tcl` is a call, beside the hand-written schematic `cells/<cell>/<cell>.spice`
+(written from the circuit and its sizes; LVS holds the layout to it). Output pair of drive N in
+every rival: the kit's sg13g2_buf_N output stage, NMOS 0.74 N / PMOS 1.12 N um (2.96 / 5.92 /
+11.84 and 4.48 / 8.96 / 17.92 um), so every rival compares with its kit buffer at equal output
+devices. Areas beside the kit peers, delays and every check: `reports/signoff.md`.
+
+| cells | generator | sites (4 / 8 / 16) | what sets the width |
+|---|---|---|---|
+| fl_bufrc_plain_N | `fl::plain N` (layout/fl_plain.tcl) | 5 / 8 / 14 | devices: 1.25 / 1.23 / 1.12 x sg13g2_buf_N |
+| fl_bufrc_conv_N | `fl::bufrc_conv NAME N CBP CBN` (layout/fl_boost.tcl) | 26 / 26 / 46 | caps / devices / devices |
+| fl_bufrc_ee_N | `fl::bufrc_ee NAME N CNEG CPOS` (layout/fl_boost.tcl) | 26 / 29 / 49 | caps |
+| fl_inv_1, fl_tiehi, fl_tielo | `fl::inverter WN WP`, `fl::tie hi|lo WD WO` (layout/fl_logic.tcl) | 3 | pins on two tracks |
+
+### Plain buffers: the template pays for its height
+
+`fl::plain N` folds the output stage across both rows on vertical gate lines (0.51 um pitch):
+each output line holds an NMOS finger in each row and a PMOS finger centred on the VDD rail and
+running through it (the rows share one NWell; 2.24-3.44 um tall, the Metal1 rail over its source
+contacts). NMOS fingers are at most 0.96 um (the gate keeps 0.33 um from the p-tap under each
+VSS rail, also the next row's). The first stage sits on its own lines at the left (one line at
+drive 4, two or more from 8), the n-tap strip left of them. The cells draw the kit's own pSD
+band in both rows (`fl::psd_band`, `KIT_PSD_*` of config/template.env, a Magic mask hint), so a
+kit neighbour's band merges with theirs and their PMOS keep only 0.21 um from the edges instead
+of 0.65 (`PACTIV_EDGE`, which no cell under about six sites could afford).
+- Area: plain_16 meets the 1.15 x target (14 sites, 1.12 x); plain_4 and plain_8 do not (5 and
+  8 sites, 1.25 / 1.23 x; GAPS.md): four sites hold two gate lines, four NMOS places, all taken
+  by the 2.96 um output NMOS; seven sites leave one line for plain_8's first stage, which made it
+  26-38 % slower than sg13g2_buf_8 on 2 mm.
+- First stage: larger than the kit's (NMOS 1.29 / 3.60 / 7.68, PMOS 2.48 / 5.66 / 12.54 um,
+  output over first-stage width 2.0 / 1.6 / 1.5 where the kit has 3.1 / 2.7 / 2.7), swept on the
+  extracted cells to the largest margin on both edges against sg13g2_buf_N: the kit's model
+  gives an extracted finger (ng = 1) more gate capacitance than the kit netlist's multi-finger
+  device (16 fingers of 0.74 um: 15.6 fF against 11.2 fF), and with the kit's first stages our
+  cells were 8-23 % slower. Each plain_N is faster than its kit buffer on 2 and 16 mm at both
+  edges (`reports/first_look.md`), at 1.9-2.4 x its input capacitance and 5-16 % more energy.
+
+### Bootstrapped drivers: one block procedure, two topologies
+
+`fl::bufrc_ee` and `fl::bufrc_conv` take the drive and the two capacitors (a side, or {w h} in
+um) and draw through one procedure, `fl::boost_driver`, which shares everything but the
+bootstrap block (`fl::ee_block` / `fl::conv_block`): the output pair (N fingers each, row 0), the
+inverter A -> vx (N/2 fingers of 0.74 / 1.12 um, its load the caps' bottom plate), the two MIM
+capacitors over the cell on the shared vx bottom plate, rails, taps, pins and marks. The devices
+are drawn once alone to find their width; the cell is the fewest sites that hold them and the
+caps. How they scale with N (`fl::boost_sizes`):
+- the bootstrap devices of drive 4 in N/4 units (ee: further halves of pass, precharge and
+  keeper devices, the four b2 devices single; conv: mirrored three-gate chains), joined on Metal2
+  buses in row 1, so they grow as the gate capacitance the boosted nodes carry;
+- the PMOS keeper that precharges the pull-down cap (ee MP5, conv MP4) is 0.45 um a unit: at
+  ss / -40 C a 0.30 um keeper leaves that cap short of VDD at the end of the line bench's 100 ns
+  half period and the next boost starts low (conv_4: +0.101 V past VDD with 0.30 um, +0.209 V
+  with 0.45 um); fl_bufrc_ee_4 keeps its signed-off 0.30 um (+0.152 V);
+- from drive 8 both caps are 6.12 um tall MIMs with their TopVia1s in one gap between them
+  (`fl::boost_caps_tall`), their widths sized on the extracted cells so every boosted node
+  passes its rail by at least 0.15 V at the slow corner and stays under the 0.30 V forward-bias
+  limit at the typical one: Cneg / Cpos 5.30 / 4.55 (ee_8), 10.50 / 8.95 (ee_16), Cbp / Cbn
+  4.60 / 3.80 (conv_8), 9.60 / 8.40 um (conv_16) wide; drive 4 keeps ee_4's squares (4.4 / 4.0).
+The caps sit over the devices: `reports/signoff.md` gives each bootstrapped cell's area beside
+its devices' alone.
+
+### fl_bufrc_ee_4: the central cell
 
 The circuit of Lu & Chuang (Figure 2, rebuilt from Section 2 and Table 1; every device and the
 reason for each connection is the comment of `cells/fl_bufrc_ee_4/fl_bufrc_ee_4.spice`), sized
-for sg13_lv devices: output pair MP1/MN1 equal to fl_bufrc_plain_4's (4 fingers each), the
-bootstrap block and the inverter drawn by one procedure (`fl::boost_driver ee`, shared with
-fl_bufrc_conv_4; parameters: device sizes and capacitor sides), 26 sites, 12.48 x 7.56 = 94.35 um^2 (the capacitors sit over the
-devices: the area is the same with or without them; the two plates and the TopVia1 of Cneg, which
-sits in a gap between them, set the width). `make ee-design` checks every device's
-T1/T2 state against the paper and writes `reports/ee_design.md`.
+for sg13_lv devices, 26 sites, 12.48 x 7.56 = 94.35 um^2, set by the two plates and the TopVia1
+of Cneg in a gap between them (the devices alone take 13 sites). `make ee-design` checks every
+device's T1/T2 state against the paper and writes `reports/ee_design.md`.
 
 - **Capacitors: MIM (cap_cmim) over the cell, Cneg 4.4 x 4.4 um, Cpos 4.0 x 4.0 um: 35.4 um^2 of
   plate, about 30 + 25 fF**, sized on the extracted cell (its wiring, 2.5-4 fF a node, takes
@@ -133,35 +214,45 @@ T1/T2 state against the paper and writes `reports/ee_design.md`.
   first layout (3.8 / 3.4 um plates, 20 sites) kept only 6 mV over BOOST_MIN_V at the slow
   corner and missed it at 150 C; these plates keep 50 mV and stay 53 mV under FWD_BIAS_MAX_V.
 - **First look** (`reports/first_look.md`, typ, extracted): on 16 mm of 2 um TopMetal2 ee_4's
-  mean far-end delay is 2.45 ns against plain_4's 9.75 ns (0.252 x, target <= 0.35 x) at 1.04 x
-  its energy per cycle (target <= 1.2 x); its input capacitance is 18.0 fF against 4.0 fF.
+  mean far-end delay is 0.263 x fl_bufrc_plain_4's (target <= 0.35 x) at 1.04 x its energy per
+  cycle (target <= 1.2 x).
 
-## fl_bufrc_conv_4: the conventional bootstrapped driver
+### fl_bufrc_conv_4: the conventional bootstrapped driver
 
-The rival fl_bufrc_ee_4 improves on (the paper's Figure 1, read from Section 1 and Table 1 in
-`cells/fl_bufrc_conv_4/fl_bufrc_conv_4.spice`, with the leakage paths through MN4 and MP4 kept).
-Drawn by the same procedure (`fl::boost_driver conv`, layout/fl_boost.tcl): the same output pair,
-inverter, caps (Cbp 4.4 um = Cneg, Cbn 4.0 um = Cpos, on the vx plate), rails, taps and pins; only
-the bootstrap block differs (`fl::conv_block`: MN3 MN4 MN2 / MP2 MP4 MP3 in one three-gate chain,
-the vx gate of MN4 and MP4 crossing the VDD rail to the inverter). 26 sites, the caps set the
-width. Boosted nodes v1p, v2p (below ground) and v1n, v2n (above VDD).
+The rival fl_bufrc_ee_4 improves on: the paper's Figure 1, kept with the leakage paths through
+MN4 and MP4. The figure is not in the text; the reading is in the schematic's comment
+(`cells/fl_bufrc_conv_4/fl_bufrc_conv_4.spice`): MN3 joins v2p to v1p (MP1's gate), MN4 runs
+from VSS to v2p with its gate on vx, the inverter output: at the boost vx is at ground ("its gate
+at the ground", Table 1's Vgs ~ VDD), and before it vx = VDD is what precharges v2p to ground.
+With MN4's gate on VSS nothing would bring v2p back after a falling edge: `make conv-reading`
+(`reports/conv_reading.md`) simulates both readings at every corner; the rail reading leaves the
+output stuck. Drawn by `fl::bufrc_conv`, the same output pair, inverter and caps as ee_4 (Cbp =
+Cneg 4.4 um, Cbn = Cpos 4.0 um), 26 sites; boosted nodes v1p, v2p (below ground) and v1n, v2n
+(above VDD). At 0.6 V and a 200 ns period it is no slower than ee_4 (first look); the difference
+the paper measures is in holding the boost: `make retention` (`reports/retention.md`, extracted,
+1 us holds) shows its boosted nodes drooping 54-83 mV at 27 C and 163-191 mV at 125 C against
+ee_4's 1-17 and 57-86 mV.
 
-## Drives 8 and 16 (issue 9)
+### fl_inv_1 and the ties
 
-`fl_bufrc_ee_8`, `fl_bufrc_ee_16`, `fl_bufrc_conv_8`, `fl_bufrc_conv_16`. One generator per
-topology (`fl::bufrc_ee` / `fl::bufrc_conv NAME N CAPNEG CAPPOS`, layout/fl_boost.tcl) makes
-every drive, the _4 cells included:
-- output pair as the kit's sg13g2_buf_N (N fingers of 0.74 / 1.12 um), inverter N/2 fingers;
-- the bootstrap devices of drive 4 in N/4 units, the units' nodes joined on Metal2 buses in
-  row 1 (ee: further halves of pass, precharge and keeper devices; conv: mirrored three-gate
-  chains);
-- from drive 8 the PMOS keeper of the pull-down cap (ee MP5, conv MP4) is 0.45 um a unit;
-- both caps as 6.12 um tall MIMs with their TopVia1s in one gap (`fl::boost_caps_tall`),
-  sized on the extracted cell so every boosted node passes its rail by >= 0.15 V at the slow
-  corner.
+`fl_inv_1` (NMOS 0.74, PMOS 1.12 um, three sites, kind `logic`: Liberty negative unate) is what
+OpenROAD's repair steps need and the library's smallest logic cell; it drives the block's input
+and is benched on 1 mm of the line (`LOGIC_LINE_L_UM`, config/line.env): at the slow corner
+drive 1 swings 1.45 mm within the bench's half period, as the kit's sg13g2_inv_1. The ties put
+no gate on a rail: a diode-connected device (tiehi: a 0.74 um NMOS, gate and drain on n0) holds
+the inner node at its rail, and the output device (gate n0) drives the pin from the other rail.
+`sim/tie_bench.sh` checks each at DC at every corner, extracted: with 1 nA drawn toward the other
+rail the output stays within 1 % of VDD of its own (`TIE_LOAD_NA`, `TIE_TOL`, sim/limits.env).
+Their Liberty has the constant and the leakage; `verify/tie.sh` checks both by a DC sweep.
 
-The cell is the fewest sites that hold the devices and the caps: ee_8 29, ee_16 49 (caps),
-conv_8 26, conv_16 46 (devices). PHASE2.md has the figures.
+## Studies (reports/, written by the main job)
+
+| report | target | what |
+|---|---|---|
+| first_look.md | `make studies` | every driver and the kit's sg13g2_buf_4/8/16 on 2 and 16 mm at typ: delays, energy, input capacitance, area, boosted peaks; the targets of issues 6 and 9 |
+| ee_design.md | `make ee-design` | ee_4's capacitor options, forward-bias limit, T1/T2 states against the paper |
+| conv_reading.md | `make conv-reading` | the two readings of Figure 1 on the line bench at every corner |
+| retention.md | `make retention` | conv_4 and ee_4 holding each input state 1 us at 27 and 125 C |
 
 ## Corners
 
@@ -184,15 +275,31 @@ supply window and may move VDD_TYP / VDD_MIN.
 |---|---|
 | config/ | kit paths (`kit.sh`, the `nokit` check), corners, the template's facts, the RC line |
 | flow/ | the main job's spine: the cell set file, steps with their logs, publishing |
-| layout/ | Magic Tcl template and build drivers, LEF writer |
+| layout/ | Magic Tcl template, the generators (fl_plain.tcl, fl_boost.tcl, fl_logic.tcl), build drivers, LEF writer |
 | cells/ | one folder per cell: layout script and hand-written schematic; `CELLS` lists them |
-| signoff/ | DRC arrays, LVS (Magic + netgen), RC extraction, LEF-vs-layout, XOR against the kit |
-| sim/ | ngspice set-up, the RC ladder from the tech LEF, the line bench |
+| signoff/ | DRC arrays, LVS (Magic + netgen), RC extraction, LEF-vs-layout and pin access, XOR against the kit |
+| sim/ | ngspice set-up, the RC ladder from the tech LEF, the line bench, the tie cells' DC bench, the hold bench |
+| verify/ | every Liberty entry type held against a simulation of its own (drivers: verify/check.sh; ties: verify/tie.sh) |
 | char/ | Liberty characterisation (ngspice benches, Python table assembly), Verilog, re-simulation |
 | block/ | a routed OpenROAD block using every cell, with STA, DRC and LVS |
-| studies/ | comparisons and design studies of the rivals, written into reports/ |
+| studies/ | comparisons and design studies of the rivals, written into reports/ (first look, EE design, conv reading, retention) |
 | views/ | LEF, Liberty, Verilog, SPICE views (committed, regenerated by the main job) |
 | reports/ | signoff.md, regenerated by the main job |
 | tests/ | the test runner and tests; tests/cases (our inputs), tests/fixtures (taken from elsewhere) |
 
 GAPS.md is the one list of figures not yet met.
+
+## Tests and CI time
+
+`make test` (tests/run) runs every tests/test_*.sh once, the block and the central cells'
+checks first, and ends "N passed, N failed"; make inside the tests runs a job per core (every
+run has its own folder, one thread per ngspice run). What keeps a library of fifteen cells
+inside `.ci/run`'s hour on two cores, none of it by checking less:
+- the characterisation steps at most 1/2000 of a run and a fifth of the input ramp, with tight
+  truncation control (reltol 1e-5, trtol 1): ~0.55 x the time of 8000 fixed steps, every entry
+  within 1.5 % of it and within verify/'s tolerances; the re-simulation of the delay tables takes
+  2000 steps (delays within 0.7 % of the characterisation against a 5 % tolerance);
+- one DRC array per cell: the abutments chained (a copy per abutment), kit rows only for edges
+  no cell before showed the kit cells, the kit cells flat (above); test_flow changes and copies
+  the last driver of the table, so its make all re-runs two arrays;
+- the block places its taps round the drivers, and runs DRC in two parts.

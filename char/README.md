@@ -8,7 +8,7 @@ to `build/views/lib/flboost_<corner name>.lib` and `build/views/verilog/flboost.
 | file | what |
 | --- | --- |
 | `char.env` | slew axes per corner, load axis, settle guess, Verilog index point |
-| `cell_logic.sh` | shell reader of cells/CELLS (the one cell table: kind, pins, logic buf/inv): pins, Liberty function, sense |
+| `cell_logic.sh` | shell reader of cells/CELLS (the one cell table: kind, pins, logic buf/inv, or hi/lo for a tie): pins, Liberty function, sense |
 | `bench_char.sp.in`, `char_cell.sh` | one ngspice run per (cell, corner): every table point, leakage |
 | `make_lib.py` | raw measurements -> Liberty (areas from the LEF `SIZE`) |
 | `make_verilog.py` | Liberty -> Verilog models |
@@ -34,6 +34,11 @@ Conventions (also in each Liberty header):
   - C*VDD^2 on the rising output (STA adds 0.5*C*VDD^2 per toggle: a cycle sums to the supply
   energy). Input capacitance = largest input charge per edge / VDD over the table.
   Leakage per input state from DC operating points (pW); cell_leakage_power is their mean.
+- Cells of kind driver and logic are characterised alike (fl_inv_1 negative unate). Tie cells:
+  their output's constant function and the leakage of the tie bench (sim/tie_bench.sh, DC on
+  the extracted cell, its file in build/char/<corner>/<tie>.raw).
+- Time steps: at most 1/2000 of the run and a fifth of the input ramp (the input charge is
+  integrated over the ramp), reltol 1e-5, trtol 1 (bench_char.sp.in says what it moved).
 - Tap and filler cells: area, pg_pins, dont_use / dont_touch, fillers `is_filler_cell`.
 - Verilog specify delays = typical cell_rise / cell_fall at slew index 3 (1.5 ns), load index 3
   (0.18 pF, 2 mm TopMetal2).

@@ -12,7 +12,8 @@ Liberty file against them, so a file with swapped, doubled or misplaced entries 
 | `check.sh` | holds a file against a `.meas`: `ok`/`MISS <entry type> ...`, `note` lines, exit 1 on a miss |
 | `tol.awk` | the tolerance formula (check.sh and the damage recipes of tests/cases/lib_damage) |
 | `verify.env` | measured points, bench settings, every tolerance with its reason |
-| `verify.mk` | `make verify` (measure, check the committed views/lib), `make verify-measure` |
+| `tie.sh` | a tie cell's function and cell_leakage_power against a DC sweep of the supply, its leakage from the ground lead |
+| `verify.mk` | `make verify` (measure, check the committed views/lib, the ties), `make verify-measure` |
 
 tests/test_lib_verify.sh runs it for every driver at every corner against the committed files
 (which must pass) and against damaged copies (recipes in tests/cases/lib_damage), each of which
