@@ -12,9 +12,9 @@ corner "$corner" || exit 2
 moslib=$c_model; temp=$c_temp; vdd=$c_vdd; caplib=$c_cap
 # Table axes and settle guess of the corner (char/char.env, keyed by the corner in upper case).
 key=$(tr '[:lower:]' '[:upper:]' <<< "$corner")
-slew_var="SLEW_$key"; settle_var="SETTLE_$key"; hold_var="HOLD_MIN_$key"
-slews="${!slew_var:-}"; settle="${!settle_var:-}"; holdmin="${!hold_var:-}"
-[ -n "$slews" ] && [ -n "$settle" ] && [ -n "$holdmin" ] || { echo "char_cell: no $slew_var / $settle_var / $hold_var in char/char.env" >&2; exit 2; }
+slew_var="SLEW_$key"; settle_var="SETTLE_$key"; hold_var="HOLD_MIN_$key"; leak_var="LEAKHOLD_$key"
+slews="${!slew_var:-}"; settle="${!settle_var:-}"; holdmin="${!hold_var:-}"; leakhold="${!leak_var:-}"
+[ -n "$slews" ] && [ -n "$settle" ] && [ -n "$holdmin" ] && [ -n "$leakhold" ] || { echo "char_cell: no $slew_var / $settle_var / $hold_var / $leak_var in char/char.env" >&2; exit 2; }
 # Logic from cells/CELLS; pin order from the netlist's own .subckt line.
 . "$here/cell_logic.sh"
 cell_logic "$cell" || exit 2
@@ -37,13 +37,45 @@ sed -e "s|@CELL@|$cell|g" -e "s|@CORNER@|$corner|g" -e "s|@MOSLIB@|$moslib|g" \
     -e "s|@NETLIST@|$netlist|g" -e "s|@TEMP@|$temp|g" -e "s|@VDD@|$vdd|g" -e "s|@CAPLIB@|$caplib|g" \
     -e "s|@IN@|$in|g" -e "s|@OUT@|$out|g" -e "s|@PINS@|$pins|g" \
     -e "s|@OR@|$o_r|g" -e "s|@OF@|$o_f|g" -e "s|@SLEWS@|${slews//,/ }|g" \
-    -e "s|@LOADS@|${LOAD//,/ }|g" -e "s|@SETTLE@|$settle|g" -e "s|@HOLDMIN@|$holdmin|g" -e "s|@TRIES@|$MAX_TRIES|g" \
+    -e "s|@LOADS@|${LOAD//,/ }|g" -e "s|@SETTLE@|$settle|g" -e "s|@HOLDMIN@|$holdmin|g" -e "s|@LEAKHOLD@|$leakhold|g" -e "s|@TRIES@|$MAX_TRIES|g" \
     -e "s|@RAW@|$run/out.raw|g" "$here/bench_char.sp.in" > "$run/bench.sp"
 (cd "$run" && ngspice -b bench.sp > ngspice.out 2>&1) || { tail -20 "$run/ngspice.out" >&2; exit 1; }
+# Leakage of each input state: a DC operating point started from the bench's settled state
+# (sim/nodeset.sh), the power drawn from VDD; ngspice's reltol (1e-3: tighter, the operating
+# point of a cell at -40 C, whose static currents are fA to pA, does not always converge) and
+# abstol 1e-16 A.
+for st in 0 1; do
+  [ -s "$run/leak$st.raw" ] || { echo "char_cell: $cell $corner: no seed leak$st.raw" >&2; exit 1; }
+  bash "$here/../sim/nodeset.sh" "$run/leak$st.raw" xdut. > "$run/leak$st.inc"
+  vin=$([ $st = 1 ] && echo "$vdd" || echo 0)
+  cat > "$run/leak$st.sp" <<SPICE
+* $cell $corner: leakage with the input at $vin V, from the settled state
+.lib cornerMOSlv.lib $moslib
+.lib cornerCAP.lib $caplib
+.include $netlist
+.temp $temp
+vsup VDD 0 $vdd
+vgnd VSS 0 0
+va $in 0 $vin
+xdut $pins $cell
+.include leak$st.inc
+.options reltol=1e-3 abstol=1e-16
+.control
+op
+let p = -$vdd*i(vsup)
+echo "leak $st \$&p" >> out.raw
+.endc
+.end
+SPICE
+  (cd "$run" && ngspice -b "leak$st.sp" > "leak$st.out" 2>&1) || { tail -20 "$run/leak$st.out" >&2; exit 1; }
+  if grep -q "Transient op" "$run/leak$st.out"; then
+    echo "char_cell: $cell $corner: the leakage operating point of state $st did not converge from its seed" >&2; exit 1
+  fi
+done
 # Complete only with every table point settled and the end marker written.
 n=$(grep -c '^pt ' "$run/out.raw" || true)
 want=$(( $(echo "$slews" | tr ',' '\n' | wc -l) * $(echo "$LOAD" | tr ',' '\n' | wc -l) ))
-if [ "$n" -ne "$want" ] || ! grep -q '^end' "$run/out.raw"; then
+if [ "$n" -ne "$want" ] || ! grep -q '^end' "$run/out.raw" || [ "$(grep -c '^leak ' "$run/out.raw")" -ne 2 ]; then
   echo "char_cell: $cell $corner: $n of $want points measured" >&2
   grep -E 'unsettled|rror' "$run/out.raw" "$run/ngspice.out" | head >&2 || true
   exit 1

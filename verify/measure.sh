@@ -58,10 +58,53 @@ rm -rf "$run"; mkdir -p "$run" "$(dirname "$out")"
 bash "$here/../sim/spiceinit.sh" "$run"
 sed -e "s|@CELL@|$cell|g" -e "s|@CORNER@|$corner|g" -e "s|@MOSLIB@|$c_model|g" -e "s|@CAPLIB@|$c_cap|g" \
     -e "s|@NETLIST@|$netlist|g" -e "s|@TEMP@|$c_temp|g" -e "s|@VDD@|$c_vdd|g" -e "s|@PINS@|${conn# }|g" \
-    -e "s|@HOLDMIN@|$holdmin|g" -e "s|@TAU@|$tau|g" -e "s|@CAPRAMP@|$capramp|g" -e "s|@LEAKHOLD@|$VERIFY_LEAKHOLD|g" -e "s|@IFLOOR@|$VERIFY_IFLOOR|g" \
+    -e "s|@HOLDMIN@|$holdmin|g" -e "s|@TAU@|$tau|g" -e "s|@CAPRAMP@|$capramp|g" -e "s|@LEAKHOLD@|$VERIFY_LEAKHOLD|g" \
     -e "s|@PS@|$ps|g" -e "s|@PL@|$pl|g" -e "s|@RAW@|$run/raw.txt|g" "$here/bench_verify.sp.in" > "$run/bench.sp"
 (cd "$run" && ngspice -b bench.sp > ngspice.out 2>&1 < /dev/null) || { tail -20 "$run/ngspice.out" >&2; exit 1; }
 grep -q '^end' "$run/raw.txt" || { echo "measure: bench did not finish, see $run" >&2; exit 1; }
+# Leakage of each input state: the DC operating point from the bench's settled state (the node
+# voltages at the end of its hold, sim/nodeset.sh), the input on its source through the bench's
+# switch; the power VDD times the supply's current, whose return through the ground lead and the
+# input must match it (KCL) within 0.5 % or VERIFY_IFLOOR_DC (the kit's device models return a
+# little to ground outside the pins: 4e-14 A in conv_16's 74 devices at -40 C). ngspice's
+# reltol 1e-3 (tighter, the operating point at -40 C, fA to pA, does not always converge),
+# abstol 1e-16 A.
+for st in 0 1; do
+  [ -s "$run/leak$st.raw" ] || { echo "measure: no seed leak$st.raw, see $run" >&2; exit 1; }
+  bash "$here/../sim/nodeset.sh" "$run/leak$st.raw" xdut. > "$run/leak$st.inc"
+  vin=$([ $st = 1 ] && echo "$c_vdd" || echo 0)
+  cat > "$run/leak$st.sp" <<SPICE
+* verify: $cell $corner, leakage with the input at $vin V, from the settled state
+.lib cornerMOSlv.lib $c_model
+.lib cornerCAP.lib $c_cap
+.include $netlist
+.temp $c_temp
+vsup vdd 0 $c_vdd
+vgnd vss 0 0
+va src 0 $vin
+sin src in ctl 0 swin
+.model swin sw vt=0.5 vh=0.1 ron=1 roff=1e15
+vctl ctl 0 1
+xdut ${conn# } $cell
+.include leak$st.inc
+.options reltol=1e-3 abstol=1e-16
+.control
+op
+let ig = i(vgnd)
+let ii = i(va)
+let is = i(vsup)
+echo "leakop $st \$&is \$&ig \$&ii" >> raw.txt
+.endc
+.end
+SPICE
+  (cd "$run" && ngspice -b "leak$st.sp" > "leak$st.out" 2>&1 < /dev/null) || { tail -20 "$run/leak$st.out" >&2; exit 1; }
+  grep -q "Transient op" "$run/leak$st.out" && { echo "measure: $cell $corner: state $st's operating point did not converge from its seed, see $run" >&2; exit 1; }
+  awk -v st="$st" -v vdd="$c_vdd" -v fl="$VERIFY_IFLOOR_DC" '$1 == "leakop" && $2 == st {
+      is = $3; ig = $4; ii = $5; p = -vdd * is; k = is + ig + ii; if (k < 0) k = -k; a = (is < 0) ? -is : is
+      if (k > 5e-3 * a + fl) { printf "unsettled leak %s: supply %g A, ground %g A, input %g A (KCL)\n", st, is, ig, ii; exit }
+      printf "leak %s %.6g\n", st, p }' "$run/raw.txt" > "$run/leak$st.txt"
+  cat "$run/leak$st.txt" >> "$run/raw.txt"
+done
 if grep -E '^(unsettled|nocross)' "$run/raw.txt" >&2; then echo "measure: $cell $corner: see $run" >&2; exit 1; fi
 # Raw lines -> Liberty entries. Energy of a window = supply energy - leakage of the state held
 # (old state to the input's 50 % point, new state after) - VDD * load charge when the output

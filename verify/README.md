@@ -31,7 +31,7 @@ What is measured, and how (conventions as the Liberty header of char/make_lib.py
 | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | one transient per point (PWL input, a full settling cycle, then the measured rise and fall); 50 % delays, 20-80 % slews; the output edge named by the direction the output moves |
 | `rise_power`, `fall_power` | the same windows: supply energy - leakage (measured below) - VDD x the measured load charge on the rising output |
 | `rise_capacitance`, `fall_capacitance`, `capacitance` | a constant current into the input after a settled cycle (the driving source switched off): C = I x (time rail to rail) / VDD, at three ramp times, the largest kept; `capacitance` = the larger of the two |
-| `leakage_power` per state, `cell_leakage_power` | transient from a settled cycle, the state held until the supply current stops moving; KCL checked |
+| `leakage_power` per state, `cell_leakage_power` | the DC operating point of the state, started from the node voltages after a settled cycle and a hold of this bench's (measure.sh), the input through the bench's switch; KCL checked |
 
 Points: the corners, edge middles and centre of each table (VERIFY_POINTS, 9 of 49). Delays are
 also re-simulated at every point by char/resim.sh; the other tables are checked at these 9.
@@ -48,9 +48,10 @@ Findings made on the way (the committed files pass):
   -40 C; the Liberty's leakage (DC operating point) is the end of that decay. Before it, the
   input-high state draws more at typ: ~106 pW 30 ns after the rise, ~97 pW at 1 us, against the
   94.5 pW published (a clock that toggles faster than ~1 ms sees the higher figure).
-- At -40 C fl_bufrc_ee_4's static currents (0.2-0.8 pA) sit near ngspice's numerical floor.
-  With the input on a voltage source directly and tight options (reltol 1e-6, gear), operating
-  points and transients landed on states drawing 16 pW to 0.1 uW, the 16 pW one breaking KCL by
-  30 pA; with the input through the bench's switch, and in char/'s operating points at default
-  options, the currents are consistent (0.45 / 0.18 pW). The bench therefore rejects any leakage
-  whose ground and input currents do not return what the supply gives.
+- At -40 C a bootstrapped cell's boosted nodes float at DC (every device on them off): an
+  operating point started from nothing fails over to ngspice's pseudo-transient, which landed
+  fl_bufrc_conv_4 (input high) on a state drawing 0.15 uW and a transient from it on a state
+  whose supply current did not return through the ground (KCL 97 % off). Both this bench and
+  the characterisation therefore start each leakage operating point from a settled transient
+  state (sim/nodeset.sh), at ngspice's reltol 1e-3 and abstol 1e-16 A (a tighter reltol fails to
+  converge at fA-pA currents).
