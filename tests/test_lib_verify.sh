@@ -67,6 +67,7 @@ for corner in $corners; do
       if [ "${expect%% *}" = if-distinct ]; then
         expect="${expect#if-distinct }"
         set -- $(awk '$2=="rise_capacitance" && $6=="lib" {r=$7} $2=="fall_capacitance" && $6=="lib" {f=$7} END {sub(/,$/, "", r); sub(/,$/, "", f); print r, f}' "$out/$corner-$cell-committed.txt")
+        [ $# -eq 2 ] || { miss "$tag: the committed file's check measured no input capacitances"; continue; }
         kind="$(awk -v r="${1:-0}" -v f="${2:-0}" -v env="$root/verify/verify.env" -f "$root/verify/tol.awk" -f /dev/stdin <<'AWK'
 BEGIN { tol_init(env); d = r - f; d = d < 0 ? -d : d; t = tol("rise_capacitance", r, 0, 1) + tol("fall_capacitance", f, 0, 1)
         printf "%s %.3g", (d > t) ? "damage" : (d < t / 4) ? "harmless" : "between", 100 * d / (r > f ? r : f) }

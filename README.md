@@ -297,8 +297,10 @@ run has its own folder, one thread per ngspice run). What keeps a library of fif
 inside `.ci/run`'s hour on two cores, none of it by checking less:
 - the characterisation steps at most 1/2000 of a run and a fifth of the input ramp, with tight
   truncation control (reltol 1e-5, trtol 1): ~0.55 x the time of 8000 fixed steps, every entry
-  within 1.5 % of it and within verify/'s tolerances; the re-simulation of the delay tables takes
-  2000 steps (delays within 0.7 % of the characterisation against a 5 % tolerance);
+  within 1.5 % of it and within verify/'s tolerances; the re-simulation of the delay tables runs
+  one transient per table point (a settling cycle, then a measured rise and fall), steps at most
+  1/1500 of it under the same truncation control (every delay within 0.8 % of the
+  characterisation against a 5 % tolerance);
 - one DRC array per cell: the abutments chained (a copy per abutment), kit rows only for edges
   no cell before showed the kit cells, the kit cells flat (above); test_flow changes and copies
   the last driver of the table, so its make all re-runs two arrays;

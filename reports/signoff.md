@@ -50,8 +50,8 @@ parasitics typ: RC corner typ (TopMetal2 2.00 um: Rs 11.01 mOhm/sq at 27 C, dW -
 worst slack typ: 485.942 ns (longest path in -> out 14.058 ns, flboost_typ_0p60V_27C.lib, fl_block_typ.spef)
 stage delays typ: 1.350 1.081 0.822 0.997 1.073 0.874 0.874 1.237 2.311 2.055 ns (budget 50 ns each)
 parasitics slow: RC corner max (TopMetal2 2.00 um: Rs 10.82 mOhm/sq at -40 C, dW -0.34 um), R x 1.1847 of the RCX extraction, C x 1 -> fl_block_slow.spef
-worst slack slow: 352.922 ns (longest path in -> out 147.078 ns, flboost_slow_0p54V_m40C.lib, fl_block_slow.spef)
-stage delays slow: 14.499 9.459 7.901 8.692 9.109 7.824 10.333 16.245 30.403 27.222 ns (budget 50 ns each)
+worst slack slow: 352.923 ns (longest path in -> out 147.077 ns, flboost_slow_0p54V_m40C.lib, fl_block_slow.spef)
+stage delays slow: 14.499 9.459 7.901 8.692 9.109 7.823 10.333 16.245 30.403 27.222 ns (budget 50 ns each)
 DRC items: 0 (run_drc.py --no_density)
 LVS: match (Magic + netgen vs fl_block_pg.v + flboost.spice)
 ```
