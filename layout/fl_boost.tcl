@@ -139,6 +139,23 @@ proc fl::mosw {kind row x0 nf w {align gap}} {
     return [fl::mos_chain $kind $row [dict get $c cols] [dict get $c gates] [lrepeat $nf $w] $align]
 }
 
+# The columns of an N/P pair of fingers in row 0 (from fl::mosw): even columns (sources) to
+# their rails, odd columns (drains) joined N to P over the gap.
+proc fl::inverter_columns {nmos pmos} {
+    set cols [dict get $nmos cols]
+    for {set k 0} {$k < [llength $cols]} {incr k} {
+        set xc [lindex $cols $k]
+        set ns [lindex [dict get $nmos strips] $k]
+        set ps [lindex [dict get $pmos strips] $k]
+        if {$k % 2 == 0} {
+            fl::strap_to_rail n 0 $xc $ns
+            fl::strap_to_rail p 0 $xc $ps
+        } else {
+            fl::rm1 0 [expr {$xc - 0.13}] [lindex $ns 0] [expr {$xc + 0.13}] [lindex $ps 1]
+        }
+    }
+}
+
 # --- vias -------------------------------------------------------------------------------------
 
 # A square of the given type and size centred at (x, cell y).
@@ -649,16 +666,7 @@ proc fl::boost_inverter {xl nf wn wp atop} {
     set pi [fl::mosw p 0 $x0 $nf $wp]
     set ic [dict get $ni cols]
     set ig [dict get $ni gates]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set xc [lindex $ic $k]
-        if {$k % 2 == 0} {
-            fl::strap_to_rail n 0 $xc [lindex [dict get $ni strips] $k]
-            fl::strap_to_rail p 0 $xc [lindex [dict get $pi strips] $k]
-        } else {
-            fl::rm1 0 [expr {$xc - 0.13}] [lindex [lindex [dict get $ni strips] $k] 0] \
-                      [expr {$xc + 0.13}] [lindex [lindex [dict get $pi strips] $k] 1]
-        }
-    }
+    fl::inverter_columns $ni $pi
     if {$nf > 2} { fl::rm1 0 [expr {[lindex $ic 1] - 0.13}] 1.47 [expr {[lindex $ic end-1] + 0.13}] 1.73 }
     foreach g $ig {
         fl::poly 0 $g $fl::N_Y1 $fl::P_Y0
@@ -699,16 +707,7 @@ proc fl::output_pair {nf wn wp xvp xvn} {
     set og [dict get $n2 gates]
     if {abs([lindex $og end] - $xvp) > 1e-6} { error "MP1's last gate is not under the vp crossing" }
     if {$xvn - $fl::GL/2.0 < [lindex $oc end] + $fl::CW/2.0 + $fl::CENC + 0.07 - 1e-6} { error "vn riser < 0.07 from the output pair's Activ" }
-    for {set k 0} {$k <= $nf} {incr k} {
-        set xc [lindex $oc $k]
-        if {$k % 2 == 0} {
-            fl::strap_to_rail n 0 $xc [lindex [dict get $n2 strips] $k]
-            fl::strap_to_rail p 0 $xc [lindex [dict get $p2 strips] $k]
-        } else {
-            fl::rm1 0 [expr {$xc - 0.13}] [lindex [lindex [dict get $n2 strips] $k] 0] \
-                      [expr {$xc + 0.13}] [lindex [lindex [dict get $p2 strips] $k] 1]
-        }
-    }
+    fl::inverter_columns $n2 $p2
     # X: the drains joined in the gap
     set xpin [list [expr {[lindex $oc 1] - 0.13}] 1.55 [expr {[lindex $oc end-1] + 0.13}] 1.81]
     fl::m1 {*}$xpin
