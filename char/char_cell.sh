@@ -36,7 +36,7 @@ bash "$here/../sim/spiceinit.sh" "$run"
 sed -e "s|@CELL@|$cell|g" -e "s|@CORNER@|$corner|g" -e "s|@MOSLIB@|$moslib|g" \
     -e "s|@NETLIST@|$netlist|g" -e "s|@TEMP@|$temp|g" -e "s|@VDD@|$vdd|g" -e "s|@CAPLIB@|$caplib|g" \
     -e "s|@IN@|$in|g" -e "s|@OUT@|$out|g" -e "s|@PINS@|$pins|g" \
-    -e "s|@OR@|$o_r|g" -e "s|@OF@|$o_f|g" -e "s|@SLEWS@|${slews//,/ }|g" \
+    -e "s|@OR@|$o_r|g" -e "s|@OF@|$o_f|g" -e "s|@UP1@|$([ "$o_r" = rise ] && echo 1 || echo 0)|g" -e "s|@SLEWS@|${slews//,/ }|g" \
     -e "s|@LOADS@|${LOAD//,/ }|g" -e "s|@SETTLE@|$settle|g" -e "s|@HOLDMIN@|$holdmin|g" -e "s|@LEAKHOLD@|$leakhold|g" -e "s|@TRIES@|$MAX_TRIES|g" \
     -e "s|@RAW@|$run/out.raw|g" "$here/bench_char.sp.in" > "$run/bench.sp"
 (cd "$run" && ngspice -b bench.sp > ngspice.out 2>&1) || { tail -20 "$run/ngspice.out" >&2; exit 1; }

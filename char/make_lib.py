@@ -18,6 +18,11 @@ import sys
 from flboost_char import cell_list, corner, logic_table, tie_table
 
 
+def fmt_area(a):
+    # The LEF's SIZE product to the last digit (%.6g would round 166.9248 to 166.925).
+    return ("%.6f" % a).rstrip("0").rstrip(".")
+
+
 def fmt(v):
     # Fixed formatting so that two runs give byte-equal files.
     s = "%.6g" % v
@@ -73,24 +78,28 @@ def driver_cell(cell, logic, c, leak, pts, area):
     cr, cf, rt, ft, er, ef, cin_r, cin_f = ([[0.0] * nl for _ in range(ns)] for _ in range(8))
     for i in range(ns):
         for j in range(nl):
-            td, tr, tb, tstop, d_r, d_f, s_r, s_f, qv1, qv2, qa1, qa2 = pts[(i, j)]
-            cload = loads[j] * 1e-12
-            # window 1: input rises at td+tr/2; window 2: input falls at tb+tr/2 (states 0 -> 1 -> 0)
+            td, tr, tb, tstop, d_r, d_f, s_r, s_f, qv1, qv2, qa1, qa2, ql1, ql2 = pts[(i, j)]
+            # window 1: input rises at td+tr/2; window 2: input falls at tb+tr/2 (states 0 -> 1 -> 0).
+            # Internal energy: the supply's, less the leakage of the states held and VDD times the
+            # charge the load took from the pull-up (STA counts that as switching power); in the
+            # window where the output falls, that is the rise before's unsettled rest.
             t1 = td + tr / 2
-            e1 = -vdd * qv1 - leak[0] * t1 - leak[1] * (tb - t1)
-            e2 = -vdd * qv2 - leak[1] * (tr / 2) - leak[0] * (tstop - tb - tr / 2)
+            e1 = -vdd * qv1 - leak[0] * t1 - leak[1] * (tb - t1) - vdd * ql1
+            e2 = -vdd * qv2 - leak[1] * (tr / 2) - leak[0] * (tstop - tb - tr / 2) - vdd * ql2
             e_up, e_dn = (e1, e2) if pos else (e2, e1)
-            # output rise = input rise for a positive-unate cell; swap for negative unate
-            cr[i][j], cf[i][j] = d_r * 1e9, d_f * 1e9
+            # d_r, d_f: from the input's rise, fall. The output rises on the input's rise for a
+            # positive-unate cell, on its fall for a negative-unate one.
+            d_up, d_dn = (d_r, d_f) if pos else (d_f, d_r)
+            cr[i][j], cf[i][j] = d_up * 1e9, d_dn * 1e9
             rt[i][j], ft[i][j] = s_r * 1e9, s_f * 1e9
-            er[i][j] = (e_up - cload * vdd * vdd) * 1e12
+            er[i][j] = e_up * 1e12
             ef[i][j] = e_dn * 1e12
             cin_r[i][j] = -qa1 / vdd * 1e12
             cin_f[i][j] = qa2 / vdd * 1e12
     c_r = max(max(r) for r in cin_r)
     c_f = max(max(r) for r in cin_f)
     L = ["  cell (%s) {" % cell,
-         "    area : %s;" % fmt(area),
+         "    area : %s;" % fmt_area(area),
          "    cell_leakage_power : %s;" % fmt((leak[0] + leak[1]) / 2 * 1e12),
          "    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
          "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }",
@@ -143,7 +152,7 @@ def read_tie(path):
 def tie_cell(cell, tie, c, leak, area):
     """A tie cell: its output's constant function, no timing; leakage from the tie bench."""
     return ["  cell (%s) {" % cell,
-            "    area : %s;" % fmt(area),
+            "    area : %s;" % fmt_area(area),
             "    cell_leakage_power : %s;" % fmt(leak * 1e12),
             "    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
             "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }",
@@ -158,7 +167,7 @@ def tie_cell(cell, tie, c, leak, area):
 
 def physical_cell(cell, kind, area):
     L = ["  cell (%s) {" % cell,
-         "    area : %s;" % fmt(area),
+         "    area : %s;" % fmt_area(area),
          "    dont_touch : true;",
          "    dont_use : true;"]
     if kind == "filler":

@@ -293,6 +293,14 @@ proc fl::extend_right {n} {
         }
     }
     fl::rect nwell $x0 $fl::NWELL_Y0 [expr {$fl::W + $fl::NWELL_EXT}] [expr {$fl::H - $fl::NWELL_Y0}]
+    # mask hints that reached the old right edge (the kit's pSD band) reach the new one
+    set hints $fl::HINTS
+    set fl::HINTS {}
+    foreach h $hints {
+        lassign $h layer x1 y1 x2 y2
+        if {$x2 >= $x0 - 1e-6} { set x2 [expr {$x2 + $fl::W - $x0}] }
+        fl::hint $layer $x1 $y1 $x2 $y2
+    }
     property FIXED_BBOX "0 0 $fl::W $fl::H"
 }
 

@@ -58,19 +58,23 @@ case "\$*" in *sg13g2_maximal.drc*) kill -9 \$\$ ;; esac
 exec $(command -v klayout) "\$@"
 EOF
 chmod +x "$work/killbin/klayout"
-rm -rf "$S/build/drc"
+# the DRC of the table's first cell to run again (its array kept): the only DRC of the run.
+# Two tries (run_drc.sh repeats an incomplete run): the repeat is exercised, once.
+first="$(awk '!/^#/ && NF {print $1; exit}' "$S/cells/CELLS")"
+rm -rf "$S/build/drc/single_$first"
 # serial, as a person runs it: the run stops at the first DRC
-if PATH="$work/killbin:$PATH" cmake all > "$work/killed.log" 2>&1; then miss "killed DRC: make all passed"
+if DRC_TRIES=2 PATH="$work/killbin:$PATH" cmake all > "$work/killed.log" 2>&1; then miss "killed DRC: make all passed"
 else echo "ok: killed DRC run fails make all ($(grep -m1 '^FAILED' "$work/killed.log"))"; fi
-counts=$(find "$S/build/drc" -name count 2>/dev/null)
+grep -q "^FAILED: DRC of $first " "$work/killed.log" || miss "killed DRC: the failure named is not the DRC of $first"
+counts=$(find "$S/build/drc/single_$first" -name count 2>/dev/null)
 [ -z "$counts" ] && echo "ok: a killed DRC run leaves no count" || miss "killed DRC left counts: $counts"
-if PATH="$work/killbin:$PATH" cmake -s drc > "$work/killed2.log" 2>&1; then miss "killed DRC: the next make drc passed"
+if DRC_TRIES=2 PATH="$work/killbin:$PATH" cmake -s drc > "$work/killed2.log" 2>&1; then miss "killed DRC: the next make drc passed"
 else echo "ok: the next make drc runs DRC again and fails again"; fi
 unchanged "killed DRC"
 # the kit's parallel mode merges the parts that finished: that must not pass either
 # the smallest array: its parts die at the second deck whatever its size
 gds1="$(ls -S "$S"/build/drc/single_*.gds | tail -n 1)"; top1="$(basename "$gds1" .gds)"
-if PATH="$work/killbin:$PATH" bash "$root/signoff/drc/run_drc.sh" "$gds1" "$top1" "$work/drc_mp2" 2 > "$work/drc_mp2.log" 2>&1; then
+if DRC_TRIES=2 PATH="$work/killbin:$PATH" bash "$root/signoff/drc/run_drc.sh" "$gds1" "$top1" "$work/drc_mp2" 2 > "$work/drc_mp2.log" 2>&1; then
   miss "a DRC run in two parts, one killed, passed"
 else echo "ok: a DRC run in two parts, one killed, fails ($(tail -n 1 "$work/drc_mp2.log"))"; fi
 

@@ -9,7 +9,9 @@
 #   3. Each recipe of tests/cases/lib_damage, applied to a copy of that file for one driver,
 #      fails, and every miss names one of the entry types the recipe damages (each of them at
 #      least once); the recipe that moves every figure by half its tolerance passes, by 1.5
-#      tolerances fails for every entry type. Recipe 09 (rise/fall capacitance swapped) is a
+#      tolerances fails for every entry type (both from the measured values, put in a copy
+#      by tests/cases/lib_damage/measured_base.awk: the committed file's own misfit, up to a
+#      tolerance, would otherwise decide). Recipe 09 (rise/fall capacitance swapped) is a
 #      damage only where the file's two values differ by more than both tolerances; where they
 #      differ by less than half a tolerance the swapped file must pass.
 #   4. Tie cells: their function and leakage against verify/tie.sh, with damaged copies.
@@ -30,10 +32,14 @@ for corner in $corners; do
     res="$out/$corner-$cell-committed.txt"
     bash "$root/verify/check.sh" "$cell" "$corner" "$root/build/verify/meas/$corner/$cell.meas" "$lib" > "$res"
     echo $? > "$res.rc"
+    # the base of the recipes that move every figure by k tolerances: the measured values
+    base="$out/$corner-$cell-measured.lib"
+    awk -v cell="$cell" -f "$cases/measured_base.awk" "$res" "$lib" > "$base" || miss "$corner $cell: no measured base"
     for recipe in "$cases"/[0-9]*.awk; do
       name="$(basename "$recipe" .awk)"; copy="$out/$corner-$cell-$name.lib"
+      from="$lib"; grep -q '^BEGIN { k = ' "$recipe" && from="$base"
       awk -v cell="$cell" -v vdd="$c_vdd" -v env="$root/verify/verify.env" -f "$root/verify/tol.awk" \
-          -f "$cases/common.awk" -f "$recipe" "$lib" "$lib" > "$copy" || { miss "$corner $cell $name: recipe failed"; continue; }
+          -f "$cases/common.awk" -f "$recipe" "$from" "$from" > "$copy" || { miss "$corner $cell $name: recipe failed"; continue; }
       echo "$cell $corner $copy $out/$corner-$cell-$name.txt" >> "$jobs"
     done
   done

@@ -107,8 +107,9 @@ SPICE
 done
 if grep -E '^(unsettled|nocross)' "$run/raw.txt" >&2; then echo "measure: $cell $corner: see $run" >&2; exit 1; fi
 # Raw lines -> Liberty entries. Energy of a window = supply energy - leakage of the state held
-# (old state to the input's 50 % point, new state after) - VDD * load charge when the output
-# rises (the supply's share for the load; STA adds it back as switching power).
+# (old state to the input's 50 % point, new state after) - VDD * the charge the load took from
+# the pull-up in the window (the supply's share for the load, STA adds it back as switching
+# power; in the window where the output falls, what the rise before left unsettled).
 awk -v vdd="$c_vdd" -v inp="$in_pin" -v cell="$cell" -v corner="$corner" -v npts="$(wc -l <<< "$pts")" '
   function dir(a, b) { return (b > a) ? "rise" : "fall" }
   $1 == "dc" { X[$2] = $3; ndc++ }
@@ -117,7 +118,8 @@ awk -v vdd="$c_vdd" -v inp="$in_pin" -v cell="$cell" -v corner="$corner" -v npts
   $1 == "cin" { e = $2 + 0; if (!(e in C) || $4 > C[e]) C[e] = $4; ncin++
                 if ((e == 0 && (($5 < 0) ? -$5 : $5) > 1e-3 * vdd) || (e == 1 && (($5 > vdd) ? $5 - vdd : vdd - $5) > 1e-3 * vdd)) bad0 = 1 }
   $1 == "pt" { n++; s[n] = $2; l[n] = $3; tr[n] = $4; win[n] = $5; xa[n] = $6; xb[n] = $7
-               da[n] = $8; sa[n] = $9; db[n] = $10; sb[n] = $11; qsa[n] = $12; qsb[n] = $13; qla[n] = $14; qlb[n] = $15 }
+               da[n] = $8; sa[n] = $9; db[n] = $10; sb[n] = $11; qsa[n] = $12; qsb[n] = $13
+               xc[n] = $14; alo[n] = $15; ahi[n] = $16; blo[n] = $17; bhi[n] = $18 }
   END {
     if (nleak != 2 || ncin != 6 || n != npts || ndc != 2) { print "measure: incomplete raw file" > "/dev/stderr"; exit 1 }
     if (bad0) { print "measure: an input-capacitance ramp did not start from its rail" > "/dev/stderr"; exit 1 }
@@ -132,7 +134,13 @@ awk -v vdd="$c_vdd" -v inp="$in_pin" -v cell="$cell" -v corner="$corner" -v npts
       if (es != sense) { printf "measure: edge at %s ns %s pF: input rise -> output %s, DC says %s\n", s[k], l[k], oa, sense > "/dev/stderr"; exit 1 }
       ea = -vdd * qsa[k] - P[0] * tr[k] / 2 - P[1] * (win[k] - tr[k] / 2)
       eb = -vdd * qsb[k] - P[1] * tr[k] / 2 - P[0] * (win[k] - tr[k] / 2)
-      if (oa == "rise") ea -= vdd * qla[k]; else eb -= vdd * qlb[k]
+      # the charge of the load from the pull-up: C times the rise of the output in the window
+      # (where it falls: from the start of the window to its highest, the unsettled rest of
+      # the rise before)
+      c = l[k] * 1e-12
+      if (oa == "rise") { qla = c * (xb[k] - alo[k]); qlb = c * (bhi[k] - xb[k]) }
+      else              { qla = c * (ahi[k] - xa[k]); qlb = c * (xc[k] - blo[k]) }
+      ea -= vdd * qla; eb -= vdd * qlb
       printf "cell_%s %s %s %.6g\n", oa, s[k], l[k], da[k] * 1e9
       printf "cell_%s %s %s %.6g\n", ob, s[k], l[k], db[k] * 1e9
       printf "%s_transition %s %s %.6g\n", oa, s[k], l[k], sa[k] * 1e9

@@ -5,7 +5,7 @@
 # current (not the supply's), the output level at the top of the sweep.
 #   tie.sh <cell> <corner> <lib> [netlist]       one line per entry, "ok  " or "MISS"; exit 1 on a miss
 # Tolerances: the output within TIE_TOL * VDD of the rail its function names (sim/limits.env),
-# the leakage within TOL_LEAK_REL or TOL_LEAK_PW (verify/verify.env).
+# the leakage within TOL_LEAK_REL or TOL_TIE_LEAK_PW (verify/verify.env).
 set -u
 here="$(cd "$(dirname "$0")" && pwd)"
 . "$here/../config/kit.sh"
@@ -58,7 +58,7 @@ awk -v f="$fn" -v v="$level" -v vdd="$c_vdd" -v t="$TIE_TOL" -v c="$cell" -v k="
   ok = (f == "1" || f == "0") && d <= t * vdd
   printf "%s function %s %s: lib \"%s\", sim output %.5f V (|d| from the rail %.3g V, tol %.3g V)\n", ok ? "ok  " : "MISS", c, k, f, v, d, t * vdd
   exit !ok }' || bad=1
-awk -v l="$lk" -v s="$leak" -v rel="$TOL_LEAK_REL" -v fl="$TOL_LEAK_PW" -v c="$cell" -v k="$corner_name" 'BEGIN {
+awk -v l="$lk" -v s="$leak" -v rel="$TOL_LEAK_REL" -v fl="$TOL_TIE_LEAK_PW" -v c="$cell" -v k="$corner_name" 'BEGIN {
   s = s * 1e12; d = l - s; if (d < 0) d = -d; t = rel * (s < 0 ? -s : s); if (t < fl) t = fl
   printf "%s cell_leakage_power %s %s: lib %.6g pW, sim %.6g pW (|d| %.3g, tol %.3g)\n", (d <= t) ? "ok  " : "MISS", c, k, l, s, d, t
   exit d > t }' || bad=1

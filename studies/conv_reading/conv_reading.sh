@@ -55,7 +55,7 @@ bad=0
       [ -s "$f" ] || { echo "| $r | $k | no result |"; bad=1; continue; }
       awk -v r="$r" -v k="$k" '{m[$1] = $2}
         function ns(x) { return (x == "nan" || x == "") ? "-" : sprintf("%.3f", x * 1e9) }
-        function v(x) { return (x == "nan" || x == "") ? "-" : sprintf("%.3f", x) }
+        function v(x) { return (x == "nan" || x == "") ? "-" : (x < 0 && x > -0.0005) ? "0.000" : sprintf("%.3f", x) }
         END { printf "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |\n", r, k, m["vdd_V"], ns(m["d_far_inrise_s"]),
               ns(m["d_far_infall_s"]), v(m["boost_v1p_V"]), v(m["boost_v2p_V"]), v(m["boost_v1n_V"]), v(m["boost_v2n_V"]),
               (m["boost_v2p_V"] == "nan") ? "-" : sprintf("%.3f", -m["boost_v2p_V"]),

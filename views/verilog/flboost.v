@@ -81,7 +81,7 @@ module fl_inv_1 (A, Y
   not (Y, A);
   specify
     // slew 1.5 ns, load 0.18 pF
-    (A => Y) = (5.72198, 5.13808);
+    (A => Y) = (5.13808, 5.72198);
   endspecify
 endmodule
 `endcelldefine

@@ -299,9 +299,14 @@ inside `.ci/run`'s hour on two cores, none of it by checking less:
   truncation control (reltol 1e-5, trtol 1): ~0.55 x the time of 8000 fixed steps, every entry
   within 1.5 % of it and within verify/'s tolerances; the re-simulation of the delay tables runs
   one transient per table point (a settling cycle, then a measured rise and fall), steps at most
-  1/1500 of it under the same truncation control (every delay within 0.8 % of the
+  1/400 of it under the same truncation control (every delay within 0.8 % of the
   characterisation against a 5 % tolerance);
 - one DRC array per cell: the abutments chained (a copy per abutment), kit rows only for edges
   no cell before showed the kit cells, the kit cells flat (above); test_flow changes and copies
   the last driver of the table, so its make all re-runs two arrays;
-- the block places its taps round the drivers, and runs DRC in two parts.
+- the line bench steps at most 1/2000 of its period under the truncation control (delays within
+  0.25 %, energies 0.15 %, boosted levels 0.2 % of 1/10000, a quarter of the time): the sign-off
+  benches, the temperature test, the damages and the studies all run it;
+- the block places its taps round the drivers, and runs DRC in two parts;
+- test_flow runs last, so its scratch copy starts from everything the other tests built; its
+  killed-DRC cases re-run one cell's DRC, not every array, with two tries instead of three.

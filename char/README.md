@@ -31,8 +31,13 @@ Conventions (also in each Liberty header):
   (the window doubles, at most MAX_TRIES times); looser settling shifted slow-corner small-load
   figures by 3 %.
 - Internal energy (pJ) = supply energy of the half window - leakage of the held states
-  - C*VDD^2 on the rising output (STA adds 0.5*C*VDD^2 per toggle: a cycle sums to the supply
-  energy). Input capacitance = largest input charge per edge / VDD over the table.
+  - VDD x the charge the load takes from the pull-up in the window: C times the output's rise
+  in it, from its own levels (rising: end - lowest, ~C*VDD; falling: highest - start, the
+  rest the rise before left unsettled). STA adds 0.5*C*VDD^2 per toggle: a cycle sums to the
+  supply energy. Subtracting the nominal C*VDD^2 instead left up to 0.2 % of C*VDD^2 (the
+  settling rest) in the internal energy, several times fl_inv_1's own at 0.18 pF (verify/
+  caught it). The positive part of the load current instead follows the trapezoidal
+  integration's ringing, and is not used. Input capacitance = largest input charge per edge / VDD over the table.
   Leakage per input state from DC operating points (pW); cell_leakage_power is their mean.
 - Cells of kind driver and logic are characterised alike (fl_inv_1 negative unate). Tie cells:
   their output's constant function and the leakage of the tie bench (sim/tie_bench.sh, DC on

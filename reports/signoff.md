@@ -18,15 +18,15 @@ capacitors sit over the cell; the kit peer: sg13g2_buf_N for drive N, the kit's 
 | fl_tiehi | 0 | match | pass | 0.6000 V | pass | 0.5382 V | unique | 1.44 x 7.56 = 10.886 | - | sg13g2_tiehi | 7.258 | 1.50 |
 | fl_tielo | 0 | match | pass | 0.0000 V | pass | 0.0002 V | unique | 1.44 x 7.56 = 10.886 | - | sg13g2_tielo | 7.258 | 1.50 |
 | fl_inv_1 | 0 | match | pass | 2.49 / 2.2 | pass | 31 / 27.7 | unique | 1.44 x 7.56 = 10.886 | - | sg13g2_inv_1 | 5.443 | 2.00 |
-| fl_bufrc_ee_4 | 0 | match | pass | 0.965 / 0.883 | pass | 8.79 / 8.25 | unique | 12.48 x 7.56 = 94.349 | 47.174 | sg13g2_buf_4 | 14.515 | 6.50 |
-| fl_bufrc_ee_8 | 0 | match | pass | 0.815 / 0.731 | pass | 8 / 7.01 | unique | 13.92 x 7.56 = 105.235 | 79.834 | sg13g2_buf_8 | 23.587 | 4.46 |
-| fl_bufrc_ee_16 | 0 | match | pass | 0.7 / 0.626 | pass | 7.27 / 6.13 | unique | 23.52 x 7.56 = 177.811 | 141.523 | sg13g2_buf_16 | 45.360 | 3.92 |
-| fl_bufrc_conv_4 | 0 | match | pass | 0.891 / 0.816 | pass | 7.88 / 7.09 | unique | 12.48 x 7.56 = 94.349 | 50.803 | sg13g2_buf_4 | 14.515 | 6.50 |
-| fl_bufrc_conv_8 | 0 | match | pass | 0.787 / 0.66 | pass | 7.59 / 5.99 | unique | 12.48 x 7.56 = 94.349 | 87.091 | sg13g2_buf_8 | 23.587 | 4.00 |
-| fl_bufrc_conv_16 | 0 | match | pass | 0.666 / 0.569 | pass | 6.58 / 5.27 | unique | 22.08 x 7.56 = 166.925 | 159.667 | sg13g2_buf_16 | 45.360 | 3.68 |
-| fl_bufrc_plain_16 | 0 | match | pass | 0.724 / 0.732 | pass | 8.79 / 8.42 | unique | 6.72 x 7.56 = 50.803 | - | sg13g2_buf_16 | 45.360 | 1.12 |
-| fl_bufrc_plain_8 | 0 | match | pass | 1.01 / 1.06 | pass | 12.5 / 12.6 | unique | 3.84 x 7.56 = 29.030 | - | sg13g2_buf_8 | 23.587 | 1.23 |
-| fl_bufrc_plain_4 | 0 | match | pass | 1.68 / 1.69 | pass | 21.8 / 20.9 | unique | 2.40 x 7.56 = 18.144 | - | sg13g2_buf_4 | 14.515 | 1.25 |
+| fl_bufrc_ee_4 | 0 | match | pass | 0.964 / 0.883 | pass | 8.79 / 8.24 | unique | 12.48 x 7.56 = 94.349 | 47.174 | sg13g2_buf_4 | 14.515 | 6.50 |
+| fl_bufrc_ee_8 | 0 | match | pass | 0.816 / 0.732 | pass | 8 / 7.01 | unique | 13.92 x 7.56 = 105.235 | 79.834 | sg13g2_buf_8 | 23.587 | 4.46 |
+| fl_bufrc_ee_16 | 0 | match | pass | 0.701 / 0.625 | pass | 7.26 / 6.13 | unique | 23.52 x 7.56 = 177.811 | 141.523 | sg13g2_buf_16 | 45.360 | 3.92 |
+| fl_bufrc_conv_4 | 0 | match | pass | 0.89 / 0.816 | pass | 7.87 / 7.08 | unique | 12.48 x 7.56 = 94.349 | 50.803 | sg13g2_buf_4 | 14.515 | 6.50 |
+| fl_bufrc_conv_8 | 0 | match | pass | 0.788 / 0.661 | pass | 7.59 / 5.98 | unique | 12.48 x 7.56 = 94.349 | 87.091 | sg13g2_buf_8 | 23.587 | 4.00 |
+| fl_bufrc_conv_16 | 0 | match | pass | 0.665 / 0.57 | pass | 6.57 / 5.27 | unique | 22.08 x 7.56 = 166.925 | 159.667 | sg13g2_buf_16 | 45.360 | 3.68 |
+| fl_bufrc_plain_16 | 0 | match | pass | 0.721 / 0.728 | pass | 8.78 / 8.42 | unique | 6.72 x 7.56 = 50.803 | - | sg13g2_buf_16 | 45.360 | 1.12 |
+| fl_bufrc_plain_8 | 0 | match | pass | 1 / 1.05 | pass | 12.5 / 12.6 | unique | 3.84 x 7.56 = 29.030 | - | sg13g2_buf_8 | 23.587 | 1.23 |
+| fl_bufrc_plain_4 | 0 | match | pass | 1.68 / 1.68 | pass | 21.8 / 20.8 | unique | 2.40 x 7.56 = 18.144 | - | sg13g2_buf_4 | 14.515 | 1.25 |
 
 ## Block
 
@@ -47,11 +47,11 @@ long net n8: stage 7 fl_bufrc_plain_8 at the east end, 1100 um (97% TopMetal2)
 long net n9: stage 8 fl_bufrc_plain_4 at the west end, 1098 um (98% TopMetal2)
 long net out: stage 9 fl_bufrc_ee_4 at the east end, 1118 um (99% TopMetal2)
 parasitics typ: RC corner typ (TopMetal2 2.00 um: Rs 11.01 mOhm/sq at 27 C, dW -0.14 um), R x 1.0759 of the RCX extraction, C x 1 -> fl_block_typ.spef
-worst slack typ: 485.942 ns (longest path in -> out 14.058 ns, flboost_typ_0p60V_27C.lib, fl_block_typ.spef)
-stage delays typ: 1.350 1.081 0.822 0.997 1.073 0.874 0.874 1.237 2.311 2.055 ns (budget 50 ns each)
+worst slack typ: 486.044 ns (longest path in -> out 13.956 ns, flboost_typ_0p60V_27C.lib, fl_block_typ.spef)
+stage delays typ: 1.343 1.081 0.822 0.997 1.073 0.874 0.874 1.237 2.311 2.055 ns (budget 50 ns each)
 parasitics slow: RC corner max (TopMetal2 2.00 um: Rs 10.82 mOhm/sq at -40 C, dW -0.34 um), R x 1.1847 of the RCX extraction, C x 1 -> fl_block_slow.spef
-worst slack slow: 352.923 ns (longest path in -> out 147.077 ns, flboost_slow_0p54V_m40C.lib, fl_block_slow.spef)
-stage delays slow: 14.499 9.459 7.901 8.692 9.109 7.823 10.333 16.245 30.403 27.222 ns (budget 50 ns each)
+worst slack slow: 353.647 ns (longest path in -> out 146.353 ns, flboost_slow_0p54V_m40C.lib, fl_block_slow.spef)
+stage delays slow: 14.497 9.459 7.901 8.691 9.109 7.823 10.333 16.245 30.403 27.221 ns (budget 50 ns each)
 DRC items: 0 (run_drc.py --no_density)
 LVS: match (Magic + netgen vs fl_block_pg.v + flboost.spice)
 ```

@@ -29,7 +29,7 @@ What is measured, and how (conventions as the Liberty header of char/make_lib.py
 | --- | --- |
 | `timing_sense` | output level at the DC operating points with the input low and high; every edge must agree |
 | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | one transient per point (PWL input, a full settling cycle, then the measured rise and fall); 50 % delays, 20-80 % slews; the output edge named by the direction the output moves |
-| `rise_power`, `fall_power` | the same windows: supply energy - leakage (measured below) - VDD x the measured load charge on the rising output |
+| `rise_power`, `fall_power` | the same windows: supply energy - leakage (measured below) - VDD x the charge the load takes from the pull-up in the window (C times the output's rise in it, from its extremes) |
 | `rise_capacitance`, `fall_capacitance`, `capacitance` | a constant current into the input after a settled cycle (the driving source switched off): C = I x (time rail to rail) / VDD, at three ramp times, the largest kept; `capacitance` = the larger of the two |
 | `leakage_power` per state, `cell_leakage_power` | the DC operating point of the state, started from the node voltages after a settled cycle and a hold of this bench's (measure.sh), the input through the bench's switch; KCL checked |
 
