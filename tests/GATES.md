@@ -30,7 +30,7 @@ test time from the real results or from inputs in tests/cases/.
 | Cell LVS | netgen match against the schematic | signoff/lvs/run_lvs.sh | fail, per cell with a function (ties: the output for the input): pins swapped, a gate moved, a width doubled, the input contact removed, the inner node cut (mark inner_cut), each boost capacitor plate's only contact removed (marks cap_*) / pass: the cells | test_lvs.sh (owner) |
 | Bootstrapped faults | a fault is caught by LVS, the re-simulation, the line bench, or a droop >= intact + 0.02 V over 1000 ns | tests/test_boost.sh | fail: tests/cases/boost/faults.txt (marks: ee_4 MN6's drain cut: LVS, resim, droop; conv_4 the node between MN3 and Cbp cut: LVS, line bench) / pass: the intact cell | test_boost.sh (owner) |
 | Tie cells at DC | with TIE_LOAD_NA (1 nA) toward the other rail, and unloaded, the output within TIE_TOL (1 %) of VDD of its rail, every corner, extracted | sim/tie_verdict.sh (sim/tie_bench.sh) | fail: each level 0.1 mV past TIE_TOL x VDD, hi and lo, loaded and unloaded, both corners; a level missing / pass: 0.1 mV inside | test_extract_sim.sh |
-| Tie cells' Liberty | function and cell_leakage_power against a DC sweep of the supply (leakage from the ground lead) | verify/tie.sh | fail: the function turned to the other constant; the leakage doubled; moved by 1.5 tolerances / pass: moved by half a tolerance; the committed files | test_lib_verify.sh |
+| Tie cells' Liberty | function and cell_leakage_power against a DC sweep of the supply (leakage from the ground lead) | verify/tie.sh (TOL_TIE_LEAK_PW) | fail: the function turned to the other constant; the leakage doubled; moved by 1.5 tolerances / pass: moved by half a tolerance; the committed files | test_lib_verify.sh |
 | Pin access | every signal pin offers >= PIN_ACCESS_MIN (2) on-grid points: a Metal2 track (x) crossing a Metal1 track (y) of the tech LEF where a Via1 lands whole on the pin, its Metal2 pad >= the Metal2 space from other Metal2 | signoff/lefcheck/pin_access.py | ruler: the kit's sg13g2_buf_4 counted as by hand (X 4, A 1); fail: a pin with one point, two points with Metal2 0.20 um from one pad, a bar 1 nm short for the second via; a cell's input cut down to one point / pass: two points, the Metal2 at 0.21 um; the LEFs | test_pins.sh (owner) |
 | Unmet targets listed | every "NOT MET" target of reports/*.md names its cell in a GAPS.md row | tests/test_reports.sh | fail: GAPS.md without the row / pass: GAPS.md | test_reports.sh |
 | Liberty read by OpenSTA | no Warning, no Error | char/sta_read.tcl | fail: an unknown table template / pass: the committed files | test_lib_sta.sh (owner) |
@@ -42,6 +42,6 @@ test time from the real results or from inputs in tests/cases/.
 | Block: route, placement | 0 route violations; every cell placed on a VSS-bottom row | block/lib.sh, block/checks.tcl | fail: a 1-violation report, a driver one row up, a driver UNPLACED, no filler left / pass: one filler left; the block | test_block.sh (owner) |
 | Spec | config/corners.env agrees with the process spec, cornerCAP.lib, the SDC, the Liberty files, the ladders, the RCX rules, the SPEF and STA | config/spec_check.sh | fail: each kind of value changed in a copy of each side / pass: the files as made | test_spec.sh, test_block.sh (owner) |
 | Reports | every published figure recomputed equal; Liberty area = LEF SIZE | tests/test_reports.sh | fail: one figure changed; one area changed / pass: the regenerated reports | test_reports.sh (owner) |
-| Liberty verification | every Liberty entry type of every driver at every corner within verify/verify.env's tolerances of an independent simulation | verify/check.sh | fail: each recipe of tests/cases/lib_damage, every figure moved by 1.5 tolerances / pass: every figure moved by half its tolerance; the committed files | test_lib_verify.sh (owner) |
+| Liberty verification | every Liberty entry type of every driver at every corner within verify/verify.env's tolerances of an independent simulation | verify/check.sh | fail: each recipe of tests/cases/lib_damage, every figure moved by 1.5 tolerances from its measured value / pass: every figure moved by half its tolerance from its measured value; the committed files | test_lib_verify.sh (owner) |
 | No kit | every sign-off target and test fails saying nokit | config/kit.sh | fail: PDK_ROOT empty or unset-to-empty, for every target and test / pass: the kit | test_nokit.sh (owner) |
 | Main job | publishes only when every check passed; a killed DRC leaves no count | flow/ | fail: a DRC killed, a part of a parallel run killed, a new driver with a spacing cut, a failing pip install / pass: a new, a wider and a removed driver | test_flow.sh (owner) |
