@@ -15,7 +15,8 @@ CHAR_PY    := $(VENV_PY)
 CHAR_LIBS  := $(LIBNAMES:%=$(VIEWS)/lib/%)
 CHAR_NETLIST = $(CHAR_NETLIST_DIR)/$(1)/$(1)$(CHAR_NETLIST_EXT)
 CHAR_BENCH := $(addprefix $(ROOT)/,char/bench_char.sp.in char/char_cell.sh char/char.env \
-              char/cell_logic.sh config/corners.env config/corners.sh sim/spiceinit.sh sim/subckt.sh)
+              char/cell_logic.sh config/corners.env config/corners.sh sim/spiceinit.sh sim/subckt.sh \
+              sim/nodeset.sh)
 CHAR_PYSRC := $(addprefix $(ROOT)/char/,make_lib.py flboost_char.py) $(addprefix $(ROOT)/config/,corners.env envfile.py) $(ROOT)/char/char.env
 TYP_LIB_VIEW := $(VIEWS)/lib/$(firstword $(LIBNAMES))
 

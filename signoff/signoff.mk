@@ -9,7 +9,8 @@ EXT_CELLS ?= $(TIMED) $(TIES)
 XOR_CELLS ?= $(CELLS)
 
 LVS_SRC := $(ROOT)/signoff/lvs/run_lvs.sh $(ROOT)/signoff/lvs/extract_lvs.tcl $(ROOT)/sim/subckt.sh
-EXT_SRC := $(ROOT)/signoff/extract/run_extract.sh $(ROOT)/signoff/extract/extract_rc.tcl $(ROOT)/sim/subckt.sh
+EXT_SRC := $(ROOT)/signoff/extract/run_extract.sh $(ROOT)/signoff/extract/extract_rc.tcl \
+           $(ROOT)/signoff/extract/canonical_netlist.sh $(ROOT)/sim/subckt.sh
 XOR_SRC := $(ROOT)/signoff/xor/run_xor.sh $(ROOT)/signoff/xor/xor_kit.py $(ROOT)/config/template.env $(ROOT)/config/envfile.py
 
 .PHONY: lvs extract xor

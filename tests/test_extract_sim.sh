@@ -4,8 +4,10 @@
 # the boosted nodes of a bootstrapped cell). The ladder's totals are recomputed here from the
 # LEF (within 1e-4: a copy 1.5e-4 off fails, 0.5e-4 off passes, one segment short fails), and
 # damaged inputs of every driver fail: the output stage's gates cut off, and the opposite
-# logic in cells/CELLS. The bench's judgement (sim/line_verdict.sh) is fed values just past
-# and just inside each limit of sim/limits.env at every corner: the far-end swing (SWING_TOL
+# logic in cells/CELLS. Every extracted netlist is in one element order (two Magic runs of
+# one layout, tests/cases/extract, give one netlist with every element kept). The bench's
+# judgement (sim/line_verdict.sh) is fed values just past and just inside each limit of
+# sim/limits.env at every corner: the far-end swing (SWING_TOL
 # at each rail, buf and inv), the logic level (VDD/2, each input state), positive delays, and
 # a boosted node of each side at BOOST_MIN_V and at FWD_BIAS_MAX_V. Tie cells: extracted with
 # parasitics and checked at DC (sim/tie_bench.sh, part of make sim); its judgement
@@ -36,6 +38,37 @@ for driver in $drivers $(mk print-SIM_TIES); do
       || echo "ok: $driver: a netlist without $k elements fails"
   done
 done
+
+# 2b. One element order (signoff/extract/canonical_netlist.sh): two Magic runs of one layout
+#     (tests/cases/extract) give one netlist, keep every R and C and every other line, and
+#     fl_inv_1's is the expected one; a run with one value changed gives another. Every
+#     netlist of the build is in that order already, and one as Magic wrote it is not.
+canon="$root/signoff/extract/canonical_netlist.sh"; ex="$root/tests/cases/extract"
+elements() { awk '/^[RrCc]/ {a = $2; b = $3; if (b < a) {t = a; a = b; b = t}; print toupper(substr($1, 1, 1)), a, b, $4}' "$1" | LC_ALL=C sort; }
+for c in fl_inv_1 fl_bufrc_ee_4; do
+  r1="$ex/${c}_run1.rc.spice"; r2="$ex/${c}_run2.rc.spice"
+  cmp -s "$r1" "$r2" && miss "$c: the two runs in tests/cases/extract are equal: no case"
+  bash "$canon" "$r1" > "$work/${c}_canon1.spice" || miss "$c: canonical_netlist.sh failed"
+  bash "$canon" "$r2" > "$work/${c}_canon2.spice" || miss "$c: canonical_netlist.sh failed"
+  cmp -s "$work/${c}_canon1.spice" "$work/${c}_canon2.spice" \
+    && echo "ok: $c: two Magic runs give one netlist" || miss "$c: two Magic runs give two netlists"
+  [ "$(elements "$r1")" = "$(elements "$work/${c}_canon1.spice")" ] \
+    && echo "ok: $c: every R and C kept" || miss "$c: the order changed the R and C elements"
+  [ "$(grep -v '^[RrCc]' "$r1")" = "$(grep -v '^[RrCc]' "$work/${c}_canon1.spice")" ] \
+    && echo "ok: $c: every other line kept in place" || miss "$c: the order changed a line other than R and C"
+  awk '/^C/ && !d {$4 = "9.99f"; d = 1} {print}' "$r1" > "$work/${c}_changed.spice"
+  bash "$canon" "$work/${c}_changed.spice" | cmp -s - "$work/${c}_canon1.spice" \
+    && miss "$c: a changed capacitance gives the same netlist" || echo "ok: $c: a changed capacitance gives another netlist"
+done
+cmp -s "$work/fl_inv_1_canon1.spice" "$ex/fl_inv_1_canonical.rc.spice" \
+  && echo "ok: fl_inv_1 in the expected order" || miss "fl_inv_1: not the expected netlist ($ex/fl_inv_1_canonical.rc.spice)"
+for driver in $drivers $(mk print-SIM_TIES); do
+  net="$build/extract/$driver/$driver.rc.spice"
+  bash "$canon" "$net" | cmp -s - "$net" && echo "ok: $driver: extracted in the one order" \
+    || miss "$driver: $net is not in the one order (signoff/extract/run_extract.sh)"
+done
+bash "$canon" "$ex/fl_inv_1_run1.rc.spice" | cmp -s - "$ex/fl_inv_1_run1.rc.spice" \
+  && miss "a netlist as Magic wrote it passes the order check" || echo "ok: a netlist as Magic wrote it fails the order check"
 
 # 3. The ladder: totals recomputed from the LEF (area + perimeter C) and from its elements.
 set -a; . "$root/config/line.env"; set +a

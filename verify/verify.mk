@@ -9,7 +9,7 @@
 VERIFY_BUILD := $(BUILD)/verify
 VERIFY_SRC := $(addprefix $(ROOT)/verify/,bench_verify.sp.in measure.sh verify.env) \
               $(addprefix $(ROOT)/,char/char.env char/cell_logic.sh config/corners.env config/corners.sh \
-              sim/spiceinit.sh sim/subckt.sh)
+              sim/spiceinit.sh sim/subckt.sh sim/nodeset.sh)
 # the last corner (the slow one) first: its runs are the longest, so -j2 ends sooner
 verify_reverse = $(if $(1),$(call verify_reverse,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
 VERIFY_MEAS := $(foreach c,$(call verify_reverse,$(CORNERS)),$(foreach d,$(TIMED),$(VERIFY_BUILD)/meas/$(c)/$(d).meas))

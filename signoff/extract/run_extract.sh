@@ -15,6 +15,10 @@ rm -f "$net"
 (cd "$out" && CELL="$cell" MAG_DIR="$mag_dir" OUT_DIR="$out" \
   magic -dnull -noconsole -rcfile "$MAGICRC" "$here/extract_rc.tcl" > magic.log 2>&1 < /dev/null)
 [ -s "$net" ] || { echo "extract $cell: no netlist (see $out/magic.log)" >&2; exit 1; }
+# One element order whatever order Magic wrote (canonical_netlist.sh says why).
+bash "$here/canonical_netlist.sh" "$net" > "$net.tmp" && [ -s "$net.tmp" ] ||
+  { echo "extract $cell: canonical_netlist.sh failed" >&2; rm -f "$net" "$net.tmp"; exit 1; }
+mv "$net.tmp" "$net"
 
 . "$here/../../sim/subckt.sh"   # subckt_pins
 lp="$(subckt_pins "$net" "$cell")"; sp="$(subckt_pins "$sch" "$cell")"

@@ -195,7 +195,7 @@ module fl_bufrc_conv_16 (A, X
   buf (X, A);
   specify
     // slew 1.5 ns, load 0.18 pF
-    (A => X) = (1.57339, 1.45554);
+    (A => X) = (1.57338, 1.45554);
   endspecify
 endmodule
 `endcelldefine

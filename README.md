@@ -41,6 +41,12 @@ Regenerate, check, then publish (`flow/flow.mk`):
    written. A failing run leaves `views/` and `reports/` as they were and ends naming the step,
    the cell and its log.
 
+The published figures are recomputed equal by the tests, so every step gives the same bytes from
+the same sources: ngspice runs one thread, OpenROAD routes with a fixed seed, and the
+extracted netlists are put in one element order (`signoff/extract/canonical_netlist.sh`): Magic
+writes the same parasitics in an order that changes from run to run, and that order moved
+Liberty figures by up to 0.05 % and a block stage delay by 1 ps.
+
 Long steps print one line each (`-- DRC of fl_tap ... (log: build/drc/single_fl_tap.log)`); the
 main job's last line names the report. Rules depend on `build/cells.list` (rewritten only when
 the rows of `cells/CELLS` change; the build results of a removed cell are pruned then), on

@@ -26,6 +26,7 @@ test time from the real results or from inputs in tests/cases/.
 | Line bench: forward bias | each boosted node past its rail by <= FWD_BIAS_MAX_V (0.30 V) | sim/line_verdict.sh | fail: 0.1 mV over, below ground and above VDD, both corners / pass: 0.1 mV under | test_extract_sim.sh |
 | RC ladder of the bench | R and C totals within 1e-4 of the tech LEF's; LINE_SEGS segments | tests/test_extract_sim.sh (ladder_ok) | fail: the first R 1.5e-4 of the total over / under; the first C 1.5e-4 over; a segment left out / pass: R 0.5e-4 over, C 0.5e-4 under | test_extract_sim.sh |
 | Extraction | the extracted netlist holds R and C elements | tests/test_extract_sim.sh (parasitics_ok) | fail: a copy without R, without C / pass: the extracted netlists | test_extract_sim.sh |
+| Extraction: one element order | every extracted netlist is in the order signoff/extract/canonical_netlist.sh gives (Magic's order changes from run to run and moves ngspice's last digits: published figures could not be recomputed equal); the order keeps every R, C and other line | tests/test_extract_sim.sh | fail: a netlist as Magic wrote it; two Magic runs of one layout (tests/cases/extract) giving two netlists, or changed elements, or fl_inv_1 other than expected; a changed capacitance giving the same netlist / pass: the two runs, the extracted netlists | test_extract_sim.sh |
 | Slow corner temperature | SLOW_TEMP gives the largest worst far-end delay of TEMP_MIN, 27 C, TEMP_MAX (ties pass) | tests/test_corner_temp.sh (slowest_ok) | fail: 27 C, or TEMP_MAX, 1 ps slower on the rising edge, on the falling edge; a delay missing / pass: SLOW_TEMP 1 ps slower, or level | test_corner_temp.sh |
 | Cell LVS | netgen match against the schematic | signoff/lvs/run_lvs.sh | fail, per cell with a function (ties: the output for the input): pins swapped, a gate moved, a width doubled, the input contact removed, the inner node cut (mark inner_cut), each boost capacitor plate's only contact removed (marks cap_*) / pass: the cells | test_lvs.sh (owner) |
 | Bootstrapped faults | a fault is caught by LVS, the re-simulation, the line bench, or a droop >= intact + 0.02 V over 1000 ns | tests/test_boost.sh | fail: tests/cases/boost/faults.txt (marks: ee_4 MN6's drain cut: LVS, resim, droop; conv_4 the node between MN3 and Cbp cut: LVS, line bench) / pass: the intact cell | test_boost.sh (owner) |
