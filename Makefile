@@ -92,4 +92,9 @@ distclean: clean
 print-%:
 	@echo '$($*)'
 
+# The tie bench's sources, set before the parts are read: char/char.mk (read before sim/sim.mk)
+# and sim/sim.mk both make rules on them, and a rule's prerequisites are expanded when it is read.
+TIE_SRC := $(ROOT)/sim/tie_bench.sh $(ROOT)/sim/tie_verdict.sh $(ROOT)/sim/spiceinit.sh $(ROOT)/sim/subckt.sh \
+           $(ROOT)/char/cell_logic.sh $(ROOT)/sim/limits.env $(ROOT)/config/corners.env $(ROOT)/config/corners.sh
+
 -include $(wildcard $(ROOT)/*/*.mk $(ROOT)/*/*/*.mk)

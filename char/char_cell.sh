@@ -37,25 +37,28 @@ sed -e "s|@CELL@|$cell|g" -e "s|@CORNER@|$corner|g" -e "s|@MOSLIB@|$moslib|g" \
     -e "s|@NETLIST@|$netlist|g" -e "s|@TEMP@|$temp|g" -e "s|@VDD@|$vdd|g" -e "s|@CAPLIB@|$caplib|g" \
     -e "s|@IN@|$in|g" -e "s|@OUT@|$out|g" -e "s|@PINS@|$pins|g" \
     -e "s|@OR@|$o_r|g" -e "s|@OF@|$o_f|g" -e "s|@UP1@|$([ "$o_r" = rise ] && echo 1 || echo 0)|g" -e "s|@SLEWS@|${slews//,/ }|g" \
-    -e "s|@LOADS@|${LOAD//,/ }|g" -e "s|@SETTLE@|$settle|g" -e "s|@HOLDMIN@|$holdmin|g" -e "s|@LEAKHOLD@|$leakhold|g" -e "s|@TRIES@|$MAX_TRIES|g" \
+    -e "s|@LOADS@|${LOAD//,/ }|g" -e "s|@SETTLE@|$settle|g" -e "s|@HOLDMIN@|$holdmin|g" -e "s|@LEAKHOLD@|$leakhold|g" -e "s|@TRIES@|$MAX_TRIES|g" -e "s|@RAMPSEGS@|$RAMP_SEGS|g" \
     -e "s|@RAW@|$run/out.raw|g" "$here/bench_char.sp.in" > "$run/bench.sp"
 (cd "$run" && ngspice -b bench.sp > ngspice.out 2>&1) || { tail -20 "$run/ngspice.out" >&2; exit 1; }
 # Leakage of each input state: a DC operating point started from the bench's settled state
 # (sim/nodeset.sh), the power drawn from VDD; ngspice's reltol (1e-3: tighter, the operating
 # point of a cell at -40 C, whose static currents are fA to pA, does not always converge) and
-# abstol 1e-16 A.
+# abstol 1e-16 A. The supply's node is the 0 V reference (VSS at -VDD, every level shifted):
+# a lead's current is exact only where its node sits at 0 V. At VDD the rails' milliohm
+# parasitics sum currents of differences of nearly equal voltages, and conv_16's 3 pA at -40 C
+# moved by 0.3 pA with the solver's pivoting; at 0 V it holds to 0.01 %.
 for st in 0 1; do
   [ -s "$run/leak$st.raw" ] || { echo "char_cell: $cell $corner: no seed leak$st.raw" >&2; exit 1; }
-  bash "$here/../sim/nodeset.sh" "$run/leak$st.raw" xdut. > "$run/leak$st.inc"
-  vin=$([ $st = 1 ] && echo "$vdd" || echo 0)
+  bash "$here/../sim/nodeset.sh" "$run/leak$st.raw" xdut. "-$vdd" > "$run/leak$st.inc"
+  vin=$([ $st = 1 ] && echo 0 || echo "-$vdd")
   cat > "$run/leak$st.sp" <<SPICE
-* $cell $corner: leakage with the input at $vin V, from the settled state
+* $cell $corner: leakage with the input at $vin V (VDD the 0 V reference), from the settled state
 .lib cornerMOSlv.lib $moslib
 .lib cornerCAP.lib $caplib
 .include $netlist
 .temp $temp
-vsup VDD 0 $vdd
-vgnd VSS 0 0
+vsup VDD 0 0
+vgnd VSS 0 -$vdd
 va $in 0 $vin
 xdut $pins $cell
 .include leak$st.inc

@@ -18,8 +18,7 @@ $(BUILD)/sim/$(1)_$(2).txt: $(BUILD)/extract/$(1)/$(1).rc.spice $(BUILD)/rows/$(
 endef
 $(foreach c,$(SIM_CELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k)))))
 
-TIE_SRC := $(ROOT)/sim/tie_bench.sh $(ROOT)/sim/tie_verdict.sh $(ROOT)/sim/spiceinit.sh $(ROOT)/sim/subckt.sh \
-           $(ROOT)/char/cell_logic.sh $(ROOT)/sim/limits.env $(ROOT)/config/corners.env $(ROOT)/config/corners.sh
+# TIE_SRC: in the top Makefile (char/char.mk, read first, needs it too)
 define TIE_RULE
 $(BUILD)/sim/$(1)_$(2).txt: $(BUILD)/extract/$(1)/$(1).rc.spice $(BUILD)/rows/$(1) $(TIE_SRC)
 	$$(call step,tie bench $(1) at $(2),$(BUILD)/sim/$(1)_$(2).log) bash $(ROOT)/sim/tie_bench.sh $(1) $(2) $$< $$@

@@ -24,7 +24,7 @@ rm -rf "$run"; mkdir -p "$run"
 bash "$here/spiceinit.sh" "$run"
 conn=""
 for p in $(subckt_pins "$netlist" "$cell"); do
-  case "$p" in "$out_pin") conn+=" out" ;; VDD) conn+=" vdd" ;; VSS) conn+=" 0" ;;
+  case "$p" in "$out_pin") conn+=" out" ;; VDD) conn+=" vdd" ;; VSS) conn+=" vss" ;;
     *) echo "tie_bench: pin $p of $cell has no bench net" >&2; exit 1 ;; esac
 done
 # the load: a current from the output into ground (tie high) or from VDD into the output (low)
@@ -35,18 +35,25 @@ cat > "$run/bench.spice" <<SPICE
 .temp $temp
 .include $netlist
 Vdd vdd 0 $vdd
+Vss vss 0 0
 Xdut$conn $cell
 $load DC 0
 .control
 op
 let v_out = v(out)
-let p_leak = -$vdd*i(vdd)
 echo "v_out_V \$&v_out" > values.txt
-echo "leak_W \$&p_leak" >> values.txt
 alter Iload dc = ${TIE_LOAD_NA}n
 op
 let v_ld = v(out)
 echo "v_out_loaded_V \$&v_ld" >> values.txt
+* the static power unloaded, with VDD as the 0 V reference (VSS at -VDD): a lead's current is
+* exact only where its node sits at 0 V, and a tie draws 0.003-1 pW
+alter Iload dc = 0
+alter Vdd dc = 0
+alter Vss dc = -$vdd
+op
+let p_leak = -$vdd*i(vdd)
+echo "leak_W \$&p_leak" >> values.txt
 .endc
 .end
 SPICE

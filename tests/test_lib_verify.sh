@@ -70,19 +70,26 @@ for corner in $corners; do
       [ -f "$res.rc" ] || { miss "$tag: not checked"; continue; }
       rc="$(cat "$res.rc")"
       cmp -s "$lib" "$copy" && { miss "$tag: the recipe changed nothing in $c_lib"; continue; }
-      if [ "${expect%% *}" = if-distinct ]; then
-        expect="${expect#if-distinct }"
+      # if-distinct: a damage only where rise and fall capacitance differ by more than both their
+      # tolerances (TOL_CAP_REL), harmless under a quarter of that (the check must pass), and
+      # between the test cannot tell and says so; if-digits: only where they differ past the
+      # digits the file holds capacitance to (TOL_CAP_DIGITS), harmless otherwise.
+      mode="${expect%% *}"
+      if [ "$mode" = if-distinct ] || [ "$mode" = if-digits ]; then
+        expect="${expect#$mode }"
         set -- $(awk '$2=="rise_capacitance" && $6=="lib" {r=$7} $2=="fall_capacitance" && $6=="lib" {f=$7} END {sub(/,$/, "", r); sub(/,$/, "", f); print r, f}' "$out/$corner-$cell-committed.txt")
         [ $# -eq 2 ] || { miss "$tag: the committed file's check measured no input capacitances"; continue; }
-        kind="$(awk -v r="${1:-0}" -v f="${2:-0}" -v env="$root/verify/verify.env" -f "$root/verify/tol.awk" -f /dev/stdin <<'AWK'
-BEGIN { tol_init(env); d = r - f; d = d < 0 ? -d : d; t = tol("rise_capacitance", r, 0, 1) + tol("fall_capacitance", f, 0, 1)
-        printf "%s %.3g", (d > t) ? "damage" : (d < t / 4) ? "harmless" : "between", 100 * d / (r > f ? r : f) }
+        kind="$(awk -v r="${1:-0}" -v f="${2:-0}" -v mode="$mode" -v env="$root/verify/verify.env" -f "$root/verify/tol.awk" -f /dev/stdin <<'AWK'
+BEGIN { tol_init(env); d = r - f; d = d < 0 ? -d : d; m = (r > f ? r : f)
+        t = (mode == "if-digits") ? TOL["TOL_CAP_DIGITS"] * m : tol("rise_capacitance", r, 0, 1) + tol("fall_capacitance", f, 0, 1)
+        # if-digits compares the file's own printed values: no measurement between, no margin
+        printf "%s %.3g", (d > t) ? "damage" : (mode == "if-digits" || d < t / 4) ? "harmless" : "between", 100 * d / m }
 AWK
 )"
-        echo "   $tag: rise_capacitance $1, fall_capacitance $2 differ by ${kind#* } %: the swap is ${kind%% *}"
+        echo "   $tag: rise_capacitance $1, fall_capacitance $2 differ by ${kind#* } %: the damage is ${kind%% *}"
         case "$kind" in
           harmless*) expect=pass ;;
-          between*) miss "$tag: rise and fall capacitance differ by ${kind#* } %, neither a harmless nor a certainly caught swap: see verify/verify.env TOL_CAP_REL"; continue ;;
+          between*) miss "$tag: rise and fall capacitance differ by ${kind#* } %, neither a harmless nor a certainly caught damage: see verify/verify.env TOL_CAP_REL, TOL_CAP_DIGITS"; continue ;;
         esac
       fi
       if [ "$expect" = pass ]; then

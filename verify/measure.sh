@@ -64,43 +64,55 @@ sed -e "s|@CELL@|$cell|g" -e "s|@CORNER@|$corner|g" -e "s|@MOSLIB@|$c_model|g" -
 grep -q '^end' "$run/raw.txt" || { echo "measure: bench did not finish, see $run" >&2; exit 1; }
 # Leakage of each input state: the DC operating point from the bench's settled state (the node
 # voltages at the end of its hold, sim/nodeset.sh), the input on its source through the bench's
-# switch; the power VDD times the supply's current, whose return through the ground lead and the
-# input must match it (KCL) within 0.5 % or VERIFY_IFLOOR_DC (the kit's device models return a
-# little to ground outside the pins: 4e-14 A in conv_16's 74 devices at -40 C). ngspice's
-# reltol 1e-3 (tighter, the operating point at -40 C, fA to pA, does not always converge),
-# abstol 1e-16 A.
+# switch. A lead's current is exact only where its node sits at 0 V (at VDD the rails' milliohm
+# parasitics sum currents of differences of nearly equal voltages: conv_16's 3 pA at -40 C moved
+# by 0.3 pA with the solver's pivoting), so each state is solved twice: with VSS as the 0 V
+# reference (the ground lead, and the input's when it is low) and with VDD as it, every level
+# shifted by -VDD (the supply's lead, and the input's when it is high). The power is VDD times
+# the supply's current, which must equal the return through the ground lead and the input
+# (KCL) within 0.5 % or VERIFY_IFLOOR_DC. ngspice's reltol 1e-3 (tighter, the operating point at
+# -40 C, fA to pA, does not always converge), abstol 1e-16 A.
 for st in 0 1; do
   [ -s "$run/leak$st.raw" ] || { echo "measure: no seed leak$st.raw, see $run" >&2; exit 1; }
-  bash "$here/../sim/nodeset.sh" "$run/leak$st.raw" xdut. > "$run/leak$st.inc"
-  vin=$([ $st = 1 ] && echo "$c_vdd" || echo 0)
-  cat > "$run/leak$st.sp" <<SPICE
-* verify: $cell $corner, leakage with the input at $vin V, from the settled state
+  for ref in vss vdd; do
+    dv=$([ $ref = vdd ] && echo "-$c_vdd" || echo 0)
+    bash "$here/../sim/nodeset.sh" "$run/leak$st.raw" xdut. "$dv" > "$run/leak${st}_$ref.inc"
+    lv=$(awk -v v="$c_vdd" -v s="$st" -v d="$dv" 'BEGIN {printf "%.9g", (s == 1 ? v : 0) + d}')
+    sv=$(awk -v v="$c_vdd" -v d="$dv" 'BEGIN {printf "%.9g", v + d}')
+    cat > "$run/leak${st}_$ref.sp" <<SPICE
+* verify: $cell $corner, leakage with the input at $lv V, from the settled state ($ref at 0 V)
 .lib cornerMOSlv.lib $c_model
 .lib cornerCAP.lib $c_cap
 .include $netlist
 .temp $c_temp
-vsup vdd 0 $c_vdd
-vgnd vss 0 0
-va src 0 $vin
+vsup vdd 0 $sv
+vgnd vss 0 $dv
+va src 0 $lv
 sin src in ctl 0 swin
 .model swin sw vt=0.5 vh=0.1 ron=1 roff=1e15
 vctl ctl 0 1
 xdut ${conn# } $cell
-.include leak$st.inc
+.include leak${st}_$ref.inc
 .options reltol=1e-3 abstol=1e-16
 .control
 op
 let ig = i(vgnd)
 let ii = i(va)
 let is = i(vsup)
-echo "leakop $st \$&is \$&ig \$&ii" >> raw.txt
+echo "leakop $st $ref \$&is \$&ig \$&ii" >> raw.txt
 .endc
 .end
 SPICE
-  (cd "$run" && ngspice -b "leak$st.sp" > "leak$st.out" 2>&1 < /dev/null) || { tail -20 "$run/leak$st.out" >&2; exit 1; }
-  grep -q "Transient op" "$run/leak$st.out" && { echo "measure: $cell $corner: state $st's operating point did not converge from its seed, see $run" >&2; exit 1; }
+    (cd "$run" && ngspice -b "leak${st}_$ref.sp" > "leak${st}_$ref.out" 2>&1 < /dev/null) || { tail -20 "$run/leak${st}_$ref.out" >&2; exit 1; }
+    grep -q "Transient op" "$run/leak${st}_$ref.out" && { echo "measure: $cell $corner: state $st's operating point ($ref at 0 V) did not converge from its seed, see $run" >&2; exit 1; }
+  done
+  # each lead's current from the solution where its node is at 0 V: the supply's from vdd, the
+  # ground's from vss, the input's from vss when it is low and from vdd when it is high
   awk -v st="$st" -v vdd="$c_vdd" -v fl="$VERIFY_IFLOOR_DC" '$1 == "leakop" && $2 == st {
-      is = $3; ig = $4; ii = $5; p = -vdd * is; k = is + ig + ii; if (k < 0) k = -k; a = (is < 0) ? -is : is
+      if ($3 == "vdd") { is = $4; if (st == 1) ii = $6 } else { ig = $5; if (st == 0) ii = $6 }; n++ }
+    END {
+      if (n != 2) { printf "unsettled leak %s: %d operating points of 2\n", st, n; exit }
+      p = -vdd * is; k = is + ig + ii; if (k < 0) k = -k; a = (is < 0) ? -is : is
       if (k > 5e-3 * a + fl) { printf "unsettled leak %s: supply %g A, ground %g A, input %g A (KCL)\n", st, is, ig, ii; exit }
       printf "leak %s %.6g\n", st, p }' "$run/raw.txt" > "$run/leak$st.txt"
   cat "$run/leak$st.txt" >> "$run/raw.txt"

@@ -301,9 +301,15 @@ GAPS.md is the one list of figures not yet met.
 checks first, and ends "N passed, N failed"; make inside the tests runs a job per core (every
 run has its own folder, one thread per ngspice run). What keeps a library of fifteen cells
 inside `.ci/run`'s hour on two cores, none of it by checking less:
-- the characterisation steps at most 1/2000 of a run and a fifth of the input ramp, with tight
-  truncation control (reltol 1e-5, trtol 1): ~0.55 x the time of 8000 fixed steps, every entry
-  within 1.5 % of it and within verify/'s tolerances; the re-simulation of the delay tables runs
+- the characterisation steps at most 1/2000 of a run with tight truncation control (reltol
+  1e-5, trtol 1), and its input ramps are PWLs cut in RAMP_SEGS (5) pieces whose corners the
+  simulator steps on, so a fast ramp is followed without a step limit over the whole run (that
+  limit, a fifth of the ramp, cost 30-60 % more time: fl_bufrc_conv_16 typ 223 s against
+  160 s); charges come from the running trapezoidal integral of each current (ngspice's `meas
+  integ` takes Simpson's rules over runs of equal steps, which the trapezoidal method's ringing
+  after a ramp corner biased by up to 30 %); every entry within verify/'s tolerances (verify/
+  keeps its step limit of a fifth of the ramp: without it its 0.01 % settling test sees the
+  ringing of a 1 fF output); the re-simulation of the delay tables runs
   one transient per table point (a settling cycle, then a measured rise and fall), steps at most
   1/400 of it under the same truncation control (every delay within 0.8 % of the
   characterisation against a 5 % tolerance);

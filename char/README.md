@@ -38,12 +38,16 @@ Conventions (also in each Liberty header):
   settling rest) in the internal energy, several times fl_inv_1's own at 0.18 pF (verify/
   caught it). The positive part of the load current instead follows the trapezoidal
   integration's ringing, and is not used. Input capacitance = largest input charge per edge / VDD over the table.
-  Leakage per input state from DC operating points (pW); cell_leakage_power is their mean.
+  Leakage per input state from DC operating points (pW) with VDD as the 0 V reference (a
+  lead's current is exact only where its node sits at 0 V); cell_leakage_power is their mean.
 - Cells of kind driver and logic are characterised alike (fl_inv_1 negative unate). Tie cells:
   their output's constant function and the leakage of the tie bench (sim/tie_bench.sh, DC on
   the extracted cell, its file in build/char/<corner>/<tie>.raw).
-- Time steps: at most 1/2000 of the run and a fifth of the input ramp (the input charge is
-  integrated over the ramp), reltol 1e-5, trtol 1 (bench_char.sp.in says what it moved).
+- Time steps: at most 1/2000 of the run, reltol 1e-5, trtol 1; each input ramp is a PWL of
+  RAMP_SEGS pieces (char.env) whose corners the simulator steps on, so the input charge is
+  integrated over the ramp. Charges per window from `integ()` (the running trapezoidal
+  integral), never `meas integ`, whose Simpson's rules over equal steps the trapezoidal
+  method's ringing after a ramp corner biases (bench_char.sp.in says what it moved).
 - Tap and filler cells: area, pg_pins, dont_use / dont_touch, fillers `is_filler_cell`.
 - Verilog specify delays = typical cell_rise / cell_fall at slew index 3 (1.5 ns), load index 3
   (0.18 pF, 2 mm TopMetal2).

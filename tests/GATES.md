@@ -43,6 +43,6 @@ test time from the real results or from inputs in tests/cases/.
 | Block: route, placement | 0 route violations; every cell placed on a VSS-bottom row | block/lib.sh, block/checks.tcl | fail: a 1-violation report, a driver one row up, a driver UNPLACED, no filler left / pass: one filler left; the block | test_block.sh (owner) |
 | Spec | config/corners.env agrees with the process spec, cornerCAP.lib, the SDC, the Liberty files, the ladders, the RCX rules, the SPEF and STA | config/spec_check.sh | fail: each kind of value changed in a copy of each side / pass: the files as made | test_spec.sh, test_block.sh (owner) |
 | Reports | every published figure recomputed equal; Liberty area = LEF SIZE | tests/test_reports.sh | fail: one figure changed; one area changed / pass: the regenerated reports | test_reports.sh (owner) |
-| Liberty verification | every Liberty entry type of every driver at every corner within verify/verify.env's tolerances of an independent simulation | verify/check.sh | fail: each recipe of tests/cases/lib_damage, every figure moved by 1.5 tolerances from its measured value / pass: every figure moved by half its tolerance from its measured value; the committed files | test_lib_verify.sh (owner) |
+| Liberty verification | every Liberty entry type of every driver at every corner within verify/verify.env's tolerances of an independent simulation | verify/check.sh | fail: each recipe of tests/cases/lib_damage, every figure moved by 1.5 tolerances from its measured value / pass: every figure moved by half its tolerance from its measured value; a recipe whose damage the file cannot show (rise and fall capacitance one value to its digits, or within a quarter tolerance: if-digits, if-distinct); the committed files | test_lib_verify.sh (owner) |
 | No kit | every sign-off target and test fails saying nokit | config/kit.sh | fail: PDK_ROOT empty or unset-to-empty, for every target and test / pass: the kit | test_nokit.sh (owner) |
 | Main job | publishes only when every check passed; a killed DRC leaves no count | flow/ | fail: a DRC killed, a part of a parallel run killed, a new driver with a spacing cut, a failing pip install / pass: a new, a wider and a removed driver | test_flow.sh (owner) |

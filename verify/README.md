@@ -31,7 +31,7 @@ What is measured, and how (conventions as the Liberty header of char/make_lib.py
 | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | one transient per point (PWL input, a full settling cycle, then the measured rise and fall); 50 % delays, 20-80 % slews; the output edge named by the direction the output moves |
 | `rise_power`, `fall_power` | the same windows: supply energy - leakage (measured below) - VDD x the charge the load takes from the pull-up in the window (C times the output's rise in it, from its extremes) |
 | `rise_capacitance`, `fall_capacitance`, `capacitance` | a constant current into the input after a settled cycle (the driving source switched off): C = I x (time rail to rail) / VDD, at three ramp times, the largest kept; `capacitance` = the larger of the two |
-| `leakage_power` per state, `cell_leakage_power` | the DC operating point of the state, started from the node voltages after a settled cycle and a hold of this bench's (measure.sh), the input through the bench's switch; KCL checked |
+| `leakage_power` per state, `cell_leakage_power` | the DC operating point of the state, started from the node voltages after a settled cycle and a hold of this bench's (measure.sh), the input through the bench's switch; solved with VSS and with VDD as the 0 V reference, each lead's current taken where its node sits at 0 V (the supply's for the power); KCL checked |
 
 Points: the corners, edge middles and centre of each table (VERIFY_POINTS, 9 of 49). Delays are
 also re-simulated at every point by char/resim.sh; the other tables are checked at these 9.
