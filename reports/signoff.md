@@ -47,11 +47,11 @@ long net n8: stage 7 fl_bufrc_plain_8 at the east end, 1100 um (97% TopMetal2)
 long net n9: stage 8 fl_bufrc_plain_4 at the west end, 1098 um (98% TopMetal2)
 long net out: stage 9 fl_bufrc_ee_4 at the east end, 1118 um (99% TopMetal2)
 parasitics typ: RC corner typ (TopMetal2 2.00 um: Rs 11.01 mOhm/sq at 27 C, dW -0.14 um), R x 1.0759 of the RCX extraction, C x 1 -> fl_block_typ.spef
-worst slack typ: 486.044 ns (longest path in -> out 13.956 ns, flboost_typ_0p60V_27C.lib, fl_block_typ.spef)
-stage delays typ: 1.343 1.082 0.822 0.997 1.073 0.874 0.874 1.237 2.311 2.055 ns (budget 50 ns each)
+worst slack typ: 486.045 ns (longest path in -> out 13.955 ns, flboost_typ_0p60V_27C.lib, fl_block_typ.spef)
+stage delays typ: 1.343 1.082 0.822 0.997 1.073 0.874 0.874 1.237 2.312 2.055 ns (budget 50 ns each)
 parasitics slow: RC corner max (TopMetal2 2.00 um: Rs 10.82 mOhm/sq at -40 C, dW -0.34 um), R x 1.1847 of the RCX extraction, C x 1 -> fl_block_slow.spef
-worst slack slow: 353.651 ns (longest path in -> out 146.349 ns, flboost_slow_0p54V_m40C.lib, fl_block_slow.spef)
-stage delays slow: 14.507 9.460 7.900 8.691 9.109 7.823 10.333 16.247 30.406 27.224 ns (budget 50 ns each)
+worst slack slow: 353.659 ns (longest path in -> out 146.341 ns, flboost_slow_0p54V_m40C.lib, fl_block_slow.spef)
+stage delays slow: 14.501 9.458 7.900 8.692 9.108 7.822 10.332 16.243 30.404 27.223 ns (budget 50 ns each)
 DRC items: 0 (run_drc.py --no_density)
 LVS: match (Magic + netgen vs fl_block_pg.v + flboost.spice)
 ```
