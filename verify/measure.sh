@@ -75,10 +75,10 @@ grep -q '^end' "$run/raw.txt" || { echo "measure: bench did not finish, see $run
 for st in 0 1; do
   [ -s "$run/leak$st.raw" ] || { echo "measure: no seed leak$st.raw, see $run" >&2; exit 1; }
   for ref in vss vdd; do
-    dv=$([ $ref = vdd ] && echo "-$c_vdd" || echo 0)
+    # the levels of supply, ground and input (high in state 1) with $ref at 0 V
+    if [ $ref = vss ]; then sv=$c_vdd; dv=0; lv=$([ $st = 1 ] && echo "$c_vdd" || echo 0)
+    else sv=0; dv=-$c_vdd; lv=$([ $st = 1 ] && echo 0 || echo "-$c_vdd"); fi
     bash "$here/../sim/nodeset.sh" "$run/leak$st.raw" xdut. "$dv" > "$run/leak${st}_$ref.inc"
-    lv=$(awk -v v="$c_vdd" -v s="$st" -v d="$dv" 'BEGIN {printf "%.9g", (s == 1 ? v : 0) + d}')
-    sv=$(awk -v v="$c_vdd" -v d="$dv" 'BEGIN {printf "%.9g", v + d}')
     cat > "$run/leak${st}_$ref.sp" <<SPICE
 * verify: $cell $corner, leakage with the input at $lv V, from the settled state ($ref at 0 V)
 .lib cornerMOSlv.lib $c_model
