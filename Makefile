@@ -21,7 +21,8 @@ kind_of   = $(shell awk '!/^#/ && $$2=="$(1)" {print $$1}' $(CELL_TABLE))
 DRIVERS  := $(call kind_of,driver)
 # Logic cells: a function too (fl_inv_1), but no long line to drive.
 LOGIC    := $(call kind_of,logic)
-# Every cell with a timing arc: extracted, benched on the line, characterised, verified.
+# Every cell with a timing arc: extracted, benched on the line, characterised (the Liberty is then
+# held to a simulation of its own by `make verify`, run by tests/test_lib_verify.sh, not by `all`).
 TIMED    := $(DRIVERS) $(LOGIC)
 # Tie cells: a constant output, checked at DC.
 TIES     := $(call kind_of,tie)
@@ -77,8 +78,9 @@ help:
 	@echo "  drc lvs extract xor lefcheck sim block   one sign-off step each"
 	@echo "  char       Liberty of every corner into build/views/lib"
 	@echo "  resim      re-simulate the committed Liberty delay tables"
+	@echo "  verify     hold the committed Liberty to a simulation of its own (not part of all)"
 	@echo "  report     write build/reports/signoff.md"
-	@echo "  studies    the study reports of the main job into build/reports (first look, EE design)"
+	@echo "  studies    the study reports of the main job into build/reports (first look, EE design, conv reading, retention)"
 	@echo "  ee-design  one of them: the design study of fl_bufrc_ee_4 (~2 min)"
 	@echo "  publish    = all"
 	@echo "  venv kit clean distclean help"

@@ -49,7 +49,7 @@ foreach pin $plan(pins) {
 }
 
 # --- drivers: each stage at its end of the die, on its own double row -------------------------
-# Placed by hand (the placer would pull a chain together and shorten the nets we want long),
+# Placed by this script (the placer would pull a chain together and shorten the nets that must stay long),
 # on the site grid; the taps then go around them.
 set site_w  [template SITE_W]
 set end_gap 4.8 ;# um from the core edge to the outer side of a driver

@@ -1,4 +1,4 @@
-# Schematic view of the library: every cell's hand-written schematic, in cells/CELLS order.
+# Schematic view of the library: every cell's schematic (written from the circuit), in cells/CELLS order.
 .PHONY: spice
 $(VIEWS)/spice/flboost.spice: $(foreach c,$(CELLS),$(ROOT)/cells/$(c)/$(c).spice) $(BUILD)/cells.list
 	@mkdir -p $(@D)

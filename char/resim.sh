@@ -23,6 +23,7 @@ moslib=$c_model; temp=$c_temp; vdd=$c_vdd; caplib=$c_cap
 key=$(tr '[:lower:]' '[:upper:]' <<< "$corner")
 settle_var="SETTLE_$key"; settle="${!settle_var:-}"; hold_var="HOLD_MIN_$key"; holdmin="${!hold_var:-}"
 [ -n "$settle" ] && [ -n "$holdmin" ] || { echo "resim: no $settle_var / $hold_var in char/char.env" >&2; exit 2; }
+[[ "${RESIM_STEP_DIV:-}" =~ ^[1-9][0-9]*$ ]] || { echo "resim: no RESIM_STEP_DIV (a whole number) in char/char.env" >&2; exit 2; }
 . "$here/cell_logic.sh"
 cell_logic "$cell" || exit 2
 in="$in_pin"; out="$out_pin"
@@ -54,7 +55,7 @@ else
   sed -e "s|@CELL@|$cell|g" -e "s|@CORNER@|$corner|g" -e "s|@MOSLIB@|$moslib|g" \
       -e "s|@NETLIST@|$netlist|g" -e "s|@TEMP@|$temp|g" -e "s|@VDD@|$vdd|g" -e "s|@CAPLIB@|$caplib|g" \
       -e "s|@IN@|$in|g" -e "s|@OUT@|$out|g" -e "s|@PINS@|$pins|g" \
-      -e "s|@OR@|$o_r|g" -e "s|@OF@|$o_f|g" -e "s|@ORT@|${o_r:0:1}|g" -e "s|@OFT@|${o_f:0:1}|g" -e "s|@SETTLE@|$settle|g" -e "s|@HOLDMIN@|$holdmin|g" \
+      -e "s|@OR@|$o_r|g" -e "s|@OF@|$o_f|g" -e "s|@ORT@|${o_r:0:1}|g" -e "s|@OFT@|${o_f:0:1}|g" -e "s|@SETTLE@|$settle|g" -e "s|@HOLDMIN@|$holdmin|g" -e "s|@STEPDIV@|$RESIM_STEP_DIV|g" \
       -e "s|@PI@|$(col 1)|" -e "s|@PJ@|$(col 2)|" -e "s|@PS@|$(col 3)|" -e "s|@PL@|$(col 4)|" \
       -e "s|@RAW@|$run/sim.txt|g" "$here/resim_bench.sp.in" > "$run/bench.sp"
   (cd "$run" && ngspice -b bench.sp > ngspice.out 2>&1) || { keep=1; tail -20 "$run/ngspice.out" >&2; exit 1; }

@@ -25,7 +25,7 @@ boosted=$(awk '!/^#/ && $2=="driver" && $6!="" && $6!="-" {print $1}' "$root/cel
 {
   echo "# flboost sign-off"
   echo
-  echo "Written by the main job (reports/make_signoff.sh) from build/. DRC: kit run_drc.py --no_density,"
+  echo "Written by the main job (\`make all\`, reports/make_signoff.sh) from build/. DRC: kit run_drc.py --no_density,"
   echo "result items of the cell's array: between two tap cells, a 45 um tap-free row of it, beside every"
   echo "kit standard cell, and against itself and every cell before it in cells/CELLS in R0/MX/MY/R180"
   echo "(together the arrays hold every abutment of the library). LVS: Magic"

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# First look at the rivals (studies/first_look.env): each driver of cells/CELLS (extracted,
-# build/extract) and the kit's peer buffers (the kit's SPICE netlist) drive each line through
+# First look at the rivals (studies/first_look.env; its targets: config/targets.env): each
+# driver of cells/CELLS (extracted, build/extract) and the kit's peer buffers (the kit's SPICE netlist) drive each line through
 # sim/line_bench.sh at one corner. Writes a markdown table: far-end rise / fall delay, energy
 # per cycle, input capacitance, area, peak boosted-node voltages; then the target's verdict.
 #   first_look.sh OUT.md [RUN_DIR]     exits 1 if a bench fails; a target not met is a GAPS.md row
@@ -8,7 +8,7 @@ set -u
 here="$(cd "$(dirname "$0")" && pwd)"
 root="$(cd "$here/.." && pwd)"
 . "$root/config/kit.sh"
-load_env "$here/first_look.env" "$root/config/line.env"
+load_env "$here/first_look.env" "$root/config/line.env" "$root/config/targets.env" "$root/sim/limits.env"
 out="$1"; run="${2:-$root/build/studies/first_look}"
 rm -rf "$run"; mkdir -p "$run" "$(dirname "$out")"
 kit_spice="$KIT/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -35,10 +35,12 @@ val() { awk -v k="$2" '$1==k {print $2}' "$1"; }
 {
   echo "# First look: the rivals on long TopMetal2 lines"
   echo
-  echo "Written by studies/first_look.sh (main job) from sim/line_bench.sh runs at the $CORNER corner of"
+  echo "Written by studies/first_look.sh (\`make studies\`, part of \`make all\`) from sim/line_bench.sh runs at the $CORNER corner of"
   echo "config/corners.env: each cell drives ${LINE_W} um wide $LINE_LAYER of the given length ($LINE_SEGS pi"
-  echo "segments from the kit's tech LEF). Our cells extracted with R and C; the kit's buffers from its"
-  echo "SPICE netlist. Delay: input 50 % to far end 50 %. Energy: drawn from VDD over one input cycle."
+  echo "segments: R from the kit's process specification at the corner's RC corner and temperature,"
+  echo "config/corners.env; C from the kit's tech LEF), input period $PERIOD_NS ns. flboost's cells extracted"
+  echo "with R and C; the kit's buffers from its SPICE netlist. Delay: input 50 % to far end 50 %. Energy:"
+  echo "drawn from VDD over one input cycle."
   echo "Input capacitance: input charge over the rising input edge / VDD. Boost: the extreme level of"
   echo "each boosted node (below ground after an input rise, above VDD after an input fall)."
   echo
@@ -68,7 +70,7 @@ val() { awk -v k="$2" '$1==k {print $2}' "$1"; }
   else
     echo "Target: $TARGET_CELL or $TARGET_REF not in cells/CELLS: not evaluated"
   fi
-  # issue 9: each plain buffer against its kit peer, in area and on every line
+  # each plain buffer against its kit peer, in area and on every line (config/targets.env)
   for c in $drivers; do
     case "$c" in "$PLAIN_PREFIX"*) ;; *) continue ;; esac
     n="${c#"$PLAIN_PREFIX"}"; k="sg13g2_buf_$n"

@@ -2,7 +2,7 @@
 # make in the root, and a count of misses that the test ends on with `finish`.
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 . "$root/config/kit.sh"
-# make runs as many jobs as there are cores: every run has its own folder (DEVELOPERS.md).
+# make runs as many jobs as there are cores: every run has its own folder, so jobs never share one.
 mk() { make -s -C "$root" -j"$(nproc)" ${MAKE_ARGS:-} "$@"; }
 misses=0
 miss() { echo "MISS: $*"; misses=$((misses+1)); }

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# fl_block (issue 2, item 10; the block follows cells/CELLS): the block flow runs clean end to
+# fl_block (the block follows cells/CELLS): the block flow runs clean end to
 # end with every cell of the table, and each of its checks is shown to catch a damaged copy (a
-# check that cannot fail proves nothing). On the same run (issue 7): the block's SDC, per-corner
+# check that cannot fail proves nothing). On the same run: the block's SDC, per-corner
 # SPEF and STA inputs agree with the spec (config/corners.env, config/spec_check.sh), damaged
 # copies of either side fail; and the gates at their limits (slack, LVS property tolerance,
 # tap gap, long-net length, placement) fail just past the limit and pass just inside it.

@@ -3,7 +3,7 @@
 # TEMP_MIN, 27 C and TEMP_MAX for every driver at SLOW_MODEL and SLOW_VDD, driving the line.
 # Near threshold the delay falls with temperature, so today that is the cold end; if a later
 # supply window moves SLOW_VDD, this test says when the slow corner must move with it.
-# The decision (slowest_ok) is also fed hand-made bench results: each other temperature slower
+# The decision (slowest_ok) is also fed bench results written for the test: each other temperature slower
 # than SLOW_TEMP by 1 ps (on either edge), or a delay missing, must fail; SLOW_TEMP slower by
 # 1 ps, or level, passes.
 set -u
@@ -27,7 +27,7 @@ mk extract || miss "make extract failed"
 build="$(mk print-BUILD)"
 work="$build/tests/corner_temp"; rm -rf "$work"; mkdir -p "$work"
 
-# 1. The decision on hand-made results: NAME EXPECT then the rise/fall delays (ns) at TEMP_MIN, 27, TEMP_MAX.
+# 1. The decision on results written for the test: NAME EXPECT then the rise/fall delays (ns) at TEMP_MIN, 27, TEMP_MAX.
 temps=("$TEMP_MIN" 27 "$TEMP_MAX")
 while read -r name expect d1r d1f d2r d2f d3r d3f; do
   args=(); k=0

@@ -7,7 +7,7 @@
 # 0.175 um and of exactly 0.180 um to another net (tests/cases/drc/m1_edge_cuts.py measures
 # both before the run); the 0.175 gap must be reported as M1.b items there, the 0.180 gap must
 # draw no item. Items are counted by their own category (tests/cases/drc/rule_items.py), never
-# by a text search of the report, which names every rule even when clean; hand-made reports
+# by a text search of the report, which names every rule even when clean; reports written for the test
 # (tests/cases/drc/report_*.xml on judge_boxes.txt) show that counting fail when the rule is
 # only listed, or fires elsewhere. The damaged copies are judged two at a time.
 set -u
@@ -16,7 +16,7 @@ set -u
 mk drc || miss "make drc failed on the cells as drawn"
 
 judge() { "$PYTHON_EXE" "$root/tests/cases/drc/rule_items.py" "$1" M1.b "$2" "$3"; }
-# 1. The judge itself, on hand-made reports.
+# 1. The judge itself, on reports written for the test.
 boxes="$root/tests/cases/drc/judge_boxes.txt"
 judge "$root/tests/cases/drc/report_caught.xml" judge_cell "$boxes" > /dev/null \
   && echo "ok: judge passes a report with M1.b items at the fail box only" \

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The committed Liberty files state what issue 2 asks: the corner of config/corners.env
+# The committed Liberty files state what the library promises: the corner of config/corners.env
 # (nom_* and operating conditions), 20/80 % slew and 50 % delay thresholds with
 # slew_derate_from_library 1, ns / pF units, a load axis that reaches the capacitance of a
 # 10 mm, 2 um wide TopMetal2 line (from the kit's tech LEF), power and leakage tables, and

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Issue 7: every Liberty entry type of every driver, at every corner, held against an
+# Every Liberty entry type of every driver, at every corner, held against an
 # independent simulation (verify/: its own bench and methods, tolerances in verify/verify.env):
 # cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power, the input
 # capacitances (rise, fall and `capacitance`), leakage per input state, cell_leakage_power and
@@ -14,6 +14,8 @@
 #      tolerance, would otherwise decide). Recipe 09 (rise/fall capacitance swapped) is a
 #      damage only where the file's two values differ by more than both tolerances; where they
 #      differ by less than half a tolerance the swapped file must pass.
+#   3b. The leakage floor TOL_LEAK_PW at its edges, wherever it (not the 1 %) is the tolerance.
+#   3c. The KCL judgement of the leakage operating points (verify/kcl.awk) at its edges.
 #   4. Tie cells: their function and leakage against verify/tie.sh, with damaged copies.
 set -u
 . "$(dirname "$0")/lib.sh"
@@ -44,6 +46,42 @@ for corner in $corners; do
     done
   done
 done
+# 3b. The leakage floor (TOL_LEAK_PW): wherever both states and cell_leakage_power measure under
+#     TOL_LEAK_PW / TOL_LEAK_REL, so that the floor and not the relative term is each one's
+#     tolerance, the three moved together (their difference kept) from the measured base by
+#     1.04 floors up and down must fail on leakage_power and cell_leakage_power, by 0.96 floors
+#     must pass. No such cell at any corner is a miss: the floor would be untested.
+floors="$out/floor_cases"; : > "$floors"
+for corner in $corners; do
+  for cell in $drivers; do
+    base="$out/$corner-$cell-measured.lib"; [ -s "$base" ] || continue
+    # the three measured figures (sim) of the committed file's check, each under the floor's reach
+    awk -v cell="$cell" -v env="$root/verify/verify.env" -f "$root/verify/tol.awk" -f /dev/stdin "$out/$corner-$cell-committed.txt" <<'AWK' || continue
+BEGIN { tol_init(env) }
+$1 == "ok" && $3 == cell && (($2 == "leakage_power" && $5 == "when") || ($2 == "cell_leakage_power" && $5 == "mean:")) {
+  match($0, /sim [-0-9.e+]+/); v = substr($0, RSTART + 4, RLENGTH - 4) + 0; n++
+  if (TOL["TOL_LEAK_REL"] * (v < 0 ? -v : v) < TOL["TOL_LEAK_PW"]) f++ }
+END { exit !(n == 3 && f == 3) }
+AWK
+    for c in "up_past 1.04 fail" "down_past -1.04 fail" "up_inside 0.96 pass" "down_inside -0.96 pass"; do
+      set -- $c; copy="$out/$corner-$cell-floor_$1.lib"
+      awk -v cell="$cell" -v k="$2" -v env="$root/verify/verify.env" -f "$root/verify/tol.awk" -f /dev/stdin "$base" > "$copy" <<'AWK'
+function fmt(v,    s) { s = sprintf("%.6g", v); return s == "-0" ? "0" : s }
+BEGIN { tol_init(env); d = k * TOL["TOL_LEAK_PW"] }
+/^  cell \(/ { oncell = ($0 == "  cell (" cell ") {") }
+oncell && /^ *leakage_power \(/ { inleak = 1 }
+oncell && $1 == "cell_leakage_power" { sub(/: .*;/, ": " fmt($3 + d) ";"); m++ }
+oncell && inleak && $1 == "value" { sub(/: .*;/, ": " fmt($3 + d) ";"); inleak = 0; m++ }
+{ print }
+END { exit (m != 3) }
+AWK
+      [ $? -eq 0 ] || { miss "$corner $cell floor_$1: three leakage figures not found"; continue; }
+      echo "$cell $corner $copy $out/$corner-$cell-floor_$1.txt" >> "$jobs"
+      echo "$corner $cell floor_$1 $3" >> "$floors"
+    done
+  done
+done
+[ -s "$floors" ] || miss "no cell at any corner whose leakage the floor TOL_LEAK_PW decides: the floor is not tested"
 # one Python start reads every copy, then each check is awk alone
 awk '{print $3, $1, $4 ".entries"}' "$jobs" | "$py" "$root/verify/lib_entries.py" --batch || miss "lib_entries.py --batch"
 while read -r cell corner file res; do
@@ -108,6 +146,47 @@ AWK
     done
   done
 done
+# 3b. the leakage floor's edges
+while read -r corner cell name expect; do
+  tag="$corner $cell $name"; res="$out/$corner-$cell-$name.txt"
+  [ -f "$res.rc" ] || { miss "$tag: not checked"; continue; }
+  rc="$(cat "$res.rc")"; named="$(awk '$1=="MISS" {print $2}' "$res" | sort -u | xargs)"
+  if [ "$expect" = pass ]; then
+    [ "$rc" = 0 ] && echo "ok: $tag passes: $(tail -n 1 "$res")" || { miss "$tag: should pass, fails:"; grep '^MISS' "$res"; }
+  elif [ "$rc" != 0 ] && [ "$named" = "cell_leakage_power leakage_power" ] && [ "$(grep -c '^MISS' "$res")" = 3 ]; then
+    echo "ok: $tag caught, naming $named, e.g.: $(grep -m1 '^MISS' "$res")"
+  else miss "$tag: should fail on both states and cell_leakage_power, rc $rc, misses: $(grep '^MISS' "$res" | head -3)"; fi
+done < "$floors"
+
+# 3c. The KCL judgement of the leakage operating points (verify/kcl.awk, fed lines here): the
+#    supply's current must equal the return through the ground lead and the input within 0.5 %
+#    of it or VERIFY_IFLOOR_DC. A residual 1.04 times the allowance fails, 0.96 times passes,
+#    where the floor rules (a 1 fA supply current) and where the 0.5 % does (457 pA, conv_16's
+#    at typ), either sign, in both input states (the input's lead taken from the solution where
+#    it sits at 0 V: the other solution's input current, far off, must not count); a state with
+#    one solution of the two fails.
+load_env "$root/verify/verify.env"
+kcl_case() {  # NAME EXPECT STATE SUPPLY_A K (the residual, in allowances)
+  local name="$1" expect="$2" st="$3" is="$4" k="$5" got lines
+  lines="$(awk -v st="$st" -v is="$is" -v k="$k" -v fl="$VERIFY_IFLOOR_DC" 'BEGIN {
+    a = (is < 0) ? -is : is; r = k * (5e-3 * a + fl); ii = 2e-16; ig = -is - ii + r
+    # ground and input from the solution where each sits at 0 V; the other solution far off
+    if (st == 0) { printf "leakop 0 vss 5e-9 %.17g %.17g\nleakop 0 vdd %.17g 7e-9 9e-9\n", ig, ii, is }
+    else         { printf "leakop 1 vss 5e-9 %.17g 3e-9\nleakop 1 vdd %.17g 7e-9 %.17g\n", ig, is, ii } }')"
+  [ "$name" = one_solution ] && lines="$(head -n 1 <<< "$lines")"
+  got="$(awk -v st="$st" -v vdd=0.6 -v fl="$VERIFY_IFLOOR_DC" -f "$root/verify/kcl.awk" <<< "$lines")"
+  case "$got" in "leak $st "*) r=pass ;; "unsettled leak $st"*) r=fail ;; *) r="no verdict" ;; esac
+  if [ "$r" = "$expect" ]; then echo "ok: KCL $name: $r ($got)"; else miss "KCL $name should $expect, did $r: $got"; fi
+}
+for st in 0 1; do
+  kcl_case "floor_past_$st" fail $st -1e-15 1.04
+  kcl_case "floor_past_negative_$st" fail $st -1e-15 -1.04
+  kcl_case "floor_inside_$st" pass $st -1e-15 0.96
+  kcl_case "floor_inside_negative_$st" pass $st -1e-15 -0.96
+  kcl_case "relative_past_$st" fail $st -4.57e-10 1.04
+  kcl_case "relative_inside_$st" pass $st -4.57e-10 0.96
+done
+kcl_case one_solution fail 0 -1e-15 0
 
 # 4. Tie cells (verify/tie.sh: a DC sweep of the supply, the leakage from the ground lead): the
 #    committed entries pass; the function turned to the other constant fails on function, the

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # With PDK_ROOT pointing to an empty folder, every make sign-off target and every other test
-# must fail and say "nokit" (DEVELOPERS.md). Passes when all of them do.
+# must fail and say "nokit" (a check with no kit must fail, never pass or skip). Passes when all of them do.
 set -u
 root="$(cd "$(dirname "$0")/.." && pwd)"
 empty="$(mktemp -d)"; trap 'rm -rf "$empty"' EXIT

@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
-# Pin access (issue 9): every signal pin of every cell offers a router at least PIN_ACCESS_MIN
+# Pin access: every signal pin of every cell offers a router at least PIN_ACCESS_MIN
 # (config/template.env) on-grid access points, counted from the LEF on the kit's tracks
 # (signoff/lefcheck/pin_access.py: a Metal2 track crossing a Metal1 track of the tech LEF where
 # one of its Via1 lands whole on the pin's Metal1, its Metal2 pad clear of other Metal2).
-#  1. The ruler: on the kit's sg13g2_buf_4 the count gives what its LEF shows by hand
-#     (tests/cases/pins/kit_buf_4.txt: X 4 points, A 1 point, at 2.88 / 1.68).
+#  1. The ruler: on the kit's sg13g2_buf_4 the count gives what its LEF shows, counted by reading
+#     the LEF (tests/fixtures/pins/kit_buf_4.txt: X 4 points, A 1 point, at 2.88 / 1.68).
 #  2. The committed and the regenerated LEF: every signal pin of every cell.
 #  3. Edges (tests/cases/pins/edges.lef): one point fails; two points pass; two points with a
 #     Metal2 obstruction 0.20 um (under the 0.21 space) from one via's pad fail, at 0.21 pass;
@@ -17,8 +17,8 @@ pa() { "$PYTHON_EXE" "$root/signoff/lefcheck/pin_access.py" "$KIT_TECH_LEF" "$@"
 
 # 1. the ruler
 pa "$KIT_STD_LEF" 2 sg13g2_buf_4 > "$work/kit_buf_4.txt"
-if diff "$root/tests/cases/pins/kit_buf_4.txt" "$work/kit_buf_4.txt" > "$work/kit.diff"; then
-  echo "ok: sg13g2_buf_4 counted as by hand: $(tr '\n' ';' < "$work/kit_buf_4.txt")"
+if diff "$root/tests/fixtures/pins/kit_buf_4.txt" "$work/kit_buf_4.txt" > "$work/kit.diff"; then
+  echo "ok: sg13g2_buf_4 counted as by reading its LEF: $(tr '\n' ';' < "$work/kit_buf_4.txt")"
 else miss "sg13g2_buf_4 counted otherwise: $(tr '\n' ' ' < "$work/kit.diff")"; fi
 
 # 2. our LEFs

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Item 8: the delay tables of every driver in the committed Liberty files, re-simulated point
+# The delay tables of every driver in the committed Liberty files, re-simulated point
 # by point in ngspice with char/resim_bench.sp.in (not the characterisation bench), lie within
 # 5 % or 2 ps of the direct result (make resim, both corners).
 # Then, against the simulation make resim kept (char/resim.sh, RESIM_SIM: nothing simulated

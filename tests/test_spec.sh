@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The spec (issue 7): config/corners.env states each corner's RC corner and MIM corner, the
+# The spec: config/corners.env states each corner's RC corner and MIM corner, the
 # block's SDC, the derates and the limits per corner, with the kit's process-spec values they
 # come from. config/spec_check.sh compares them with the files that use them:
 #   - the kit's process spec PDF (re-read with pdftotext) and cornerCAP.lib (MIM sections);

@@ -70,8 +70,9 @@ grep -q '^end' "$run/raw.txt" || { echo "measure: bench did not finish, see $run
 # reference (the ground lead, and the input's when it is low) and with VDD as it, every level
 # shifted by -VDD (the supply's lead, and the input's when it is high). The power is VDD times
 # the supply's current, which must equal the return through the ground lead and the input
-# (KCL) within 0.5 % or VERIFY_IFLOOR_DC. ngspice's reltol 1e-3 (tighter, the operating point at
-# -40 C, fA to pA, does not always converge), abstol 1e-16 A.
+# (KCL) within 0.5 % or VERIFY_IFLOOR_DC (verify/kcl.awk; its "leak" line, kept in the .raw
+# file, gives the residual and what was allowed). ngspice's reltol 1e-3 (tighter, the
+# operating point at -40 C, fA to pA, does not always converge), abstol 1e-16 A.
 for st in 0 1; do
   [ -s "$run/leak$st.raw" ] || { echo "measure: no seed leak$st.raw, see $run" >&2; exit 1; }
   for ref in vss vdd; do
@@ -106,15 +107,8 @@ SPICE
     (cd "$run" && ngspice -b "leak${st}_$ref.sp" > "leak${st}_$ref.out" 2>&1 < /dev/null) || { tail -20 "$run/leak${st}_$ref.out" >&2; exit 1; }
     grep -q "Transient op" "$run/leak${st}_$ref.out" && { echo "measure: $cell $corner: state $st's operating point ($ref at 0 V) did not converge from its seed, see $run" >&2; exit 1; }
   done
-  # each lead's current from the solution where its node is at 0 V: the supply's from vdd, the
-  # ground's from vss, the input's from vss when it is low and from vdd when it is high
-  awk -v st="$st" -v vdd="$c_vdd" -v fl="$VERIFY_IFLOOR_DC" '$1 == "leakop" && $2 == st {
-      if ($3 == "vdd") { is = $4; if (st == 1) ii = $6 } else { ig = $5; if (st == 0) ii = $6 }; n++ }
-    END {
-      if (n != 2) { printf "unsettled leak %s: %d operating points of 2\n", st, n; exit }
-      p = -vdd * is; k = is + ig + ii; if (k < 0) k = -k; a = (is < 0) ? -is : is
-      if (k > 5e-3 * a + fl) { printf "unsettled leak %s: supply %g A, ground %g A, input %g A (KCL)\n", st, is, ig, ii; exit }
-      printf "leak %s %.6g\n", st, p }' "$run/raw.txt" > "$run/leak$st.txt"
+  # each lead's current from the solution where its node is at 0 V, KCL held (verify/kcl.awk)
+  awk -v st="$st" -v vdd="$c_vdd" -v fl="$VERIFY_IFLOOR_DC" -f "$here/kcl.awk" "$run/raw.txt" > "$run/leak$st.txt"
   cat "$run/leak$st.txt" >> "$run/raw.txt"
 done
 if grep -E '^(unsettled|nocross)' "$run/raw.txt" >&2; then echo "measure: $cell $corner: see $run" >&2; exit 1; fi

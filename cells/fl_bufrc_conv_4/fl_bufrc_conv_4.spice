@@ -1,5 +1,6 @@
-* fl_bufrc_conv_4: the conventional bootstrapped driver that Lu & Chuang (2012,
-* ../shared/refs/lu-chuang-2012-bootstrapped-rc-driver.txt) improve on (their Figure 1, after
+* fl_bufrc_conv_4: the conventional bootstrapped driver that Lu & Chuang
+* ("Energy Efficient Bootstrapped CMOS Large RC-Load Driver Circuit for Ultra Low-Voltage VLSI",
+* J. Low Power Electron. Appl., 2012) improve on (their Figure 1, after
 * Lou & Kuo 1997), X = A, drive 4, sg13_lv devices. Kept as the paper describes it, with the
 * leakage paths through MN4 and MP4 that drain the boosted nodes: that is what the study compares.
 * Everything but the bootstrap block is fl_bufrc_ee_4's: output pair, inverter, boost capacitors

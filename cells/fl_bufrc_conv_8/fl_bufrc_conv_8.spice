@@ -1,5 +1,6 @@
-* fl_bufrc_conv_8: the conventional bootstrapped driver that Lu & Chuang (2012,
-* ../shared/refs/lu-chuang-2012-bootstrapped-rc-driver.txt) improve on (their Figure 1), X = A,
+* fl_bufrc_conv_8: the conventional bootstrapped driver that Lu & Chuang
+* ("Energy Efficient Bootstrapped CMOS Large RC-Load Driver Circuit for Ultra Low-Voltage VLSI",
+* J. Low Power Electron. Appl., 2012) improve on (their Figure 1), X = A,
 * drive 8, sg13_lv devices. The circuit is fl_bufrc_conv_4's (the reading of the missing Figure 1
 * and every connection: cells/fl_bufrc_conv_4/fl_bufrc_conv_4.spice), with the leakage paths
 * through MN4 and MP4 kept, scaled to drive 8 as fl_bufrc_ee_8 is:

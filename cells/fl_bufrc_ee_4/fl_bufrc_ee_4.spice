@@ -1,5 +1,6 @@
-* fl_bufrc_ee_4: leakage-free ("energy efficient") bootstrapped driver of Lu & Chuang (2012,
-* ../shared/refs/lu-chuang-2012-bootstrapped-rc-driver.txt, Figure 2), X = A, drive 4, for
+* fl_bufrc_ee_4: leakage-free ("energy efficient") bootstrapped driver of Lu & Chuang
+* ("Energy Efficient Bootstrapped CMOS Large RC-Load Driver Circuit for Ultra Low-Voltage VLSI",
+* J. Low Power Electron. Appl., 2012, Figure 2), X = A, drive 4, for
 * sg13_lv devices. The paper's Figure 2 is not in the text: the circuit below is rebuilt from
 * Section 2 (device list, the T1/T2 walk-through) and Table 1, and checked by simulation.
 *   T1 = input low, settled (boosted state of the pull-down side: vn, vpos1, vpos2 > VDD)

@@ -1,5 +1,6 @@
-* fl_bufrc_ee_8: leakage-free ("energy efficient") bootstrapped driver of Lu & Chuang (2012,
-* ../shared/refs/lu-chuang-2012-bootstrapped-rc-driver.txt, Figure 2), X = A, drive 8, for
+* fl_bufrc_ee_8: leakage-free ("energy efficient") bootstrapped driver of Lu & Chuang
+* ("Energy Efficient Bootstrapped CMOS Large RC-Load Driver Circuit for Ultra Low-Voltage VLSI",
+* J. Low Power Electron. Appl., 2012, Figure 2), X = A, drive 8, for
 * sg13_lv devices. The circuit is fl_bufrc_ee_4's (every device and the reason for each
 * connection: cells/fl_bufrc_ee_4/fl_bufrc_ee_4.spice), scaled to drive 8:
 *   T1 = input low, settled (boosted state of the pull-down side: vn, vpos1, vpos2 > VDD)

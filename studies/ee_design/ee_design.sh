@@ -166,8 +166,9 @@ echo "Corners (config/corners.env):"
 for k in $corners; do corner "$k"; echo "- $k: $c_model, MIM $c_cap, $c_temp C, VDD $c_vdd V"; done
 echo
 echo "Line benches are sim/line_bench.sh: the cell drives $LINE_W um $LINE_LAYER of the given length"
-echo "($LINE_SEGS pi segments from the kit's tech LEF), input period $PERIOD_NS ns; delays input 50 % to"
-echo "far end 50 %, mean of rise and fall; energy drawn from VDD per cycle. The boosted nodes are"
+echo "($LINE_SEGS pi segments: R from the kit's process specification at the corner's RC corner and"
+echo "temperature, config/corners.env; C from the kit's tech LEF), input period $PERIOD_NS ns; delays"
+echo "input 50 % to far end 50 %, mean of rise and fall; energy drawn from VDD per cycle. The boosted nodes are"
 echo "$BOOSTED (\"-\": below ground after an input rise, \"+\": above VDD after an input fall). Limits"
 echo "(sim/limits.env): each passes its rail by at least BOOST_MIN_V = $BOOST_MIN_V V and at most"
 echo "FWD_BIAS_MAX_V = $FWD_BIAS_MAX_V V. The extracted cell's peaks come from the main job's line bench."

@@ -49,8 +49,9 @@ XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XMP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ends fl_inv_1
 
-* fl_bufrc_ee_4: leakage-free ("energy efficient") bootstrapped driver of Lu & Chuang (2012,
-* ../shared/refs/lu-chuang-2012-bootstrapped-rc-driver.txt, Figure 2), X = A, drive 4, for
+* fl_bufrc_ee_4: leakage-free ("energy efficient") bootstrapped driver of Lu & Chuang
+* ("Energy Efficient Bootstrapped CMOS Large RC-Load Driver Circuit for Ultra Low-Voltage VLSI",
+* J. Low Power Electron. Appl., 2012, Figure 2), X = A, drive 4, for
 * sg13_lv devices. The paper's Figure 2 is not in the text: the circuit below is rebuilt from
 * Section 2 (device list, the T1/T2 walk-through) and Table 1, and checked by simulation.
 *   T1 = input low, settled (boosted state of the pull-down side: vn, vpos1, vpos2 > VDD)
@@ -121,8 +122,9 @@ XMP6 vpos2 A vpos1 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XCPOS vpos1 vx cap_cmim w=4.0u l=4.0u
 .ends fl_bufrc_ee_4
 
-* fl_bufrc_ee_8: leakage-free ("energy efficient") bootstrapped driver of Lu & Chuang (2012,
-* ../shared/refs/lu-chuang-2012-bootstrapped-rc-driver.txt, Figure 2), X = A, drive 8, for
+* fl_bufrc_ee_8: leakage-free ("energy efficient") bootstrapped driver of Lu & Chuang
+* ("Energy Efficient Bootstrapped CMOS Large RC-Load Driver Circuit for Ultra Low-Voltage VLSI",
+* J. Low Power Electron. Appl., 2012, Figure 2), X = A, drive 8, for
 * sg13_lv devices. The circuit is fl_bufrc_ee_4's (every device and the reason for each
 * connection: cells/fl_bufrc_ee_4/fl_bufrc_ee_4.spice), scaled to drive 8:
 *   T1 = input low, settled (boosted state of the pull-down side: vn, vpos1, vpos2 > VDD)
@@ -182,8 +184,9 @@ XMP6 vpos2 A vpos1 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XCPOS vpos1 vx cap_cmim w=4.55u l=6.12u
 .ends fl_bufrc_ee_8
 
-* fl_bufrc_ee_16: leakage-free ("energy efficient") bootstrapped driver of Lu & Chuang (2012,
-* ../shared/refs/lu-chuang-2012-bootstrapped-rc-driver.txt, Figure 2), X = A, drive 16, for
+* fl_bufrc_ee_16: leakage-free ("energy efficient") bootstrapped driver of Lu & Chuang
+* ("Energy Efficient Bootstrapped CMOS Large RC-Load Driver Circuit for Ultra Low-Voltage VLSI",
+* J. Low Power Electron. Appl., 2012, Figure 2), X = A, drive 16, for
 * sg13_lv devices. The circuit is fl_bufrc_ee_4's (every device and the reason for each
 * connection: cells/fl_bufrc_ee_4/fl_bufrc_ee_4.spice), scaled to drive 16:
 *   T1 = input low, settled (boosted state of the pull-down side: vn, vpos1, vpos2 > VDD)
@@ -243,8 +246,9 @@ XMP6 vpos2 A vpos1 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XCPOS vpos1 vx cap_cmim w=8.95u l=6.12u
 .ends fl_bufrc_ee_16
 
-* fl_bufrc_conv_4: the conventional bootstrapped driver that Lu & Chuang (2012,
-* ../shared/refs/lu-chuang-2012-bootstrapped-rc-driver.txt) improve on (their Figure 1, after
+* fl_bufrc_conv_4: the conventional bootstrapped driver that Lu & Chuang
+* ("Energy Efficient Bootstrapped CMOS Large RC-Load Driver Circuit for Ultra Low-Voltage VLSI",
+* J. Low Power Electron. Appl., 2012) improve on (their Figure 1, after
 * Lou & Kuo 1997), X = A, drive 4, sg13_lv devices. Kept as the paper describes it, with the
 * leakage paths through MN4 and MP4 that drain the boosted nodes: that is what the study compares.
 * Everything but the bootstrap block is fl_bufrc_ee_4's: output pair, inverter, boost capacitors
@@ -307,8 +311,9 @@ XMP4 v2n vx VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 XCBN v2n vx cap_cmim w=4.0u l=4.0u
 .ends fl_bufrc_conv_4
 
-* fl_bufrc_conv_8: the conventional bootstrapped driver that Lu & Chuang (2012,
-* ../shared/refs/lu-chuang-2012-bootstrapped-rc-driver.txt) improve on (their Figure 1), X = A,
+* fl_bufrc_conv_8: the conventional bootstrapped driver that Lu & Chuang
+* ("Energy Efficient Bootstrapped CMOS Large RC-Load Driver Circuit for Ultra Low-Voltage VLSI",
+* J. Low Power Electron. Appl., 2012) improve on (their Figure 1), X = A,
 * drive 8, sg13_lv devices. The circuit is fl_bufrc_conv_4's (the reading of the missing Figure 1
 * and every connection: cells/fl_bufrc_conv_4/fl_bufrc_conv_4.spice), with the leakage paths
 * through MN4 and MP4 kept, scaled to drive 8 as fl_bufrc_ee_8 is:
@@ -355,8 +360,9 @@ XMP4 v2n vx VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=2
 XCBN v2n vx cap_cmim w=3.80u l=6.12u
 .ends fl_bufrc_conv_8
 
-* fl_bufrc_conv_16: the conventional bootstrapped driver that Lu & Chuang (2012,
-* ../shared/refs/lu-chuang-2012-bootstrapped-rc-driver.txt) improve on (their Figure 1), X = A,
+* fl_bufrc_conv_16: the conventional bootstrapped driver that Lu & Chuang
+* ("Energy Efficient Bootstrapped CMOS Large RC-Load Driver Circuit for Ultra Low-Voltage VLSI",
+* J. Low Power Electron. Appl., 2012) improve on (their Figure 1), X = A,
 * drive 16, sg13_lv devices. The circuit is fl_bufrc_conv_4's (the reading of the missing Figure 1
 * and every connection: cells/fl_bufrc_conv_4/fl_bufrc_conv_4.spice), with the leakage paths
 * through MN4 and MP4 kept, scaled to drive 16 as fl_bufrc_ee_16 is:

@@ -1,6 +1,6 @@
 """Judge a DRC report (KLayout lyrdb) against the edge boxes of an edge table (test_drc.sh: from the marks; judge_boxes.txt) for one cell.
     python3 rule_items.py <report> <rule> <cell> <edges.txt>
-(report: the lyrdb of run_drc.py, or a hand-made one, report_*.xml beside this script)
+(report: the lyrdb of run_drc.py, or one written for the test, report_*.xml beside this script)
 Items are counted by their own <category> (the report lists every rule's name even when
 clean, so a text search for the rule proves nothing). An item belongs to a box when a point
 of its edge pair lies within 0.02 um of the box (cell coordinates, as the deck reports items

@@ -1,0 +1,99 @@
+#!/usr/bin/env bash
+# The mission's state and the project's words:
+#  1. README's mission table and GAPS.md agree (tests/mission_check.sh): every "not built" item
+#     has its GAPS.md row and every row names such an item; figure rows name a key of config/
+#     with its value and a run that exists. Copies of both files, each damaged one way, must
+#     fail: a GAPS.md row removed, a row naming no item, a row for a built item, an item marked
+#     neither built nor not built, a row with a cell missing in either table, either file
+#     missing or empty, the mission table's heading gone, a figure's key unknown or its value
+#     changed, a figure's run naming no target, a built item checked by a test that does not
+#     exist, an item twice.
+#  2. No file of the project holds a phrase of tests/cases/words/forbidden.txt (a document cited
+#     by file name or path, the rules or a target credited elsewhere, a person doing the work);
+#     for each phrase, a copy of README with it added must fail.
+set -u
+. "$(dirname "$0")/lib.sh"       # like every test, stops with "nokit" when there is no kit
+work="$root/build/tests/mission"; rm -rf "$work"; mkdir -p "$work"
+check() { bash "$root/tests/mission_check.sh" "$1" "$2" "$root"; }
+
+# 1. the committed files
+if check "$root/README.md" "$root/GAPS.md" > "$work/real.txt"; then
+  echo "ok: README's mission table and GAPS.md agree ($(grep -c '| not built |' "$root/README.md") items not built, each with its row)"
+else miss "README and GAPS.md disagree:"; sed 's/^/  /' "$work/real.txt"; fi
+
+# damaged copies: NAME FILE(readme|gaps) then a sed script applied to that file's copy
+first_nb="$(awk -F'|' '/\| not built \|/ {gsub(/^ +| +$/, "", $2); print $2; exit}' "$root/README.md")"
+first_b="$(awk -F'|' '$4 ~ /^ built $/ {gsub(/^ +| +$/, "", $2); print $2; exit}' "$root/README.md")"
+[ -n "$first_nb" ] && [ -n "$first_b" ] || miss "README has no built and no not-built item to damage"
+esc() { sed 's/[]\/$*.^[]/\\&/g' <<< "$1"; }
+nb="$(esc "$first_nb")"; b="$(esc "$first_b")"
+# The damages (a quoted here-document: nothing in it is run); @NB@ and @B@ stand for the first
+# not-built and the first built item of README.
+while IFS=$'\t' read -r name which script; do
+  [ -n "$name" ] || continue
+  script="${script//@NB@/$nb}"; script="${script//@B@/$b}"
+  cp "$root/README.md" "$work/$name.README.md"; cp "$root/GAPS.md" "$work/$name.GAPS.md"
+  case "$which" in
+    readme) sed -i -e "$script" "$work/$name.README.md" ;;
+    gaps)   sed -i -e "$script" "$work/$name.GAPS.md" ;;
+    rm-readme) rm "$work/$name.README.md" ;;
+    rm-gaps)   rm "$work/$name.GAPS.md" ;;
+  esac
+  if [ "${which#rm-}" = "$which" ] && cmp -s "$work/$name.README.md" "$root/README.md" && cmp -s "$work/$name.GAPS.md" "$root/GAPS.md"; then
+    miss "$name: the damage changed nothing"; continue
+  fi
+  if check "$work/$name.README.md" "$work/$name.GAPS.md" > "$work/$name.txt"; then miss "$name: a damaged copy passed"
+  else echo "caught: $name ($(head -n 1 "$work/$name.txt"))"; fi
+done <<'EOF'
+gaps_row_removed	gaps	/^| @NB@ | /d
+gaps_row_unknown	gaps	s/^| @NB@ | /| @NB@, renamed | /
+gaps_row_for_built	gaps	/^| item | what is missing |/{n;s/$/\n| @B@ | a row for an item that is built |/}
+readme_state_partly	readme	s/^| @NB@ | \([^|]*\)| not built |/| @NB@ | \1| partly |/
+readme_row_short	readme	s/^| @B@ | \([^|]*\)| built |[^|]*|/| @B@ | \1| built |/
+gaps_row_short	gaps	s/^\(| @NB@ \)| .*|$/\1|/
+gaps_figure_short	gaps	/^| figure | measured/{n;n;s/ | [^|]* |$/ |/}
+readme_heading_gone	readme	s/^## The mission and its state$/## The mission/
+readme_item_twice	readme	/^| @B@ | /p
+readme_empty	readme	d
+gaps_empty	gaps	d
+readme_missing	rm-readme	-
+gaps_missing	rm-gaps	-
+figure_key_unknown	gaps	s/| PLAIN_AREA_RATIO = /| PLAIN_AREA_RATIO_X = /
+figure_value_changed	gaps	s/| PLAIN_AREA_RATIO = 1.15 /| PLAIN_AREA_RATIO = 1.25 /
+figure_target_free_text	gaps	s/| PLAIN_AREA_RATIO = 1.15 (config\/targets.env) |/| <= 1.15 x |/
+figure_run_unknown	gaps	s/| `make studies` (reports\/first_look.md) |$/| `make no-such-study` |/
+figure_section_gone	gaps	s/^## Figures not met$/## Figures/
+built_checked_by_nothing	readme	s/^\(| @B@ | [^|]*| built | [^|]*| \)[^|]*|$/\1test_no_such_test |/
+EOF
+
+# 2. words
+pats="$root/tests/cases/words/forbidden.txt"
+[ -s "$pats" ] || miss "no $pats"
+scan() {  # FILE...: FILE:LINE: text of every forbidden phrase
+  local pat why
+  while IFS=$'\t' read -r pat why; do
+    case "$pat" in "#"*|"") continue ;; esac
+    grep -n -i -E -H -- "$pat" "$@" 2>/dev/null
+  done < "$pats"
+}
+if ! files="$(cd "$root" && git ls-files -co --exclude-standard)" || [ -z "$files" ]; then
+  miss "git cannot list the project's files"
+else
+  list=()
+  while IFS= read -r f; do
+    case "$f" in tests/cases/words/*|tests/test_mission.sh) continue ;; esac
+    [ -f "$root/$f" ] && list+=("$root/$f")
+  done <<< "$files"
+  hits="$(scan "${list[@]}")"
+  if [ -z "$hits" ]; then echo "ok: no forbidden phrase in ${#list[@]} files"
+  else miss "forbidden phrases:"; sed "s|^$root/|  |" <<< "$hits" | cut -c1-200; fi
+fi
+# each phrase, made concrete, added to a copy of README must be found
+while IFS=$'\t' read -r pat why; do
+  case "$pat" in "#"*|"") continue ;; esac
+  phrase="$(sed -E 's/\\b//g; s/\?//g; s/#//g; s/\[0-9\]\+/12/; s/\(([^|)]*)\|[^)]*\)/\1/; s/\\\././g' <<< "$pat")"
+  cp "$root/README.md" "$work/words.README.md"; echo "A line with $phrase in it." >> "$work/words.README.md"
+  if [ -n "$(scan "$work/words.README.md")" ]; then echo "caught: README with '$phrase'"
+  else miss "README with '$phrase' (pattern $pat) passed"; fi
+done < "$pats"
+finish

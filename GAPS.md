@@ -1,9 +1,52 @@
-# GAPS: figures not yet met
+# GAPS: what flboost has not built or not met
 
-The one list of figures flboost does not meet yet. `.ci/run` prints it; no release is cut while
-it holds a row. A row names the figure, the measured value, the target and the issue that owns it.
+The one list `.ci/run` prints; no release is cut while it holds a row. "Not built" has a row for
+every item of README's mission table in state `not built`, by the same name, saying what is
+missing; "Figures not met" has every figure a run measured short of its target, the target's
+key in config/ and the run that measures it. `tests/test_mission.sh` holds both tables to README
+and config/.
 
-| figure | measured | target | owner |
+## Not built
+
+| item | what is missing |
+|---|---|
+| clock buffers at drive 2 | no cell: a plain and, where the boost capacitor fits, a bootstrapped clock buffer at drive 2 with rise and fall within 5 % of each other, marked as clock buffers in the Liberty and used by OpenROAD's clock tree in a block with registers |
+| Liberty, fast corner | no mos_ff corner: VDD 0.66 V at the temperature end that gives the least delay, its RC corner, characterised, verified, timed in the block |
+| Liberty limits from the tables | every cell states max_capacitance 1.44 pF; no limit is derived per cell from where its output transition reaches the corner's max_transition |
+| CDL view for the kit's KLayout LVS | no views/cdl (M-devices); GDS labels on internal nodes would be seen as ports by the kit's LVS |
+| datasheet per cell | no page per cell with its layout picture, pins, area, input capacitance, delay and energy per corner, window and toggle limit |
+| use case 1: rivals against the kit buffers at every corner | only the typical corner is run (reports/first_look.md); no study corners at mos_tt/mos_ss/mos_ff and -40/150 C, no lengths 1-24 mm, no receiver at the far end, no settled-state criterion, no plots, no second deck |
+| use case 1: rivals behind a real upstream driver | every bench drives the cell from an ideal ramp; no run through a kit buffer upstream, so the bootstrapped cells' input capacitance is not charged to them |
+| use case 2: retention of every bootstrapped cell at -40, 27, 125, 150 C | retention is run for fl_bufrc_ee_4 and fl_bufrc_conv_4 at 27 and 125 C only, over 1 us; not the other four cells, -40 and 150 C, holds to 1 ms, the first edge after a hold, or a second deck |
+| use case 3: safe supply window | no bench sweeps the supply: no window per cell from junction forward bias, no proof that the Liberty corners lie inside one |
+| use case 4: bootstrap sizing rule from extracted Cpar | the sizing rule of Embabi's "Bootstrap Circuits" is not computed: no Cpar from the extracted netlists, no VT from the models, no comparison with the chosen capacitors |
+| use case 4: delay and energy against supply, toggle-rate limit | no sweep of the supply (0.40-0.90 V) and none of the input period; no toggle limit is stated |
+| use case 5: OpenSTA against SPICE on the block | the block's OpenSTA delays are not compared with a SPICE simulation of its extracted stages |
+| use case 5: the cells in an OpenROAD-flow-scripts design | no recipe or make target places the cells in a design of the flow scripts with the kit's platform |
+| fault: MN6 cut, retention and delay at every temperature | the MN6 cut is caught at the Liberty corners (test_boost) but not run at -40, 27, 125 and 150 C |
+| fault: LVS, one device's W or L just past the tolerance | no schematic copy with a W or L x 1.015 / 0.985 (must fail) or x 1.005 / 0.995 (must pass) |
+| fault: LVS, two ports swapped in the .subckt line | no schematic copy with VDD and VSS swapped in the .subckt line |
+| fault: device-less cells, a port renamed or added, the tap cut | fl_tap, fl_fill_1 and fl_fill_2 are judged by the project's device count, not by netgen's verdict; no damaged copies |
+| CI: within its time budget on 2 cores | no per-test time budget or timing report; a clean clone took 53 min 43 s on 2 quiet cores and did not finish inside the hour on a slower host |
+| CI: every cell's DRC alone | cells are run in arrays only, not each alone; a tapless cell is not said to be one |
+| CI: faults as patches to copies, none in the product | the MN6 cut is built by studies/ee_design/ee_design.sh and fl::extend_right in layout/fl_template.tcl exists only for test_flow |
+| CI: every gate fails on a missing or garbled input | not every script checks its tool's exit code and every measure it reads (studies/conv_reading.sh ignores ngspice's), and not every gate has a case with its input removed or garbled |
+| CI: worst values tested in both orders | the worst, least and greatest values judged or written (slack, peaks, tap gap, pin access, droop, limits, min/max capacitance) have no test on unequal inputs in both orders |
+| CI: one item failing among many | checks over several corners, nodes, pins or cells have no case with a single item failing while the rest pass |
+| CI: forward bias over the whole settled cycle | sim/line_bench.sh takes each boosted node's extreme only after the edge that boosts it and on its boost side, at a 100 ps input; not over the whole cycle, on both sides, at the Liberty's fastest input transition |
+| Monte Carlo on sg13_lv mismatch | no `make mc`: no mismatch samples, no sigma of delay, duty cycle or boost |
+| full temperature sweep behind a make target | no `make temp-sweep` over -40 to 150 C |
+
+## Figures not met
+
+| figure | measured | target | run |
 |---|---|---|---|
-| fl_bufrc_plain_4 area | 18.14 um^2 (5 sites), 1.25 x sg13g2_buf_4 (14.52 um^2) | <= 1.15 x (4 sites) | issue 9: 4 sites hold two gate lines, so four NMOS fingers of at most 0.96 um (the gate keeps 0.33 um from the p-tap under each VSS rail); the 2.96 um output NMOS needs all four, leaving none for the first stage |
-| fl_bufrc_plain_8 area | 29.03 um^2 (8 sites), 1.23 x sg13g2_buf_8 (23.59 um^2) | <= 1.15 x (7 sites) | issue 9: 7 sites give five gate lines, ten NMOS fingers; the output needs seven, and the one line left for the first stage made the cell 26-38 % slower than sg13g2_buf_8 on 2 mm (drawn and measured) |
+| fl_bufrc_plain_4 area | 18.14 um^2 (5 sites), 1.249 x sg13g2_buf_4 (14.52 um^2) | PLAIN_AREA_RATIO = 1.15 (config/targets.env) | `make studies` (reports/first_look.md) |
+| fl_bufrc_plain_8 area | 29.03 um^2 (8 sites), 1.231 x sg13g2_buf_8 (23.59 um^2) | PLAIN_AREA_RATIO = 1.15 (config/targets.env) | `make studies` (reports/first_look.md) |
+
+Why the two plain buffers stay wide: 4 sites hold two gate lines, four NMOS fingers of at most
+0.96 um (the gate keeps 0.33 um from the p-tap under each VSS rail), and the 2.96 um output NMOS
+of drive 4 needs all four, leaving none for the first stage; 7 sites give five gate lines, ten
+NMOS fingers, of which drive 8's output needs seven, and the one line left for its first stage
+made that layout 26-38 % slower than sg13g2_buf_8 on 2 mm (a layout drawn and benched during
+design with sim/line_bench.sh; no make target re-runs it).

@@ -3,15 +3,86 @@
 An open library of driver cells for long RC loads (TopMetal1/TopMetal2 lines millimetres long)
 on the IHP SG13G2 kit, run from a reduced core supply between -40 and 150 C. It is a study of
 rival topologies delivered as real cells: a tapered plain buffer, the conventional bootstrapped
-driver and the leakage-free bootstrapped driver of Lu & Chuang (../shared/refs/), each at drives
-4, 8 and 16, with fillers, taps, ties and an inverter. Cells are drawn in Magic Tcl against the
-kit's tech file and signed off with the kit's own decks. See DEVELOPERS.md for the rules.
+driver and the leakage-free bootstrapped driver of Lu & Chuang ("Energy Efficient Bootstrapped
+CMOS Large RC-Load Driver Circuit for Ultra Low-Voltage VLSI", J. Low Power Electron. Appl., 2012),
+each at drives 4, 8 and 16, with fillers, taps, ties and an inverter. Cells are drawn in Magic Tcl
+against the kit's tech file and signed off with the kit's own decks. The project's rules are in
+"Contributing" below.
 
-Today: every cell of the mission's list (cells/CELLS): the rivals `fl_bufrc_plain_N`,
-`fl_bufrc_conv_N` and `fl_bufrc_ee_N` at drives 4, 8 and 16 (one generator per topology), the
-inverter `fl_inv_1`, the ties `fl_tiehi` and `fl_tielo`, `fl_tap`, `fl_fill_1`, `fl_fill_2`, each
-through layout, DRC, LVS, extraction, line simulation (a DC check for the ties), Liberty, LEF,
-Verilog and a routed block.
+## The mission and its state
+
+Every cell, view, study, named fault, CI item and next-release item of the mission, one row
+each. State is `built` (made by the run named and held by the test named) or `not built`; every
+`not built` row has a row of the same name in GAPS.md saying what is missing, and stays there
+until it is built. `tests/test_mission.sh` holds this table and GAPS.md to each other.
+
+| item | kind | state | made by | checked by |
+|---|---|---|---|---|
+| fl_tap | cell | built | `make all` | test_drc, test_lvs, test_xor, test_lef, test_block |
+| fl_fill_1 | cell | built | `make all` | test_drc, test_lvs, test_xor, test_lef, test_block |
+| fl_fill_2 | cell | built | `make all` | test_drc, test_lvs, test_xor, test_lef, test_block |
+| fl_tiehi | cell | built | `make all` | test_drc, test_lvs, test_extract_sim, test_lib_verify, test_block |
+| fl_tielo | cell | built | `make all` | test_drc, test_lvs, test_extract_sim, test_lib_verify, test_block |
+| fl_inv_1 | cell | built | `make all` | test_drc, test_lvs, test_extract_sim, test_lib_verify, test_resim, test_block |
+| fl_bufrc_plain_4 | cell | built | `make all` | test_drc, test_lvs, test_extract_sim, test_lib_verify, test_resim, test_block |
+| fl_bufrc_plain_8 | cell | built | `make all` | test_drc, test_lvs, test_extract_sim, test_lib_verify, test_resim, test_block |
+| fl_bufrc_plain_16 | cell | built | `make all` | test_drc, test_lvs, test_extract_sim, test_lib_verify, test_resim, test_block |
+| fl_bufrc_conv_4 | cell | built | `make all` | test_drc, test_lvs, test_extract_sim, test_boost, test_lib_verify, test_resim, test_block |
+| fl_bufrc_conv_8 | cell | built | `make all` | test_drc, test_lvs, test_extract_sim, test_lib_verify, test_resim, test_block |
+| fl_bufrc_conv_16 | cell | built | `make all` | test_drc, test_lvs, test_extract_sim, test_lib_verify, test_resim, test_block |
+| fl_bufrc_ee_4 | cell | built | `make all` | test_drc, test_lvs, test_extract_sim, test_boost, test_lib_verify, test_resim, test_block |
+| fl_bufrc_ee_8 | cell | built | `make all` | test_drc, test_lvs, test_extract_sim, test_lib_verify, test_resim, test_block |
+| fl_bufrc_ee_16 | cell | built | `make all` | test_drc, test_lvs, test_extract_sim, test_lib_verify, test_resim, test_block |
+| clock buffers at drive 2 | cell, next release | not built | - | - |
+| LEF views/lef/flboost.lef | view | built | `make all` | test_lef, test_pins |
+| Liberty, typ corner | view | built | `make all` (`make char`) | test_lib_compare, test_lib_content, test_lib_verify, test_resim, test_lib_sta |
+| Liberty, slow corner | view | built | `make all` (`make char`) | test_lib_compare, test_lib_content, test_lib_verify, test_resim, test_lib_sta |
+| Liberty, fast corner | view | not built | - | - |
+| Liberty limits from the tables | view | not built | - | - |
+| Verilog views/verilog/flboost.v | view | built | `make all` | test_verilog |
+| SPICE views/spice/flboost.spice | view | built | `make all` | test_lvs (each schematic against its layout) |
+| CDL view for the kit's KLayout LVS | view | not built | - | - |
+| datasheet per cell | view | not built | - | - |
+| sign-off report reports/signoff.md | view | built | `make all` | test_reports |
+| use case 1: first look at typ, 2 and 16 mm, ideal input | study | built | `make studies` (reports/first_look.md) | test_reports |
+| use case 1: rivals against the kit buffers at every corner | study | not built | - | - |
+| use case 1: rivals behind a real upstream driver | study | not built | - | - |
+| use case 2: first retention look, ee_4 and conv_4 at 27 and 125 C | study | built | `make retention` (reports/retention.md) | test_reports |
+| use case 2: retention of every bootstrapped cell at -40, 27, 125, 150 C | study | not built | - | - |
+| use case 3: safe supply window | study | not built | - | - |
+| use case 4: bootstrap sizing rule from extracted Cpar | study | not built | - | - |
+| use case 4: delay and energy against supply, toggle-rate limit | study | not built | - | - |
+| use case 5: Liberty, routed OpenROAD block, OpenSTA | study | built | `make block` | test_block, test_lib_sta, test_spec |
+| use case 5: OpenSTA against SPICE on the block | study | not built | - | - |
+| use case 5: the cells in an OpenROAD-flow-scripts design | study | not built | - | - |
+| fl_bufrc_ee_4 design study | study | built | `make ee-design` (reports/ee_design.md) | test_reports |
+| reading of the conventional driver | study | built | `make conv-reading` (reports/conv_reading.md) | test_reports |
+| fault: Metal1 spacing cut | fault | built | tests/test_drc.sh (marks m1_gap, m1_gap_ok) | test_drc |
+| fault: a node's only contact removed | fault | built | tests/test_lvs.sh | test_lvs |
+| fault: inputs swapped | fault | built | tests/test_lvs.sh | test_lvs |
+| fault: inner node cut | fault | built | tests/test_lvs.sh, tests/test_extract_sim.sh | test_lvs, test_extract_sim |
+| fault: LEF pin moved | fault | built | tests/test_lef.sh | test_lef |
+| fault: Liberty delay halved | fault | built | tests/test_resim.sh, tests/test_lib_verify.sh | test_resim, test_lib_verify |
+| fault: MN6 between Vneg1 and Vneg2 cut in fl_bufrc_ee_4 | fault | built | tests/cases/boost/faults.txt | test_boost |
+| fault: MN6 cut, retention and delay at every temperature | fault | not built | - | - |
+| fault: Cneg plate's only contact removed | fault | built | tests/test_lvs.sh (marks cap_*) | test_lvs |
+| fault: Cbn plate's only contact removed | fault | built | tests/test_lvs.sh (marks cap_*) | test_lvs |
+| fault: node between MN3 and Cbp cut in fl_bufrc_conv_4 | fault | built | tests/cases/boost/faults.txt | test_boost |
+| fault: LVS, one device's W or L just past the tolerance | fault | not built | - | - |
+| fault: LVS, two ports swapped in the .subckt line | fault | not built | - | - |
+| fault: device-less cells, a port renamed or added, the tap cut | fault | not built | - | - |
+| CI: .ci/run on a clean clone, empty HOME, N passed, N failed | ci | built | `bash .ci/run` | .ci/run |
+| CI: mission table and GAPS.md agree | ci | built | tests/test_mission.sh | test_mission |
+| CI: every tolerance listed with its source | ci | built | tests/GATES.md | test_lib_verify, test_resim |
+| CI: within its time budget on 2 cores | ci | not built | - | - |
+| CI: every cell's DRC alone | ci | not built | - | - |
+| CI: faults as patches to copies, none in the product | ci | not built | - | - |
+| CI: every gate fails on a missing or garbled input | ci | not built | - | - |
+| CI: worst values tested in both orders | ci | not built | - | - |
+| CI: one item failing among many | ci | not built | - | - |
+| CI: forward bias over the whole settled cycle | ci | not built | - | - |
+| Monte Carlo on sg13_lv mismatch | next release | not built | - | - |
+| full temperature sweep behind a make target | next release | not built | - | - |
 
 ## Two commands
 
@@ -45,7 +116,9 @@ The published figures are recomputed equal by the tests, so every step gives the
 the same sources: ngspice runs one thread, OpenROAD routes with a fixed seed, and the
 extracted netlists are put in one element order (`signoff/extract/canonical_netlist.sh`): Magic
 writes the same parasitics in an order that changes from run to run, and that order moved
-Liberty figures by up to 0.05 % and a block stage delay by 1 ps.
+Liberty figures by up to 0.05 % and a block stage delay by 1 ps (two builds of one layout,
+compared when the canonical order was introduced; tests/test_extract_sim.sh holds the order on
+two Magic runs kept in tests/cases/extract).
 
 Long steps print one line each (`-- DRC of fl_tap ... (log: build/drc/single_fl_tap.log)`); the
 main job's last line names the report. Rules depend on `build/cells.list` (rewritten only when
@@ -129,11 +202,13 @@ Fixed for every cell; its facts are stated once in `config/template.env` and dra
 ## The cells and their generators
 
 One Magic Tcl procedure per topology lays out every drive from its parameters; each
-`cells/<cell>/<cell>.tcl` is a call, beside the hand-written schematic `cells/<cell>/<cell>.spice`
-(written from the circuit and its sizes; LVS holds the layout to it). Output pair of drive N in
+`cells/<cell>/<cell>.tcl` is a call, beside the schematic `cells/<cell>/<cell>.spice` (written
+from the circuit and its sizes, not from the layout; LVS holds the layout to it). Output pair of drive N in
 every rival: the kit's sg13g2_buf_N output stage, NMOS 0.74 N / PMOS 1.12 N um (2.96 / 5.92 /
 11.84 and 4.48 / 8.96 / 17.92 um), so every rival compares with its kit buffer at equal output
-devices. Areas beside the kit peers, delays and every check: `reports/signoff.md`.
+devices. Areas beside the kit peers, delays and every check: `reports/signoff.md` (`make all`).
+Figures below name the run that made them; those marked "(design run)" were measured while a
+cell was sized, on layouts or sizes since replaced, and no make target re-runs them.
 
 | cells | generator | sites (4 / 8 / 16) | what sets the width |
 |---|---|---|---|
@@ -153,17 +228,21 @@ drive 4, two or more from 8), the n-tap strip left of them. The cells draw the k
 band in both rows (`fl::psd_band`, `KIT_PSD_*` of config/template.env, a Magic mask hint), so a
 kit neighbour's band merges with theirs and their PMOS keep only 0.21 um from the edges instead
 of 0.65 (`PACTIV_EDGE`, which no cell under about six sites could afford).
-- Area: plain_16 meets the 1.15 x target (14 sites, 1.12 x); plain_4 and plain_8 do not (5 and
-  8 sites, 1.25 / 1.23 x; GAPS.md): four sites hold two gate lines, four NMOS places, all taken
-  by the 2.96 um output NMOS; seven sites leave one line for plain_8's first stage, which made it
-  26-38 % slower than sg13g2_buf_8 on 2 mm.
+- Area (`make studies`, reports/first_look.md; target `PLAIN_AREA_RATIO` of config/targets.env):
+  plain_16 meets the 1.15 x target (14 sites, 1.12 x); plain_4 and plain_8 do not (5 and 8
+  sites, 1.25 / 1.23 x; GAPS.md): four sites hold two gate lines, four NMOS places, all taken by
+  the 2.96 um output NMOS; seven sites leave one line for plain_8's first stage, which made it
+  26-38 % slower than sg13g2_buf_8 on 2 mm (design run).
 - First stage: larger than the kit's (NMOS 1.29 / 3.60 / 7.68, PMOS 2.48 / 5.66 / 12.54 um,
   output over first-stage width 2.0 / 1.6 / 1.5 where the kit has 3.1 / 2.7 / 2.7), swept on the
-  extracted cells to the largest margin on both edges against sg13g2_buf_N: the kit's model
-  gives an extracted finger (ng = 1) more gate capacitance than the kit netlist's multi-finger
-  device (16 fingers of 0.74 um: 15.6 fF against 11.2 fF), and with the kit's first stages our
-  cells were 8-23 % slower. Each plain_N is faster than its kit buffer on 2 and 16 mm at both
-  edges (`reports/first_look.md`), at 1.9-2.4 x its input capacitance and 5-16 % more energy.
+  extracted cells to the largest margin on both edges against sg13g2_buf_N (design run): the
+  kit's model gives an extracted finger (ng = 1) more gate capacitance than the kit netlist's
+  multi-finger device (16 fingers of 0.74 um: 15.6 fF against 11.2 fF), and with the kit's first
+  stages the cells were 8-23 % slower (design run). From the ideal 100 ps input of the first
+  look at the typical corner (`make studies`, reports/first_look.md), each plain_N is faster
+  than its kit buffer on 2 and 16 mm at both edges, at 1.9-2.4 x its input capacitance and
+  5-16 % more energy per cycle on 2 mm (1-3 % on 16 mm). Behind a real upstream driver, which
+  charges that input capacitance to the cell, this is not measured (GAPS.md, use case 1).
 
 ### Bootstrapped drivers: one block procedure, two topologies
 
@@ -179,12 +258,14 @@ caps. How they scale with N (`fl::boost_sizes`):
   buses in row 1, so they grow as the gate capacitance the boosted nodes carry;
 - the PMOS keeper that precharges the pull-down cap (ee MP5, conv MP4) is 0.45 um a unit: at
   ss / -40 C a 0.30 um keeper leaves that cap short of VDD at the end of the line bench's 100 ns
-  half period and the next boost starts low (conv_4: +0.101 V past VDD with 0.30 um, +0.209 V
-  with 0.45 um); fl_bufrc_ee_4 keeps its signed-off 0.30 um (+0.152 V);
+  half period and the next boost starts low (conv_4: +0.101 V past VDD with 0.30 um, design run;
+  +0.209 V with 0.45 um); fl_bufrc_ee_4 keeps its signed-off 0.30 um (+0.152 V) (slow corner,
+  2 mm: `make sim`, build/sim/<cell>_slow.txt);
 - from drive 8 both caps are 6.12 um tall MIMs with their TopVia1s in one gap between them
-  (`fl::boost_caps_tall`), their widths sized on the extracted cells so every boosted node
-  passes its rail by at least 0.15 V at the slow corner and stays under the 0.30 V forward-bias
-  limit at the typical one: Cneg / Cpos 5.30 / 4.55 (ee_8), 10.50 / 8.95 (ee_16), Cbp / Cbn
+  (`fl::boost_caps_tall`), their widths sized on the extracted cells (design runs of the line
+  bench) so every boosted node passes its rail by at least 0.15 V at the slow corner and stays
+  under the 0.30 V forward-bias limit at the typical one (as the line bench sees them: after the
+  boosting edge, on the boost side; GAPS.md, forward bias over the whole cycle): Cneg / Cpos 5.30 / 4.55 (ee_8), 10.50 / 8.95 (ee_16), Cbp / Cbn
   4.60 / 3.80 (conv_8), 9.60 / 8.40 um (conv_16) wide; drive 4 keeps ee_4's squares (4.4 / 4.0).
 The caps sit over the devices: `reports/signoff.md` gives each bootstrapped cell's area beside
 its devices' alone.
@@ -198,30 +279,34 @@ of Cneg in a gap between them (the devices alone take 13 sites). `make ee-design
 device's T1/T2 state against the paper and writes `reports/ee_design.md`.
 
 - **Capacitors: MIM (cap_cmim) over the cell, Cneg 4.4 x 4.4 um, Cpos 4.0 x 4.0 um: 35.4 um^2 of
-  plate, about 30 + 25 fF**, sized on the extracted cell (its wiring, 2.5-4 fF a node, takes
-  about 0.1 V of the boost the schematic shows). Measured along the voltages each capacitor sees
-  in this circuit (reports/ee_design.md, schematic level): MIM 1.54 fF/um^2 (typ) / 1.39 (slow,
-  cap_bcs), flat, with no parasitic on the boosted node. MOS capacitors give 10-12 fF/um^2 at the
-  precharged end but fall to 1-3 fF/um^2 at the boosted end (|Vgs| never exceeds VDD, near
-  threshold) and add junction capacitance to the boosted node; sized for a similar typical boost
-  (5.5-7.4 um^2 of gate) they collapse at the slow corner (boost -0.06 to -0.18 V, 11-30 ns on
-  16 mm, where the MIM keeps -0.29 V and 6.9 ns). The MIM is chosen: it holds its value at every
-  corner and takes no silicon area.
+  plate, about 30 + 25 fF**, sized on the extracted cell (design run: its wiring, 2.5-4 fF a
+  node, takes about 0.1 V of the boost the schematic shows). Measured along the voltages each
+  capacitor sees in this circuit (`make ee-design`, reports/ee_design.md, schematic level): MIM
+  1.54 fF/um^2 (typ) / 1.39 (slow, cap_bcs), flat, with no parasitic on the boosted node. MOS
+  capacitors give 10-12 fF/um^2 at the precharged end but at the slow corner fall to 1-4 fF/um^2
+  at the boosted end (|Vgs| never exceeds VDD, near threshold) and add junction capacitance to
+  the boosted node; sized for a similar typical boost (5.5-7.4 um^2 of gate) they collapse at the
+  slow corner (boost -0.06 to -0.18 V, 11-30 ns on 16 mm, where the MIM keeps -0.29 V and
+  6.9 ns). The MIM is chosen: it holds its value at every corner and takes no silicon area.
 - **Forward-bias limit 0.30 V** (`FWD_BIAS_MAX_V`, sim/limits.env): the boosted nodes go below
   ground (n+ diffusions of MN4-MN6 in the p-substrate) or above VDD (p+ of MP4-MP6 in the NWell
   at VDD), forward-biasing those junctions. At 0.30 V and 150 C their current is 3.5 / 5.2 nA,
-  a sixth to a fifth of the cell's own static current (24 nA); it equals it at 0.37-0.39 V,
-  and such currents are six orders below latch-up trigger currents. Each boosted node must also
+  a sixth to a fifth of the cell's own static current (24 nA); it equals it at 0.37-0.39 V
+  (`make ee-design`, reports/ee_design.md, typical models). Each boosted node must also
   pass its rail by at least `BOOST_MIN_V` = 0.10 V (below that the cell is no faster than the
   plain buffer). The line bench checks both on the extracted cell at every corner.
-- **Peaks after extraction** (line bench, below ground / above VDD): typ 2 mm vp -0.224 V,
-  vn +0.206 V (vneg1 -0.225, vpos1 +0.211); typ 16 mm -0.247 / +0.224 V; slow 2 mm vp -0.188 V,
-  vn +0.152 V (vneg1 -0.188, vpos1 +0.152); slow models at 150 C vp -0.181 V, vn +0.166 V. The
-  first layout (3.8 / 3.4 um plates, 20 sites) kept only 6 mV over BOOST_MIN_V at the slow
-  corner and missed it at 150 C; these plates keep 50 mV and stay 53 mV under FWD_BIAS_MAX_V.
-- **First look** (`reports/first_look.md`, typ, extracted): on 16 mm of 2 um TopMetal2 ee_4's
-  mean far-end delay is 0.263 x fl_bufrc_plain_4's (target <= 0.35 x) at 1.04 x its energy per
-  cycle (target <= 1.2 x).
+- **Peaks after extraction** (line bench, below ground / above VDD, each node after the edge
+  that boosts it): typ 2 mm vp -0.223 V, vn +0.205 V (vneg1 -0.225, vpos1 +0.210) and typ 16 mm
+  vneg1 -0.248 / vpos1 +0.227 V (`make studies`, reports/first_look.md); slow 2 mm vp -0.188 V,
+  vn +0.152 V (vneg1 -0.188, vpos1 +0.152) (`make sim`, build/sim/fl_bufrc_ee_4_slow.txt); slow
+  models at 150 C vp -0.181 V, vn +0.165 V (vpos1 +0.176) (tests/test_corner_temp.sh,
+  build/tests/corner_temp). The first layout (3.8 / 3.4 um plates, 20 sites) kept only 6 mV
+  over BOOST_MIN_V at the slow corner and missed it at 150 C (design run); these plates keep
+  50 mV over it at the slow corner and, at typ, stay 73 mV under FWD_BIAS_MAX_V on 16 mm.
+- **First look** (`make studies`, reports/first_look.md, typ, extracted, ideal 100 ps input,
+  200 ns period): on 16 mm of 2 um TopMetal2 ee_4's mean far-end delay is 0.263 x
+  fl_bufrc_plain_4's (`TARGET_DELAY_RATIO` <= 0.35 x, config/targets.env) at 1.04 x its energy
+  per cycle (`TARGET_ENERGY_RATIO` <= 1.2 x).
 
 ### fl_bufrc_conv_4: the conventional bootstrapped driver
 
@@ -234,7 +319,8 @@ With MN4's gate on VSS nothing would bring v2p back after a falling edge: `make 
 (`reports/conv_reading.md`) simulates both readings at every corner; the rail reading leaves the
 output stuck. Drawn by `fl::bufrc_conv`, the same output pair, inverter and caps as ee_4 (Cbp =
 Cneg 4.4 um, Cbn = Cpos 4.0 um), 26 sites; boosted nodes v1p, v2p (below ground) and v1n, v2n
-(above VDD). At 0.6 V and a 200 ns period it is no slower than ee_4 (first look); the difference
+(above VDD). At 0.6 V and a 200 ns period it is no slower than ee_4 (`make studies`,
+reports/first_look.md: 0.853 / 2.184 ns mean on 2 / 16 mm against 0.924 / 2.453); the difference
 the paper measures is in holding the boost: `make retention` (`reports/retention.md`, extracted,
 1 us holds) shows its boosted nodes drooping 54-83 mV at 27 C and 163-191 mV at 125 C against
 ee_4's 1-17 and 57-86 mV.
@@ -244,18 +330,20 @@ ee_4's 1-17 and 57-86 mV.
 `fl_inv_1` (NMOS 0.74, PMOS 1.12 um, three sites, kind `logic`: Liberty negative unate) is what
 OpenROAD's repair steps need and the library's smallest logic cell; it drives the block's input
 and is benched on 1 mm of the line (`LOGIC_LINE_L_UM`, config/line.env): at the slow corner
-drive 1 swings 1.45 mm within the bench's half period, as the kit's sg13g2_inv_1. The ties put
+drive 1 swings 1.45 mm within the bench's half period, as the kit's sg13g2_inv_1 (design run).
+The ties put
 no gate on a rail: a diode-connected device (tiehi: a 0.74 um NMOS, gate and drain on n0) holds
 the inner node at its rail, and the output device (gate n0) drives the pin from the other rail.
 `sim/tie_bench.sh` checks each at DC at every corner, extracted: with 1 nA drawn toward the other
-rail the output stays within 1 % of VDD of its own (`TIE_LOAD_NA`, `TIE_TOL`, sim/limits.env).
+rail the output stays within 1 % of VDD of its own (`TIE_LOAD_NA`, `TIE_TOL`, sim/limits.env;
+`make sim`, the levels in reports/signoff.md).
 Their Liberty has the constant and the leakage; `verify/tie.sh` checks both by a DC sweep.
 
 ## Studies (reports/, written by the main job)
 
 | report | target | what |
 |---|---|---|
-| first_look.md | `make studies` | every driver and the kit's sg13g2_buf_4/8/16 on 2 and 16 mm at typ: delays, energy, input capacitance, area, boosted peaks; the targets of issues 6 and 9 |
+| first_look.md | `make studies` | every driver and the kit's sg13g2_buf_4/8/16 on 2 and 16 mm at typ, ideal 100 ps input, 200 ns period: delays, energy, input capacitance, area, boosted peaks; the targets of config/targets.env |
 | ee_design.md | `make ee-design` | ee_4's capacitor options, forward-bias limit, T1/T2 states against the paper |
 | conv_reading.md | `make conv-reading` | the two readings of Figure 1 on the line bench at every corner |
 | retention.md | `make retention` | conv_4 and ee_4 holding each input state 1 us at 27 and 125 C |
@@ -272,8 +360,8 @@ Liberty file is named from them by `config/corners.sh`:
 | slow | mos_ss | -40 C | SLOW_VDD = VDD_MIN = 0.54 V | views/lib/flboost_slow_0p54V_m40C.lib |
 
 Near threshold the cells are slowest when cold; `tests/test_corner_temp.sh` checks on every run
-that -40 C is the slowest of -40, 27 and 150 C at the slow corner. A later issue sets the safe
-supply window and may move VDD_TYP / VDD_MIN.
+that -40 C is the slowest of -40, 27 and 150 C at the slow corner. The safe supply window (use
+case 3, not built: GAPS.md) may move VDD_TYP / VDD_MIN.
 
 ## Layout of the repository
 
@@ -282,25 +370,57 @@ supply window and may move VDD_TYP / VDD_MIN.
 | config/ | kit paths (`kit.sh`, the `nokit` check), corners, the template's facts, the RC line |
 | flow/ | the main job's spine: the cell set file, steps with their logs, publishing |
 | layout/ | Magic Tcl template, the generators (fl_plain.tcl, fl_boost.tcl, fl_logic.tcl), build drivers, LEF writer |
-| cells/ | one folder per cell: layout script and hand-written schematic; `CELLS` lists them |
+| cells/ | one folder per cell: layout script and schematic written from the circuit; `CELLS` lists them |
 | signoff/ | DRC arrays, LVS (Magic + netgen), RC extraction, LEF-vs-layout and pin access, XOR against the kit |
-| sim/ | ngspice set-up, the RC ladder from the tech LEF, the line bench, the tie cells' DC bench, the hold bench |
+| sim/ | ngspice set-up, the RC ladder (R from the process specification, C from the tech LEF), the line bench, the tie cells' DC bench, the hold bench |
 | verify/ | every Liberty entry type held against a simulation of its own (drivers: verify/check.sh; ties: verify/tie.sh) |
 | char/ | Liberty characterisation (ngspice benches, Python table assembly), Verilog, re-simulation |
 | block/ | a routed OpenROAD block using every cell, with STA, DRC and LVS |
 | studies/ | comparisons and design studies of the rivals, written into reports/ (first look, EE design, conv reading, retention) |
 | views/ | LEF, Liberty, Verilog, SPICE views (committed, regenerated by the main job) |
-| reports/ | signoff.md, regenerated by the main job |
-| tests/ | the test runner and tests; tests/cases (our inputs), tests/fixtures (taken from elsewhere) |
+| reports/ | signoff.md and the study reports, regenerated by the main job |
+| tests/ | the test runner and tests; tests/cases (inputs written for the tests), tests/fixtures (taken from elsewhere) |
 
-GAPS.md is the one list of figures not yet met.
+GAPS.md is the one list of what is not built or not met.
+
+## Contributing: the project's rules
+
+- **Sign-off is never weakened.** Every cell is clean in the kit's DRC (`run_drc.py
+  --no_density`, no other rule off) and LVS, works after extraction, abuts, and routes in a real
+  block. No rule is waived and no check loosened to pass; a tolerance is widened only with the
+  measurement that shows the old one was below the simulators' own floor (tests/GATES.md).
+- **Own layout, one kit.** Every cell is generated by this project's Magic Tcl; no kit cell is
+  copied, renamed or traced (signoff/xor holds it). Only the SG13G2 kit under `$PDK_ROOT` is
+  used; a test that needs a wrong kit name uses the made-up `nokit`.
+- **A check that cannot run fails.** A missing tool, file or report section, an unparsed line,
+  a crash or a run that does not settle within its count is a failure with its reason, never a
+  pass, a zero or a skip. Every gate has a case just past its limit on each side that must fail
+  and one just inside that passes (tests/GATES.md).
+- **Faults are patches.** A fault planted for a test is applied by the test to a copy, its
+  first lines say it is a deliberate test bug; the product keeps no switch that makes a cell
+  wrong. The faults that gate CI are a fixed list run on every design.
+- **GAPS.md holds everything not built or not met**, and README's mission table says what is
+  built; a case that fails stays in as a listed miss, never swapped for one that passes.
+- **Runs are reproducible.** One run folder per job, one thread per ngspice run, fixed seeds,
+  limits by count, never by seconds; benches measure a settled state.
+- **Words.** Documents are cited by title and section (the Lu & Chuang paper; Embabi's
+  "Bootstrap Circuits"; the kit's "SG13G2 Process Specification" by revision and table), never
+  by a file name or path. Project files state what was run or read and what was not, and every
+  published figure names the run (make target and report) that made it; nothing says a person
+  did the work. Targets and limits are stated once, in config/ or sim/limits.env, with their
+  reasons. tests/test_mission.sh holds these words.
+- **Files.** Test inputs written for the tests go to tests/cases/, files taken from elsewhere to
+  tests/fixtures/ (with their source in its README). Sources, small LEF/Liberty, short reports
+  and small plots are committed; GDS, waveforms, extraction output and routed results never.
 
 ## Tests and CI time
 
 `make test` (tests/run) runs every tests/test_*.sh once, the block and the central cells'
 checks first, and ends "N passed, N failed"; make inside the tests runs a job per core (every
 run has its own folder, one thread per ngspice run). What keeps a library of fifteen cells
-inside `.ci/run`'s hour on two cores, none of it by checking less:
+inside `.ci/run`'s hour on two cores, none of it by checking less (the times and accuracies below
+were measured when each setting was chosen, against the setting before it; no make target
+re-runs them; tests/GATES.md lists every setting with its source):
 - the characterisation steps at most 1/2000 of a run with tight truncation control (reltol
   1e-5, trtol 1), and its input ramps are PWLs cut in RAMP_SEGS (5) pieces whose corners the
   simulator steps on, so a fast ramp is followed without a step limit over the whole run (that
@@ -311,8 +431,10 @@ inside `.ci/run`'s hour on two cores, none of it by checking less:
   keeps its step limit of a fifth of the ramp: without it its 0.01 % settling test sees the
   ringing of a 1 fF output); the re-simulation of the delay tables runs
   one transient per table point (a settling cycle, then a measured rise and fall), steps at most
-  1/400 of it under the same truncation control (every delay within 0.8 % of the
-  characterisation against a 5 % tolerance);
+  1/1500 of it (RESIM_STEP_DIV, char/char.env) under the same truncation control (every delay
+  within 0.63 % of the characterisation against a 5 % tolerance; 1/400 took 0.6 x the time but
+  moved fl_inv_1's slowest-ramp delay by 0.73 %, 15 % of that tolerance: `bash char/resim_step.sh
+  build/tolfloor/resim_step_400 build/tolfloor/resim_step_400.md 400 1500`);
 - one DRC array per cell: the abutments chained (a copy per abutment), kit rows only for edges
   no cell before showed the kit cells, the kit cells flat (above); test_flow changes and copies
   the last driver of the table, so its make all re-runs two arrays;

@@ -1,20 +1,21 @@
 # char: characterisation (Liberty, Verilog, re-simulation)
 
-From our own ngspice runs on the **extracted** netlists
+From flboost's own ngspice runs on the **extracted** netlists
 (`build/extract/<cell>/<cell>.rc.spice`, make variables `CHAR_NETLIST_DIR`, `CHAR_NETLIST_EXT`)
 to `build/views/lib/flboost_<corner name>.lib` and `build/views/verilog/flboost.v`, published to
 `views/` by the main job once every check passed.
 
 | file | what |
 | --- | --- |
-| `char.env` | slew axes per corner, load axis, settle guess, Verilog index point |
+| `char.env` | slew axes per corner, load axis, settle guess, Verilog index point, the re-simulation's step limit |
 | `cell_logic.sh` | shell reader of cells/CELLS (the one cell table: kind, pins, logic buf/inv, or hi/lo for a tie): pins, Liberty function, sense |
 | `bench_char.sp.in`, `char_cell.sh` | one ngspice run per (cell, corner): every table point, leakage |
 | `make_lib.py` | raw measurements -> Liberty (areas from the LEF `SIZE`) |
 | `make_verilog.py` | Liberty -> Verilog models |
 | `sta_read.tcl` | OpenSTA reads the files (tests fail on any Warning/Error) |
 | `compare_lib.py` | committed vs regenerated Liberty, 1 % or 0.5 ps per figure |
-| `resim.sh`, `resim_bench.sp.in`, `lib_table.py` | item 8: direct re-simulation of the delay tables |
+| `resim.sh`, `resim_bench.sp.in`, `lib_table.py` | direct re-simulation of the delay tables |
+| `resim_step.sh` | the re-simulation at RESIM_STEP_DIV (char.env) against a finer step, every timed cell at every corner, each from a copy of char/ (the figures RESIM_STEP_DIV's comment quotes) |
 
 Corners come from `config/corners.env` only (every corner of `CORNERS`: KEY_MODEL, KEY_TEMP,
 KEY_VDD); `config/corners.sh` names each corner's Liberty file. Slew axes and settle guesses are
@@ -53,7 +54,8 @@ Conventions (also in each Liberty header):
   (0.18 pF, 2 mm TopMetal2).
 - Re-simulation: every index point of cell_rise and cell_fall, one input edge per transient from
   its own DC state; pass when |lib - sim| <= max(5 %, 2 ps) everywhere, so a halved delay at any
-  point is caught.
+  point is caught. Steps at most 1/RESIM_STEP_DIV (1500, char.env) of each run: at 1/400 a
+  delay moved by 0.73 % against 1/1500 (char.env says where and which run).
 
 Development against the schematics (never for the committed files):
 `make -j2 char CHAR_NETLIST_DIR=$PWD/cells CHAR_NETLIST_EXT=.spice CHAR_LEF=<a LEF>`.

@@ -9,8 +9,9 @@ Corners (config/corners.env):
 - slow: mos_ss, MIM cap_bcs, -40 C, VDD 0.54 V
 
 Line benches are sim/line_bench.sh: the cell drives 2 um TopMetal2 of the given length
-(20 pi segments from the kit's tech LEF), input period 200 ns; delays input 50 % to
-far end 50 %, mean of rise and fall; energy drawn from VDD per cycle. The boosted nodes are
+(20 pi segments: R from the kit's process specification at the corner's RC corner and
+temperature, config/corners.env; C from the kit's tech LEF), input period 200 ns; delays
+input 50 % to far end 50 %, mean of rise and fall; energy drawn from VDD per cycle. The boosted nodes are
 vp-,vneg1-,vneg2-,vn+,vpos1+,vpos2+ ("-": below ground after an input rise, "+": above VDD after an input fall). Limits
 (sim/limits.env): each passes its rail by at least BOOST_MIN_V = 0.10 V and at most
 FWD_BIAS_MAX_V = 0.30 V. The extracted cell's peaks come from the main job's line bench.

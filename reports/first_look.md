@@ -1,9 +1,11 @@
 # First look: the rivals on long TopMetal2 lines
 
-Written by studies/first_look.sh (main job) from sim/line_bench.sh runs at the typ corner of
+Written by studies/first_look.sh (`make studies`, part of `make all`) from sim/line_bench.sh runs at the typ corner of
 config/corners.env: each cell drives 2 um wide TopMetal2 of the given length (20 pi
-segments from the kit's tech LEF). Our cells extracted with R and C; the kit's buffers from its
-SPICE netlist. Delay: input 50 % to far end 50 %. Energy: drawn from VDD over one input cycle.
+segments: R from the kit's process specification at the corner's RC corner and temperature,
+config/corners.env; C from the kit's tech LEF), input period 200 ns. flboost's cells extracted
+with R and C; the kit's buffers from its SPICE netlist. Delay: input 50 % to far end 50 %. Energy:
+drawn from VDD over one input cycle.
 Input capacitance: input charge over the rising input edge / VDD. Boost: the extreme level of
 each boosted node (below ground after an input rise, above VDD after an input fall).
 

@@ -1,6 +1,6 @@
 # flboost sign-off
 
-Written by the main job (reports/make_signoff.sh) from build/. DRC: kit run_drc.py --no_density,
+Written by the main job (`make all`, reports/make_signoff.sh) from build/. DRC: kit run_drc.py --no_density,
 result items of the cell's array: between two tap cells, a 45 um tap-free row of it, beside every
 kit standard cell, and against itself and every cell before it in cells/CELLS in R0/MX/MY/R180
 (together the arrays hold every abutment of the library). LVS: Magic

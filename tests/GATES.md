@@ -2,13 +2,13 @@
 
 Every check that can fail CI, its limit, the code that applies it, and the cases that show the
 limit is where it is said to be: just past it on each side and of each kind must fail, just
-inside must pass (DEVELOPERS.md: a test that cannot fail is a defect). "Damage" cases are CI's
+inside must pass (a test that cannot fail proves nothing). "Damage" cases are CI's
 copies (a spacing cut, a contact removed, ...); "edge" cases sit at the limit. Cases are made at
 test time from the real results or from inputs in tests/cases/.
 
 | gate | limit | where | cases: must fail / must pass | test |
 |---|---|---|---|---|
-| DRC of every cell (its array: between taps, tap-free 45 um row, beside every kit cell unless a cell before it looks the same to kit cells within 1 um of its edges, against itself and every cell before it in cells/CELLS) | 0 items of the kit's `run_drc.py --no_density` | signoff/drc/run_drc.sh, signoff/drc/make_arrays.py | fail: per cell with a function a Metal1 gap of 0.175 um (5 nm under M1.b; the cell's mark m1_gap, gap measured before the run), which must give M1.b items at that gap (items counted by their own category, tests/cases/drc/rule_items.py); hand-made reports that only list M1.b, have an M1.b item at the 0.180 gap, or one away from the cut (tests/cases/drc/report_*.xml on judge_boxes.txt) / pass: the same copy's gap of exactly 0.180 um (mark m1_gap_ok) draws no item; the cells as drawn | test_drc.sh |
+| DRC of every cell (its array: between taps, tap-free 45 um row, beside every kit cell unless a cell before it looks the same to kit cells within 1 um of its edges, against itself and every cell before it in cells/CELLS) | 0 items of the kit's `run_drc.py --no_density` | signoff/drc/run_drc.sh, signoff/drc/make_arrays.py | fail: per cell with a function a Metal1 gap of 0.175 um (5 nm under M1.b; the cell's mark m1_gap, gap measured before the run), which must give M1.b items at that gap (items counted by their own category, tests/cases/drc/rule_items.py); reports written for the test that only list M1.b, have an M1.b item at the 0.180 gap, or one away from the cut (tests/cases/drc/report_*.xml on judge_boxes.txt) / pass: the same copy's gap of exactly 0.180 um (mark m1_gap_ok) draws no item; the cells as drawn | test_drc.sh |
 | Near copy of a kit cell | similarity (shared / joint area of Activ, GatPoly, Metal1 outside the rail bands, best over windows every 80 nm, rows, 8 orientations, shifts +-40 nm in 5 nm steps) < 0.95 | signoff/xor/xor_kit.py (SIM_LIMIT) | fail: sg13g2_buf_4 renamed, traced into the lower row 2 sites in, off the site grid (+250 nm), mirrored into the upper row, rotated 180 into the upper row, mirrored, every shape moved 10 nm (0.996), one gate moved 10 nm (0.994), Metal1 added to 0.960 / pass: Metal1 added to 0.940; our cells: fl_bufrc_plain_4 0.912 (sg13g2_inv_1), fl_bufrc_ee_4 0.806 (sg13g2_inv_2), fl_tap 0.484, fillers 0 | test_xor.sh |
 | Liberty states the corner | nom_voltage, nom_temperature, voltage_map (VDD), one operating_conditions group with voltage and temperature, default_operating_conditions naming it: equal to config/corners.env, each read whole in its own group | tests/test_lib_content.sh (lib_facts, check) | fail: operating conditions of 0.9 V / 125 C; its voltage 1 mV off; its temperature 0.1 C off; nom_voltage 1 mV off; nom_temperature 0.1 C off; voltage_map 1 mV off; voltage only at library level; default naming no group / pass: the same values written 0.600 and 27.0 | test_lib_content.sh |
 | Liberty units and thresholds | table_lookup, 1ns, (1, pf), delay 50 %, slew 20 / 80 %, slew_derate_from_library 1 | tests/test_lib_content.sh | fail: input_threshold_pct_rise 51, slew_upper_threshold_pct_fall 79, slew_derate 0.99 / pass: the committed files | test_lib_content.sh |
@@ -32,8 +32,10 @@ test time from the real results or from inputs in tests/cases/.
 | Bootstrapped faults | a fault is caught by LVS, the re-simulation, the line bench, or a droop >= intact + 0.02 V over 1000 ns | tests/test_boost.sh | fail: tests/cases/boost/faults.txt (marks: ee_4 MN6's drain cut: LVS, resim, droop; conv_4 the node between MN3 and Cbp cut: LVS, line bench) / pass: the intact cell | test_boost.sh (owner) |
 | Tie cells at DC | with TIE_LOAD_NA (1 nA) toward the other rail, and unloaded, the output within TIE_TOL (1 %) of VDD of its rail, every corner, extracted | sim/tie_verdict.sh (sim/tie_bench.sh) | fail: each level 0.1 mV past TIE_TOL x VDD, hi and lo, loaded and unloaded, both corners; a level missing / pass: 0.1 mV inside | test_extract_sim.sh |
 | Tie cells' Liberty | function and cell_leakage_power against a DC sweep of the supply (leakage from the ground lead) | verify/tie.sh (TOL_TIE_LEAK_PW) | fail: the function turned to the other constant; the leakage doubled; moved by 1.5 tolerances / pass: moved by half a tolerance; the committed files | test_lib_verify.sh |
-| Pin access | every signal pin offers >= PIN_ACCESS_MIN (2) on-grid points: a Metal2 track (x) crossing a Metal1 track (y) of the tech LEF where a Via1 lands whole on the pin, its Metal2 pad >= the Metal2 space from other Metal2 | signoff/lefcheck/pin_access.py | ruler: the kit's sg13g2_buf_4 counted as by hand (X 4, A 1); fail: a pin with one point, two points with Metal2 0.20 um from one pad, a bar 1 nm short for the second via; a cell's input cut down to one point / pass: two points, the Metal2 at 0.21 um; the LEFs | test_pins.sh (owner) |
+| Pin access | every signal pin offers >= PIN_ACCESS_MIN (2) on-grid points: a Metal2 track (x) crossing a Metal1 track (y) of the tech LEF where a Via1 lands whole on the pin, its Metal2 pad >= the Metal2 space from other Metal2 | signoff/lefcheck/pin_access.py | ruler: the kit's sg13g2_buf_4 counted by reading its LEF (X 4, A 1; tests/fixtures/pins); fail: a pin with one point, two points with Metal2 0.20 um from one pad, a bar 1 nm short for the second via; a cell's input cut down to one point / pass: two points, the Metal2 at 0.21 um; the LEFs | test_pins.sh (owner) |
 | Unmet targets listed | every "NOT MET" target of reports/*.md names its cell in a GAPS.md row | tests/test_reports.sh | fail: GAPS.md without the row / pass: GAPS.md | test_reports.sh |
+| Mission and GAPS.md | every `not built` item of README's mission table has exactly one GAPS.md row of its name and every row names such an item; a built item names a make target or file and tests that exist; a figure row's target is `KEY = VALUE (config/FILE)` with that line in the file, its run a target or test that exists | tests/mission_check.sh | fail: a GAPS.md row removed; a row naming no item; a row for a built item; a state other than built / not built; a row one cell short in either table and in the figure table; the mission heading gone; an item twice; README or GAPS.md missing, or empty; a figure's key unknown, its value changed, its target in free text, its run no target; the figure section gone; a built item checked by a test that does not exist / pass: README and GAPS.md | test_mission.sh (owner) |
+| Words | no project file holds a phrase of tests/cases/words/forbidden.txt (a document cited by file name or path, the rules or a target credited to another file or a tracker, a person doing the work) | tests/test_mission.sh | fail: README with each phrase added / pass: every file git lists | test_mission.sh (owner) |
 | Liberty read by OpenSTA | no Warning, no Error | char/sta_read.tcl | fail: an unknown table template / pass: the committed files | test_lib_sta.sh (owner) |
 | Block: tap gap | largest tap gap of a row < 20 um (LU.a / LU.b) | block/checks.tcl (check_tap_gap) | fail: 20.00 um / pass: 19.99 um | test_block.sh (owner) |
 | Block: long nets | every driver stage drives >= 500 um of routed net | block/lib.sh (block_net_long_enough) | fail: 499.9 um / pass: 500.0 um | test_block.sh (owner) |
@@ -46,3 +48,42 @@ test time from the real results or from inputs in tests/cases/.
 | Liberty verification | every Liberty entry type of every driver at every corner within verify/verify.env's tolerances of an independent simulation | verify/check.sh | fail: each recipe of tests/cases/lib_damage, every figure moved by 1.5 tolerances from its measured value / pass: every figure moved by half its tolerance from its measured value; a recipe whose damage the file cannot show (rise and fall capacitance one value to its digits, or within a quarter tolerance: if-digits, if-distinct); the committed files | test_lib_verify.sh (owner) |
 | No kit | every sign-off target and test fails saying nokit | config/kit.sh | fail: PDK_ROOT empty or unset-to-empty, for every target and test / pass: the kit | test_nokit.sh (owner) |
 | Main job | publishes only when every check passed; a killed DRC leaves no count | flow/ | fail: a DRC killed, a part of a parallel run killed, a new driver with a spacing cut, a failing pip install / pass: a new, a wider and a removed driver | test_flow.sh (owner) |
+
+## Tolerances and simulation settings
+
+Every tolerance and simulation setting that sets a check's accuracy: its value, where it is
+used, and where the value comes from (a measurement and the run that made it, or what the check
+is for). "Seen" is the largest misfit over every timed cell (fl_inv_1 and the drivers) at both
+corners. Three had been widened after a failure and are set again from measurements: the
+leakage floor TOL_LEAK_PW (0.02 pW, now 0.005 pW), the KCL floor VERIFY_IFLOOR_DC (1e-13 A, now
+1e-14 A) and the re-simulation's step limit (1/400 of a run, now RESIM_STEP_DIV 1500). Where a
+bench sets no option, ngspice's defaults hold (reltol 1e-3, abstol 1e-12 A, vntol 1e-6 V,
+trtol 7). "No run recorded": the figure is stated in the file named, without the command that
+measured it.
+
+| setting | value | used in | where the value comes from |
+|---|---|---|---|
+| TOL_LEAK_REL, TOL_LEAK_PW | 1 % or 0.005 pW (was 0.02 pW) | verify/check.sh via verify/tol.awk: leakage_power per state, cell_leakage_power | measured, `make verify` (the check lines, build/verify/check-CORNER-CELL.txt; 60 figures): at typ 0.007 pW (0.002 %, fl_bufrc_ee_16 input high, 349 pW); at -40 C, where the floor decides (under 0.5 pW), 0.0008 pW (fl_bufrc_conv_8 input high, 0.1282 against 0.1274 pW): the floor is 6 x that, 15 x under the smallest state difference (0.073 pW, fl_bufrc_plain_16 at -40 C) and under a factor 2 on the smallest state (fl_inv_1 input high, 0.0064 pW at -40 C). The 0.02 pW was twice a transient's 1e-14 A resolution, gone with the operating points. Edges (test_lib_verify.sh 3b): wherever both states and the mean lie under 0.5 pW (fl_inv_1, fl_bufrc_ee_4, fl_bufrc_conv_4, fl_bufrc_plain_4 at -40 C) the three moved 1.04 floors up or down fail, 0.96 floors pass |
+| KCL of a leakage operating point, VERIFY_IFLOOR_DC | 0.5 % of the supply's current or 1e-14 A (was 1e-13 A) | verify/kcl.awk (verify/measure.sh) | measured, `make verify-measure` (the "leak STATE POWER kcl RESIDUAL ALLOWED" lines of build/verify/meas/CORNER/CELL.raw; 40 states): largest residual 6.9e-14 A (fl_bufrc_conv_16 typ input high, 1.5e-4 of its 457 pA: the 0.5 % holds it), 6.6e-16 A at -40 C; no residual over 0.35 % of its supply's current (fl_bufrc_conv_4 -40 C input high, 4.1e-16 of 118 fA); the smallest allowance is 21 x its residual (fl_bufrc_conv_4 -40 C input low, 6.6e-16 of 742 fA). 1e-13 A was set for 4e-14 A residuals at -40 C while the supply's current was taken with VSS at 0 V, since put down to the solver's pivoting (verify.env). Edges (test_lib_verify.sh 3c): a residual 1.04 x the allowance fails, 0.96 x passes, with a 1 fA supply (the floor rules) and a 457 pA one (the 0.5 % rules), either sign, both input states; one solution of the two missing fails |
+| RESIM_STEP_DIV | steps at most 1/1500 of each run (was 1/400); print step 1/4000; reltol 1e-5, trtol 1 | char/char.env, char/resim.sh, char/resim_bench.sp.in | measured with char/resim_step.sh (every index point of every timed cell at both corners, at two step limits, each from a copy of char/): 1/400 against 1/1500 moved fl_inv_1's typical delay at 25 ns and 1 fF by 0.73 % (5.568 against 5.608 ns, 15 % of the 5 % tolerance), where finer steps converge (5.613, 5.616, 5.617 ns at 1/3000, 1/6000, 1/12000); every driver within 0.21 % (`bash char/resim_step.sh build/tolfloor/resim_step_400 build/tolfloor/resim_step_400.md 400 1500`). 1/1500 against 1/6000: within 0.72 % (14 % of the tolerance) at fl_inv_1's typical 0.05 ns, 1 fF point (147.3 against 146.2 ps; 146.7 and 146.0 ps at 1/3000 and 1/12000: the truncation control's own scatter there), every other row within 0.2 % (3.9 % of the tolerance) (`bash char/resim_step.sh build/tolfloor/resim_step build/tolfloor/resim_step.md`; `bash char/resim_step.sh build/tolfloor/resim_step_3000 build/tolfloor/resim_step_3000.md 3000 12000`). Cost: 750 s against 446 s over the 20 runs, 8 at once (1.7 x) |
+| re-simulation tolerance | max(5 % of the simulation, 2 ps) per point | char/resim.sh | what it is for: a halved delay, or a table a few % off, anywhere; the committed files lie within 0.63 % (fl_inv_1 -40 C, 0.5 ns, 1 fF; the 1/1500 runs of `bash char/resim_step.sh build/tolfloor/resim_step build/tolfloor/resim_step.md`) |
+| re-simulation settling | the output within 0.1 % of the rail before each measured edge, the half period doubled up to 8 times | char/resim_bench.sp.in | at 1 % a fl_inv_1 slow-corner fall came out 2.4 % early (resim_bench.sp.in; no run recorded) |
+| TOL_DELAY_REL, TOL_DELAY_NS | 2 % or 2 ps | check.sh: cell_rise, cell_fall | seen (`make verify`) 0.21 % on the drivers, 0.72-1.05 % at fl_inv_1's 1 fF points with the fastest input (1.788 against 1.769 ns at -40 C), where the re-simulation's own delay moves by 0.7 % between step limits of 1/400 and 1/12000 (RESIM_STEP_DIV runs); a halved delay is 50 % off |
+| TOL_SLEW_REL, TOL_SLEW_NS | 3 % or 2 ps | check.sh: rise_transition, fall_transition | seen (`make verify`) 0.99 % (fl_bufrc_conv_4 typ, 25 ns, 1 fF) |
+| TOL_POWER_REL | 5 % | check.sh: rise_power, fall_power | seen (`make verify`) 1.9 % (fl_inv_1's -0.00037 pJ fall at 1.44 pF, -40 C); the two tables differ by 23-45 %, a doubled one is 100 % off |
+| TOL_CAP_REL | 5 % | check.sh: rise_capacitance, fall_capacitance, capacitance | seen (`make verify`) 0.70 % (fl_bufrc_ee_4's fall at -40 C; verify.env states 1.0 %); a factor 2 is 100 % off |
+| TOL_CAP_DIGITS | 2e-6 | check.sh: capacitance = max(rise_capacitance, fall_capacitance) | the 6 digits the Liberty is written with |
+| TOL_LEAK_DIFF_REL, TOL_LEAK_DIFF_MIN | the state difference (sign and size) within 25 % of itself, judged where it exceeds 2 % of the mean | check.sh | holds which state leaks more (damage 04, the states swapped) apart from the per-state tolerance, which tells fl_bufrc_ee_4's states (3.4 % apart at typ) only while under 1.7 % (verify.env; no run recorded for the 25 %) |
+| TOL_TIE_LEAK_PW | 0.001 pW | verify/tie.sh | seen 0.00006 pW (fl_tiehi -40 C; test_lib_verify.sh's tie lines); a factor 2 on fl_tielo's 0.0036 pW at -40 C is caught |
+| index point match | 1e-4 relative | check.sh (same) | a measured point must be an index point of the file, whose axes carry 6 digits |
+| VERIFY_POINTS | 9 of 49: the table's corners, edge middles, centre | verify/measure.sh | coverage, not accuracy: every point's delay is also re-simulated |
+| verify: hold and steps | each state held 2 tr + 12 tau C (VERIFY_TAU_TYP 8, VERIFY_TAU_SLOW 100 ns/pF; at least HOLD_MIN), doubled until the output sits within 0.01 % of its rails; steps at most 1/2000 of the run and a fifth of the input ramp; trap, reltol 1e-5, trtol 1, abstol 1e-12 A, vntol 1e-6 V | verify/bench_verify.sp.in | tau: fl_bufrc_plain_4's 1.44 pF edge, 11.5 ns typ and 157 ns slow for 20-80 % (1.4 tau); at half the ramp fl_inv_1's slow fall energy at 1.44 pF came out 5 % off, and without the ramp limit the 0.01 % test sees a 1 fF output's ringing (bench_verify.sp.in, README.md; no run recorded) |
+| verify: input capacitance ramps | VERIFY_CAPRAMP_TYP 10 ns, VERIFY_CAPRAMP_SLOW 100 ns, also 2 x and 4 x, the largest kept | bench_verify.sp.in | 10 x the cell's smallest-load delay (0.6 ns typ, 7 ns slow), so the charge the switching cell pulls back through its gates is counted |
+| leakage operating points | reltol 1e-3, abstol 1e-16 A, started from a settled transient (gear, reltol 1e-6, abstol 1e-16 A, vntol 1e-9 V) held VERIFY_LEAKHOLD (1e4 x HOLD_MIN) in verify, LEAKHOLD_TYP / LEAKHOLD_SLOW (1 ms) in char | verify/measure.sh, verify/bench_verify.sp.in, char/char_cell.sh, char/bench_char.sp.in | a tighter reltol does not always converge at fA-pA at -40 C; fl_bufrc_ee_4's boosted nodes decay for ~1 ms at typ (verify/README.md; no run recorded). The seed transient's options: no run recorded |
+| characterisation steps | at most 1/2000 of a run, reltol 1e-5, trtol 1; each input ramp a PWL of RAMP_SEGS (5) pieces | char/bench_char.sp.in | held by verify/ to the figures above (`make verify`); the step limit of a fifth of the ramp over the whole run it replaced cost 30-60 % more time (README.md) |
+| characterisation settling | window from SETTLE_TYP 40 / SETTLE_SLOW 400 ns/pF, doubled at most MAX_TRIES (6) times until the output is within 0.1 % of the rails at both window ends; each state held at least HOLD_MIN_TYP 30 / HOLD_MIN_SLOW 300 ns (also the re-simulation's and verify's) | char/bench_char.sp.in, char/resim_bench.sp.in, verify/bench_verify.sp.in | looser settling shifted slow-corner small-load figures by 3 % (char/README.md; no run recorded); HOLD_MIN lets a bootstrapped cell's boosted nodes settle before the next edge (char.env) |
+| Liberty regenerated against committed | 1 % of the larger, or 0.5 ps on time figures | char/compare_lib.py | no run recorded |
+| line bench limits | SWING_TOL 10 % of VDD, BOOST_MIN_V 0.10 V, FWD_BIAS_MAX_V 0.30 V | sim/line_verdict.sh (sim/limits.env) | the line bench's pass limits (sim/limits.env): a boost under 0.1 V leaves it slower than fl_bufrc_plain_4; at 0.30 V and 150 C its junctions pass a few nA, a fifth of the cell's static current (sim/limits.env) |
+| line bench stimulus and steps | PERIOD_NS 200, IN_TR_PS 100; steps at most 1/2000 of the period under ngspice's default truncation control; LINE_SEGS 20 pi segments (config/line.env) | sim/line_bench.sh, sim/rcline.tcl | the half period lets sg13g2_buf_4's far end settle at the slow corner (~26 ns); against 1/10000 every delay moved by under 0.25 %, the energy 0.15 %, a boosted level 0.2 %, at a quarter of the time (sim/line_bench.sh; no run recorded). LINE_SEGS: no run recorded |
+| tie benches | TIE_LOAD_NA 1 nA, TIE_TOL 1 % of VDD; operating points and a DC sweep at ngspice's defaults | sim/tie_bench.sh, sim/tie_verdict.sh, verify/tie.sh | 1 nA holds some hundreds of tied inputs at fA-pA each (sim/limits.env); the two leakages agree to 0.00006 pW (TOL_TIE_LEAK_PW) at -40 C, where the currents lie under the default abstol of 1e-12 A |
+| droop bench | print step 0.05 ns, steps at most 0.2 ns, ngspice's defaults | sim/hold_bench.sh (test_boost.sh: droop >= intact + 0.02 V) | no run recorded |

@@ -1,4 +1,4 @@
-# verify: every Liberty entry checked by an independent simulation (issue 7)
+# verify: every Liberty entry checked by an independent simulation
 
 char/ writes the Liberty files; char/resim.sh re-simulates their delay tables. verify/ measures
 every entry type the files carry for a driver, with a bench and methods of its own, and holds a
@@ -8,6 +8,7 @@ Liberty file against them, so a file with swapped, doubled or misplaced entries 
 | --- | --- |
 | `bench_verify.sp.in` | the ngspice bench: one run per (driver, corner), every section from settled states |
 | `measure.sh` | fills and runs the bench, writes `<driver>.meas` (Liberty entry names and values) |
+| `kcl.awk` | the KCL judgement of the leakage operating points (measure.sh; tests/test_lib_verify.sh feeds it edge cases) |
 | `lib_entries.py` | reads a Liberty file (liberty-parser): one driver's entries, one value a line |
 | `check.sh` | holds a file against a `.meas`: `ok`/`MISS <entry type> ...`, `note` lines, exit 1 on a miss |
 | `tol.awk` | the tolerance formula (check.sh and the damage recipes of tests/cases/lib_damage) |

@@ -6,5 +6,5 @@
 - `fl_bufrc_ee_4_run1.rc.spice`, `fl_bufrc_ee_4_run2.rc.spice`: the same for fl_bufrc_ee_4: 38
   coupling capacitors with their two nodes swapped and moved.
 - `fl_inv_1_canonical.rc.spice`: what signoff/extract/canonical_netlist.sh must make of either
-  fl_inv_1 run (written by it, checked by hand: every R and C of the run, nodes in byte order,
+  fl_inv_1 run (written by it, then checked by reading it against the run: every R and C of the run, nodes in byte order,
   R then C lines sorted, renumbered; the devices and the .subckt line as written).
