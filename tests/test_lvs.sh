@@ -4,7 +4,8 @@
 # one with a device's gate moved to another net, one with a device width doubled; a layout with
 # the input's gate contact removed, one with the inner node cut (the generator's mark
 # inner_cut) and, for a bootstrapped cell, one per boost capacitor plate with its only contact
-# removed (its marks cap_*). Marks: fl::mark, build/layout/<cell>.marks.
+# removed (its marks cap_*); and the kit's W/L tolerance and the pin order on one cell of each
+# generator, the inverter and the ties (section 7). Marks: fl::mark, build/layout/<cell>.marks.
 # MAKE_ARGS (optional) points make at other cells, e.g. a stand-in while layouts are drawn.
 set -u
 . "$(dirname "$0")/lib.sh"
@@ -81,6 +82,42 @@ for driver in $drivers; do
     cut_layout "${driver}_$name" "$layer" "$x1" "$y1" "$x2" "$y2"; n=$((n+1))
   done < <(marks_named "$driver" cap_)
   [ "${boost:--}" = - ] || [ "$n" -ge 3 ] || miss "bootstrapped $driver has $n cap_* marks (a top contact per cap and the bottom plate's)"
+done
+
+# 7. The kit's tolerance on device properties (its netgen setup: W and L within 1 %), for one
+#    cell of each generator, the inverter and both ties: a schematic copy with the first
+#    device's W or L x 1.015 or x 0.985 must fail, x 1.005 (W) and x 0.995 (L) must pass; VDD
+#    and VSS swapped in the .subckt line must fail (netgen matches pins by name: the pin order
+#    check of run_lvs.sh must see it).
+expect_pass() {  # name mag_dir schematic
+  if bash "$root/signoff/lvs/run_lvs.sh" "$driver" "$2" "$3" "$work/$1" > "$work/$1.log" 2>&1 \
+     && [ "$(cat "$work/$1/verdict" 2>/dev/null)" = match ]; then echo "ok: $1 matches"
+  else miss "$1 (inside the tolerance) failed LVS: $(head -n 1 "$work/$1/reasons" 2>/dev/null)"; fi
+}
+# scale KEY FACTOR SCHEMATIC: the first device line's KEY (w or l) times FACTOR, its unit kept
+scale() {
+  awk -v k="$1" -v f="$2" '!done && /^[xX]/ { for (i = 1; i <= NF; i++) if (match($i, "^" k "=[0-9.]+")) {
+         v = substr($i, length(k) + 2, RLENGTH - length(k) - 1); $i = k "=" sprintf("%.6g", v * f) substr($i, RLENGTH + 1); done = 1 } }
+       {print} END {exit !done}' "$3"
+}
+tol_cells=""
+for c in $(mk print-CELLS); do
+  case "$c" in fl_bufrc_plain_4|fl_bufrc_ee_4|fl_bufrc_conv_4|fl_inv_1|fl_tiehi|fl_tielo) tol_cells+=" $c" ;; esac
+done
+[ "$(wc -w <<< "$tol_cells")" = 6 ] || miss "the tolerance cells are not all in cells/CELLS:$tol_cells"
+for driver in $tol_cells; do
+  sch="$sch_dir/$driver/$driver.spice"
+  for case in "w 1.015 fail" "w 0.985 fail" "w 1.005 pass" "l 1.015 fail" "l 0.985 fail" "l 0.995 pass"; do
+    read -r key f want <<< "$case"
+    name="${driver}_${key}_x$f"
+    scale "$key" "$f" "$sch" > "$work/$name.spice" || { miss "$name: no device with $key= in $sch"; continue; }
+    cmp -s "$work/$name.spice" "$sch" && { miss "$name: the copy equals the schematic"; continue; }
+    if [ "$want" = fail ]; then expect_fail "$name" "$mag_dir" "$work/$name.spice"
+    else expect_pass "$name" "$mag_dir" "$work/$name.spice"; fi
+  done
+  awk -v c="$driver" 'tolower($1)==".subckt" && $2==c { for (i=3;i<=NF;i++) { if ($i=="VDD") $i="VSS"; else if ($i=="VSS") $i="VDD" } } {print}' \
+    "$sch" > "$work/${driver}_vdd_vss_swapped.spice"
+  expect_fail "${driver}_vdd_vss_swapped" "$mag_dir" "$work/${driver}_vdd_vss_swapped.spice"
 done
 
 finish

@@ -24,8 +24,6 @@ and config/.
 | use case 5: OpenSTA against SPICE on the block | the block's OpenSTA delays are not compared with a SPICE simulation of its extracted stages |
 | use case 5: the cells in an OpenROAD-flow-scripts design | no recipe or make target places the cells in a design of the flow scripts with the kit's platform |
 | fault: MN6 cut, retention and delay at every temperature | the MN6 cut is caught at the Liberty corners (test_boost) but not run at -40, 27, 125 and 150 C |
-| fault: LVS, one device's W or L just past the tolerance | no schematic copy with a W or L x 1.015 / 0.985 (must fail) or x 1.005 / 0.995 (must pass) |
-| fault: LVS, two ports swapped in the .subckt line | no schematic copy with VDD and VSS swapped in the .subckt line |
 | fault: device-less cells, a port renamed or added, the tap cut | fl_tap, fl_fill_1 and fl_fill_2 are judged by the project's device count, not by netgen's verdict; no damaged copies |
 | CI: within its time budget on 2 cores | no per-test time budget or timing report; a clean clone took 53 min 43 s on 2 quiet cores and did not finish inside the hour on a slower host |
 | CI: every cell's DRC alone | cells are run in arrays only, not each alone; a tapless cell is not said to be one |
