@@ -76,6 +76,7 @@ help:
 	@echo "  cells      build every cell of cells/CELLS (build/gds, build/mag)"
 	@echo "  views      regenerate LEF, Liberty, Verilog, SPICE into build/views"
 	@echo "  drc lvs extract xor lefcheck sim block   one sign-off step each"
+	@echo "  drc-alone  each cell's DRC alone, a figure of the report (tests/test_drc.sh judges it)"
 	@echo "  char       Liberty of every corner into build/views/lib"
 	@echo "  resim      re-simulate the committed Liberty delay tables"
 	@echo "  verify     hold the committed Liberty to a simulation of its own (not part of all)"

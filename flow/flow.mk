@@ -37,8 +37,9 @@ CHECK_ORDER := lvs xor drc lefcheck sim block
 checks: $(CHECK_ORDER)
 
 # Publish: copy the regenerated views over the committed ones (removing views of cells or
-# corners no longer there), then the report. Runs only when every check passed.
-publish: checks views studies
+# corners no longer there), then the report. Runs only when every check passed; each cell's
+# DRC alone is a figure of the report, judged by tests/test_drc.sh with GAPS.md's listed misses.
+publish: checks views studies drc-alone
 	@bash $(ROOT)/reports/make_signoff.sh $(BUILD)/reports/signoff.md
 	@bash $(ROOT)/flow/publish.sh --prune $(VIEWS) $(ROOT)/views $(VIEW_FILES:$(VIEWS)/%=%)
 	@bash $(ROOT)/flow/publish.sh $(BUILD)/reports $(ROOT)/reports signoff.md $(notdir $(STUDY_REPORTS))

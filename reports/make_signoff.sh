@@ -28,20 +28,21 @@ boosted=$(awk '!/^#/ && $2=="driver" && $6!="" && $6!="-" {print $1}' "$root/cel
   echo "Written by the main job (\`make all\`, reports/make_signoff.sh) from build/. DRC: kit run_drc.py --no_density,"
   echo "result items of the cell's array: between two tap cells, a 45 um tap-free row of it, beside every"
   echo "kit standard cell, and against itself and every cell before it in cells/CELLS in R0/MX/MY/R180"
-  echo "(together the arrays hold every abutment of the library). LVS: Magic"
+  echo "(together the arrays hold every abutment of the library); alone: the items of one instance of"
+  echo "the cell with nothing beside it (tests/test_drc.sh: 0, or a listed miss of GAPS.md). LVS: Magic"
   echo "extraction + netgen against cells/<cell>/<cell>.spice. Sim: extracted cell driving the RC line of"
   echo "config/line.env; delay input to far end, rise / fall, ns; a tie cell: its output at DC with the"
   echo "load of sim/limits.env, V. XOR: against every kit standard cell. Area: the LEF SIZE; a bootstrapped"
   echo "cell's devices alone (the width of their shapes, reports/device_width.py) beside it, as the"
   echo "capacitors sit over the cell; the kit peer: sg13g2_buf_N for drive N, the kit's namesake otherwise."
   echo
-  head="| cell | DRC errors | LVS |"; rule="|---|---|---|"
+  head="| cell | DRC errors | DRC alone | LVS |"; rule="|---|---|---|---|"
   for k in $corners; do head+=" sim $k | delay $k (ns) |"; rule+="---|---|"; done
   echo "$head XOR | area (um^2) | devices alone (um^2) | kit peer | peer area (um^2) | area / peer |"
   echo "$rule---|---|---|---|---|---|"
   for c in $cells; do
     kind=$(awk -v c="$c" '$1==c {print $2}' "$root/cells/CELLS")
-    row="| $c | $(val "$b/drc/single_$c/count") | $(val "$b/lvs/$c/verdict") |"
+    row="| $c | $(val "$b/drc/single_$c/count") | $(val "$b/drc/alone_$c/items") | $(val "$b/lvs/$c/verdict") |"
     for k in $corners; do
       case "$kind" in
         driver|logic) d=$(simd "$b/sim/${c}_$k.txt"); row+=" $(simv "$b/sim/${c}_$k.txt") | ${d:--} |" ;;

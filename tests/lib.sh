@@ -13,3 +13,10 @@ finish() { echo "$(basename "$0" .sh): $misses misses"; [ "$misses" -eq 0 ]; }
 # name starts with PREFIX.
 mark() { awk -v n="$2" '$1 == n {print $2, $3, $4, $5, $6; f = 1; exit} END {exit !f}' "$root/build/layout/$1.marks" 2>/dev/null; }
 marks_named() { awk -v p="$2" 'index($1, p) == 1' "$root/build/layout/$1.marks" 2>/dev/null; }
+# listed_miss CASE [GAPS]: CASE is the first cell of a row of GAPS.md's "## Listed misses" table,
+# a case that fails today and stays in, said, without failing CI.
+listed_miss() {
+  awk -v n="$1" '$0 == "## Listed misses" {on = 1; next} on && /^## / {exit}
+    on && /^\|/ {split($0, c, "|"); gsub(/^[ \t]+|[ \t]+$/, "", c[2]); if (c[2] == n) f = 1}
+    END {exit !f}' "${2:-$root/GAPS.md}" 2>/dev/null
+}

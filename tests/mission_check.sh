@@ -9,7 +9,8 @@
 #   "## Figures not met" (figure | measured | target | run). Every "not built" item of README has
 #   exactly one row of that name, and every row names such an item. A figure row's target reads
 #   "KEY = VALUE (config/FILE)", with KEY=VALUE a line of that file, and its run names a make
-#   target (`make T`) or a test (test_X) that exists.
+#   target (`make T`) or a test (test_X) that exists. "## Listed misses" (case | test | measured |
+#   why it stays): each row names a test that exists, what it measured and why it stays.
 # A missing file, a missing section, a table without rows or a row with the wrong number of
 # cells is a miss: nothing here is skipped.
 set -u
@@ -42,7 +43,7 @@ table() {
 
 # make_target_ok T: T is a rule or .PHONY target of the project's make files
 make_target_ok() {
-  grep -q -E "^$1:|^\.PHONY:.*[ ]$1( |$)" "$root/Makefile" "$root"/*/*.mk 2>/dev/null
+  grep -q -E "^$1:|^\.PHONY:.*[ ]$1( |$)" "$root/Makefile" "$root"/*/*.mk "$root"/*/*/*.mk 2>/dev/null
 }
 # runs_ok TEXT: every `make T` in TEXT is a target, every test_X a test, every path a file
 runs_ok() {
@@ -116,6 +117,18 @@ if [ "$rows" != NONE ]; then
       miss "GAPS.md: '$fig': target '$target' is not 'KEY = VALUE (config/FILE.env)'"
     fi
     why=$(runs_ok "$run") || miss "GAPS.md: '$fig': run '$run': $why"
+  done <<< "$rows"
+fi
+
+# 4. GAPS.md: listed misses (a section and its header are required; rows may be none)
+grep -qx '## Listed misses' "$gaps" || miss "GAPS.md: no section '## Listed misses'"
+rows="$(table "$gaps" "## Listed misses" 4)"
+if [ "$rows" != NONE ]; then
+  while IFS=$'\t' read -r case test measured why; do
+    case "$case" in BAD\ *) miss "GAPS.md: a 'Listed misses' row without 4 cells: ${case#BAD }"; continue ;; esac
+    [[ "$test" =~ ^test_[a-z_]+$ ]] && [ -f "$root/tests/$test.sh" ] || miss "GAPS.md: listed miss '$case' names no test ('$test')"
+    [ -n "$measured" ] && [ "$measured" != - ] && [ -n "$why" ] && [ "$why" != - ] \
+      || miss "GAPS.md: listed miss '$case' without what was measured and why it stays"
   done <<< "$rows"
 fi
 [ $bad = 0 ]

@@ -63,4 +63,43 @@ while read -r line; do miss "${line#MISS: }"; done < <(grep '^MISS' "$work/resul
 n=$(grep -c '^caught' "$work/results.txt")
 [ "$n" = "$(wc -w <<< "$cells")" ] || miss "M1.b edge caught in $n of $(wc -w <<< "$cells") cells"
 
+# 3. Every cell alone (one instance, nothing beside it; make drc-alone): 0 items, or a listed
+#    miss of GAPS.md named "<cell> DRC alone" (then it does not fail, and is said). A listed
+#    cell that is clean, an items file missing or not a count, and an unlisted cell with items
+#    are misses; the judge is tried on each, and on GAPS.md without its listed rows.
+# alone_verdict CELL ITEMS_FILE GAPS: prints ok / listed / MISS and the reason
+alone_verdict() {
+  local n; n="$(cat "$2" 2>/dev/null)"
+  if ! [[ "$n" =~ ^[0-9]+$ ]]; then echo "MISS $1 alone: no item count in $2"
+  elif listed_miss "$1 DRC alone" "$3"; then
+    if [ "$n" -gt 0 ]; then echo "listed $1 alone: $n items, a listed miss of GAPS.md"
+    else echo "MISS $1 alone: clean, but GAPS.md still lists it"; fi
+  elif [ "$n" -gt 0 ]; then echo "MISS $1 alone: $n items"
+  else echo "ok $1 alone: 0 items"; fi
+}
+mk drc-alone > "$work/alone.txt" || miss "make drc-alone failed (a run did not complete)"
+for cell in $(mk print-CELLS); do
+  v="$(alone_verdict "$cell" "$build/drc/alone_$cell/items" "$root/GAPS.md")"; echo "$v"
+  case "$v" in MISS*) miss "${v#MISS }" ;; esac
+done
+# the judge on damaged inputs: each must give MISS
+grep -v ' DRC alone |' "$root/GAPS.md" > "$work/gaps_unlisted.md"
+echo 2 > "$work/items_2"; echo 0 > "$work/items_0"; echo "x" > "$work/items_x"; : > "$work/items_empty"
+cp "$root/GAPS.md" "$work/gaps_listed.md"
+awk '/^## Listed misses$/ {on=1} {print} on && /^\|---/ && !done {print "| judge_cell DRC alone | test_drc | 0 items | a row for the self-check |"; done=1}' \
+  "$root/GAPS.md" > "$work/gaps_judge.md"
+while read -r what cellname items gaps; do
+  v="$(alone_verdict "$cellname" "$work/$items" "$work/$gaps")"
+  case "$v" in MISS*) echo "caught: $what ($v)" ;; *) miss "self-check: $what passed ($v)" ;; esac
+done <<'CASES'
+unlisted_with_items judge_cell items_2 gaps_unlisted.md
+listed_but_clean judge_cell items_0 gaps_judge.md
+count_missing judge_cell items_none gaps_unlisted.md
+count_garbled judge_cell items_x gaps_unlisted.md
+count_empty judge_cell items_empty gaps_unlisted.md
+CASES
+v="$(alone_verdict judge_cell "$work/items_2" "$work/gaps_judge.md")"
+case "$v" in listed*) echo "ok: a listed cell with items is a listed miss ($v)" ;; *) miss "self-check: a listed cell with items gave: $v" ;; esac
+grep -q '^| judge_cell DRC alone |' "$work/gaps_judge.md" || miss "self-check: no listed row was added"
+
 finish

@@ -125,7 +125,7 @@ for f in views/lef/flboost.lef views/spice/flboost.spice views/verilog/flboost.v
     cmp -s "$S/$v" "$S/build/$v" && echo "ok: $v published from build/$v" || miss "$v differs from build/$v"
   done
 done
-grep -q "^| fl_bufrc_copy_4 | 0 | match | pass" "$S/reports/signoff.md" && echo "ok: report row for the new driver" \
+grep -q "^| fl_bufrc_copy_4 | 0 | 0 | match | pass" "$S/reports/signoff.md" && echo "ok: report row for the new driver" \
   || miss "no passing report row for the new driver"
 grep -qE "^ *- [^ ]+ fl_bufrc_copy_4 " "$S/build/block/fl_block.def" && echo "ok: new driver placed in the block" \
   || miss "new driver not placed in the block"

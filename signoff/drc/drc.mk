@@ -37,3 +37,23 @@ drc: $(DRC_CELLS:%=$(BUILD)/drc/single_%/count)
 	@for f in $^; do [ "$$(cat $$f)" = 0 ] || { echo "DRC: $$f is not 0"; exit 1; }; done
 
 drc-arrays: $(DRC_CELLS:%=$(BUILD)/drc/single_%.gds)
+
+# Each cell alone (one instance, nothing beside it; make_arrays.py alone): build/drc/alone_<cell>/
+# items holds the item count of a complete run, whatever it is. The count is a figure of the
+# sign-off report and tests/test_drc.sh judges it (0, or a listed miss of GAPS.md); a run that
+# never completes (run_drc.sh writes no count) fails here.
+MAKE_ALONE = bash -c '. $(ROOT)/config/kit.sh && "$$PYTHON_EXE" $(ROOT)/signoff/drc/make_arrays.py $(DRC_GDS_DIR) $(BUILD)/drc "$$KIT_STD_GDS" $(DRC_TAP) alone $(1)'
+.SECONDARY: $(DRC_CELLS:%=$(BUILD)/drc/alone_%.gds)
+define DRC_ALONE_RULE
+$(BUILD)/drc/alone_$(1).gds: $(DRC_GDS_DIR)/$(1).gds $(DRC_GDS_DIR)/$(DRC_TAP).gds $(DRC_SRC)
+	@mkdir -p $$(@D)
+	@$$(call MAKE_ALONE,$(1))
+$(BUILD)/drc/alone_$(1)/items: $(BUILD)/drc/alone_$(1).gds
+	$$(call step,DRC of $(1) alone,$(BUILD)/drc/alone_$(1).log) bash -c 'bash $(ROOT)/signoff/drc/run_drc.sh $$< alone_$(1) $$(@D); test -s $$(@D)/count'
+	@cp $$(@D)/count $$@
+endef
+$(foreach c,$(DRC_CELLS),$(eval $(call DRC_ALONE_RULE,$(c))))
+
+.PHONY: drc-alone
+drc-alone: $(DRC_CELLS:%=$(BUILD)/drc/alone_%/items)
+	@for f in $^; do printf '%-40s %s\n' "$${f#$(BUILD)/}" "$$(cat $$f)"; done

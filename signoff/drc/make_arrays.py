@@ -12,15 +12,17 @@
 #                       a new cell (added at the table's end) or a changed one re-runs its own
 #                       array and those of the cells after it, never the whole library's.
 #   bare_<cell>.gds   : the cell between two tap cells only (part 1), for the tests' damages.
-# Usage: make_arrays.py <gds_dir> <out_dir> <kit_stdcell_gds> <tap_cell> single|bare <cell> [prior...]
+#   alone_<cell>.gds  : the cell alone, one instance and nothing else: what a block may place
+#                       with no neighbour (every cell carries its own taps).
+# Usage: make_arrays.py <gds_dir> <out_dir> <kit_stdcell_gds> <tap_cell> single|bare|alone <cell> [prior...]
 #   tap_cell: <gds_dir>/<tap_cell>.gds, the tap placed around the cell (need not be in prior);
 #   prior: the cells before <cell> in cells/CELLS (part 4).
 import os
 import sys
 import klayout.db as db
 
-if len(sys.argv) < 7 or sys.argv[5] not in ("single", "bare"):
-    sys.exit("usage: make_arrays.py gds_dir out_dir kit_gds tap_cell single|bare cell [prior...]")
+if len(sys.argv) < 7 or sys.argv[5] not in ("single", "bare", "alone"):
+    sys.exit("usage: make_arrays.py gds_dir out_dir kit_gds tap_cell single|bare|alone cell [prior...]")
 gds_dir, out, kit_gds, tap_name, what, cell_name, prior = (sys.argv[1], sys.argv[2], sys.argv[3], sys.argv[4],
                                                            sys.argv[5], sys.argv[6], sys.argv[7:])
 
@@ -68,6 +70,12 @@ for c in names + ([] if tap_name in names else [tap_name]):
 cell = ly.cell(cell_name)
 tap = ly.cell(tap_name)
 top = ly.create_cell(f"{what}_{cell_name}")
+
+# the cell alone: one instance, as a block places it
+if what == "alone":
+    place(top, cell, 0, 0, "R0")
+    ly.write(f"{out}/alone_{cell_name}.gds")
+    sys.exit(0)
 
 # 1. between two tap cells
 x = 0.0

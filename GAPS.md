@@ -3,8 +3,9 @@
 The one list `.ci/run` prints; no release is cut while it holds a row. "Not built" has a row for
 every item of README's mission table in state `not built`, by the same name, saying what is
 missing; "Figures not met" has every figure a run measured short of its target, the target's
-key in config/ and the run that measures it. `tests/test_mission.sh` holds both tables to README
-and config/.
+key in config/ and the run that measures it; "Listed misses" has every test case that fails
+today and stays in: its test says it and does not fail on it. `tests/test_mission.sh` holds the
+tables to README, config/ and tests/.
 
 ## Not built
 
@@ -26,7 +27,6 @@ and config/.
 | fault: MN6 cut, retention and delay at every temperature | the MN6 cut is caught at the Liberty corners (test_boost) but not run at -40, 27, 125 and 150 C |
 | fault: device-less cells, a port renamed or added, the tap cut | fl_tap, fl_fill_1 and fl_fill_2 are judged by the project's device count, not by netgen's verdict; no damaged copies |
 | CI: within its time budget on 2 cores | no per-test time budget or timing report; a clean clone took 53 min 43 s on 2 quiet cores and did not finish inside the hour on a slower host |
-| CI: every cell's DRC alone | cells are run in arrays only, not each alone; a tapless cell is not said to be one |
 | CI: faults as patches to copies, none in the product | the MN6 cut is built by studies/ee_design/ee_design.sh and fl::extend_right in layout/fl_template.tcl exists only for test_flow |
 | CI: every gate fails on a missing or garbled input | not every script checks its tool's exit code and every measure it reads (studies/conv_reading.sh ignores ngspice's), and not every gate has a case with its input removed or garbled |
 | CI: worst values tested in both orders | the worst, least and greatest values judged or written (slack, peaks, tap gap, pin access, droop, limits, min/max capacitance) have no test on unequal inputs in both orders |
@@ -41,6 +41,12 @@ and config/.
 |---|---|---|---|
 | fl_bufrc_plain_4 area | 18.14 um^2 (5 sites), 1.249 x sg13g2_buf_4 (14.52 um^2) | PLAIN_AREA_RATIO = 1.15 (config/targets.env) | `make studies` (reports/first_look.md) |
 | fl_bufrc_plain_8 area | 29.03 um^2 (8 sites), 1.231 x sg13g2_buf_8 (23.59 um^2) | PLAIN_AREA_RATIO = 1.15 (config/targets.env) | `make studies` (reports/first_look.md) |
+
+## Listed misses
+
+| case | test | measured | why it stays |
+|---|---|---|---|
+| fl_fill_1 DRC alone | test_drc | 2 pSD.k items (`make drc-alone`: each p-tap strip's pSD 0.54 x 0.36 um = 0.19 um^2, under 0.25) | no p-tap pSD of one site reaches 0.25 um^2 and keeps the kit's rules beside the kit's cells: a taller strip comes within 0.18 um of their n+ Activ (pSD.d, 18 items), a longer one within 0.31 um of their pSD (pSD.b), a tab in the site's middle leaves a notch under 0.31 um against a second fl_fill_1 (pSD.b, 368 items), and without p-taps the kit's own sg13g2_fill_1 beside it is left with its 0.22 um^2 of pSD (pSD.k); each tried in the DRC arrays of `make drc` |
 
 Why the two plain buffers stay wide: 4 sites hold two gate lines, four NMOS fingers of at most
 0.96 um (the gate keeps 0.33 um from the p-tap under each VSS rail), and the 2.96 um output NMOS

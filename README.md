@@ -75,7 +75,7 @@ until it is built. `tests/test_mission.sh` holds this table and GAPS.md to each 
 | CI: mission table and GAPS.md agree | ci | built | tests/test_mission.sh | test_mission |
 | CI: every tolerance listed with its source | ci | built | tests/GATES.md | test_lib_verify, test_resim |
 | CI: within its time budget on 2 cores | ci | not built | - | - |
-| CI: every cell's DRC alone | ci | not built | - | - |
+| CI: every cell's DRC alone | ci | built | `make drc-alone` (reports/signoff.md) | test_drc |
 | CI: faults as patches to copies, none in the product | ci | not built | - | - |
 | CI: every gate fails on a missing or garbled input | ci | not built | - | - |
 | CI: worst values tested in both orders | ci | not built | - | - |
@@ -176,7 +176,10 @@ Fixed for every cell; its facts are stated once in `config/template.env` and dra
   buffer keeps it left of its first gate line, one contact, or more). So any row of flboost cells meets LU.a/LU.b (20 um) without help;
   `fl_tap` (three sites, large p-tap and n-tap blocks) is placed in blocks as well, at a pitch
   under 20 um. Enforced by DRC: each cell between two `fl_tap` cells, and a 45 um row of the cell
-  alone with no `fl_tap`, must both be clean.
+  alone with no `fl_tap`, must both be clean. No cell is tapless, so each is also run alone (one
+  instance, nothing beside it: `make drc-alone`, a column of reports/signoff.md, judged by
+  tests/test_drc.sh): every cell is clean alone but fl_fill_1, whose one-site p-tap pSD is under
+  pSD.k's area (a listed miss of GAPS.md, with what was tried).
 - **Abutment** is proven by the kit's DRC on one array per cell (`signoff/drc/make_arrays.py`):
   the cell between two `fl_tap`, a 45 um tap-free row of it, the cell beside every kit standard
   cell, and the cell against itself and every cell before it in `cells/CELLS` in R0/MX/MY/R180

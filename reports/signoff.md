@@ -3,30 +3,31 @@
 Written by the main job (`make all`, reports/make_signoff.sh) from build/. DRC: kit run_drc.py --no_density,
 result items of the cell's array: between two tap cells, a 45 um tap-free row of it, beside every
 kit standard cell, and against itself and every cell before it in cells/CELLS in R0/MX/MY/R180
-(together the arrays hold every abutment of the library). LVS: Magic
+(together the arrays hold every abutment of the library); alone: the items of one instance of
+the cell with nothing beside it (tests/test_drc.sh: 0, or a listed miss of GAPS.md). LVS: Magic
 extraction + netgen against cells/<cell>/<cell>.spice. Sim: extracted cell driving the RC line of
 config/line.env; delay input to far end, rise / fall, ns; a tie cell: its output at DC with the
 load of sim/limits.env, V. XOR: against every kit standard cell. Area: the LEF SIZE; a bootstrapped
 cell's devices alone (the width of their shapes, reports/device_width.py) beside it, as the
 capacitors sit over the cell; the kit peer: sg13g2_buf_N for drive N, the kit's namesake otherwise.
 
-| cell | DRC errors | LVS | sim typ | delay typ (ns) | sim slow | delay slow (ns) | XOR | area (um^2) | devices alone (um^2) | kit peer | peer area (um^2) | area / peer |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fl_tap | 0 | match | n/a | n/a | n/a | n/a | unique | 1.44 x 7.56 = 10.886 | - | - | - | - |
-| fl_fill_1 | 0 | match | n/a | n/a | n/a | n/a | unique | 0.48 x 7.56 = 3.629 | - | sg13g2_fill_1 | 1.814 | 2.00 |
-| fl_fill_2 | 0 | match | n/a | n/a | n/a | n/a | unique | 0.96 x 7.56 = 7.258 | - | sg13g2_fill_2 | 3.629 | 2.00 |
-| fl_tiehi | 0 | match | pass | 0.6000 V | pass | 0.5382 V | unique | 1.44 x 7.56 = 10.886 | - | sg13g2_tiehi | 7.258 | 1.50 |
-| fl_tielo | 0 | match | pass | 0.0000 V | pass | 0.0002 V | unique | 1.44 x 7.56 = 10.886 | - | sg13g2_tielo | 7.258 | 1.50 |
-| fl_inv_1 | 0 | match | pass | 2.49 / 2.2 | pass | 31 / 27.7 | unique | 1.44 x 7.56 = 10.886 | - | sg13g2_inv_1 | 5.443 | 2.00 |
-| fl_bufrc_ee_4 | 0 | match | pass | 0.964 / 0.883 | pass | 8.79 / 8.24 | unique | 12.48 x 7.56 = 94.349 | 47.174 | sg13g2_buf_4 | 14.515 | 6.50 |
-| fl_bufrc_ee_8 | 0 | match | pass | 0.816 / 0.732 | pass | 8 / 7.01 | unique | 13.92 x 7.56 = 105.235 | 79.834 | sg13g2_buf_8 | 23.587 | 4.46 |
-| fl_bufrc_ee_16 | 0 | match | pass | 0.701 / 0.625 | pass | 7.26 / 6.13 | unique | 23.52 x 7.56 = 177.811 | 141.523 | sg13g2_buf_16 | 45.360 | 3.92 |
-| fl_bufrc_conv_4 | 0 | match | pass | 0.89 / 0.816 | pass | 7.87 / 7.08 | unique | 12.48 x 7.56 = 94.349 | 50.803 | sg13g2_buf_4 | 14.515 | 6.50 |
-| fl_bufrc_conv_8 | 0 | match | pass | 0.788 / 0.661 | pass | 7.59 / 5.98 | unique | 12.48 x 7.56 = 94.349 | 87.091 | sg13g2_buf_8 | 23.587 | 4.00 |
-| fl_bufrc_conv_16 | 0 | match | pass | 0.665 / 0.57 | pass | 6.57 / 5.27 | unique | 22.08 x 7.56 = 166.925 | 159.667 | sg13g2_buf_16 | 45.360 | 3.68 |
-| fl_bufrc_plain_16 | 0 | match | pass | 0.721 / 0.728 | pass | 8.78 / 8.42 | unique | 6.72 x 7.56 = 50.803 | - | sg13g2_buf_16 | 45.360 | 1.12 |
-| fl_bufrc_plain_8 | 0 | match | pass | 1 / 1.05 | pass | 12.5 / 12.6 | unique | 3.84 x 7.56 = 29.030 | - | sg13g2_buf_8 | 23.587 | 1.23 |
-| fl_bufrc_plain_4 | 0 | match | pass | 1.68 / 1.68 | pass | 21.8 / 20.8 | unique | 2.40 x 7.56 = 18.144 | - | sg13g2_buf_4 | 14.515 | 1.25 |
+| cell | DRC errors | DRC alone | LVS | sim typ | delay typ (ns) | sim slow | delay slow (ns) | XOR | area (um^2) | devices alone (um^2) | kit peer | peer area (um^2) | area / peer |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fl_tap | 0 | 0 | match | n/a | n/a | n/a | n/a | unique | 1.44 x 7.56 = 10.886 | - | - | - | - |
+| fl_fill_1 | 0 | 2 | match | n/a | n/a | n/a | n/a | unique | 0.48 x 7.56 = 3.629 | - | sg13g2_fill_1 | 1.814 | 2.00 |
+| fl_fill_2 | 0 | 0 | match | n/a | n/a | n/a | n/a | unique | 0.96 x 7.56 = 7.258 | - | sg13g2_fill_2 | 3.629 | 2.00 |
+| fl_tiehi | 0 | 0 | match | pass | 0.6000 V | pass | 0.5382 V | unique | 1.44 x 7.56 = 10.886 | - | sg13g2_tiehi | 7.258 | 1.50 |
+| fl_tielo | 0 | 0 | match | pass | 0.0000 V | pass | 0.0002 V | unique | 1.44 x 7.56 = 10.886 | - | sg13g2_tielo | 7.258 | 1.50 |
+| fl_inv_1 | 0 | 0 | match | pass | 2.49 / 2.2 | pass | 31 / 27.7 | unique | 1.44 x 7.56 = 10.886 | - | sg13g2_inv_1 | 5.443 | 2.00 |
+| fl_bufrc_ee_4 | 0 | 0 | match | pass | 0.964 / 0.883 | pass | 8.79 / 8.24 | unique | 12.48 x 7.56 = 94.349 | 47.174 | sg13g2_buf_4 | 14.515 | 6.50 |
+| fl_bufrc_ee_8 | 0 | 0 | match | pass | 0.816 / 0.732 | pass | 8 / 7.01 | unique | 13.92 x 7.56 = 105.235 | 79.834 | sg13g2_buf_8 | 23.587 | 4.46 |
+| fl_bufrc_ee_16 | 0 | 0 | match | pass | 0.701 / 0.625 | pass | 7.26 / 6.13 | unique | 23.52 x 7.56 = 177.811 | 141.523 | sg13g2_buf_16 | 45.360 | 3.92 |
+| fl_bufrc_conv_4 | 0 | 0 | match | pass | 0.89 / 0.816 | pass | 7.87 / 7.08 | unique | 12.48 x 7.56 = 94.349 | 50.803 | sg13g2_buf_4 | 14.515 | 6.50 |
+| fl_bufrc_conv_8 | 0 | 0 | match | pass | 0.788 / 0.661 | pass | 7.59 / 5.98 | unique | 12.48 x 7.56 = 94.349 | 87.091 | sg13g2_buf_8 | 23.587 | 4.00 |
+| fl_bufrc_conv_16 | 0 | 0 | match | pass | 0.665 / 0.57 | pass | 6.57 / 5.27 | unique | 22.08 x 7.56 = 166.925 | 159.667 | sg13g2_buf_16 | 45.360 | 3.68 |
+| fl_bufrc_plain_16 | 0 | 0 | match | pass | 0.721 / 0.728 | pass | 8.78 / 8.42 | unique | 6.72 x 7.56 = 50.803 | - | sg13g2_buf_16 | 45.360 | 1.12 |
+| fl_bufrc_plain_8 | 0 | 0 | match | pass | 1 / 1.05 | pass | 12.5 / 12.6 | unique | 3.84 x 7.56 = 29.030 | - | sg13g2_buf_8 | 23.587 | 1.23 |
+| fl_bufrc_plain_4 | 0 | 0 | match | pass | 1.68 / 1.68 | pass | 21.8 / 20.8 | unique | 2.40 x 7.56 = 18.144 | - | sg13g2_buf_4 | 14.515 | 1.25 |
 
 ## Block
 

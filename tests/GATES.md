@@ -9,6 +9,7 @@ test time from the real results or from inputs in tests/cases/.
 | gate | limit | where | cases: must fail / must pass | test |
 |---|---|---|---|---|
 | DRC of every cell (its array: between taps, tap-free 45 um row, beside every kit cell unless a cell before it looks the same to kit cells within 1 um of its edges, against itself and every cell before it in cells/CELLS) | 0 items of the kit's `run_drc.py --no_density` | signoff/drc/run_drc.sh, signoff/drc/make_arrays.py | fail: per cell with a function a Metal1 gap of 0.175 um (5 nm under M1.b; the cell's mark m1_gap, gap measured before the run), which must give M1.b items at that gap (items counted by their own category, tests/cases/drc/rule_items.py); reports written for the test that only list M1.b, have an M1.b item at the 0.180 gap, or one away from the cut (tests/cases/drc/report_*.xml on judge_boxes.txt) / pass: the same copy's gap of exactly 0.180 um (mark m1_gap_ok) draws no item; the cells as drawn | test_drc.sh |
+| DRC of every cell alone | 0 items of the kit's `run_drc.py --no_density` on one instance of the cell with nothing beside it, or a listed miss of GAPS.md (`<cell> DRC alone`) | signoff/drc/drc.mk (drc-alone), tests/test_drc.sh (alone_verdict) | fail: an unlisted cell with 2 items; a listed cell with 0 items (a stale row); the count missing, empty, not a number / pass: a listed cell with items (said as a listed miss); the cells as drawn (fl_fill_1 listed) | test_drc.sh |
 | Near copy of a kit cell | similarity (shared / joint area of Activ, GatPoly, Metal1 outside the rail bands, best over windows every 80 nm, rows, 8 orientations, shifts +-40 nm in 5 nm steps) < 0.95 | signoff/xor/xor_kit.py (SIM_LIMIT) | fail: sg13g2_buf_4 renamed, traced into the lower row 2 sites in, off the site grid (+250 nm), mirrored into the upper row, rotated 180 into the upper row, mirrored, every shape moved 10 nm (0.996), one gate moved 10 nm (0.994), Metal1 added to 0.960 / pass: Metal1 added to 0.940; our cells: fl_bufrc_plain_4 0.912 (sg13g2_inv_1), fl_bufrc_ee_4 0.806 (sg13g2_inv_2), fl_tap 0.484, fillers 0 | test_xor.sh |
 | Liberty states the corner | nom_voltage, nom_temperature, voltage_map (VDD), one operating_conditions group with voltage and temperature, default_operating_conditions naming it: equal to config/corners.env, each read whole in its own group | tests/test_lib_content.sh (lib_facts, check) | fail: operating conditions of 0.9 V / 125 C; its voltage 1 mV off; its temperature 0.1 C off; nom_voltage 1 mV off; nom_temperature 0.1 C off; voltage_map 1 mV off; voltage only at library level; default naming no group / pass: the same values written 0.600 and 27.0 | test_lib_content.sh |
 | Liberty units and thresholds | table_lookup, 1ns, (1, pf), delay 50 %, slew 20 / 80 %, slew_derate_from_library 1 | tests/test_lib_content.sh | fail: input_threshold_pct_rise 51, slew_upper_threshold_pct_fall 79, slew_derate 0.99 / pass: the committed files | test_lib_content.sh |
@@ -34,7 +35,7 @@ test time from the real results or from inputs in tests/cases/.
 | Tie cells' Liberty | function and cell_leakage_power against a DC sweep of the supply (leakage from the ground lead) | verify/tie.sh (TOL_TIE_LEAK_PW) | fail: the function turned to the other constant; the leakage doubled; moved by 1.5 tolerances / pass: moved by half a tolerance; the committed files | test_lib_verify.sh |
 | Pin access | every signal pin offers >= PIN_ACCESS_MIN (2) on-grid points: a Metal2 track (x) crossing a Metal1 track (y) of the tech LEF where a Via1 lands whole on the pin, its Metal2 pad >= the Metal2 space from other Metal2 | signoff/lefcheck/pin_access.py | ruler: the kit's sg13g2_buf_4 counted by reading its LEF (X 4, A 1; tests/fixtures/pins); fail: a pin with one point, two points with Metal2 0.20 um from one pad, a bar 1 nm short for the second via; a cell's input cut down to one point / pass: two points, the Metal2 at 0.21 um; the LEFs | test_pins.sh (owner) |
 | Unmet targets listed | every "NOT MET" target of reports/*.md names its cell in a GAPS.md row | tests/test_reports.sh | fail: GAPS.md without the row / pass: GAPS.md | test_reports.sh |
-| Mission and GAPS.md | every `not built` item of README's mission table has exactly one GAPS.md row of its name and every row names such an item; a built item names a make target or file and tests that exist; a figure row's target is `KEY = VALUE (config/FILE)` with that line in the file, its run a target or test that exists | tests/mission_check.sh | fail: a GAPS.md row removed; a row naming no item; a row for a built item; a state other than built / not built; a row one cell short in either table and in the figure table; the mission heading gone; an item twice; README or GAPS.md missing, or empty; a figure's key unknown, its value changed, its target in free text, its run no target; the figure section gone; a built item checked by a test that does not exist / pass: README and GAPS.md | test_mission.sh (owner) |
+| Mission and GAPS.md | every `not built` item of README's mission table has exactly one GAPS.md row of its name and every row names such an item; a built item names a make target or file and tests that exist; a figure row's target is `KEY = VALUE (config/FILE)` with that line in the file, its run a target or test that exists | tests/mission_check.sh | fail: a GAPS.md row removed; a row naming no item; a row for a built item; a state other than built / not built; a row one cell short in either table and in the figure table; the mission heading gone; an item twice; README or GAPS.md missing, or empty; a figure's key unknown, its value changed, its target in free text, its run no target; the figure section gone; a built item checked by a test that does not exist; the listed misses' section gone, a listed miss one cell short, naming a test that does not exist; each failing with its own reason / pass: README and GAPS.md | test_mission.sh (owner) |
 | Words | no project file holds a phrase of tests/cases/words/forbidden.txt (a document cited by file name or path, the rules or a target credited to another file or a tracker, a person doing the work) | tests/test_mission.sh | fail: README with each phrase added / pass: every file git lists | test_mission.sh (owner) |
 | Liberty read by OpenSTA | no Warning, no Error | char/sta_read.tcl | fail: an unknown table template / pass: the committed files | test_lib_sta.sh (owner) |
 | Block: tap gap | largest tap gap of a row < 20 um (LU.a / LU.b) | block/checks.tcl (check_tap_gap) | fail: 20.00 um / pass: 19.99 um | test_block.sh (owner) |
