@@ -5,7 +5,8 @@
 # the input's gate contact removed, one with the inner node cut (the generator's mark
 # inner_cut) and, for a bootstrapped cell, one per boost capacitor plate with its only contact
 # removed (its marks cap_*); and the kit's W/L tolerance and the pin order on one cell of each
-# generator, the inverter and the ties (section 7). Marks: fl::mark, build/layout/<cell>.marks.
+# generator, the inverter and the ties (section 7); for the cells without devices, a port renamed,
+# a port added, the n-tap cut (section 8). Marks: fl::mark, build/layout/<cell>.marks.
 # MAKE_ARGS (optional) points make at other cells, e.g. a stand-in while layouts are drawn.
 set -u
 . "$(dirname "$0")/lib.sh"
@@ -118,6 +119,24 @@ for driver in $tol_cells; do
   awk -v c="$driver" 'tolower($1)==".subckt" && $2==c { for (i=3;i<=NF;i++) { if ($i=="VDD") $i="VSS"; else if ($i=="VSS") $i="VDD" } } {print}' \
     "$sch" > "$work/${driver}_vdd_vss_swapped.spice"
   expect_fail "${driver}_vdd_vss_swapped" "$mag_dir" "$work/${driver}_vdd_vss_swapped.spice"
+done
+
+# 8. Cells without devices (taps, fillers), judged from netgen's pin table and the extraction's
+#    nodes: a schematic with a port renamed, one with a port added, and the layout with every
+#    n-tap contact erased (the NWell then floats, cut from VDD) must each fail.
+physical="$(mk print-PHYSICAL)"
+[ -n "$physical" ] || miss "no tap or filler cell in cells/CELLS"
+for driver in $physical; do
+  sch="$sch_dir/$driver/$driver.spice"
+  awk -v c="$driver" 'tolower($1)==".subckt" && $2==c { for (i=3;i<=NF;i++) if ($i=="VSS") $i="VSS_RENAMED" } {print}' \
+    "$sch" > "$work/${driver}_port_renamed.spice"
+  expect_fail "${driver}_port_renamed" "$mag_dir" "$work/${driver}_port_renamed.spice"
+  awk -v c="$driver" 'tolower($1)==".subckt" && $2==c { $0 = $0 " EXTRA" } {print}' "$sch" > "$work/${driver}_port_added.spice"
+  expect_fail "${driver}_port_added" "$mag_dir" "$work/${driver}_port_added.spice"
+  w=$(awk -v c="$driver" '$1=="MACRO" {m=$2} m==c && $1=="SIZE" {print $2; exit}' "$root/views/lef/flboost.lef")
+  h=$(awk -v c="$driver" '$1=="MACRO" {m=$2} m==c && $1=="SIZE" {print $4; exit}' "$root/views/lef/flboost.lef")
+  if [ -n "$w" ] && [ -n "$h" ]; then cut_layout "${driver}_ntap_cut" nsc -1 -1 "$(awk -v w="$w" 'BEGIN {print w + 1}')" "$(awk -v h="$h" 'BEGIN {print h + 1}')"
+  else miss "$driver: no SIZE in views/lef/flboost.lef"; fi
 done
 
 finish

@@ -29,15 +29,25 @@ devices() { awk -v c="$2" 'tolower($1)==".subckt" && $2==c {on=1; next} on && to
 
 ok=1
 [ -s "$out/$cell.lvs.spice" ] || { fail "no extracted netlist (see $out/magic.log)"; ok=0; }
+[ -s "$out/netgen.out" ] || { fail "netgen wrote no report (see $out/netgen.log)"; ok=0; }
 if [ "$(devices "$sch" "$cell")" = 0 ] && [ "$(devices "$out/$cell.lvs.spice" "$cell")" = 0 ]; then
-  # Tap and filler cells: netgen does not check a circuit without devices ("Not checked"),
-  # so both sides having no device and the same ports (a short merges ports) is the match.
-  :
+  # Tap and filler cells: netgen does not compare circuits without devices ("Not checked"), but
+  # it still compares their pins: its pin table must pair every pin and say the lists are
+  # equivalent. A well or substrate region cut from its supply has no device to show it in the
+  # netlist, so every node of the extraction (.ext: node and substrate records) must be a port.
+  grep -q "^Final result: Verify: .* has no elements and/or nodes\.  Not checked\." "$out/netgen.out" 2>/dev/null \
+    || { fail "netgen: no verdict on a cell without devices"; ok=0; }
+  grep -q "^Cell pin lists are equivalent\." "$out/netgen.out" 2>/dev/null || { fail "netgen: pin lists differ"; ok=0; }
+  ports="$(awk '$1 == "port" {gsub(/"/, "", $2); print $2}' "$out/$cell.ext" 2>/dev/null | sort -u)"
+  [ -n "$ports" ] || { fail "no ports in the extraction ($out/$cell.ext)"; ok=0; }
+  for n in $(awk '$1 == "node" || $1 == "substrate" {gsub(/"/, "", $2); print $2}' "$out/$cell.ext" 2>/dev/null); do
+    grep -qxF -- "$n" <<< "$ports" || { fail "extraction: node $n is no port (a well or tap cut from its supply)"; ok=0; }
+  done
 else
   grep -q "^Final result: Circuits match uniquely\." "$out/netgen.out" 2>/dev/null || { fail "netgen: circuits do not match"; ok=0; }
 fi
 grep -qi "property errors" "$out/netgen.out" 2>/dev/null && { fail "netgen: property errors (w/l)"; ok=0; }
-grep -qiE "pin matching|pins? (mismatch|failed)|altered to match" "$out/netgen.out" 2>/dev/null && { fail "netgen: pin mismatch"; ok=0; }
+grep -qiE "pin matching|pins? (mismatch|failed)|altered to match|\(no matching pin\)" "$out/netgen.out" 2>/dev/null && { fail "netgen: pin mismatch"; ok=0; }
 lp="$(subckt_pins "$out/$cell.lvs.spice" "$cell")"; sp="$(subckt_pins "$sch" "$cell")"
 [ -n "$sp" ] && [ "$lp" = "$sp" ] || { fail "pin order: layout [$lp] schematic [$sp]"; ok=0; }
 

@@ -70,7 +70,7 @@ until it is built. `tests/test_mission.sh` holds this table and GAPS.md to each 
 | fault: node between MN3 and Cbp cut in fl_bufrc_conv_4 | fault | built | tests/cases/boost/faults.txt | test_boost |
 | fault: LVS, one device's W or L just past the tolerance | fault | built | tests/test_lvs.sh (section 7) | test_lvs |
 | fault: LVS, two ports swapped in the .subckt line | fault | built | tests/test_lvs.sh (sections 2 and 7) | test_lvs |
-| fault: device-less cells, a port renamed or added, the tap cut | fault | not built | - | - |
+| fault: device-less cells, a port renamed or added, the tap cut | fault | built | tests/test_lvs.sh (section 8) | test_lvs |
 | CI: .ci/run on a clean clone, empty HOME, N passed, N failed | ci | built | `bash .ci/run` | .ci/run |
 | CI: mission table and GAPS.md agree | ci | built | tests/test_mission.sh | test_mission |
 | CI: every tolerance listed with its source | ci | built | tests/GATES.md | test_lib_verify, test_resim |
