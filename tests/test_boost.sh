@@ -12,6 +12,7 @@
 #              droops more than in the intact cell, by at least DROOP_MORE_V;
 #       lvs    LVS against the schematic fails;
 #       bench  the line bench at the typical corner fails.
+#  3. The EE design study's T1/T2 state check catches MN6 cut (a patch of tests/cases/boost).
 set -u
 . "$(dirname "$0")/lib.sh"
 . "$root/char/cell_logic.sh"
@@ -101,4 +102,22 @@ done
 for c in $(awk '!/^#/ && NF {print $1}' "$root/tests/cases/boost/faults.txt"); do
   case " $boosted " in *" $c "*) ;; *) miss "tests/cases/boost/faults.txt names $c, no bootstrapped driver of cells/CELLS" ;; esac
 done
+# 3. The EE design study's T1/T2 state check (studies/ee_design/states.sh, typical corner) on a
+#    copy of fl_bufrc_ee_4's schematic with MN6 cut off vneg2 (tests/cases/boost/mn6_cut_states.sed,
+#    a deliberate test bug): it must report a mismatch, and pass the schematic as drawn.
+if case " $boosted " in *" fl_bufrc_ee_4 "*) true ;; *) false ;; esac; then
+  sch="$root/cells/fl_bufrc_ee_4/fl_bufrc_ee_4.spice"
+  sed -f "$root/tests/cases/boost/mn6_cut_states.sed" "$sch" > "$work/fl_bufrc_ee_4_mn6cut.spice"
+  if cmp -s "$sch" "$work/fl_bufrc_ee_4_mn6cut.spice"; then miss "mn6_cut_states.sed changed nothing in $sch"
+  else
+    bash "$root/studies/ee_design/states.sh" typ "$work/states_mn6cut.md" "$work/fl_bufrc_ee_4_mn6cut.spice" fl_bufrc_ee_4 > /dev/null 2>&1; rc=$?
+    last=$(tail -n 1 "$work/states_mn6cut.md" 2>/dev/null)
+    if [ $rc = 1 ] && [[ "$last" == "states: MISMATCH"* ]]; then echo "caught: the state check on MN6 cut: $last"
+    else miss "the state check on MN6 cut: exit $rc, '$last'"; fi
+    bash "$root/studies/ee_design/states.sh" typ "$work/states_intact.md" "$sch" fl_bufrc_ee_4 > /dev/null 2>&1; rc=$?
+    last=$(tail -n 1 "$work/states_intact.md" 2>/dev/null)
+    [ $rc = 0 ] && [ "$last" = "states: all as the paper says" ] && echo "ok: the state check passes the schematic as drawn" \
+      || miss "the state check on the schematic as drawn: exit $rc, '$last'"
+  fi
+else miss "fl_bufrc_ee_4 is not a bootstrapped driver of cells/CELLS: the state check's fault has no cell"; fi
 finish

@@ -106,10 +106,11 @@ else miss "make venv after a failed install (see $work/pip_retry.log)"; fi
 # --- 5. new driver, wider driver, broken committed views: one make all -------------------------
 drop_driver fl_bufrc_bad_4
 add_driver fl_bufrc_copy_4
-# one empty site more at its right edge (fl::extend_right, after its generator drew it)
+# one empty site more at its right edge (fl::extend_right of tests/cases/flow/extend_right.tcl,
+# after its generator drew it)
 site_w=$(awk -F= '$1=="SITE_W" {print $2}' "$root/config/template.env")
 sites=$(awk -v c="$driver" -v s="$site_w" '$1=="MACRO" {m=$2} m==c && $1=="SIZE" {printf "%d", $2/s + 0.5; exit}' "$S/build/views/lef/flboost.lef")
-echo "fl::extend_right 1" >> "$S/cells/$driver/$driver.tcl"
+printf 'source %s\nfl::extend_right 1\n' "$root/tests/cases/flow/extend_right.tcl" >> "$S/cells/$driver/$driver.tcl"
 lib1="$(ls "$S"/views/lib/*.lib | head -n 1)"
 head -c 2000 "$lib1" > "$lib1.cut" && mv "$lib1.cut" "$lib1"
 sed -i '0,/^END /s/^END \(.*\)$/END \1 ;;; syntax error/' "$S/views/lef/flboost.lef"

@@ -67,12 +67,8 @@ echo "ee_design: line benches of $CELL (corners: $corners; lines: $LINES_UM um; 
 for k in $corners; do for L in $LINES_UM; do job lb "$CELL" "$cellnet" "$k" "$L" "$run/cell/${k}_$L.txt"; done; done
 for L in $LINES_UM; do job lb "$CELL" "$cellnet" "$typ" "$L" "$run/cell/hot_$L.txt" "$TEMP_MAX"; done
 wait
-# the damaged copy the state check must catch: MN6 cut off vneg2
-sed 's/^XMN6 vneg2 A vneg1 /XMN6 vneg2_cut A vneg1 /' "$cellnet" > "$run/netlists/${CELL}_mn6cut.spice"
-grep -q '^XMN6 vneg2_cut ' "$run/netlists/${CELL}_mn6cut.spice" || problems+=("MN6 of $CELL not found to cut")
 echo "ee_design: T1/T2 states, junction and static currents, C-V"
 for k in $corners; do job bash "$here/states.sh" "$k" "$run/states/$k.md" "$cellnet" "$CELL" > /dev/null 2>&1; done
-job bash "$here/states.sh" "$typ" "$run/states/mn6cut.md" "$run/netlists/${CELL}_mn6cut.spice" "$CELL" > /dev/null 2>&1
 corner "$typ"; typ_temp=$c_temp
 awk '/^\.subckt fl_bufrc_ee_p/ {on = 1; next} on && /^\+/ {for (i = 2; i <= NF; i++) print ".param " $i; next} on {exit}' \
   "$here/fl_bufrc_ee_p.spice" > "$run/netlists/sizes.inc"
@@ -373,10 +369,8 @@ for k in $corners; do
   tail -n 1 "$run/states/$k.md" 2>/dev/null | grep -qx 'states: all as the paper says' || problems+=("T1/T2 states at $k differ from the paper (see $run/states/$k.md)")
 done
 echo
-cut=$(tail -n 1 "$run/states/mn6cut.md" 2>/dev/null)
-echo "The check can fail: a copy of the cell with MN6 cut off vneg2 gives \"${cut:-no result}\" at $typ"
-echo "($(grep -F 'MISMATCH**' "$run/states/mn6cut.md" 2>/dev/null | awk -F'|' '{d = $2; gsub(/ /, "", d); sub(/\(.*/, "", d); printf "%s%s", (n++ ? ", " : ""), d}'))."
-case "$cut" in "states: MISMATCH"*) ;; *) problems+=("the state check passes the MN6-cut copy") ;; esac
+echo "The check can fail: tests/test_boost.sh runs it on a copy of the cell with MN6 cut off vneg2"
+echo "(tests/cases/boost/mn6_cut_states.sed) and must see it report a mismatch."
 echo
 if [ ${#problems[@]} -eq 0 ]; then
   echo "Study verdict: pass."

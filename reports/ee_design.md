@@ -248,7 +248,7 @@ corner slow, VDD 0.54 V. Drive: NMOS Vgs = Vg - min(Vd,Vs), PMOS Vsg = max(Vd,Vs
 Boosted nodes: T2 vp -0.279, vneg1 -0.279, vneg2 -0.279, vx 0.000 V; T1 vn 0.820, vpos1 0.820, vpos2 0.820, vx 0.540 V.
 states: all as the paper says
 
-The check can fail: a copy of the cell with MN6 cut off vneg2 gives "states: MISMATCH (2)" at typ
-(XMN5, XMN6).
+The check can fail: tests/test_boost.sh runs it on a copy of the cell with MN6 cut off vneg2
+(tests/cases/boost/mn6_cut_states.sed) and must see it report a mismatch.
 
 Study verdict: pass.

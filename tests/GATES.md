@@ -30,7 +30,7 @@ test time from the real results or from inputs in tests/cases/.
 | Extraction: one element order | every extracted netlist is in the order signoff/extract/canonical_netlist.sh gives (Magic's order changes from run to run and moves ngspice's last digits: published figures could not be recomputed equal); the order keeps every R, C and other line | tests/test_extract_sim.sh | fail: a netlist as Magic wrote it; two Magic runs of one layout (tests/cases/extract) giving two netlists, or changed elements, or fl_inv_1 other than expected; a changed capacitance giving the same netlist / pass: the two runs, the extracted netlists | test_extract_sim.sh |
 | Slow corner temperature | SLOW_TEMP gives the largest worst far-end delay of TEMP_MIN, 27 C, TEMP_MAX (ties pass) | tests/test_corner_temp.sh (slowest_ok) | fail: 27 C, or TEMP_MAX, 1 ps slower on the rising edge, on the falling edge; a delay missing / pass: SLOW_TEMP 1 ps slower, or level | test_corner_temp.sh |
 | Cell LVS | netgen match against the schematic, W and L within the kit setup's 1 %, the .subckt pin order equal, every pin paired in netgen's pin table; a cell without devices: netgen's 'Not checked' verdict with its pin lists equivalent and no unpaired pin, and every node of the extraction a port | signoff/lvs/run_lvs.sh | fail, per cell with a function (ties: the output for the input): pins swapped, a gate moved, a width doubled, the input contact removed, the inner node cut (mark inner_cut), each boost capacitor plate's only contact removed (marks cap_*); for fl_bufrc_plain_4, fl_bufrc_ee_4, fl_bufrc_conv_4, fl_inv_1, fl_tiehi, fl_tielo: the first device's W x 1.015, x 0.985, its L x 1.015, x 0.985, VDD and VSS swapped in the .subckt line; per tap and filler: VSS renamed, a port added, every n-tap contact erased / pass: the cells; the same devices' W x 1.005, L x 0.995 | test_lvs.sh (owner) |
-| Bootstrapped faults | a fault is caught by LVS, the re-simulation, the line bench, or a droop >= intact + 0.02 V over 1000 ns | tests/test_boost.sh | fail: tests/cases/boost/faults.txt (marks: ee_4 MN6's drain cut: LVS, resim, droop; conv_4 the node between MN3 and Cbp cut: LVS, line bench) / pass: the intact cell | test_boost.sh (owner) |
+| Bootstrapped faults | a fault is caught by LVS, the re-simulation, the line bench, or a droop >= intact + 0.02 V over 1000 ns; the EE design study's T1/T2 state check reports a mismatch | tests/test_boost.sh, studies/ee_design/states.sh | fail: tests/cases/boost/faults.txt (marks: ee_4 MN6's drain cut: LVS, resim, droop; conv_4 the node between MN3 and Cbp cut: LVS, line bench); fl_bufrc_ee_4's schematic with MN6 cut off vneg2 (tests/cases/boost/mn6_cut_states.sed, a patch to a copy): the state check / pass: the intact cell; the schematic as drawn | test_boost.sh (owner) |
 | Tie cells at DC | with TIE_LOAD_NA (1 nA) toward the other rail, and unloaded, the output within TIE_TOL (1 %) of VDD of its rail, every corner, extracted | sim/tie_verdict.sh (sim/tie_bench.sh) | fail: each level 0.1 mV past TIE_TOL x VDD, hi and lo, loaded and unloaded, both corners; a level missing / pass: 0.1 mV inside | test_extract_sim.sh |
 | Tie cells' Liberty | function and cell_leakage_power against a DC sweep of the supply (leakage from the ground lead) | verify/tie.sh (TOL_TIE_LEAK_PW) | fail: the function turned to the other constant; the leakage doubled; moved by 1.5 tolerances / pass: moved by half a tolerance; the committed files | test_lib_verify.sh |
 | Pin access | every signal pin offers >= PIN_ACCESS_MIN (2) on-grid points: a Metal2 track (x) crossing a Metal1 track (y) of the tech LEF where a Via1 lands whole on the pin, its Metal2 pad >= the Metal2 space from other Metal2 | signoff/lefcheck/pin_access.py | ruler: the kit's sg13g2_buf_4 counted by reading its LEF (X 4, A 1; tests/fixtures/pins); fail: a pin with one point, two points with Metal2 0.20 um from one pad, a bar 1 nm short for the second via; a cell's input cut down to one point / pass: two points, the Metal2 at 0.21 um; the LEFs | test_pins.sh (owner) |
