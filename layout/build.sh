@@ -8,6 +8,7 @@ mkdir -p "$build/layout"
 rm -f "$build/gds/$cell.gds" "$build/mag/$cell.mag" "$build/layout/$cell.marks"
 cd "$build/layout"
 FL_CELL="$cell" FL_BUILD="$build" magic -dnull -noconsole -rcfile "$MAGICRC" \
-    "$FLBOOST_ROOT/layout/build_cell.tcl" > "$build/layout/$cell.out" 2>&1 </dev/null
+    "$FLBOOST_ROOT/layout/build_cell.tcl" > "$build/layout/$cell.out" 2>&1 </dev/null \
+  || { cat "$build/layout/$cell.out"; echo "build $cell: magic exited with an error" >&2; exit 1; }
 grep -q "^MAGIC_DRC $cell" "$build/layout/$cell.out" || { cat "$build/layout/$cell.out"; exit 1; }
 test -s "$build/gds/$cell.gds" && test -f "$build/layout/$cell.marks"

@@ -9,7 +9,8 @@ mkdir -p "$build/lef"
 for c in "$@"; do
   rm -f "$build/lef/$c.lef"   # an earlier result must not pass for this run
   ( cd "$build" && FL_CELL="$c" FL_BUILD="$build" magic -dnull -noconsole -rcfile "$MAGICRC" \
-      "$FLBOOST_ROOT/layout/write_lef.tcl" > "$build/lef/$c.out" 2>&1 </dev/null )
+      "$FLBOOST_ROOT/layout/write_lef.tcl" > "$build/lef/$c.out" 2>&1 </dev/null ) \
+    || { echo "no LEF for $c: magic exited with an error (see $build/lef/$c.out)"; exit 1; }
   test -s "$build/lef/$c.lef" || { echo "no LEF for $c"; exit 1; }
 done
 {

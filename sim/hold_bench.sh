@@ -61,7 +61,8 @@ tran 0.05n ${t_end}n 0 0.2n
 ${meas}.endc
 .end
 SPICE
-(cd "$run" && ngspice -b bench.spice > ngspice.log 2>&1 < /dev/null)
+rc=0; (cd "$run" && ngspice -b bench.spice > ngspice.log 2>&1 < /dev/null) || rc=$?
+[ $rc -eq 0 ] || { echo "hold_bench $cell: ngspice exited $rc, see $run/ngspice.log" >&2; exit 2; }
 m() { awk -v n="$1" '$1==n && $2=="=" {print $3; exit}' "$run/ngspice.log"; }
 fail=0
 {

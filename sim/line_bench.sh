@@ -7,7 +7,9 @@
 # fall) and never by more than FWD_BIAS_MAX_V.
 #   line_bench.sh CELL CORNER NETLIST OUT_TXT        CORNER: a corner of config/corners.env
 # Writes OUT_TXT (key value lines, last "verdict pass|fail") and one run folder beside it.
-# Exits 1 on any miss.
+# Exits 1 on any miss of the cell, 2 when the bench cannot run (no netlist or cell row, an
+# unknown corner, ngspice failing: OUT_TXT then ends "verdict error"), so a caller that expects a
+# damaged cell to fail can tell a caught damage from a bench that never ran.
 set -u
 here="$(cd "$(dirname "$0")" && pwd)"
 . "$here/../config/kit.sh"
@@ -20,8 +22,8 @@ corner "$corner" || exit 2
 lib=$c_model; temp=$c_temp; vdd=$c_vdd; cname=${c_lib#flboost_}; cname=${cname%.lib}
 # BENCH_TEMP overrides the corner's temperature (the corner-temperature test sweeps it).
 temp="${BENCH_TEMP:-$temp}"
-[ -s "$netlist" ] || { echo "line_bench: no netlist $netlist" >&2; exit 1; }
-cell_logic "$cell" || exit 1
+[ -s "$netlist" ] || { echo "line_bench: no netlist $netlist" >&2; exit 2; }
+cell_logic "$cell" || exit 2
 func="$logic"
 
 mkdir -p "$(dirname "$out_txt")"
@@ -34,10 +36,10 @@ bash "$here/spiceinit.sh" "$run"
 line_env="${LINE_ENV:-$FLBOOST_ROOT/config/line.env}"
 if [ "$kind" = logic ] && [ -z "${LINE_ENV:-}" ]; then
   logic_l=$(awk -F= '$1=="LOGIC_LINE_L_UM" {print $2}' "$line_env")
-  [ -n "$logic_l" ] || { echo "line_bench: no LOGIC_LINE_L_UM in $line_env" >&2; exit 1; }
+  [ -n "$logic_l" ] || { echo "line_bench: no LOGIC_LINE_L_UM in $line_env" >&2; exit 2; }
   sed "s/^LINE_L_UM=.*/LINE_L_UM=$logic_l/" "$line_env" > "$run/line.env"; line_env="$run/line.env"
 fi
-rc_sum="$(tclsh "$here/rcline.tcl" "$line_env" "$KIT_TECH_LEF" "$run/rcline.spice" "$corner" "$temp")" || exit 1
+rc_sum="$(tclsh "$here/rcline.tcl" "$line_env" "$KIT_TECH_LEF" "$run/rcline.spice" "$corner" "$temp")" || exit 2
 
 # Instance line in the subckt's own pin order: input->in, output->out, VDD->vdd, VSS->0.
 . "$here/subckt.sh"
@@ -46,7 +48,7 @@ conn=""
 for p in $pins; do
   case "$p" in
     "$in_pin") conn+=" in" ;; "$out_pin") conn+=" out" ;; VDD) conn+=" vdd" ;; VSS) conn+=" 0" ;;
-    *) echo "line_bench: pin $p of $cell has no bench net" >&2; exit 1 ;;
+    *) echo "line_bench: pin $p of $cell has no bench net" >&2; exit 2 ;;
   esac
 done
 
@@ -107,7 +109,11 @@ ${boost_meas}.endc
 .end
 SPICE
 
-(cd "$run" && ngspice -b bench.spice > ngspice.log 2>&1 < /dev/null)
+rc=0; (cd "$run" && ngspice -b bench.spice > ngspice.log 2>&1 < /dev/null) || rc=$?
+if [ $rc -ne 0 ]; then
+  { echo "cell $cell"; echo "corner $corner $cname"; echo "miss ngspice exited $rc (see $run/ngspice.log)"; echo "verdict error"; } > "$out_txt"
+  echo "line_bench $cell $corner: ngspice exited $rc, see $run/ngspice.log" >&2; exit 2
+fi
 
 # Measured value of NAME from the log ("name = value ..."), empty if the measure failed.
 m() { awk -v n="$1" '$1==n && $2=="=" {print $3; exit}' "$run/ngspice.log"; }

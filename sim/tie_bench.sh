@@ -57,7 +57,8 @@ echo "leak_W \$&p_leak" >> values.txt
 .endc
 .end
 SPICE
-(cd "$run" && ngspice -b bench.spice > ngspice.log 2>&1 < /dev/null)
+rc=0; (cd "$run" && ngspice -b bench.spice > ngspice.log 2>&1 < /dev/null) || rc=$?
+[ $rc -eq 0 ] || { echo "tie_bench $cell $corner_name: ngspice exited $rc, see $run/ngspice.log" >&2; exit 2; }
 { echo "logic $logic"; echo "vdd_V $vdd"; cat "$run/values.txt" 2>/dev/null; } > "$run/verdict_values.txt"
 fail=()
 while read -r line; do fail+=("$line"); done < <(bash "$here/tie_verdict.sh" < "$run/verdict_values.txt")

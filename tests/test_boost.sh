@@ -39,8 +39,9 @@ for cell in $boosted; do
   done
   first="${boost%%,*}"; node="${first%[-+]}"; side="${first: -1}"; other=$([ "$side" = - ] && echo + || echo -)
   sed "s/^\($cell .*\)\b$node$side/\1$node$other/" "$root/cells/CELLS" > "$work/CELLS_side"
-  if CELL_TABLE="$work/CELLS_side" bash "$root/sim/line_bench.sh" "$cell" typ "$net" "$work/${cell}_side.txt" > "$work/${cell}_side.log" 2>&1; then
-    miss "$cell: $node checked on the wrong side passed the bench"
+  CELL_TABLE="$work/CELLS_side" bash "$root/sim/line_bench.sh" "$cell" typ "$net" "$work/${cell}_side.txt" > "$work/${cell}_side.log" 2>&1; rc=$?
+  if [ $rc = 0 ]; then miss "$cell: $node checked on the wrong side passed the bench"
+  elif [ $rc != 1 ] || ! grep -q '^verdict fail' "$work/${cell}_side.txt"; then miss "$cell: wrong side: the bench did not run (exit $rc, see $work/${cell}_side.log)"
   else echo "caught: $cell: $node on the wrong side ($(grep -m1 '^miss' "$work/${cell}_side.txt"))"; fi
 
   # --- 2. faults -------------------------------------------------------------------------------
@@ -76,9 +77,10 @@ for cell in $boosted; do
                 miss "$cell $fault: the damaged cell re-simulates within the Liberty tables"
               else echo "caught: $cell $fault by re-simulation ($(grep -c '^MISS' "$d/resim.txt") points off, e.g. $(grep -m1 '^MISS' "$d/resim.txt"))"; fi ;;
             bench)
-              if bash "$root/sim/line_bench.sh" "$cell" typ "$dnet" "$d/bench.txt" > "$d/bench.log" 2>&1; then
-                miss "$cell $fault passed the line bench"
-              else echo "caught: $cell $fault by the line bench ($(grep -m1 '^miss' "$d/bench.txt"))"; fi ;;
+              bash "$root/sim/line_bench.sh" "$cell" typ "$dnet" "$d/bench.txt" > "$d/bench.log" 2>&1; rc=$?
+              if [ $rc = 0 ]; then miss "$cell $fault passed the line bench"
+              elif [ $rc != 1 ]; then miss "$cell $fault: the line bench did not run (exit $rc, see $d/bench.log)"
+              else echo "caught: $cell $fault by the line bench ($(grep -m1 '^miss' "$d/bench.txt" 2>/dev/null || tail -n 1 "$d/bench.log"))"; fi ;;
             droop)
               if [ -z "$intact_hold" ]; then
                 intact_hold="$work/${cell}_intact_hold.txt"

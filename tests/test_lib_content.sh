@@ -8,7 +8,8 @@
 # Edge cases, on copies of the typical file: each value just off (voltage 1 mV, temperature
 # 0.1 C, a threshold 1 %, the load axis 0.1 fF short), the operating conditions of another
 # corner (0.9 V / 125 C), an attribute moved out of its group, a default naming no group, a
-# missing pg_pin or table must fail; the same values written otherwise (0.600, 27.0) and a load
+# missing pg_pin or table, a threshold, unit or load axis line deleted and the file cut short must
+# fail; the same values written otherwise (0.600, 27.0) and a load
 # axis ending exactly at the line's capacitance must pass.
 set -u
 root="$(cd "$(dirname "$0")/.." && pwd)"
@@ -78,10 +79,11 @@ check() {  # $1 lib  $2 vdd  $3 temp ; prints misses, returns their count
     want $L default_operating_conditions "$name"
   fi
   judge_wants
-  # Largest load of every index_2 >= 10 mm of TopMetal2.
-  if ! awk -v c="$c10" '$2=="index_2" {n++; k=split($3, v, ","); if (v[k]+0 < c+0) bad++}
-                        END {exit !(n > 0 && bad == 0)}' "$facts"; then
-    echo "  a load axis ends below $c10 pF"; miss=$((miss+1))
+  # Largest load of every index_2 >= 10 mm of TopMetal2, and every slew axis with its load axis
+  # (a table or template that lost its index_2 would otherwise go unjudged).
+  if ! awk -v c="$c10" '$2=="index_2" {n++; k=split($3, v, ","); if (v[k]+0 < c+0) bad++} $2=="index_1" {n1++}
+                        END {exit !(n > 0 && bad == 0 && n == n1)}' "$facts"; then
+    echo "  a load axis ends below $c10 pF, or a slew axis has no load axis"; miss=$((miss+1))
   fi
   for cell in $(awk '!/^#/ && NF {print $1}' "$root/cells/CELLS"); do
     body=$(awk -v c="  cell ($cell) {" '$0==c {on=1} on {print} on && /^  }$/ {exit}' "$lib")
@@ -145,6 +147,10 @@ load_axis_0.1fF_short|fail|0,/index_2 (/s/, [0-9.]*")/, $(up "$c10" -0.0001)")/
 load_axis_at_line|pass|/index_2 (/s/, [0-9.]*")/, $c10")/
 no_pg_pin_vss|fail|/^  cell ($first_cell) {/,/^  }/{/pg_pin (VSS)/s/VSS/VSSX/}
 no_rise_power|fail|/^  cell ($first_driver) {/,/^  }/s/rise_power/rize_power/
+threshold_line_deleted|fail|/^  input_threshold_pct_rise : /d
+units_line_deleted|fail|/^  time_unit : /d
+load_axis_deleted|fail|0,/index_2 (/{/index_2 (/d}
+file_cut_short|fail|700,\$d
 same_values_written_otherwise|pass|${ocg}{s/^    voltage : .*/    voltage : $(printf %.3f "$vdd");/;s/^    temperature : .*/    temperature : $(printf %.1f "$temp");/}
 CASES
 exit $fail

@@ -24,7 +24,7 @@ else
   entries="$("$FLBOOST_ROOT/.venv/bin/python" "$here/lib_entries.py" "$lib" "$cell" 2>&1)" || {
     echo "MISS liberty: $lib could not be read for $cell: $entries"; exit 1; }
 fi
-awk -v cell="$cell" -v corner="$corner" -v lib="$(basename "$lib")" -v vdd="$c_vdd" -v temp="$c_temp" \
+awk -v cell="$cell" -v corner="$corner" -v lib="$(basename "$lib")" -v vdd="$c_vdd" -v temp="$c_temp" -v npts="$(wc -w <<< "$VERIFY_POINTS")" \
     -v env="$here/verify.env" -f "$here/tol.awk" -f <(cat <<'AWK'
   function abs(x) { return x < 0 ? -x : x }
   function max(a, b) { return a > b ? a : b }
@@ -44,7 +44,7 @@ awk -v cell="$cell" -v corner="$corner" -v lib="$(basename "$lib")" -v vdd="$c_v
   }
   file == 2 && /^[a-z]/ {
     if ($1 ~ /^(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power)$/) {
-      np++; M[np] = $0
+      np++; M[np] = $0; per[$1]++
       S[$1, $2, $3] = $4; if (!(($2 " " $3) in PT)) { PT[$2 " " $3] = 1; pts[++npt] = $2 " " $3 }
       next
     }
@@ -52,6 +52,11 @@ awk -v cell="$cell" -v corner="$corner" -v lib="$(basename "$lib")" -v vdd="$c_v
     MV[$1] = $2; next
   }
   END {
+    # the measurement is whole: every table type at every point of VERIFY_POINTS (a .meas with a
+    # line lost would otherwise just be judged on fewer points)
+    split("cell_rise cell_fall rise_transition fall_transition rise_power fall_power", types, " ")
+    for (i = 1; i <= 6; i++) if (per[types[i]] + 0 != npts) {
+      printf "MISS measurement %s %s: %d points of %s, VERIFY_POINTS has %d\n", cell, corner, per[types[i]], types[i], npts; bad++ }
     # the file must be of the corner measured
     if (!("nom_voltage" in LV) || abs(LV["nom_voltage"] - vdd) > 1e-6 || abs(LV["nom_temperature"] - temp) > 1e-6) {
       printf "MISS corner %s %s: %s is at %s V %s C, the corner at %s V %s C\n", cell, corner, lib, LV["nom_voltage"], LV["nom_temperature"], vdd, temp

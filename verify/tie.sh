@@ -44,7 +44,8 @@ echo "leak \$&pl" >> meas.txt
 .endc
 .end
 SPICE
-(cd "$run" && ngspice -b bench.spice > ngspice.log 2>&1 < /dev/null)
+rc=0; (cd "$run" && ngspice -b bench.spice > ngspice.log 2>&1 < /dev/null) || rc=$?
+[ $rc -eq 0 ] || { echo "MISS measurement: ngspice exited $rc (see $run/ngspice.log)"; trap - EXIT; exit 1; }
 read -r level leak < <(awk '$1 == "level" {l = $2} $1 == "leak" {p = $2} END {if (l != "" && p != "") print l, p}' "$run/meas.txt" 2>/dev/null)
 [ -n "${leak:-}" ] || { echo "MISS measurement: no result (see $run/ngspice.log)"; trap - EXIT; exit 1; }
 # the tie's entries in the Liberty file: its output pin's function and cell_leakage_power (pW)

@@ -13,7 +13,8 @@ rm -f "$net"
 [ -f "$mag_dir/$cell.mag" ] || { echo "extract $cell: no layout $mag_dir/$cell.mag" >&2; exit 1; }
 
 (cd "$out" && CELL="$cell" MAG_DIR="$mag_dir" OUT_DIR="$out" \
-  magic -dnull -noconsole -rcfile "$MAGICRC" "$here/extract_rc.tcl" > magic.log 2>&1 < /dev/null)
+  magic -dnull -noconsole -rcfile "$MAGICRC" "$here/extract_rc.tcl" > magic.log 2>&1 < /dev/null) \
+  || { echo "extract $cell: magic exited $? (see $out/magic.log)" >&2; exit 1; }
 [ -s "$net" ] || { echo "extract $cell: no netlist (see $out/magic.log)" >&2; exit 1; }
 # One element order whatever order Magic wrote (canonical_netlist.sh says why).
 bash "$here/canonical_netlist.sh" "$net" > "$net.tmp" && [ -s "$net.tmp" ] ||

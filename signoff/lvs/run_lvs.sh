@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # LVS of one cell: Magic extraction (extract_lvs.tcl) + netgen with the kit's setup.
 #   run_lvs.sh CELL MAG_DIR SCHEMATIC OUT_DIR
-# Writes OUT_DIR/verdict (one word: match | mismatch) and exits 1 on mismatch.
+# Writes OUT_DIR/verdict (one word: match | mismatch | error) and exits 1 unless match: error when
+# an input is missing or Magic or netgen fails (a damaged copy must give mismatch, not error).
 # netgen exits 0 on a mismatch, so the verdict is read from its report; netgen also
 # matches pins by name only, so the pin order of the two .subckt lines is compared here.
 set -u
@@ -13,13 +14,17 @@ rm -f "$out/verdict" "$out/$cell.lvs.spice" "$out/netgen.out"
 fail() { echo "LVS $cell: $*" | tee -a "$out/reasons"; }
 : > "$out/reasons"
 
-[ -f "$mag_dir/$cell.mag" ] || { echo "no layout $mag_dir/$cell.mag" >&2; echo mismatch > "$out/verdict"; exit 1; }
-[ -f "$sch" ] || { echo "no schematic $sch" >&2; echo mismatch > "$out/verdict"; exit 1; }
+[ -f "$mag_dir/$cell.mag" ] || { fail "no layout $mag_dir/$cell.mag"; echo error > "$out/verdict"; exit 1; }
+[ -s "$sch" ] || { fail "no schematic $sch"; echo error > "$out/verdict"; exit 1; }
 
+tools=1
 (cd "$out" && CELL="$cell" MAG_DIR="$mag_dir" OUT_DIR="$out" \
-  magic -dnull -noconsole -rcfile "$MAGICRC" "$here/extract_lvs.tcl" > magic.log 2>&1 < /dev/null)
+  magic -dnull -noconsole -rcfile "$MAGICRC" "$here/extract_lvs.tcl" > magic.log 2>&1 < /dev/null) \
+  || { fail "magic exited $? (see $out/magic.log)"; tools=0; }
 (cd "$out" && netgen -batch lvs "$out/$cell.lvs.spice $cell" "$sch $cell" \
-  "$NETGEN_SETUP" "$out/netgen.out" > netgen.log 2>&1 < /dev/null)
+  "$NETGEN_SETUP" "$out/netgen.out" > netgen.log 2>&1 < /dev/null) \
+  || { fail "netgen exited $? (see $out/netgen.log)"; tools=0; }
+[ $tools = 1 ] || { echo error > "$out/verdict"; exit 1; }
 
 . "$here/../../sim/subckt.sh"   # subckt_pins
 

@@ -29,8 +29,10 @@ echo "$CELL driver A X buf $BOOSTED" > "$run/CELLS"
 sed "s/^LINE_L_UM=.*/LINE_L_UM=$LINE_UM/" "$root/config/line.env" > "$run/line.env"
 for k in $(corner_list); do
   for r in drawn rail; do
-    CELL_TABLE="$run/CELLS" LINE_ENV="$run/line.env" bash "$root/sim/line_bench.sh" "$CELL" "$k" "$run/$r.spice" \
-      "$run/${r}_$k.txt" > "$run/${r}_$k.log" 2>&1 &
+    # the bench's exit: 0 or 1 (the reading passed or missed its limits) is a result; 2 (the bench
+    # could not run) or none is not
+    ( CELL_TABLE="$run/CELLS" LINE_ENV="$run/line.env" bash "$root/sim/line_bench.sh" "$CELL" "$k" "$run/$r.spice" \
+      "$run/${r}_$k.txt" > "$run/${r}_$k.log" 2>&1; echo $? > "$run/${r}_$k.rc" ) &
   done
   wait
 done
@@ -51,8 +53,10 @@ bad=0
   echo "|---|---|---|---|---|---|---|---|---|---|---|"
   for r in drawn rail; do
     for k in $(corner_list); do
-      f="$run/${r}_$k.txt"
-      [ -s "$f" ] || { echo "| $r | $k | no result |"; bad=1; continue; }
+      f="$run/${r}_$k.txt"; rc="$(cat "$run/${r}_$k.rc" 2>/dev/null)"
+      if ! [ -s "$f" ] || { [ "$rc" != 0 ] && [ "$rc" != 1 ]; } || ! tail -n 1 "$f" | grep -qxE 'verdict (pass|fail)'; then
+        echo "| $r | $k | no result: the bench did not run (exit ${rc:-none}, see $run/${r}_$k.log) |"; bad=1; continue
+      fi
       awk -v r="$r" -v k="$k" '{m[$1] = $2}
         function ns(x) { return (x == "nan" || x == "") ? "-" : sprintf("%.3f", x * 1e9) }
         function v(x) { return (x == "nan" || x == "") ? "-" : (x < 0 && x > -0.0005) ? "0.000" : sprintf("%.3f", x) }
@@ -69,7 +73,8 @@ bad=0
   for k in $(corner_list); do
     d="$run/drawn_$k.txt"; r="$run/rail_$k.txt"
     awk '$1 ~ /^d_far/ && $2 == "nan" {bad = 1} END {exit bad}' "$d" 2>/dev/null || ok_drawn=0
-    awk -v vdd="$(val "$r" vdd_V)" '$1 == "boost_v1n_V" && $2 != "nan" && $2 > vdd / 2 {sw = 1} END {exit sw}' "$r" 2>/dev/null || fails_rail=0
+    # the rail reading fails only on a measured v1n that stays under VDD/2 (a missing one proves nothing)
+    awk -v vdd="$(val "$r" vdd_V)" '$1 == "boost_v1n_V" && $2 != "nan" {got = 1; if ($2 > vdd / 2) sw = 1} END {exit sw || !got}' "$r" 2>/dev/null || fails_rail=0
   done
   if [ "$ok_drawn" = 1 ] && [ "$fails_rail" = 1 ]; then
     echo "Verdict: the drawn reading (gates on vx) switches the line at every corner, with both sides boosted;"

@@ -52,9 +52,13 @@ table="$run/CELLS"   # the cell table of the line benches: the cell and every si
 echo "$CELL driver A X buf $BOOSTED" > "$table"
 for L in $LINES_UM; do sed "s/^LINE_L_UM=.*/LINE_L_UM=$L/" "$root/config/line.env" > "$run/lines/line_$L.env"; done
 # line bench CELL NETLIST CORNER LINE_UM OUT_TXT [TEMP]: its verdict is read from OUT_TXT later
+# (a sizing may fail the bench's limits: that is a result); a bench that could not run (exit 2,
+# line_bench.sh) leaves OUT_TXT.error, a problem of the study
 lb() {
+  local rc=0
   CELL_TABLE="$table" LINE_ENV="$run/lines/line_$4.env" BENCH_TEMP="${6:-}" \
-    bash "$root/sim/line_bench.sh" "$1" "$3" "$2" "$5" > "${5%.txt}.log" 2>&1 || true
+    bash "$root/sim/line_bench.sh" "$1" "$3" "$2" "$5" > "${5%.txt}.log" 2>&1 || rc=$?
+  [ $rc -le 1 ] || echo "line bench of $1 ($3, $4 um) did not run (exit $rc, see ${5%.txt}.log)" > "$5.error"
 }
 variant() {  # NAME key=value...: a sizing of the study model, with a row in the cell table
   local name="$1"; shift
@@ -105,6 +109,7 @@ wait
 # a run gave a result when its far end was measured (a sizing too weak to switch still did)
 have() { [ -n "$(val "$1" v_far_inhigh_V)" ] && [ "$(val "$1" v_far_inhigh_V)" != nan ]; }
 for f in "$run"/cell/*.txt "$run"/mim/*.txt "$run"/mos/*.txt; do have "$f" || problems+=("no result in $f (see ${f%.txt}.log)"); done
+for f in "$run"/cell/*.error "$run"/mim/*.error "$run"/mos/*.error; do [ -e "$f" ] && problems+=("$(cat "$f")"); done
 # The schematic has no wiring: its boosted nodes reach about 0.1 V further than the extracted
 # cell's (the wiring, 2.5-4 fF a node, shares their charge). The forward-bias limit is the
 # extracted cell's (the main job's line bench holds every boosted node of it to both limits);

@@ -50,6 +50,41 @@ test time from the real results or from inputs in tests/cases/.
 | No kit | every sign-off target and test fails saying nokit | config/kit.sh | fail: PDK_ROOT empty or unset-to-empty, for every target and test / pass: the kit | test_nokit.sh (owner) |
 | Main job | publishes only when every check passed; a killed DRC leaves no count | flow/ | fail: a DRC killed, a part of a parallel run killed, a new driver with a spacing cut, a failing pip install / pass: a new, a wider and a removed driver | test_flow.sh (owner) |
 
+## Inputs missing or garbled
+
+A check that cannot run fails: each gate, the case that removes or garbles its input (or makes its
+tool answer "not found") and must fail, and the test that runs it. tests/test_inputs.sh runs the
+gates' own scripts on such inputs; a bench that could not run exits 2 with "verdict error", an
+LVS that could not run gives the verdict "error", so neither reads as a caught damage.
+
+| gate | case: must fail | test |
+|---|---|---|
+| DRC of every cell, DRC alone | the GDS cut to 300 bytes: no count; KLayout's Python not found: no count; a DRC killed; a count missing, empty or not a number | test_inputs.sh (drc_gds_cut, drc_no_python), test_flow.sh, test_drc.sh |
+| Near copy of a kit cell | the GDS cut short | test_inputs.sh (xor_gds_cut) |
+| Liberty states the corner, units, load axis, cell content | a threshold line, the time unit, a load axis deleted; the file cut at line 700 | test_lib_content.sh (threshold_line_deleted, units_line_deleted, load_axis_deleted, file_cut_short) |
+| Committed Liberty = regenerated | the regenerated file cut in half | test_inputs.sh (compare_lib_cut) |
+| Re-simulation | the Liberty cut in half | test_inputs.sh (resim_lib_cut) |
+| Verilog models | the Liberty cut in half | test_inputs.sh (verilog_lib_cut) |
+| LEF against the layout, committed LEF | the LEF cut in half; the committed LEF with a syntax error | test_inputs.sh (lef_vs_layout_cut), test_flow.sh |
+| Line bench (swing, logic, delays, boost, forward bias) | ngspice not found (exit 2, verdict error); the extracted netlist cut in half; an empty netlist (exit 2); a level missing | test_inputs.sh (line_no_ngspice, line_netlist_cut, line_netlist_empty), test_extract_sim.sh |
+| RC ladder of the bench | the tech LEF missing; a segment left out | test_inputs.sh (rcline_no_lef), test_extract_sim.sh |
+| Extraction, one element order | Magic not found; an empty netlist to order | test_inputs.sh (extract_no_magic, canonical_empty) |
+| Slow corner temperature | a delay missing | test_corner_temp.sh |
+| Cell LVS | Magic not found, netgen not found (verdict error); an empty schematic (verdict error) | test_inputs.sh (lvs_no_magic, lvs_no_netgen, lvs_schematic_empty) |
+| Bootstrapped faults | ngspice not found in the hold bench (exit 2); a line bench that did not run is no catch (test_boost.sh asks exit 1 and verdict fail) | test_inputs.sh (hold_no_ngspice), test_boost.sh |
+| Tie cells at DC, tie cells' Liberty | ngspice not found in the tie bench (exit 2) and in verify/tie.sh; a level missing | test_inputs.sh (tie_no_ngspice, verify_tie_no_ngspice), test_extract_sim.sh |
+| Pin access | an empty LEF | test_inputs.sh (pin_access_empty) |
+| Unmet targets listed, mission and GAPS.md | GAPS.md without the row; README or GAPS.md missing, empty, a table garbled | test_reports.sh, test_mission.sh |
+| Words | the phrase list missing or empty (a miss before the scan) | test_mission.sh |
+| Liberty read by OpenSTA | the Liberty cut in half | test_inputs.sh (sta_read_lib_cut) |
+| Block: route, LVS, DRC, slack, long nets, placement | the route report missing; an empty LVS report; the GDS cut short; an empty slack; an empty length; an empty DEF | test_inputs.sh (block_*) |
+| Reports | a regenerated report missing (a miss before the comparison) | test_reports.sh |
+| Liberty verification | a .meas with one cell_rise line deleted (check.sh now holds every table type to VERIFY_POINTS); an empty .meas | test_inputs.sh (verify_meas_line_deleted, verify_meas_empty) |
+| No kit | PDK_ROOT empty or unset-to-empty | test_nokit.sh |
+| Main job | a DRC killed; a failing pip install | test_flow.sh |
+| Spec | none yet: a value missing from either side is not tried | - |
+| Block: tap gap | none yet: a DEF missing or without rows is not tried | - |
+
 ## Tolerances and simulation settings
 
 Every tolerance and simulation setting that sets a check's accuracy: its value, where it is
