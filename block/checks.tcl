@@ -72,8 +72,10 @@ proc max_tap_gap {tap_master} {
   set site [template SITE_NAME]
   set wide [expr {round($::lu_limit_um / 2.0 * $dbu)}]
   set worst 0
+  set nrows 0
   foreach r [[ord::get_db_block] getRows] {
     if {[[$r getSite] getName] ne $site} continue
+    incr nrows
     set bb [$r getBBox]
     set spans {}
     set ntap 0
@@ -95,6 +97,8 @@ proc max_tap_gap {tap_master} {
       set prev [expr {max($prev, $b)}]
     }
   }
+  # a block without a row of the site has no gap to judge: that is no pass
+  if {!$nrows} { error "no row of $site in the block" }
   return [expr {double($worst) / $dbu}]
 }
 

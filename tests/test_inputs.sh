@@ -96,6 +96,20 @@ expect block_slack_empty any block_slack_ok ""
 expect block_net_length_empty any block_net_long_enough ""
 expect block_def_empty any block_cells_placed "$work/empty.rpt" $cell
 
+# the tap gap (block/checks.tcl) of a block with no row: an error, never a gap of 0
+printf 'VERSION 5.8 ;\nDESIGN empty ;\nUNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 20000 20000 ) ;\nEND DESIGN\n' > "$work/norows.def"
+cat > "$work/tap_norows.tcl" <<TCL
+read_lef $KIT_TECH_LEF
+read_lef $KIT_STD_LEF
+read_lef $root/views/lef/flboost.lef
+read_def $work/norows.def
+source $root/block/checks.tcl
+if {[catch {check_tap_gap fl_tap} msg]} { puts "TAP FAIL: \$msg" } else { puts "TAP PASS: \$msg" }
+TCL
+openroad -no_init -exit "$work/tap_norows.tcl" > "$work/tap_norows.log" 2>&1
+if grep -q '^TAP FAIL: no row' "$work/tap_norows.log"; then echo "caught: block_tap_gap_no_rows ($(grep '^TAP FAIL' "$work/tap_norows.log"))"
+else miss "block_tap_gap_no_rows: $(grep -E '^TAP|Error' "$work/tap_norows.log" | head -n 2 | tr '\n' ' ')"; fi
+
 # --- the RC ladder (sim/rcline.tcl): the tech LEF missing -------------------------------------
 expect rcline_no_lef any tclsh "$root/sim/rcline.tcl" "$root/config/line.env" "$work/no_such.lef" "$work/rcline.spice" typ
 finish

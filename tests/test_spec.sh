@@ -149,6 +149,19 @@ spec_case CMIM_FF_UM2_TYP 1.55
 spec_case CMIM_FF_UM2_MAX 1.7
 spec_case SLOW_CMIM typ
 spec_case TYP_CMIM min
+# a value missing from either side: a key deleted from the spec, a line from the SDC and from a
+# Liberty file
+spec_missing() {   # KEY
+  sed "/^$1=/d" "$spec" > "$d/spec_no_$1.env"
+  cmp -s "$spec" "$d/spec_no_$1.env" && miss "spec case no_$1 changed nothing"
+  expect_fail "spec_no_$1" "$d/spec_no_$1.env" "${files[@]}"
+}
+spec_missing SDC_LOAD_PF
+spec_missing RC_RS_MOHM_MAX
+spec_missing TYP_MAX_TRANSITION_NS
+spec_missing SLOW_RC
+sdc_case no_load '/^set_load /d'
+lib_case no_default_max_transition typ '/^ *default_max_transition : /d'
 sed 's/^BLOCK_RCX_RS_MOHM=.*/BLOCK_RCX_RS_MOHM=12/' "$spec" > "$d/spec_BLOCK_RCX_RS_MOHM.env"
 if spec_check_rcx "$d/spec_BLOCK_RCX_RS_MOHM.env" "$BLOCK_TECH_LEF" "$BLOCK_RCX_RULES" > "$work/spec_rcx.txt"; then
   miss "damage 'spec_BLOCK_RCX_RS_MOHM' passed"

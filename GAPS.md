@@ -26,7 +26,6 @@ tables to README, config/ and tests/.
 | use case 5: the cells in an OpenROAD-flow-scripts design | no recipe or make target places the cells in a design of the flow scripts with the kit's platform |
 | fault: MN6 cut, retention and delay at every temperature | the MN6 cut is caught at the Liberty corners (test_boost) but not run at -40, 27, 125 and 150 C |
 | CI: within its time budget on 2 cores | no per-test time budget or timing report; a clean clone took 53 min 43 s on 2 quiet cores and did not finish inside the hour on a slower host |
-| CI: every gate fails on a missing or garbled input | two gates have no such case yet (tests/GATES.md, "Inputs missing or garbled"): the spec check with a value missing from either side, and the block's tap gap with its DEF missing |
 | CI: worst values tested in both orders | the worst, least and greatest values judged or written (slack, peaks, tap gap, pin access, droop, limits, min/max capacitance) have no test on unequal inputs in both orders |
 | CI: one item failing among many | checks over several corners, nodes, pins or cells have no case with a single item failing while the rest pass |
 | CI: forward bias over the whole settled cycle | sim/line_bench.sh takes each boosted node's extreme only after the edge that boosts it and on its boost side, at a 100 ps input; not over the whole cycle, on both sides, at the Liberty's fastest input transition |

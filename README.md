@@ -78,7 +78,7 @@ until it is built. `tests/test_mission.sh` holds this table and GAPS.md to each 
 | CI: every cell's DRC alone | ci | built | `make drc-alone` (reports/signoff.md) | test_drc |
 | CI: faults as patches to copies, none in the product | ci | built | tests/cases/boost/mn6_cut_states.sed, tests/cases/flow/extend_right.tcl | test_boost, test_flow |
 | CI: a bench or tool that cannot run fails, never reads as a result | ci | built | tests/test_inputs.sh | test_inputs, test_boost, test_extract_sim |
-| CI: every gate fails on a missing or garbled input | ci | not built | - | - |
+| CI: every gate fails on a missing or garbled input | ci | built | tests/GATES.md ("Inputs missing or garbled") | test_inputs, test_spec, test_lib_content, test_mission |
 | CI: worst values tested in both orders | ci | not built | - | - |
 | CI: one item failing among many | ci | not built | - | - |
 | CI: forward bias over the whole settled cycle | ci | not built | - | - |

@@ -82,8 +82,8 @@ LVS that could not run gives the verdict "error", so neither reads as a caught d
 | Liberty verification | a .meas with one cell_rise line deleted (check.sh now holds every table type to VERIFY_POINTS); an empty .meas | test_inputs.sh (verify_meas_line_deleted, verify_meas_empty) |
 | No kit | PDK_ROOT empty or unset-to-empty | test_nokit.sh |
 | Main job | a DRC killed; a failing pip install | test_flow.sh |
-| Spec | none yet: a value missing from either side is not tried | - |
-| Block: tap gap | none yet: a DEF missing or without rows is not tried | - |
+| Spec | a key deleted from the spec (SDC_LOAD_PF, RC_RS_MOHM_MAX, TYP_MAX_TRANSITION_NS, SLOW_RC); the SDC's set_load deleted; a Liberty's default_max_transition deleted | test_spec.sh (spec_no_*, sdc_no_load, lib_no_default_max_transition) |
+| Block: tap gap | a block with no row of the site (an error, never a gap of 0) | test_inputs.sh (block_tap_gap_no_rows) |
 
 ## Tolerances and simulation settings
 
