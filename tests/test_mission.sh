@@ -97,7 +97,7 @@ fi
 # each phrase, made concrete, added to a copy of README must be found
 while IFS=$'\t' read -r pat why; do
   case "$pat" in "#"*|"") continue ;; esac
-  phrase="$(sed -E 's/\\b//g; s/\?//g; s/#//g; s/\[0-9\]\+/12/; s/\(([^|)]*)\|[^)]*\)/\1/; s/\\\././g' <<< "$pat")"
+  phrase="$(sed -E 's/\[ \]/ /g; s/\\b//g; s/\?//g; s/#//g; s/\[0-9\]\+/12/; s/\(([^|)]*)\|[^)]*\)/\1/; s/\\\././g' <<< "$pat")"
   cp "$root/README.md" "$work/words.README.md"; echo "A line with $phrase in it." >> "$work/words.README.md"
   if [ -n "$(scan "$work/words.README.md")" ]; then echo "caught: README with '$phrase'"
   else miss "README with '$phrase' (pattern $pat) passed"; fi
