@@ -28,7 +28,6 @@ tables to README, config/ and tests/.
 | CI: within its time budget on 2 cores | no per-test time budget in tests/GATES.md and no timing report; a clean clone of e2e041d took 47 min 46 s on 2 cores (`taskset -c 0,1`, empty HOME: test_block 708 s, test_lib_verify 519 s, test_resim 442 s, test_flow 400 s, test_drc 385 s), inside the hour but not the 35 minutes asked, and a slower host has taken twice as long per test |
 | CI: worst values tested in both orders | the worst, least and greatest values judged or written (slack, peaks, tap gap, pin access, droop, limits, min/max capacitance) have no test on unequal inputs in both orders |
 | CI: one item failing among many | checks over several corners, nodes, pins or cells have no case with a single item failing while the rest pass |
-| CI: forward bias over the whole settled cycle | sim/line_bench.sh takes each boosted node's extreme only after the edge that boosts it and on its boost side, at a 100 ps input; not over the whole cycle, on both sides, at the Liberty's fastest input transition |
 | Monte Carlo on sg13_lv mismatch | no `make mc`: no mismatch samples, no sigma of delay, duty cycle or boost |
 | full temperature sweep behind a make target | no `make temp-sweep` over -40 to 150 C |
 
@@ -43,6 +42,11 @@ tables to README, config/ and tests/.
 
 | case | test | measured | why it stays |
 |---|---|---|---|
+| fl_bufrc_ee_4 forward bias at typ | test_extract_sim | 0.341 V below ground at vneg2, just after the input falls (`make sim`: build/sim/, FWD_BIAS_MAX_V 0.30 V) | the cell was sized against its boosted nodes' extremes after the boosting edge and on the boost side; over the whole settled cycle at the fastest Liberty edge a spike the other edge couples in passes the limit. Resizing the boost capacitors against a safe supply window (use case 3) is the fix; the limit stays |
+| fl_bufrc_ee_4 forward bias at slow | test_extract_sim | 0.321 V below ground at vneg2 (`make sim`: build/sim/, FWD_BIAS_MAX_V 0.30 V) | the cell was sized against its boosted nodes' extremes after the boosting edge and on the boost side; over the whole settled cycle at the fastest Liberty edge a spike the other edge couples in passes the limit. Resizing the boost capacitors against a safe supply window (use case 3) is the fix; the limit stays |
+| fl_bufrc_conv_4 forward bias at typ | test_extract_sim | 0.319 V below ground at v2p (`make sim`: build/sim/, FWD_BIAS_MAX_V 0.30 V) | the cell was sized against its boosted nodes' extremes after the boosting edge and on the boost side; over the whole settled cycle at the fastest Liberty edge a spike the other edge couples in passes the limit. Resizing the boost capacitors against a safe supply window (use case 3) is the fix; the limit stays |
+| fl_bufrc_conv_4 forward bias at slow | test_extract_sim | 0.321 V below ground at v2p (`make sim`: build/sim/, FWD_BIAS_MAX_V 0.30 V) | the cell was sized against its boosted nodes' extremes after the boosting edge and on the boost side; over the whole settled cycle at the fastest Liberty edge a spike the other edge couples in passes the limit. Resizing the boost capacitors against a safe supply window (use case 3) is the fix; the limit stays |
+| fl_bufrc_conv_16 forward bias at slow | test_extract_sim | 0.316 V above VDD at v2n (`make sim`: build/sim/, FWD_BIAS_MAX_V 0.30 V) | the cell was sized against its boosted nodes' extremes after the boosting edge and on the boost side; over the whole settled cycle at the fastest Liberty edge a spike the other edge couples in passes the limit. Resizing the boost capacitors against a safe supply window (use case 3) is the fix; the limit stays |
 | fl_fill_1 DRC alone | test_drc | 2 pSD.k items (`make drc-alone`: each p-tap strip's pSD 0.54 x 0.36 um = 0.19 um^2, under 0.25) | no p-tap pSD of one site reaches 0.25 um^2 and keeps the kit's rules beside the kit's cells: a taller strip comes within 0.18 um of their n+ Activ (pSD.d, 18 items), a longer one within 0.31 um of their pSD (pSD.b), a tab in the site's middle leaves a notch under 0.31 um against a second fl_fill_1 (pSD.b, 368 items), and without p-taps the kit's own sg13g2_fill_1 beside it is left with its 0.22 um^2 of pSD (pSD.k); each tried in the DRC arrays of `make drc` |
 
 Why the two plain buffers stay wide: 4 sites hold two gate lines, four NMOS fingers of at most

@@ -81,7 +81,7 @@ until it is built. `tests/test_mission.sh` holds this table and GAPS.md to each 
 | CI: every gate fails on a missing or garbled input | ci | built | tests/GATES.md ("Inputs missing or garbled") | test_inputs, test_spec, test_lib_content, test_mission |
 | CI: worst values tested in both orders | ci | not built | - | - |
 | CI: one item failing among many | ci | not built | - | - |
-| CI: forward bias over the whole settled cycle | ci | not built | - | - |
+| CI: forward bias over the whole settled cycle | ci | built | `make sim` (sim/line_bench.sh, sim/fwd_verdict.sh) | test_extract_sim |
 | Monte Carlo on sg13_lv mismatch | next release | not built | - | - |
 | full temperature sweep behind a make target | next release | not built | - | - |
 
