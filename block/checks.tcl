@@ -61,17 +61,17 @@ proc check_double_rows {core_y0} {
 # The kit's latch-up distance (LU.a / LU.b), um: the largest tap gap of a row must stay under it.
 set ::lu_limit_um 20.0
 
-# Largest gap along a double row between tap centres (row ends count as gaps too), in um.
-# Belt and braces over the taps each cell carries: it must stay under the kit's 20 um
-# latch-up distance (LU.a / LU.b). A cell at least half that distance wide (a drive-16
-# driver: 22-24 um) holds no tap cell within and no two taps fit round it inside the limit;
-# it carries its own tap strips edge to edge (template tap policy, which its tap-free row's DRC
-# proves), so its span counts as tapped and the gaps are measured to its edges.
-proc max_tap_gap {tap_master} {
+# The gaps along the double rows between tap centres (row ends count as gaps too), in um:
+# a list of {ROW GAP}. Belt and braces over the taps each cell carries: the largest must stay
+# under the kit's 20 um latch-up distance (LU.a / LU.b). A cell at least half that distance wide
+# (a drive-16 driver: 22-24 um) holds no tap cell within and no two taps fit round it inside the
+# limit; it carries its own tap strips edge to edge (template tap policy, which its tap-free
+# row's DRC proves), so its span counts as tapped and the gaps are measured to its edges.
+proc tap_gaps {tap_master} {
   set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
   set site [template SITE_NAME]
   set wide [expr {round($::lu_limit_um / 2.0 * $dbu)}]
-  set worst 0
+  set gaps {}
   set nrows 0
   foreach r [[ord::get_db_block] getRows] {
     if {[[$r getSite] getName] ne $site} continue
@@ -90,25 +90,54 @@ proc max_tap_gap {tap_master} {
       }
     }
     if {!$ntap} { error "row [$r getName] has no $tap_master" }
-    set prev [$bb xMin]
-    foreach s [concat [lsort -integer -index 0 $spans] [list [list [$bb xMax] [$bb xMax]]]] {
-      lassign $s a b
-      set worst [expr {max($worst, $a - $prev)}]
-      set prev [expr {max($prev, $b)}]
+    foreach g [row_tap_gaps [$bb xMin] [$bb xMax] $spans] {
+      lappend gaps [list [$r getName] [expr {double($g) / $dbu}]]
     }
   }
   # a block without a row of the site has no gap to judge: that is no pass
   if {!$nrows} { error "no row of $site in the block" }
-  return [expr {double($worst) / $dbu}]
+  return $gaps
 }
 
-# The gap of max_tap_gap, checked against the latch-up limit: returns it, or stops with an
-# error when it reaches the limit (at 20.00 um the row fails, at 19.99 it passes).
-proc check_tap_gap {tap_master {limit ""}} {
+# The gaps of one row from x0 to x1 between its tapped spans, each {A B} (a tap centre: A = B;
+# a wide cell: its edges), in the spans' unit; the row ends count as gap ends.
+proc row_tap_gaps {x0 x1 spans} {
+  set gaps {}
+  set prev $x0
+  foreach s [concat [lsort -integer -index 0 $spans] [list [list $x1 $x1]]] {
+    lassign $s a b
+    lappend gaps [expr {$a - $prev}]
+    set prev [expr {max($prev, $b)}]
+  }
+  return $gaps
+}
+
+# The tap gap check over the rows: the largest of GAPS ({ROW GAP} um) against the latch-up
+# limit. Returns that gap, or stops with an error naming its row when it reaches the limit
+# (at 20.00 um the row fails, at 19.99 it passes). No gap at all is an error too.
+proc judge_tap_gaps {gaps {limit ""}} {
   if {$limit eq ""} { set limit $::lu_limit_um }
-  set gap [max_tap_gap $tap_master]
-  if {$gap >= $limit} { error [format "%s gap %.3f um reaches the %.2f um latch-up limit" $tap_master $gap $limit] }
+  if {![llength $gaps]} { error "no tap gap to judge" }
+  set worst [lindex $gaps 0]
+  foreach g $gaps { if {[lindex $g 1] > [lindex $worst 1]} { set worst $g } }
+  lassign $worst row gap
+  if {$gap >= $limit} { error [format "row %s: tap gap %.3f um reaches the %.2f um latch-up limit" $row $gap $limit] }
   return $gap
+}
+
+# The block's tap gap check (block/pnr.tcl): returns the largest gap, or stops with an error.
+proc check_tap_gap {tap_master {limit ""}} {
+  return [judge_tap_gaps [tap_gaps $tap_master] $limit]
+}
+
+# A stage's delay (block/sta.tcl): the largest of its delays (one per input edge, load and
+# output edge) against its budget. Returns {WORST ok}, {WORST over} when WORST exceeds the
+# budget, or {} when no delay was timed.
+proc judge_stage_delays {delays budget} {
+  set worst ""
+  foreach d $delays { if {$worst eq "" || $d > $worst} { set worst $d } }
+  if {$worst eq ""} { return {} }
+  return [list $worst [expr {$worst > $budget ? "over" : "ok"}]]
 }
 
 # The cells the power grid keeps off (block/pnr.tcl): instances whose master has a LEF shape,

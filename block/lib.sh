@@ -66,6 +66,21 @@ block_slack_ok() {   # slack
   [[ "$1" =~ ^[0-9]+(\.[0-9]+)?$ ]]
 }
 
+# The slack check over the corners of a block summary (its "worst slack CORNER: SLACK ns" lines):
+# every corner named must have a slack that passes block_slack_ok. Prints "CORNER SLACK" of the
+# least (a failing slack, or none, counts under any that passes); returns 1 on any miss.
+block_corners_slack() {   # summary corner...
+  local sum=$1 c s r least="" out="" bad=0; shift
+  [ $# -gt 0 ] || return 1
+  for c in "$@"; do
+    s=$(awk -v k="worst slack $c:" 'index($0, k " ") == 1 {print $4; exit}' "$sum" 2>/dev/null)
+    if block_slack_ok "$s"; then r=$s; else r=-1e300; bad=1; fi
+    if [ -z "$out" ] || awk -v a="$r" -v b="$least" 'BEGIN {exit !(a + 0 < b + 0)}'; then least=$r; out="$c ${s:-none}"; fi
+  done
+  echo "$out"
+  return $bad
+}
+
 # Routed length of each net that pnr.tcl reported (report_wire_length -detailed_route): lines
 # "NET LENGTH_UM TOPMETAL2_UM".
 block_long_nets() {   # pnr.log
@@ -78,6 +93,21 @@ block_long_nets() {   # pnr.log
 BLOCK_MIN_NET_UM=500
 block_net_long_enough() {   # length_um
   awk -v l="$1" -v m="$BLOCK_MIN_NET_UM" 'BEGIN {exit !(l ~ /^[0-9]+(\.[0-9]+)?$/ && l + 0 >= m)}'
+}
+
+# The long-net check over the stages: every net named must have a length in LIST (lines of
+# block_long_nets) that passes block_net_long_enough. Prints "NET LENGTH" of the shortest (a
+# length that fails, or none, counts under any that passes); returns 1 on any miss.
+block_shortest_net() {   # list net...
+  local list=$1 n l r least="" out="" bad=0; shift
+  [ $# -gt 0 ] || return 1
+  for n in "$@"; do
+    l=$(awk -v n="$n" '$1 == n {print $2; exit}' "$list" 2>/dev/null)
+    if block_net_long_enough "$l"; then r=$l; else r=-1; bad=1; fi
+    if [ -z "$out" ] || awk -v a="$r" -v b="$least" 'BEGIN {exit !(a + 0 < b + 0)}'; then least=$r; out="$n ${l:-none}"; fi
+  done
+  echo "$out"
+  return $bad
 }
 
 # Placement of the routed DEF: every component PLACED or FIXED (the status is on its "- name

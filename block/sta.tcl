@@ -64,7 +64,7 @@ foreach s $plan(stages) {
     continue
   }
   set sense [[lindex $edges 0] sense]
-  set worst ""
+  set delays {}
   foreach rf {rise fall} {
     set t_in [arrival $a $rf]
     switch -- $sense {
@@ -76,14 +76,16 @@ foreach s $plan(stages) {
       foreach orf $out_rfs {
         set t_out [arrival $load $orf]
         if {$t_in eq "" || $t_out eq ""} { puts "STA_FAIL stage $k ($inst): $rf edge not timed"; continue }
-        set d [expr {$t_out - $t_in}]
-        if {$worst eq "" || $d > $worst} { set worst $d }
+        lappend delays [expr {$t_out - $t_in}]
       }
     }
   }
-  if {$worst eq ""} continue
+  # the stage's worst delay against its budget (checks.tcl)
+  set v [judge_stage_delays $delays $budget]
+  if {$v eq {}} continue
+  lassign $v worst verdict
   puts [format "STAGE %d %s %s: %.3f ns of %g ns" $k $inst $cell $worst $budget]
-  if {$worst > $budget} { puts [format "STA_FAIL stage %d (%s %s) takes %.3f ns, over its %g ns" $k $inst $cell $worst $budget] }
+  if {$verdict ne "ok"} { puts [format "STA_FAIL stage %d (%s %s) takes %.3f ns, over its %g ns" $k $inst $cell $worst $budget] }
 }
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3

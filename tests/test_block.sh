@@ -36,6 +36,7 @@ for c in $corners; do
   expect "^parasitics $c: RC corner [a-z]+ .* -> fl_block_$c.spef\$" "parasitics of $c" "parasitics $c"
   expect "^worst slack $c: [0-9]+\.[0-9]+ ns .*fl_block_$c.spef\)\$" "STA $c on its own SPEF, slack >= 0" "worst slack $c"
 done
+w=$(block_corners_slack "$s" $corners) && ok "worst slack over the corners: $w ns" || miss "worst slack over the corners: $w"
 # the spec (config/corners.env) against what the block used: SDC, per-corner SPEF, STA inputs
 if spec_check_sdc "$root/config/corners.env" "$out/fl_block.sdc" "$(grep -c '^stage ' "$plan" 2>/dev/null)" > "$out/spec_sdc.txt" &&
    spec_check_block "$root/config/corners.env" "$out" "$BLOCK_TECH_LEF" > "$out/spec_block.txt"; then
@@ -52,6 +53,8 @@ n_stages=$(grep -c '^stage ' "$plan" 2>/dev/null)
 n_long=$(grep -c '^long net ' "$s" 2>/dev/null)
 [ "${n_stages:-0}" -ge 4 ] && [ "$n_long" = "$n_stages" ] && ok "$n_long long nets for $n_stages stages" \
   || miss "long nets: $n_long for ${n_stages:-no} stages"
+nets=$(awk '$1 == "stage" {print $8}' "$plan")
+w=$(block_shortest_net "$out/long_nets.txt" $nets) && ok "shortest long net: $w um" || miss "shortest long net: $w"
 [ -s "$out/fl_block.gds" ] || { miss "no block GDS: damage checks cannot run"; finish; exit 1; }
 rm -rf "$dmg"; mkdir -p "$dmg"
 
@@ -92,9 +95,15 @@ grep -q 'CAUGHT gap 1' "$dmg/fill.log" && ok "fill_gap refuses a gap it cannot f
 # route: a report holding one violation
 n=$(block_route_violations "$root/tests/cases/block_route_drc_1.rpt")
 [ "$n" = 1 ] && ok "route report parser counts a violation" || miss "route parser read $n from a 1-violation report"
+n=$(block_route_violations "$root/tests/cases/block/route_drc_3.rpt")
+[ "$n" = 3 ] && ok "route report parser counts each of 3 violations" || miss "route parser read $n from a 3-violation report"
 
-# placement: the first driver moved up one kit row (VDD at its bottom)
+# placement: the first driver moved up one kit row (VDD at its bottom); then, with it back in
+# place, the driver of the middle stage and of the last one moved instead: one kit row up or
+# down is caught, one double row (an even kit row) passes the row check
 first_inst=$(awk '$1 == "stage" && $2 == 0 {print $3}' "$plan")
+mid_inst=$(awk -v k=$((n_stages / 2)) '$1 == "stage" && $2 == k {print $3}' "$plan")
+last_inst=$(awk -v k=$((n_stages - 1)) '$1 == "stage" && $2 == k {print $3}' "$plan")
 cat > "$dmg/odd_row.tcl" <<TCL
 read_db $out/fl_block.odb
 source $root/block/checks.tcl
@@ -104,10 +113,29 @@ set row_dbu [expr {round([template ROW_H] * [[ord::get_db_tech] getDbUnitsPerMic
 \$i setLocation [lindex \$xy 0] [expr {[lindex \$xy 1] + \$row_dbu}]
 if {[catch {check_double_rows $BLOCK_CORE_Y0}]} { puts "CAUGHT rows" }
 if {[catch {check_placement}]} { puts "CAUGHT check_placement" }
+\$i setLocation {*}\$xy
+proc rows_case {name inst dy} {
+  set i [[ord::get_db_block] findInst \$inst]
+  set xy [\$i getLocation]
+  \$i setLocation [lindex \$xy 0] [expr {[lindex \$xy 1] + \$dy}]
+  if {[catch {check_double_rows $BLOCK_CORE_Y0}]} { puts "ROWS \$name: caught" } else { puts "ROWS \$name: passed" }
+  \$i setLocation {*}\$xy
+}
+set cell_dbu [expr {round([template CELL_H] * [[ord::get_db_tech] getDbUnitsPerMicron])}]
+rows_case "$mid_inst up one kit row" $mid_inst \$row_dbu
+rows_case "$last_inst down one kit row" $last_inst -\$row_dbu
+rows_case "$mid_inst up one double row" $mid_inst \$cell_dbu
+rows_case "$last_inst down one double row" $last_inst -\$cell_dbu
+rows_case "every driver in place" $first_inst 0
 TCL
 openroad -no_init -exit "$dmg/odd_row.tcl" > "$dmg/odd_row.log" 2>&1
 grep -q 'CAUGHT rows' "$dmg/odd_row.log" && ok "odd-row driver caught" || miss "odd-row driver not caught"
 grep -q 'CAUGHT check_placement' "$dmg/odd_row.log" && ok "odd-row driver fails check_placement" || miss "check_placement passed an odd-row driver"
+for want in "$mid_inst up one kit row: caught" "$last_inst down one kit row: caught" \
+            "$mid_inst up one double row: passed" "$last_inst down one double row: passed" "every driver in place: passed"; do
+  grep -qxF "ROWS $want" "$dmg/odd_row.log" && ok "row check, $want" \
+    || miss "row check, want '$want': $(grep "^ROWS ${want%%:*}" "$dmg/odd_row.log" || echo "no result, see $dmg/odd_row.log")"
+done
 
 # STA: the parasitics of one long net (the output of stage 1, driver to driver across the die)
 # dropped from the SPEF
@@ -188,6 +216,29 @@ done
 for v in -0.001 -0.000 FAIL ""; do block_slack_ok "$v" && miss "slack '$v' passed"; done
 block_slack_ok 0.000 && ok "slack -0.001, -0.000, FAIL and none fail; 0.000 passes" || miss "slack 0.000 failed"
 
+# worst slack over the corners (block_corners_slack on a summary of corners c1 c2 c3; "-": no
+# line for that corner): the least picked, first or last; one corner just under 0 (-0.001),
+# -0.000, FAIL or without a line, in the middle or last, fails; corners at 0.000 pass.
+# Then block/lib.sh with the least turned into the greatest (tests/cases/block/swap_least.sed)
+# must fail the cases with the least first and last.
+corners_case() {   # slack1 slack2 slack3: prints "CORNER SLACK pass|fail"
+  local i=0 v got
+  for v in "$@"; do i=$((i + 1)); [ "$v" = - ] || echo "worst slack c$i: $v ns (longest path in -> out 1.000 ns)"; done > "$dmg/corners.txt"
+  if got=$(block_corners_slack "$dmg/corners.txt" c1 c2 c3); then echo "$got pass"; else echo "$got fail"; fi
+}
+corner_cases=("1.500 3.000 2.000:c1 1.500 pass" "3.000 2.000 1.500:c3 1.500 pass"
+  "1.000 -0.001 2.000:c2 -0.001 fail" "2.000 1.000 -0.001:c3 -0.001 fail" "1.000 -0.000 2.000:c2 -0.000 fail"
+  "2.000 1.000 FAIL:c3 FAIL fail" "1.000 - 2.000:c2 none fail"
+  "0.001 0.000 0.001:c2 0.000 pass" "0.001 0.001 0.000:c3 0.000 pass" "0.000 0.000 0.000:c1 0.000 pass")
+for x in "${corner_cases[@]}"; do
+  got=$(corners_case ${x%%:*})
+  [ "$got" = "${x#*:}" ] && ok "slack over corners ${x%%:*}: $got" || miss "slack over corners ${x%%:*}: $got, want ${x#*:}"
+done
+sed -f "$root/tests/cases/block/swap_least.sed" "$root/block/lib.sh" > "$dmg/lib_swapped.sh"
+caught=$(. "$dmg/lib_swapped.sh"; for x in "${corner_cases[@]:0:2}"; do [ "$(corners_case ${x%%:*})" = "${x#*:}" ] || echo x; done | wc -l)
+[ "$caught" = 2 ] && ok "slack over corners: the greatest picked for the least (swap_least.sed) is caught, least first and last" \
+  || miss "slack over corners: swap_least.sed caught in $caught of the 2 cases"
+
 # LVS: netgen on the block's own extraction against the cell schematics with one device (the
 # first of FL_SPICE with a w=) widened: doubled, and 1.2 % wider, netgen still ends "Circuits
 # match uniquely." and lists property errors, which must be a mismatch; 0.8 % wider, inside the
@@ -204,6 +255,27 @@ for case in "double 2.0 mismatch" "past_1pct 1.012 mismatch" "inside_1pct 1.008 
   v=$(FL_SPICE="$dmg/lvs_$name/cells.spice" block_lvs_netgen "$dmg/lvs_$name" "$out/fl_block_pg.v")
   [ "$v" = "$want" ] && ok "LVS $name ($dcell $dname w=${w}u for ${w0}u): $v" || miss "LVS $name ($dcell $dname w=${w}u for ${w0}u): $v, want $want"
 done
+# the verdict over the cells of the block's own report (block_lvs_report_verdict on copies of
+# $out/lvs/lvs.rpt): one cell's "Netlists match uniquely." turned into netgen's "... with
+# property errors." (the second cell, the last one: the top), the list of such cells that netgen
+# appends at the end, or the final result of a failed top, fails among matching cells; the
+# report as it is matches
+rpt="$out/lvs/lvs.rpt"
+n_cells=$(grep -c '^Netlists match uniquely\.$' "$rpt")
+prop() { awk -v k="$1" '/^Netlists match uniquely\.$/ && ++n == k {print "Netlists match uniquely with property errors."; next} {print}' "$rpt"; }
+prop 2 > "$dmg/lvs_prop_second.rpt"
+prop "$n_cells" > "$dmg/lvs_prop_last.rpt"
+{ cat "$rpt"; printf '\nThe following cells had property errors:\n fl_block\n'; } > "$dmg/lvs_prop_list.rpt"
+sed 's/^Final result: .*/Final result: Top level cell failed pin matching./' "$rpt" > "$dmg/lvs_top_failed.rpt"
+[ "${n_cells:-0}" -ge 3 ] || miss "the block's LVS report has $n_cells matching cells, too few for the cases"
+for x in prop_second:mismatch prop_last:mismatch prop_list:mismatch top_failed:mismatch; do
+  f="$dmg/lvs_${x%%:*}.rpt"
+  cmp -s "$f" "$rpt" && { miss "LVS report ${x%%:*}: nothing changed"; continue; }
+  v=$(block_lvs_report_verdict "$f")
+  [ "$v" = "${x#*:}" ] && ok "LVS report with ${x%%:*} (of $n_cells cells): $v" || miss "LVS report with ${x%%:*}: $v, want ${x#*:}"
+done
+v=$(block_lvs_report_verdict "$rpt")
+[ "$v" = match ] && ok "LVS report of the block ($n_cells cells): match" || miss "LVS report of the block: $v"
 
 # tap gap: in the routed block, the second tap of a row moved to 19.99 um (passes) and 20.00 um
 # (fails: the kit's latch-up distance) from the first
@@ -246,6 +318,22 @@ TCL
     *) miss "tap gap $gap um: '${r:-no result, see $dmg/tap_$gap.log}'" ;;
   esac
 done
+# the judging procs of block/checks.tcl fed values (tests/cases/block/judges.tcl, the results in
+# judges.want): the largest tap gap over the rows, and a stage's worst delay over its edges and
+# loads (block/sta.tcl), first and last; one row at 20.00 um (a stage 1 ps over its budget)
+# among ones under it, in the middle and last, fails; 19.99 um (at the budget) passes. The same
+# cases on checks.tcl with the largest turned into the least (swap_largest.sed) must fail.
+tclsh "$root/tests/cases/block/judges.tcl" "$root/block/checks.tcl" > "$dmg/judges.out" 2>&1
+while IFS= read -r want; do
+  got=$(grep -F "${want%%: *}: " "$dmg/judges.out")
+  [ "$got" = "$want" ] && ok "$want" || miss "${want%%: *}: '$got', want '${want#*: }'"
+done < "$root/tests/cases/block/judges.want"
+sed -f "$root/tests/cases/block/swap_largest.sed" "$root/block/checks.tcl" > "$dmg/checks_swapped.tcl"
+tclsh "$root/tests/cases/block/judges.tcl" "$dmg/checks_swapped.tcl" > "$dmg/judges_swapped.out" 2>&1
+for c in "tap largest first" "tap largest last" "stage worst first" "stage worst last"; do
+  grep -qxF "$(grep -F "$c: " "$root/tests/cases/block/judges.want")" "$dmg/judges_swapped.out" \
+    && miss "swap_largest.sed not caught: $c" || ok "swap_largest.sed caught: $c ($(grep -F "$c: " "$dmg/judges_swapped.out"))"
+done
 
 # long nets: the first long net's routed length in a copy of pnr.log set to 499.9 um (fails)
 # and to 500.0 um (passes)
@@ -257,6 +345,33 @@ for len in 499.9 500.0; do
   [ "$got" = "$(awk -v l="$len" 'BEGIN {print l + 0}')" ] && [ "$r" = "$([ "$len" = 500.0 ] && echo pass || echo fail)" ] \
     && ok "long net $net0 of $len um: $r" || miss "long net $net0 of $len um read as '$got': $r"
 done
+# the shortest over every stage's net (block_shortest_net on the lengths of a copy of pnr.log
+# with some set; "-": the net's length line removed): the shortest picked, first or last; one
+# net of 499.9 um among longer ones, or without a length, in the middle or last, fails; 500.0
+# passes. With the least turned into the greatest (swap_least.sed) the first two must fail.
+net_first=$(awk '$1 == "stage" && $2 == 0 {print $8}' "$plan")
+net_mid=$(awk -v k=$((n_stages / 2)) '$1 == "stage" && $2 == k {print $8}' "$plan")
+net_last=$(awk -v k=$((n_stages - 1)) '$1 == "stage" && $2 == k {print $8}' "$plan")
+nets_case() {   # NET=LENGTH...: prints "NET LENGTH pass|fail" of the shortest
+  local a e=() got
+  for a in "$@"; do
+    if [ "${a#*=}" = - ]; then e+=(-e "/GRT-0240\] Net ${a%%=*} detailed route wire length:/d")
+    else e+=(-e "s/\(GRT-0240\] Net ${a%%=*} detailed route wire length:\) [0-9.]*um/\1 ${a#*=}um/"); fi
+  done
+  sed "${e[@]}" "$out/pnr.log" > "$dmg/pnr_nets.log"
+  block_long_nets "$dmg/pnr_nets.log" > "$dmg/long_nets_case.txt"
+  if got=$(block_shortest_net "$dmg/long_nets_case.txt" $nets); then echo "$got pass"; else echo "$got fail"; fi
+}
+net_cases=("$net_first=500.5:$net_first 500.5 pass" "$net_last=500.5:$net_last 500.5 pass"
+  "$net_mid=499.9:$net_mid 499.9 fail" "$net_last=499.9:$net_last 499.9 fail" "$net_mid=-:$net_mid none fail"
+  "$net_mid=500.0:$net_mid 500 pass" "$net_last=500.0:$net_last 500 pass")
+for x in "${net_cases[@]}"; do
+  got=$(nets_case ${x%%:*})
+  [ "$got" = "${x#*:}" ] && ok "long nets with ${x%%:*}: $got" || miss "long nets with ${x%%:*}: $got, want ${x#*:}"
+done
+caught=$(. "$dmg/lib_swapped.sh"; for x in "${net_cases[@]:0:2}"; do [ "$(nets_case ${x%%:*})" = "${x#*:}" ] || echo x; done | wc -l)
+[ "$caught" = 2 ] && ok "long nets: the greatest picked for the least (swap_least.sed) is caught, least first and last" \
+  || miss "long nets: swap_least.sed caught in $caught of the 2 cases"
 
 # placement: every component placed, every cell of the table among them. One driver
 # UNPLACED fails; a filler cell down to its last instance passes, with none left fails.
@@ -274,5 +389,14 @@ cells_all=$(awk '!/^#/ && NF {print $1}' "$root/cells/CELLS")
 block_cells_placed "$dmg/no_filler.def" $cells_all > "$dmg/no_filler.txt" && miss "no $fill left passed" \
   || ok "no $fill left fails ($(head -n 1 "$dmg/no_filler.txt"))"
 block_cells_placed "$def" $cells_all > /dev/null && ok "the routed DEF: every cell placed" || miss "the routed DEF fails the placement check"
+# one driver UNPLACED among the placed ones, in the middle and last of the chain: that one
+# alone is reported unplaced (its cell missing too when it is the cell's only instance)
+for inst in $mid_inst $last_inst; do
+  sed "s/^\( *- $inst [^ ]* .*\)+ PLACED /\1+ UNPLACED /" "$def" > "$dmg/unplaced_$inst.def"
+  want="unplaced $inst $(awk -v i="$inst" '$1 == "stage" && $3 == i {print $4}' "$plan")"
+  block_cells_placed "$dmg/unplaced_$inst.def" $cells_all > "$dmg/unplaced_$inst.txt" && miss "an UNPLACED $inst passed" || {
+    [ "$(grep '^unplaced ' "$dmg/unplaced_$inst.txt")" = "$want" ] && ok "one UNPLACED driver of $n_stages fails: $want" \
+      || miss "UNPLACED $inst: '$(tr '\n' ';' < "$dmg/unplaced_$inst.txt")', want '$want'"; }
+done
 
 finish

@@ -38,12 +38,12 @@ test time from the real results or from inputs in tests/cases/.
 | Mission and GAPS.md | every `not built` item of README's mission table has exactly one GAPS.md row of its name and every row names such an item; a built item names a make target or file and tests that exist; a figure row's target is `KEY = VALUE (config/FILE)` with that line in the file, its run a target or test that exists | tests/mission_check.sh | fail: a GAPS.md row removed; a row naming no item; a row for a built item; a state other than built / not built; a row one cell short in either table and in the figure table; the mission heading gone; an item twice; README or GAPS.md missing, or empty; a figure's key unknown, its value changed, its target in free text, its run no target; the figure section gone; a built item checked by a test that does not exist; the listed misses' section gone, a listed miss one cell short, naming a test that does not exist; each failing with its own reason / pass: README and GAPS.md | test_mission.sh (owner) |
 | Words | no project file holds a phrase of tests/cases/words/forbidden.txt (a document cited by file name or path, the rules or a target credited to another file or a tracker, a person doing the work) | tests/test_mission.sh | fail: README with each phrase added / pass: every file git lists | test_mission.sh (owner) |
 | Liberty read by OpenSTA | no Warning, no Error | char/sta_read.tcl | fail: an unknown table template / pass: the committed files | test_lib_sta.sh (owner) |
-| Block: tap gap | largest tap gap of a row < 20 um (LU.a / LU.b) | block/checks.tcl (check_tap_gap) | fail: 20.00 um / pass: 19.99 um | test_block.sh (owner) |
-| Block: long nets | every driver stage drives >= 500 um of routed net | block/lib.sh (block_net_long_enough) | fail: 499.9 um / pass: 500.0 um | test_block.sh (owner) |
-| Block: slack | worst slack >= 0 at every corner | block/lib.sh (block_slack_ok) | fail: clock 2 ps under the path; -0.001, -0.000, FAIL, none / pass: 2 ps over; 0.000 | test_block.sh (owner) |
-| Block: LVS | netgen match with no property errors (kit tolerance 1 %) | block/lib.sh | fail: a device 1.2 % wider, doubled; TopMetal2 removed / pass: 0.8 % wider; the block | test_block.sh (owner) |
+| Block: tap gap | largest tap gap of a row < 20 um (LU.a / LU.b) | block/checks.tcl (check_tap_gap) | fail: 20.00 um in the routed block; judge_tap_gaps fed rows: one row at 20.00 um among rows under it, in the middle and last; a row end 20.00 um past its last tap (row_tap_gaps); no gap at all; the largest first and last on checks.tcl with largest and least swapped (tests/cases/block/swap_largest.sed, must be caught) / pass: 19.99 um in the routed block; 19.99 um in the middle and last; a row end 19.99 um past its last tap; unequal gaps with the largest (19.50) first and last, picked both times (tests/cases/block/judges.tcl, judges.want) | test_block.sh (owner) |
+| Block: long nets | every driver stage drives >= 500 um of routed net | block/lib.sh (block_net_long_enough) | fail: 499.9 um; over every stage's net (block_shortest_net on a copy of pnr.log): one net at 499.9 um among longer ones, in the middle and last; a net without a length, in the middle; the shortest first and last on lib.sh with least and greatest swapped (tests/cases/block/swap_least.sed, must be caught) / pass: 500.0 um; 500.0 um in the middle and last; the shortest (500.5 um) first and last, picked both times; the block's nets | test_block.sh (owner) |
+| Block: slack | worst slack >= 0 at every corner | block/lib.sh (block_slack_ok) | fail: clock 2 ps under the path; -0.001, -0.000, FAIL, none; over corners (block_corners_slack on a summary of three): -0.001 in the middle and last, -0.000 in the middle, FAIL last, a corner without a line; the least first and last on lib.sh with least and greatest swapped (swap_least.sed, must be caught); a stage's worst delay (judge_stage_delays, block/sta.tcl) 1 ps over its budget, in the middle and last of its delays; the worst first and last with largest and least swapped (swap_largest.sed, must be caught) / pass: 2 ps over; 0.000; over corners: 0.000 in the middle and last, every corner 0.000, unequal slacks with the least first and last, picked both times; the block's corners; a stage delay at its budget, in the middle and last; the worst first and last, picked both times | test_block.sh (owner) |
+| Block: LVS | netgen match with no property errors (kit tolerance 1 %) | block/lib.sh | fail: a device 1.2 % wider, doubled; TopMetal2 removed; the block's report with one cell (the second, the last) matching "with property errors", with netgen's list of cells with property errors appended, with the final result of a failed top / pass: 0.8 % wider; the block; the block's report as it is | test_block.sh (owner) |
 | Block: DRC | 0 items | signoff/drc/run_drc.sh via block/run.sh | fail: a Metal1 sliver 0.08 um from the rail (M1.b) / pass: the block | test_block.sh (owner) |
-| Block: route, placement | 0 route violations; every cell placed on a VSS-bottom row | block/lib.sh, block/checks.tcl | fail: a 1-violation report, a driver one row up, a driver UNPLACED, no filler left / pass: one filler left; the block | test_block.sh (owner) |
+| Block: route, placement | 0 route violations; every cell placed on a VSS-bottom row | block/lib.sh, block/checks.tcl | fail: a 1-violation report, a 3-violation report (counts 3), a driver one row up (the first; the middle stage's up, the last stage's down), a driver UNPLACED (the first; the middle stage's, the last stage's: that one reported), no filler left / pass: one filler left; the middle and last stages' drivers one double row off; the block | test_block.sh (owner) |
 | Spec | config/corners.env agrees with the process spec, cornerCAP.lib, the SDC, the Liberty files, the ladders, the RCX rules, the SPEF and STA | config/spec_check.sh | fail: each kind of value changed in a copy of each side / pass: the files as made | test_spec.sh, test_block.sh (owner) |
 | Reports | every published figure recomputed equal; Liberty area = LEF SIZE | tests/test_reports.sh | fail: one figure changed; one area changed / pass: the regenerated reports | test_reports.sh (owner) |
 | Liberty verification | every Liberty entry type of every driver at every corner within verify/verify.env's tolerances of an independent simulation | verify/check.sh | fail: each recipe of tests/cases/lib_damage, every figure moved by 1.5 tolerances from its measured value / pass: every figure moved by half its tolerance from its measured value; a recipe whose damage the file cannot show (rise and fall capacitance one value to its digits, or within a quarter tolerance: if-digits, if-distinct); the committed files | test_lib_verify.sh (owner) |
