@@ -13,11 +13,27 @@
 #       lvs    LVS against the schematic fails;
 #       bench  the line bench at the typical corner fails.
 #  3. The EE design study's T1/T2 state check catches MN6 cut (a patch of tests/cases/boost).
+#  4. The droop itself: the hold bench on a stand-in cell whose boosted nodes are sources of
+#     known waveforms (tests/cases/boost/hold_stub.*: per side, the extreme early and late in
+#     the hold, a deeper level outside it) gives each node's droop from its extreme; a copy of
+#     the bench with the peaks turned round (peak_swapped.sed, a deliberate test bug) gives
+#     other droops. The droop judge (droop_more) on hold files written for the test: the named
+#     node, not first among four, 0.1 mV past intact + DROOP_MORE_V is caught, 0.1 mV short is
+#     not, nor another node far over.
 set -u
 . "$(dirname "$0")/lib.sh"
 . "$root/char/cell_logic.sh"
 HOLD_NS=1000
 DROOP_MORE_V=0.02
+# droop_more INTACT_TXT DAMAGED_TXT NODE: prints the node's droop in both hold bench files;
+# 0 when the damaged cell's is at least DROOP_MORE_V more
+droop_more() {
+  local a b
+  a=$(awk -v k="hold_$3_droop_V" '$1==k {print $2}' "$1" 2>/dev/null)
+  b=$(awk -v k="hold_$3_droop_V" '$1==k {print $2}' "$2" 2>/dev/null)
+  echo "${a:-none} ${b:-none}"
+  [ -n "$a" ] && [ -n "$b" ] && awk -v a="$a" -v b="$b" -v m="$DROOP_MORE_V" 'BEGIN {exit !(b >= a + m)}'
+}
 mk sim || miss "make sim failed"
 build="$(mk print-BUILD)"; mag_dir="$(mk print-MAG_DIR)"
 work="$build/tests/boost"; rm -rf "$work"; mkdir -p "$work"
@@ -89,10 +105,8 @@ for cell in $boosted; do
               fi
               bash "$root/sim/hold_bench.sh" "$cell" typ "$dnet" "$HOLD_NS" "$d/hold.txt" > /dev/null 2>&1 \
                 || miss "$cell $fault: hold bench failed"
-              a=$(awk -v k="hold_${hold_node}_droop_V" '$1==k {print $2}' "$intact_hold")
-              b=$(awk -v k="hold_${hold_node}_droop_V" '$1==k {print $2}' "$d/hold.txt")
-              if [ -n "$a" ] && [ -n "$b" ] && awk -v a="$a" -v b="$b" -v m="$DROOP_MORE_V" 'BEGIN {exit !(b >= a + m)}'; then
-                echo "caught: $cell $fault: $hold_node droops $b V over $HOLD_NS ns against $a V intact"
+              ab=$(droop_more "$intact_hold" "$d/hold.txt" "$hold_node"); rc=$?; read -r a b <<< "$ab"
+              if [ $rc = 0 ]; then echo "caught: $cell $fault: $hold_node droops $b V over $HOLD_NS ns against $a V intact"
               else miss "$cell $fault: $hold_node droop $b V over $HOLD_NS ns, intact $a V (asks >= intact + $DROOP_MORE_V V)"; fi ;;
           esac ;;
         *) miss "tests/cases/boost/faults.txt: unknown expectation $e" ;;
@@ -122,4 +136,35 @@ if case " $boosted " in *" fl_bufrc_ee_4 "*) true ;; *) false ;; esac; then
       || miss "the state check on the schematic as drawn: exit $rc, '$last'"
   fi
 else miss "fl_bufrc_ee_4 is not a bootstrapped driver of cells/CELLS: the state check's fault has no cell"; fi
+
+# 4. The droop: the hold bench on the stand-in cell (HOLD_NS 20), and the judge.
+# stub_droops BENCH: "node droop" per boosted node of the stand-in
+stub_droops() {
+  CELL_TABLE="$root/tests/cases/boost/hold_stub.cells" bash "$1" t_hold_stub typ "$root/tests/cases/boost/hold_stub.spice" 20 "$work/stub/hold.txt" > "$work/stub.log" 2>&1 \
+    && awk '$1 ~ /^hold_.*_droop_V$/ {n = $1; sub(/^hold_/, "", n); sub(/_droop_V$/, "", n); printf "%s %.4f\n", n, $2}' "$work/stub/hold.txt" | tr '\n' ' '
+}
+want="va 0.1000 vb 0.0300 vc 0.1000 vd 0.0300 "
+got=$(stub_droops "$root/sim/hold_bench.sh")
+[ "$got" = "$want" ] && echo "ok: hold bench droops from the extreme, early or late in the hold: $got" \
+  || miss "hold bench on the stand-in: '$got', not '$want' (see $work/stub.log)"
+sed -e "s|^here=.*|here=\"$root/sim\"|" -f "$root/tests/cases/boost/peak_swapped.sed" "$root/sim/hold_bench.sh" > "$work/hold_bench_bug.sh"
+if ! grep -q 'f=MAX; else' "$work/hold_bench_bug.sh"; then miss "peak_swapped.sed changed nothing"
+else got=$(stub_droops "$work/hold_bench_bug.sh")
+  [ "$got" != "$want" ] && echo "caught: the hold bench with its peaks turned round: '$got'" || miss "the hold bench with its peaks turned round gave the right droops"
+fi
+# hold files: NODE=DROOP ... (intact: every node 0.0100 V)
+mkdir -p "$work/stub"
+hold_file() { { echo "hold_ns $HOLD_NS"; for nd in "$@"; do echo "hold_${nd%=*}_droop_V ${nd#*=}"; done; } > "$work/stub/$1.txt"; }
+hold_file intact va=0.0100 vb=0.0100 vp=0.0100 vc=0.0100
+while read -r name expect nodes; do
+  hold_file "$name" $nodes
+  if v=$(droop_more "$work/stub/intact.txt" "$work/stub/$name.txt" vp); then got=caught; else got=passed; fi
+  [ "$got" = "$expect" ] && echo "ok: droop judge $name: $got (vp $v)" || miss "droop judge $name should be $expect, was $got (vp $v)"
+done <<'CASES'
+vp_past      caught va=0.0100 vb=0.0100 vp=0.0301 vc=0.0100
+vp_short     passed va=0.0100 vb=0.0100 vp=0.0299 vc=0.0100
+vp_past_last caught va=0.0100 vb=0.0100 vc=0.0100 vp=0.0301
+other_over   passed va=0.0100 vb=0.5000 vp=0.0100 vc=0.0100
+vp_missing   passed va=0.0100 vb=0.0100 vc=0.0100
+CASES
 finish

@@ -5,7 +5,8 @@
 # supply window moves SLOW_VDD, this test says when the slow corner must move with it.
 # The decision (slowest_ok) is also fed bench results written for the test: each other temperature slower
 # than SLOW_TEMP by 1 ps (on either edge), or a delay missing, must fail; SLOW_TEMP slower by
-# 1 ps, or level, passes.
+# 1 ps, or level, passes; SLOW_TEMP's worst edge the rise or the fall, the temperatures listed
+# in either order.
 set -u
 . "$(dirname "$0")/lib.sh"
 
@@ -27,28 +28,53 @@ mk extract || miss "make extract failed"
 build="$(mk print-BUILD)"
 work="$build/tests/corner_temp"; rm -rf "$work"; mkdir -p "$work"
 
-# 1. The decision on results written for the test: NAME EXPECT then the rise/fall delays (ns) at TEMP_MIN, 27, TEMP_MAX.
+# 1. The decision on results written for the test: NAME EXPECT then the rise/fall delays (ns)
+#    at TEMP_MIN, 27, TEMP_MAX. SLOW_TEMP's worst edge is the rise in one set, the fall in the
+#    other; each case is judged with the temperatures in that order and reversed (the slowest
+#    first and last). Copies of slowest_ok with a deliberate test bug (tests/cases/corner_temp/
+#    *.sed: the least edge taken for the worst, the fastest temperature for the slowest) must
+#    get a case wrong.
 temps=("$TEMP_MIN" 27 "$TEMP_MAX")
-while read -r name expect d1r d1f d2r d2f d3r d3f; do
-  args=(); k=0
-  for T in "${temps[@]}"; do
-    r="d$((k+1))r"; f="d$((k+1))f"
-    printf 'd_far_inrise_s %s\nd_far_infall_s %s\n' "$(awk -v v="${!r}" 'BEGIN {print (v=="nan") ? v : v*1e-9}')" \
-      "$(awk -v v="${!f}" 'BEGIN {print (v=="nan") ? v : v*1e-9}')" > "$work/case_${name}_T$T.txt"
-    args+=("$T" "$work/case_${name}_T$T.txt"); k=$((k+1))
-  done
-  if out=$(slowest_ok "$SLOW_TEMP" "${args[@]}"); then got=pass; else got=fail; fi
-  [ "$got" = "$expect" ] && echo "ok: decision $name: $got ($out)" || miss "decision $name should $expect, did $got ($out)"
-done < <(awk -v s="$SLOW_TEMP" -v lo="$TEMP_MIN" -v hi="$TEMP_MAX" 'BEGIN {
-  # delays (ns) at lo, 27, hi; the slow one (s) is 10.000 ns, the others move around it
-  w["lo"] = (s == lo); w["27"] = (s == 27); w["hi"] = (s == hi)
-  if (w["lo"] + w["27"] + w["hi"] != 1) { print "SLOW_TEMP_is_not_TEMP_MIN_27_or_TEMP_MAX never 0 0 0 0 0 0"; exit }
-  split("lo 27 hi", k, " ")
-  n = split("past_rise:fail:10.001:9 past_fall:fail:9:10.001 inside:pass:9.999:9.999 level:pass:10:10 missing:fail:nan:9", cs, " ")
-  for (o = 1; o <= 3; o++) if (!w[k[o]])                           # each other temperature
-    for (i = 1; i <= n; i++) { split(cs[i], f, ":"); line = f[1] "_" k[o] " " f[2]
-      for (c = 1; c <= 3; c++) line = line " " (w[k[c]] ? "10 9.5" : (c == o ? f[3] " " f[4] : "5 5"))
-      print line } }')
+# decide FUNC: judges every case with FUNC, prints "ok"/"MISS" lines
+decide() {
+  local name expect d1r d1f d2r d2f d3r d3f T k r f args order got out
+  while read -r name expect d1r d1f d2r d2f d3r d3f; do
+    args=(); k=0
+    for T in "${temps[@]}"; do
+      r="d$((k+1))r"; f="d$((k+1))f"
+      awk -v r="${!r}" -v f="${!f}" 'BEGIN {print "d_far_inrise_s", (r=="nan") ? r : r*1e-9; print "d_far_infall_s", (f=="nan") ? f : f*1e-9}' \
+        > "$work/case_${name}_T$T.txt"
+      args+=("$T" "$work/case_${name}_T$T.txt"); k=$((k+1))
+    done
+    for order in up down; do
+      [ $order = down ] && args=("${args[4]}" "${args[5]}" "${args[2]}" "${args[3]}" "${args[0]}" "${args[1]}")
+      if out=$("$1" "$SLOW_TEMP" "${args[@]}"); then got=pass; else got=fail; fi
+      [ "$got" = "$expect" ] && echo "ok: decision $name ($order): $got ($out)" || echo "MISS decision $name ($order) should $expect, did $got ($out)"
+    done
+  done < <(awk -v s="$SLOW_TEMP" -v lo="$TEMP_MIN" -v hi="$TEMP_MAX" 'BEGIN {
+    # delays (ns) at lo, 27, hi; the slow one (s) is 10.000 ns on one edge, 9.5 on the other;
+    # the others move around it
+    w["lo"] = (s == lo); w["27"] = (s == 27); w["hi"] = (s == hi)
+    if (w["lo"] + w["27"] + w["hi"] != 1) { print "SLOW_TEMP_is_not_TEMP_MIN_27_or_TEMP_MAX never 0 0 0 0 0 0"; exit }
+    split("lo 27 hi", k, " ")
+    n = split("past_rise:fail:10.001:9 past_fall:fail:9:10.001 inside:pass:9.999:9.999 level:pass:10:10 missing:fail:nan:9", cs, " ")
+    split("rise fall", edge, " "); split("10 9.5:9.5 10", sl, ":")
+    for (e = 1; e <= 2; e++)                                        # the slow one worst on rise, on fall
+      for (o = 1; o <= 3; o++) if (!w[k[o]])                        # each other temperature
+        for (i = 1; i <= n; i++) { split(cs[i], f, ":"); line = f[1] "_" k[o] "_slow" edge[e] " " f[2]
+          for (c = 1; c <= 3; c++) line = line " " (w[k[c]] ? sl[e] : (c == o ? f[3] " " f[4] : "5 5"))
+          print line } }')
+}
+decide slowest_ok > "$work/decide.txt"
+cat "$work/decide.txt"
+while read -r line; do miss "${line#MISS }"; done < <(grep '^MISS' "$work/decide.txt")
+[ "$(grep -c '^ok: decision' "$work/decide.txt")" -ge 40 ] || miss "fewer than 40 decisions judged"
+for bug in "$root"/tests/cases/corner_temp/*.sed; do
+  eval "$(sed -n '/^slowest_ok() {$/,/^}$/p' "${BASH_SOURCE[0]}" | sed -f "$bug" | sed '1s/^slowest_ok()/slowest_bug()/')"
+  declare -f slowest_bug | cmp -s - <(declare -f slowest_ok | sed '1s/^slowest_ok/slowest_bug/') && { miss "$(basename "$bug") changed nothing"; continue; }
+  wrong=$(decide slowest_bug | grep -m1 '^MISS')
+  [ -n "$wrong" ] && echo "caught: slowest_ok with $(basename "$bug" .sed): ${wrong#MISS }" || miss "slowest_ok with $(basename "$bug" .sed) got every decision right"
+done
 
 # 2. The real benches at SLOW_MODEL / SLOW_VDD, at each temperature.
 for cell in $(mk print-TIMED); do

@@ -9,13 +9,19 @@
 # draw no item. Items are counted by their own category (tests/cases/drc/rule_items.py), never
 # by a text search of the report, which names every rule even when clean; reports written for the test
 # (tests/cases/drc/report_*.xml on judge_boxes.txt) show that counting fail when the rule is
-# only listed, or fires elsewhere. The damaged copies are judged two at a time.
+# only listed, or fires elsewhere; on a made-up cell with three fail and two pass boxes
+# (judge_many_boxes.txt, many_*.xml), one wrong item among right ones fails it: a middle fail
+# box without its item, the last one's item 0.025 um off (0.015 um passes), an M1.b or an M1.a
+# item at the last pass box, an M1.b item away from every box. The damaged copies are judged
+# two at a time.
 set -u
 . "$(dirname "$0")/lib.sh"
 
 mk drc || miss "make drc failed on the cells as drawn"
 
 judge() { "$PYTHON_EXE" "$root/tests/cases/drc/rule_items.py" "$1" M1.b "$2" "$3"; }
+build="$(mk print-BUILD)"
+work_judge="$build/tests/drc_judge"; rm -rf "$work_judge"; mkdir -p "$work_judge"
 # 1. The judge itself, on reports written for the test.
 boxes="$root/tests/cases/drc/judge_boxes.txt"
 judge "$root/tests/cases/drc/report_caught.xml" judge_cell "$boxes" > /dev/null \
@@ -25,9 +31,24 @@ for r in listed_only at_pass elsewhere; do
   judge "$root/tests/cases/drc/report_$r.xml" judge_cell "$boxes" > /dev/null \
     && miss "judge passed report_$r.xml" || echo "ok: judge refuses report_$r.xml"
 done
+# one wrong item among many: REPORT EXPECT and for a fail the one MISS line's start
+while read -r r expect why; do
+  if judge "$root/tests/cases/drc/many_$r.xml" judge_many "$root/tests/cases/drc/judge_many_boxes.txt" > "$work_judge/$r.txt"; then got=pass; else got=fail; fi
+  m=$(grep '^MISS' "$work_judge/$r.txt")
+  if [ "$got" != "$expect" ]; then miss "judge on many_$r.xml: $got, not $expect ($m)"
+  elif [ "$got" = fail ] && [[ "$(head -n 1 <<< "$m")" != "MISS $why"* ]]; then miss "judge on many_$r.xml failed on '$m', not '$why'"
+  else echo "ok: judge on many_$r.xml: $got ${m//$'\n'/; }"; fi
+done <<'CASES'
+caught      pass
+near        pass
+f2_empty    fail fail box [3.06, 5.7, 3.075, 6.0]: 0 M1.b
+f3_off      fail fail box [5.06, 5.7, 5.075, 6.0]: 0 M1.b
+at_p2       fail pass box [5.03, 0.7, 5.1, 1.2]: 1 M1.b
+other_at_p2 fail pass box [5.03, 0.7, 5.1, 1.2]: 0 M1.b items, 1 of other rules
+elsewhere   fail 1 M1.b items away from every box
+CASES
 
 # 2. The kit's deck at the edge, per cell with a function: its edge table from its marks.
-build="$(mk print-BUILD)"
 work="$build/tests/drc"; rm -rf "$work"; mkdir -p "$work"
 edges="$work/edges.txt"; : > "$edges"
 cells="$(mk print-TIMED) $(mk print-TIES)"
@@ -66,7 +87,9 @@ n=$(grep -c '^caught' "$work/results.txt")
 # 3. Every cell alone (one instance, nothing beside it; make drc-alone): 0 items, or a listed
 #    miss of GAPS.md named "<cell> DRC alone" (then it does not fail, and is said). A listed
 #    cell that is clean, an items file missing or not a count, and an unlisted cell with items
-#    are misses; the judge is tried on each, and on GAPS.md without its listed rows.
+#    are misses; the judge is tried on each, and on GAPS.md without its listed rows; and over
+#    five cells (two listed) where one unlisted cell has 1 item (in the middle, last), or one
+#    listed cell is clean: that cell alone is the miss.
 # alone_verdict CELL ITEMS_FILE GAPS: prints ok / listed / MISS and the reason
 alone_verdict() {
   local n; n="$(cat "$2" 2>/dev/null)"
@@ -77,11 +100,19 @@ alone_verdict() {
   elif [ "$n" -gt 0 ]; then echo "MISS $1 alone: $n items"
   else echo "ok $1 alone: 0 items"; fi
 }
+# alone_all GAPS DIR CELL...: every cell's verdict from DIR/alone_<cell>/items; 1 on any MISS
+alone_all() {
+  local gaps=$1 dir=$2 c v bad=0; shift 2
+  for c in "$@"; do
+    v="$(alone_verdict "$c" "$dir/alone_$c/items" "$gaps")"; echo "$v"
+    case "$v" in MISS*) bad=1 ;; esac
+  done
+  return $bad
+}
 mk drc-alone > "$work/alone.txt" || miss "make drc-alone failed (a run did not complete)"
-for cell in $(mk print-CELLS); do
-  v="$(alone_verdict "$cell" "$build/drc/alone_$cell/items" "$root/GAPS.md")"; echo "$v"
-  case "$v" in MISS*) miss "${v#MISS }" ;; esac
-done
+alone_all "$root/GAPS.md" "$build/drc" $(mk print-CELLS) > "$work/alone_verdicts.txt"
+cat "$work/alone_verdicts.txt"
+while read -r v; do miss "${v#MISS }"; done < <(grep '^MISS' "$work/alone_verdicts.txt")
 # the judge on damaged inputs: each must give MISS
 grep -v ' DRC alone |' "$root/GAPS.md" > "$work/gaps_unlisted.md"
 echo 2 > "$work/items_2"; echo 0 > "$work/items_0"; echo "x" > "$work/items_x"; : > "$work/items_empty"
@@ -101,5 +132,21 @@ CASES
 v="$(alone_verdict judge_cell "$work/items_2" "$work/gaps_judge.md")"
 case "$v" in listed*) echo "ok: a listed cell with items is a listed miss ($v)" ;; *) miss "self-check: a listed cell with items gave: $v" ;; esac
 grep -q '^| judge_cell DRC alone |' "$work/gaps_judge.md" || miss "self-check: no listed row was added"
+# five cells, m2 and m4 listed (items 3 and 2), the others clean; each case changes one count
+awk '/^## Listed misses$/ {on=1} {print} on && /^\|---/ && !done {
+  print "| m2 DRC alone | test_drc | 3 items | a row for the self-check |"; print "| m4 DRC alone | test_drc | 2 items | a row for the self-check |"; done=1}' \
+  "$root/GAPS.md" > "$work/gaps_many.md"
+while read -r name change expect; do
+  rm -rf "$work/many"; for c in m1:0 m2:3 m3:0 m4:2 m5:0 "$change"; do mkdir -p "$work/many/alone_${c%:*}"; echo "${c#*:}" > "$work/many/alone_${c%:*}/items"; done
+  if alone_all "$work/gaps_many.md" "$work/many" m1 m2 m3 m4 m5 > "$work/many.txt"; then got=pass; else got=$(grep '^MISS' "$work/many.txt" | tr '\n' ';'); fi
+  [[ "$got" == "$expect"* ]] && [ "$(grep -c '^MISS' "$work/many.txt")" -le 1 ] && echo "ok: alone over five cells, $name: $got" \
+    || miss "alone over five cells, $name: '$got', not '$expect'"
+done <<'CASES'
+as_listed      m1:0 pass
+one_item_mid   m3:1 MISS m3 alone: 1 items
+one_item_last  m5:1 MISS m5 alone: 1 items
+listed_clean_2 m2:0 MISS m2 alone: clean
+listed_clean_4 m4:0 MISS m4 alone: clean
+CASES
 
 finish

@@ -89,7 +89,9 @@ done
 #    cell of each generator, the inverter and both ties: a schematic copy with the first
 #    device's W or L x 1.015 or x 0.985 must fail, x 1.005 (W) and x 0.995 (L) must pass; VDD
 #    and VSS swapped in the .subckt line must fail (netgen matches pins by name: the pin order
-#    check of run_lvs.sh must see it).
+#    check of run_lvs.sh must see it). On fl_bufrc_ee_4 also one device among many: every
+#    device's W x 1.005 with MN6's (a middle one) x 1.015 must fail; every W x 1.005 and L x
+#    0.995 must pass.
 expect_pass() {  # name mag_dir schematic
   if bash "$root/signoff/lvs/run_lvs.sh" "$driver" "$2" "$3" "$work/$1" > "$work/$1.log" 2>&1 \
      && [ "$(cat "$work/$1/verdict" 2>/dev/null)" = match ]; then echo "ok: $1 matches"
@@ -100,6 +102,14 @@ scale() {
   awk -v k="$1" -v f="$2" '!done && /^[xX]/ { for (i = 1; i <= NF; i++) if (match($i, "^" k "=[0-9.]+")) {
          v = substr($i, length(k) + 2, RLENGTH - length(k) - 1); $i = k "=" sprintf("%.6g", v * f) substr($i, RLENGTH + 1); done = 1 } }
        {print} END {exit !done}' "$3"
+}
+# scale_all KEY FACTOR SCHEMATIC [DEVICE FACTOR2]: every device line's KEY times FACTOR (DEVICE's
+# times FACTOR2), its unit kept
+scale_all() {
+  awk -v k="$1" -v f="$2" -v dev="${4:-}" -v f2="${5:-}" '/^[xX]/ { g = (toupper($1) == toupper(dev)) ? f2 : f
+       for (i = 1; i <= NF; i++) if (match($i, "^" k "=[0-9.]+")) {
+         v = substr($i, length(k) + 2, RLENGTH - length(k) - 1); $i = k "=" sprintf("%.6g", v * g) substr($i, RLENGTH + 1); n++ } }
+       {print} END {exit !n}' "$3"
 }
 tol_cells=""
 for c in $(mk print-CELLS); do
@@ -119,6 +129,14 @@ for driver in $tol_cells; do
   awk -v c="$driver" 'tolower($1)==".subckt" && $2==c { for (i=3;i<=NF;i++) { if ($i=="VDD") $i="VSS"; else if ($i=="VSS") $i="VDD" } } {print}' \
     "$sch" > "$work/${driver}_vdd_vss_swapped.spice"
   expect_fail "${driver}_vdd_vss_swapped" "$mag_dir" "$work/${driver}_vdd_vss_swapped.spice"
+  if [ "$driver" = fl_bufrc_ee_4 ]; then
+    grep -q '^XMN6 ' "$sch" || miss "$driver: no device XMN6 in $sch"
+    scale_all w 1.005 "$sch" XMN6 1.015 > "$work/${driver}_w_all_mn6_past.spice" && expect_fail "${driver}_w_all_mn6_past" "$mag_dir" "$work/${driver}_w_all_mn6_past.spice"
+    # netgen names that device alone
+    pe=$(grep -c 'delta=' "$work/${driver}_w_all_mn6_past/netgen.out" 2>/dev/null); grep -q ':MN6:' "$work/${driver}_w_all_mn6_past/netgen.out" 2>/dev/null && [ "$pe" = 1 ] \
+      && echo "ok: the property error is MN6's alone" || miss "${driver}_w_all_mn6_past: $pe property errors (asks one, MN6's)"
+    scale_all w 1.005 "$sch" | scale_all l 0.995 /dev/stdin > "$work/${driver}_wl_all_inside.spice" && expect_pass "${driver}_wl_all_inside" "$mag_dir" "$work/${driver}_wl_all_inside.spice"
+  fi
 done
 
 # 8. Cells without devices (taps, fillers), judged from netgen's pin table and the extraction's

@@ -10,6 +10,11 @@
 #     Metal2 obstruction 0.20 um (under the 0.21 space) from one via's pad fail, at 0.21 pass;
 #     the bar 1 nm too short for the second via fails.
 #  4. The committed LEF with one cell's input pin cut down to a single point fails.
+#  5. One pin short among many (tests/cases/pins/least.lef: cells of three pins with 3, 2 and
+#     1 points): a 1-point pin first, in the middle or last, in a cell after a clean one or
+#     before it, fails on that pin alone; the same cells with that pin at 2 points pass. Copies
+#     of the check with a deliberate test bug (tests/cases/pins/*.sed: only the last pin judged;
+#     the comparison turned round) must get a case wrong.
 set -u
 . "$(dirname "$0")/lib.sh"
 work="$root/build/tests/pins"; rm -rf "$work"; mkdir -p "$work"
@@ -47,4 +52,32 @@ if [ -n "${x:-}" ]; then
   if pa "$work/one_point.lef" "$PIN_ACCESS_MIN" "$d" > "$work/damaged.txt"; then miss "$d with a one-point $in_pin passed"
   else echo "caught: $d's $in_pin cut to one point ($(grep MISS "$work/damaged.txt"))"; fi
 else miss "no access point of $d's $in_pin to damage"; fi
+
+# 5. one pin short among many: CASE EXPECT MACRO...; EXPECT is the MISS lines' "MACRO:PIN:N", or pass
+least_cases='least_mid:B:1 many_ok least_mid
+least_first:A:1 least_first many_ok
+least_last:Y:1 many_ok least_last
+least_mid:B:1 least_mid many_ok
+pass many_ok first2 mid2 last2
+pass last2 mid2 first2'
+# least_run SCRIPT EXPECT MACRO...: 0 when the script's verdict and MISS lines are EXPECT
+least_run() {
+  local py=$1 want=$2 got; shift 2
+  if "$PYTHON_EXE" "$py" "$KIT_TECH_LEF" "$root/tests/cases/pins/least.lef" "$PIN_ACCESS_MIN" "$@" > "$work/least.txt"
+  then got=pass; else got=$(awk '$1 == "MISS" {print $2 ":" $3 ":" $4}' "$work/least.txt" | tr '\n' ' '); got=${got% }; fi
+  echo "$got"; [ "$got" = "$want" ]
+}
+while read -r want macros; do
+  got=$(least_run "$root/signoff/lefcheck/pin_access.py" "$want" $macros) && echo "ok: least of $macros: $got" \
+    || miss "least of $macros should give $want, gave $got"
+done <<< "$least_cases"
+for bug in "$root"/tests/cases/pins/*.sed; do
+  sed -f "$bug" "$root/signoff/lefcheck/pin_access.py" > "$work/pin_access_bug.py"
+  cmp -s "$root/signoff/lefcheck/pin_access.py" "$work/pin_access_bug.py" && { miss "$(basename "$bug") changed nothing"; continue; }
+  caught=""
+  while read -r want macros; do
+    least_run "$work/pin_access_bug.py" "$want" $macros > /dev/null || { caught="$macros"; break; }
+  done <<< "$least_cases"
+  [ -n "$caught" ] && echo "caught: the copy with $(basename "$bug" .sed), on $caught" || miss "the copy with $(basename "$bug" .sed) passed every least case"
+done
 finish

@@ -11,7 +11,9 @@
 #   - the platform's RCX rules (the block's extraction; the per-corner SPEF and STA of a routed
 #     block are checked in tests/test_block.sh, on its one block run).
 # Then each kind of value is changed in a copy of the file that uses it, and in a copy of the
-# spec: every copy must fail. Last, make_block.sh and rcline.tcl given a changed spec follow it.
+# spec: every copy must fail. Then make_block.sh and rcline.tcl given a changed spec follow it.
+# Last, one corner's value just off while the other corners agree (Liberty, MIM, ladders, SPEF
+# of a block run written for the test), on each side, fails; just inside passes.
 set -u
 . "$(dirname "$0")/lib.sh"       # stops here with "nokit" when there is no kit
 . "$root/config/corners.sh"
@@ -24,7 +26,7 @@ pdf="$KIT/libs.doc/doc/SG13G2_os_process_spec.pdf"
 caplib="$KIT/libs.tech/ngspice/models/cornerCAP.lib"
 line="$root/config/line.env"
 eval "$(make -s -C "$root" --no-print-directory block-env BLOCK_OUT="$work/unused")"
-corners=$(corner_list)
+corners=$(corner_list); last_corner=${corners##* }
 ok() { echo "ok: $*"; }
 
 # --- the files that use the spec ---------------------------------------------------------------
@@ -179,6 +181,113 @@ spec_check_sdc "$d/spec_new.env" "$d/block_new/fl_block.sdc" "$nstages" > "$work
 FLBOOST_SPEC="$d/spec_new.env" bench slow slow_new
 spec_check_ladder "$d/spec_new.env" slow "$work/bench/run/slow_new/rcline.spice" "$line" "$KIT_TECH_LEF" > "$work/follow_ladder.txt" \
   && ok "the line bench's ladder follows the spec (RC corner, temperature coefficient)" || { miss "the ladder does not follow the spec:"; cat "$work/follow_ladder.txt"; }
+
+# --- 5. one corner just off while the other corners agree -------------------------------------
+# Each case damages one value of the last corner (or of the slow ladder, the middle one of
+# three) and runs the check over every corner. The Liberty files and cornerCAP.lib are read at
+# 6 significant digits, so there a value 1e-5 off is the least the check can see (the spec
+# allows 1e-6); 1e-7 off passes. The ladders' R (1e-5) and the SPEF (R 2e-4 off the corner's
+# factor, C 1e-6) are read whole: 1.5 x and 0.5 x (R of the SPEF 1.25 x, 0.75 x) the tolerance.
+one_case() {   # NAME EXPECT COMMAND...: the check's verdict must be EXPECT
+  local name=$1 want=$2 got; shift 2
+  if "$@" > "$work/one_$name.txt"; then got=pass; else got=fail; fi
+  [ "$got" = "$want" ] && echo "ok: one corner, $name: $got $(head -n 1 "$work/one_$name.txt")" \
+    || miss "one corner, $name should $want, did $got: $(head -n 1 "$work/one_$name.txt")"
+}
+lib_corners() {   # SPEC LIB_DIR: every corner's Liberty file
+  local c bad=0; for c in $corners; do corner "$c"; spec_check_lib "$1" "$c" "$2/$c_lib" || bad=1; done; return $bad
+}
+corner "$last_corner"; last_lib=$c_lib
+lib_one() {   # NAME KEY FACTOR: the last corner's Liberty with its last KEY line times FACTOR
+  rm -rf "$d/one_$1"; cp -r "$work/lib" "$d/one_$1"
+  awk -v k="$2" -v f="$3" -v n="$(grep -c "^ *$2 : " "$work/lib/$last_lib")" \
+    '$1 == k && $2 == ":" && ++i == n {sub(/: [^;]*;/, sprintf(": %.10g;", ($3 + 0) * f))} {print}' "$work/lib/$last_lib" > "$d/one_$1/$last_lib"
+  cmp -s "$work/lib/$last_lib" "$d/one_$1/$last_lib" && miss "case $1 changed nothing"
+  one_case "lib_$1" "$4" lib_corners "$spec" "$d/one_$1"
+}
+while read -r name key f want; do lib_one "$name" "$key" "$f" "$want"; done <<'CASES'
+mt_over  max_transition  1.00001   fail
+mt_under max_transition  0.99999   fail
+mt_in_o  max_transition  1.0000001 pass
+mt_in_u  max_transition  0.9999999 pass
+mc_over  max_capacitance 1.00001   fail
+mc_under max_capacitance 0.99999   fail
+mc_in_o  max_capacitance 1.0000001 pass
+mc_in_u  max_capacitance 0.9999999 pass
+v_over   nom_voltage     1.00001   fail
+v_under  nom_voltage     0.99999   fail
+v_in_o   nom_voltage     1.0000001 pass
+v_in_u   nom_voltage     0.9999999 pass
+CASES
+# the last corner's MIM section times FACTOR (cap_carea may be a product)
+corner "$last_corner"
+for c in "over 1.00001 fail" "under 0.99999 fail" "in_o 1.0000001 pass" "in_u 0.9999999 pass"; do
+  read -r name f want <<< "$c"
+  sed "/^\.LIB $c_cap\$/,/^\.ENDL/s/^\(\.param cap_carea = .*\)$/\1*$f/" "$caplib" > "$d/one_cap_$name.lib"
+  cmp -s "$caplib" "$d/one_cap_$name.lib" && miss "mim case $name changed nothing"
+  one_case "mim_$name" "$want" spec_check_mim "$spec" "$d/one_cap_$name.lib"
+done
+# the ladders (typ, slow, slow at TEMP_MAX) with the slow ladder's last R moved by K x its total
+ladder_all() {   # SPEC LADDER_TYP LADDER_SLOW LADDER_HOT
+  local bad=0
+  spec_check_ladder "$1" typ "$2" "$line" "$KIT_TECH_LEF" || bad=1
+  spec_check_ladder "$1" slow "$3" "$line" "$KIT_TECH_LEF" || bad=1
+  spec_check_ladder "$1" slow "$4" "$line" "$KIT_TECH_LEF" "$TEMP_MAX" || bad=1
+  return $bad
+}
+while read -r name el k want; do
+  awk -v e="$el" -v k="$k" 'FNR == NR {if (substr($1, 1, 1) == e) {t += $4; n = FNR}; next}
+    FNR == n {$4 = sprintf("%.10g", $4 + k * t)} {print}' "${ladder[slow]}" "${ladder[slow]}" > "$d/one_ladder_$name.spice"
+  one_case "ladder_$name" "$want" ladder_all "$spec" "${ladder[typ]}" "$d/one_ladder_$name.spice" "$ladder_hot"
+done <<'CASES'
+r_over   R  1.5e-5 fail
+r_under  R -1.5e-5 fail
+r_in_o   R  0.5e-5 pass
+r_in_u   R -0.5e-5 pass
+CASES
+# a block run written for the test: 3 nets of 3 resistances and 2 capacitances; each corner's
+# SPEF the RCX one with R x the corner's factor x (1 + the element's deviation)
+blk_w=$(_spec_lef_layer "$BLOCK_TECH_LEF" "$(spec_val "$spec" RC_LAYER)" | awk '{print $2}')
+rcx_spef() {   # DEV_FIRST DEV_OTHERS DEV_LAST C_LAST FACTOR: a SPEF of the 9 resistances
+  awk -v a="$1" -v o="$2" -v z="$3" -v cz="$4" -v f="$5" 'BEGIN {
+    for (n = 1; n <= 3; n++) {
+      printf "*D_NET net%d 1e-15\n*CAP\n", n
+      for (i = 1; i <= 2; i++) printf "%d net%d:%d %.10g\n", i, n, i, 1e-15 * (n + i) * (n == 3 && i == 2 ? 1 + cz : 1)
+      print "*RES"
+      for (i = 1; i <= 3; i++) { k++; printf "%d net%d:%d net%d:%d %.10g\n", i, n, i, n, i + 1, (10 * n + i) * f * (1 + (k == 1 ? a : k == 9 ? z : o)) }
+      print "*END" } }'
+}
+blk_case() {   # NAME EXPECT DEV_FIRST DEV_OTHERS DEV_LAST C_LAST: the last corner's SPEF deviating
+  local c rc rpsq f out="$d/blk_$1"; rm -rf "$out"; mkdir -p "$out"
+  rcx_spef 0 0 0 0 1 > "$out/fl_block_rcx.spef"
+  for c in $corners; do
+    read -r rc rpsq < <(spec_rpsq "$spec" "$c" "$blk_w"); f=$(awk -v p="$rpsq" -v b="$(spec_val "$spec" BLOCK_RCX_RS_MOHM)" 'BEGIN {printf "%.12g", p / (b * 1e-3)}')
+    if [ "$c" = "$last_corner" ]; then rcx_spef "$3" "$4" "$5" "$6" "$f"; else rcx_spef 0 0 0 0 "$f"; fi > "$out/fl_block_$c.spef"
+    echo "STA reads: liberty $(bash "$root/config/corners.sh" lib "$c") spef fl_block_$c.spef sdc fl_block.sdc" > "$out/sta_$c.log"
+  done
+  one_case "spef_$1" "$2" spec_check_block "$spec" "$out" "$BLOCK_TECH_LEF"
+}
+blk_case exact      pass 0 0 0 0
+blk_case first_over fail 2.5e-4 0.5e-4 0.5e-4 0
+blk_case last_over  fail 0.5e-4 0.5e-4 2.5e-4 0
+blk_case first_under fail -2.5e-4 0.5e-4 -0.5e-4 0
+blk_case last_under fail -0.5e-4 0.5e-4 -2.5e-4 0
+blk_case in_both    pass 1.5e-4 -0.5e-4 -1.5e-4 0
+blk_case c_over     fail 0 0 0 2e-6
+blk_case c_under    fail 0 0 0 -2e-6
+blk_case c_in       pass 0 0 0 5e-7
+# a copy of the checks with a deliberate test bug must pass the last resistance 2.5e-4 off
+sed -e "s|\$(dirname \"\${BASH_SOURCE\[0\]}\")|$root/config|" -f "$root/tests/cases/spec/least_deviation.sed" "$root/config/spec_check.sh" > "$d/spec_check_bug.sh"
+if cmp -s <(sed "s|\$(dirname \"\${BASH_SOURCE\[0\]}\")|$root/config|" "$root/config/spec_check.sh") "$d/spec_check_bug.sh"; then miss "least_deviation.sed changed nothing"
+else
+  if ( . "$d/spec_check_bug.sh"; spec_check_block "$spec" "$d/blk_last_over" "$BLOCK_TECH_LEF" ) > "$work/one_bug.txt"; then
+    echo "caught: spec_check_block with least_deviation passes the last resistance 2.5e-4 off"
+  else miss "spec_check_block with least_deviation judged the last resistance 2.5e-4 off right: $(head -n 1 "$work/one_bug.txt")"; fi
+fi
+# the last corner's STA read the first corner's SPEF
+blk_case exact_sta pass 0 0 0 0 > /dev/null
+sed -i "s/spef fl_block_$last_corner.spef/spef fl_block_${corners%% *}.spef/" "$d/blk_exact_sta/sta_$last_corner.log"
+one_case spef_sta_other fail spec_check_block "$spec" "$d/blk_exact_sta" "$BLOCK_TECH_LEF"
 
 echo "test_spec run time: $(( $(date +%s) - start )) s"
 finish

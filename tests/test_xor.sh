@@ -6,6 +6,11 @@
 # The limit's edge: the kit cell with Metal1 added to a similarity of limit + 0.01 must fail,
 # to limit - 0.01 must pass. The GDS files are made here from the kit at test time
 # (tests/cases/xor/make_traced.py) and never committed.
+# The greatest similarity on small inputs (tests/cases/xor/make_greatest.py): one kit cell at
+# 0.960 among cells under 0.95, listed first and last in the kit, matched by our cell's only
+# window, its first or its last, is a copy at 0.960 to that cell; at 0.940 instead, unique at
+# 0.940. A copy of the check with a deliberate test bug (tests/cases/xor/*.sed) must get one
+# wrong.
 # MAKE_ARGS (optional) points make at other cells, e.g. a stand-in while layouts are drawn.
 set -u
 . "$(dirname "$0")/lib.sh"
@@ -48,5 +53,33 @@ if bash "$root/signoff/xor/run_xor.sh" "$work/out" "$work/fl_inside.gds" > "$wor
 else
   miss "edge case 'inside' ($(sim_of inside), limit $limit) was called a copy"
 fi
+
+# 3. The greatest similarity: KIT EXPECT (copy: exit 1, verdict copy, 0.9600 to k96; unique:
+#    exit 0, verdict unique, 0.9403 to k94) for every cell of ours.
+g="$work/greatest"; mkdir -p "$g"
+"$PYTHON_EXE" "$root/tests/cases/xor/make_greatest.py" "$g" || miss "no GDS of make_greatest.py"
+# greatest SCRIPT KIT EXPECT CELL...: the misses of one run, on stdout
+greatest() {
+  local rc=0 want c f py=$1 kit=$2 expect=$3; shift 3; rm -rf "$g/out_$kit"
+  PYTHONPATH="$root/config" "$PYTHON_EXE" "$py" "$g/$kit.gds" "$g/out_$kit" $(printf "$g/%s.gds " "$@") > "$g/$kit.log" 2>&1 || rc=$?
+  case "$expect" in copy) [ $rc = 1 ] || echo "$kit: exit $rc, not 1"; want="k96 0.9600 copy" ;;
+               *) [ $rc = 0 ] || echo "$kit: exit $rc, not 0"; want="k94 0.9403 unique" ;; esac
+  for c in "$@"; do
+    f=$(awk '$1 == "nearest" {n = $2} $1 == "similarity" {s = $2} $1 == "verdict" {v = $2} END {print n, s, v}' "$g/out_$kit/$c.txt" 2>/dev/null)
+    [ "$f" = "$want" ] || echo "$kit $c: '$f', not '$want'"
+  done
+}
+for k in "kit_first copy" "kit_last copy" "kit_in_first unique" "kit_in_last unique"; do
+  set -- $k
+  out=$(greatest "$root/signoff/xor/xor_kit.py" "$1" "$2" fl_one fl_wide_first fl_wide_last)
+  [ -z "$out" ] && echo "ok: greatest over $1: $2 ($(head -n 1 "$g/$1.log"))" || miss "greatest: $out"
+done
+for bug in "$root"/tests/cases/xor/*.sed; do
+  sed -f "$bug" "$root/signoff/xor/xor_kit.py" > "$g/xor_kit_bug.py"
+  cmp -s "$root/signoff/xor/xor_kit.py" "$g/xor_kit_bug.py" && { miss "$(basename "$bug") changed nothing"; continue; }
+  out=$(greatest "$g/xor_kit_bug.py" kit_first copy fl_one)
+  [ -n "$out" ] && echo "caught: the copy with $(basename "$bug" .sed): $(head -n 1 <<< "$out")" \
+    || miss "the copy with $(basename "$bug" .sed) judged kit_first right"
+done
 
 finish
