@@ -63,7 +63,7 @@ bad=0
         END { printf "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |\n", r, k, m["vdd_V"], ns(m["d_far_inrise_s"]),
               ns(m["d_far_infall_s"]), v(m["boost_v1p_V"]), v(m["boost_v2p_V"]), v(m["boost_v1n_V"]), v(m["boost_v2n_V"]),
               (m["boost_v2p_V"] == "nan") ? "-" : sprintf("%.3f", -m["boost_v2p_V"]),
-              (m["d_far_inrise_s"] != "nan" && m["d_far_infall_s"] != "nan") ? "yes" : "no" }' "$f"
+              (m["d_far_inrise_s"] !~ /^(nan)?$/ && m["d_far_infall_s"] !~ /^(nan)?$/) ? "yes" : "no" }' "$f"
     done
   done
   echo
@@ -72,7 +72,8 @@ bad=0
   ok_drawn=1; fails_rail=1
   for k in $(corner_list); do
     d="$run/drawn_$k.txt"; r="$run/rail_$k.txt"
-    awk '$1 ~ /^d_far/ && $2 == "nan" {bad = 1} END {exit bad}' "$d" 2>/dev/null || ok_drawn=0
+    # both far-end delays measured (a missing one proves nothing either)
+    awk '$1 == "d_far_inrise_s" || $1 == "d_far_infall_s" {n++; if ($2 == "nan" || $2 == "") bad = 1} END {exit bad || n != 2}' "$d" 2>/dev/null || ok_drawn=0
     # the rail reading fails only on a measured v1n that stays under VDD/2 (a missing one proves nothing)
     awk -v vdd="$(val "$r" vdd_V)" '$1 == "boost_v1n_V" && $2 != "nan" {got = 1; if ($2 > vdd / 2) sw = 1} END {exit sw || !got}' "$r" 2>/dev/null || fails_rail=0
   done

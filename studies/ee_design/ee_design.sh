@@ -8,7 +8,8 @@
 #      of FWD_BIAS_MAX_V), the cell's peak boosted levels at every corner;
 #   3. the T1/T2 device states against the paper (states.sh), and a damaged copy it must catch.
 # Line benches are sim/line_bench.sh (with a cell table and lines of this study); sizings of
-# the study model fl_bufrc_ee_p.spice are written by variant.sh. At most JOBS ngspice at once.
+# the study model fl_bufrc_ee_p.spice are written by variant.sh; the results are read, and the
+# report's picks made, by results.sh. At most JOBS ngspice at once.
 #   ee_design.sh OUT_MD [RUN_DIR]        (RUN_DIR: build/studies/ee_design/run)
 # Exits 1 if the study model is not the cell at its defaults, a bench gave no result, the cell
 # misses a limit at a corner, a state differs from the paper (or the damaged copy passes), or
@@ -19,6 +20,7 @@ root="$(cd "$here/../.." && pwd)"
 . "$root/config/kit.sh"
 . "$root/config/corners.sh"
 load_env "$here/ee_design.env" "$root/sim/limits.env" "$root/config/line.env"
+. "$here/results.sh"
 out="$1"; run="${2:-$root/build/studies/ee_design/run}"
 rm -rf "$run"; mkdir -p "$run"/{lines,netlists,cell,mim,mos,cv,fwd,leak,states} "$(dirname "$out")"
 out="$(cd "$(dirname "$out")" && pwd)/$(basename "$out")"
@@ -84,7 +86,6 @@ for t in $typ_temp $TEMP_MAX; do
   printf '.include %s\n.subckt dut A X VDD VSS\nXc %s %s\n.ends dut\n' "$cellnet" "$(. "$root/sim/subckt.sh"; subckt_pins "$cellnet" "$CELL")" "$CELL" > "$d/dut.inc"
   job bash "$here/run_deck.sh" "$here/leak.spice" "$d" "$typ" "$t"
 done
-val() { awk -v k="$2" '$1 == k {print $2; exit}' "$1" 2>/dev/null; }
 for k in $corners; do
   d="$run/cv/$k"; mkdir -p "$d"
   pk="$run/cell/${k}_$CAP_LINE_UM.txt"
@@ -116,30 +117,9 @@ for f in "$run"/cell/*.error "$run"/mim/*.error "$run"/mos/*.error; do [ -e "$f"
 # here the schematic must switch fully and pass BOOST_MIN_V, and its excess forward bias is
 # reported, not failed.
 for k in $corners; do for L in $LINES_UM; do
-  f="$run/cell/${k}_$L.txt"
-  bad=$(grep '^miss' "$f" 2>/dev/null | grep -v 'of forward bias' | cut -c6- | paste -sd ';')
-  if [ "$(val "$f" verdict)" != pass ] && { [ -n "$bad" ] || ! grep -q '^miss' "$f"; }; then
-    problems+=("$CELL misses a limit at $k on $L um: ${bad:-no verdict}")
-  fi
+  bad=$(cell_misses "$run/cell/${k}_$L.txt")
+  [ -z "$bad" ] || problems+=("$CELL misses a limit at $k on $L um: $bad")
 done; done
-# ns / fJ / V formatting of a line-bench value; "n/a" when missing
-fmt() { awk -v x="$1" -v s="$2" -v f="$3" 'BEGIN { if (x == "" || x == "nan") print "n/a"; else printf f, x * s }'; }
-mean_ns() { local r f; r=$(val "$1" d_far_inrise_s); f=$(val "$1" d_far_infall_s)
-  [ -n "$r" ] && [ -n "$f" ] && [ "$r" != nan ] && [ "$f" != nan ] && awk -v r="$r" -v f="$f" 'BEGIN {printf "%.3f", (r + f) / 2 * 1e9}' || echo n/a; }
-vdd_of() { corner "$1"; echo "$c_vdd"; }
-above() { local x; x=$(val "$1" "$2"); [ -n "$x" ] && awk -v x="$x" -v v="$(val "$1" vdd_V)" 'BEGIN {printf "%+.3f", x - v}' || echo n/a; }
-# the line bench's misses in a few words: "yes" when within every limit
-limits() {
-  local f w=() x
-  for f in "$@"; do
-    [ -s "$f" ] || { w+=("no result"); continue; }
-    [ "$(val "$f" verdict)" = pass ] && continue
-    grep -q 'of forward bias >' "$f" && w+=("forward bias > $FWD_BIAS_MAX_V V")
-    grep -q 'past its rail <' "$f" && w+=("boost < $BOOST_MIN_V V")
-    grep -qE '^miss (swing|logic|delay|measure)' "$f" && w+=("no full swing")
-  done
-  [ ${#w[@]} -eq 0 ] && echo yes || printf '%s\n' "${w[@]}" | sort -u | paste -sd ',' | sed 's/,/, /g'
-}
 # junction current (A) at forward bias VF from a fwd run (column 3 neg, 4 pos), log-interpolated
 ij_at() { awk -v vf="$2" -v c="$3" '$1 == "fwd" { x[n] = $2; y[n] = $c; n++ }
   END { for (i = 1; i < n; i++) if (x[i] >= vf - 1e-9) { if (y[i-1] <= 0) { print y[i]; exit }
@@ -248,12 +228,12 @@ echo
 last=${corners##* }
 best=$( { echo "$CELL $(mean_ns "$run/cell/${last}_$CAP_LINE_UM.txt") $(limits $(for k in $corners; do echo "$run/cell/${k}_$CAP_LINE_UM.txt"; done))"
           for o in $mos_options; do echo "$o $(mean_ns "$run/mos/${o}_$last.txt") $(limits $(per_corner "$run/mos/$o" .txt))"; done; } |
-        awk '$3 == "yes" && $2 != "n/a" {print $2, $1}' | sort -g | head -n 1 | cut -d' ' -f2)
+        fastest)
 echo "Rule: of the options within the limits at every corner, the fastest at the $last corner on"
 echo "$((CAP_LINE_UM / 1000)) mm: **${best:-none}**$( [ "${best:-}" = "$CELL" ] && echo " (the cell's MIM)" || echo " (not the cell's MIM: the choice needs revisiting)")."
 echo
 cvl() { awk -v k="$2" '$1 == k {printf "%.2f", $2}' "$run/cv/$1.kv" 2>/dev/null; }
-cvrange() { local c="$1"; shift; for k in "$@"; do cvl "$c" "$k"; echo; done | sort -g | sed -n '1p;$p' | paste -sd '-'; }
+cvrange() { local c="$1"; shift; for k in "$@"; do cvl "$c" "$k"; echo; done | value_range; }
 echo "**Choice: MIM (cap_cmim), Cneg ${cneg_w} x ${cneg_l} um, Cpos ${cpos_w} x ${cpos_l} um, $mim_area um^2 of plate over"
 echo "the cell** (top plate, TopMetal1, on the boosted node; bottom plate, Metal5, on vx, so its parasitic"
 echo "loads the inverter, not the boosted node). It takes no Activ and no row length; the layout must"
@@ -275,7 +255,6 @@ echo "### MIM sides against the limits"
 echo
 echo "fl_bufrc_ee_p with square plates of the given sides, all else the cell's. Peaks of vneg1 and"
 echo "vpos1 on $((CAP_LINE_UM / 1000)) mm (the largest of the boosted nodes); within limits: every boosted node, both lines."
-largest=""
 for k in $corners; do
   echo
   echo "$k:"
@@ -292,10 +271,10 @@ for k in $corners; do
   done
 done
 # the largest plates within every limit at every corner and on every line
-for sd in $MIM_SIDES; do
+largest=$(for sd in $MIM_SIDES; do
   n=${sd%/*}; p=${sd#*/}; name=$(sidename "$n" "$p")
-  [ "$(limits $(for L in $LINES_UM; do per_corner "$run/mim/$name" "_$L.txt"; done))" = yes ] && largest="$n x $n / $p x $p"
-done
+  echo "$n $p $(limits $(for L in $LINES_UM; do per_corner "$run/mim/$name" "_$L.txt"; done))"
+done | largest_plates)
 echo
 echo "Largest plates (in this list) within the limits at every corner on both lines: **${largest:-none}**;"
 echo "the cell has ${cneg_w} x ${cneg_l} / ${cpos_w} x ${cpos_l}. Larger plates boost further and pass FWD_BIAS_MAX_V at some corner;"
@@ -321,10 +300,11 @@ for t in $typ_temp $TEMP_MAX; do printf '| %s C | %.3g | %.3g |\n' "$t" "$(idd "
 echo
 ineg=$(ij_at "$TEMP_MAX" "$FWD_BIAS_MAX_V" 3); ipos=$(ij_at "$TEMP_MAX" "$FWD_BIAS_MAX_V" 4)
 shi=$(idd "$TEMP_MAX" idd_inhigh); slo=$(idd "$TEMP_MAX" idd_inlow)
-reason=$(awk -v a="$ineg" -v b="$ipos" -v h="$shi" -v l="$slo" 'BEGIN {print (a != "" && b != "" && h != "" && l != "" && a < h && b < l) ? "holds" : "fails"}')
+reason=$(fwd_reason "$ineg" "$ipos" "$shi" "$slo")
 [ "$reason" = holds ] || problems+=("the reason of FWD_BIAS_MAX_V fails: junction current at $FWD_BIAS_MAX_V V, $TEMP_MAX C not below the static current")
-hotneg=$(for L in $LINES_UM; do val "$run/cell/hot_$L.txt" boost_vp_V; val "$run/cell/hot_$L.txt" boost_vneg1_V; val "$run/cell/hot_$L.txt" boost_vneg2_V; done | awk 'NF {x = -$1; if (x > m) m = x} END {printf "%.3f", m}')
-hotpos=$(for L in $LINES_UM; do f="$run/cell/hot_$L.txt"; v=$(val "$f" vdd_V); for n in vn vpos1 vpos2; do awk -v x="$(val "$f" boost_${n}_V)" -v v="$v" 'BEGIN {print x - v}'; done; done | awk 'NF {if ($1 > m) m = $1} END {printf "%.3f", m}')
+hotneg=$(past_rail - "vp vneg1 vneg2" $(for L in $LINES_UM; do echo "$run/cell/hot_$L.txt"; done))
+hotpos=$(past_rail + "vn vpos1 vpos2" $(for L in $LINES_UM; do echo "$run/cell/hot_$L.txt"; done))
+[ "$hotneg" != n/a ] && [ "$hotpos" != n/a ] || problems+=("no boosted levels at $TEMP_MAX C (see $run/cell/hot_*.log)")
 awk -v lim="$FWD_BIAS_MAX_V" -v T="$TEMP_MAX" -v a="$ineg" -v b="$ipos" -v h="$shi" -v l="$slo" -v reason="$reason" \
     -v vn="$(vf_at "$TEMP_MAX" "$shi" 3)" -v vp="$(vf_at "$TEMP_MAX" "$slo" 4)" \
     -v hn="$hotneg" -v hp="$hotpos" -v hin="$(ij_at "$TEMP_MAX" "$hotneg" 3)" -v hip="$(ij_at "$TEMP_MAX" "$hotpos" 4)" 'BEGIN {
@@ -352,8 +332,7 @@ echo "|---|---|---|---|---|---|---|---|---|---|---|"
 peakrow() {
   local f="$3" r="| $1 | $2 |" n
   for n in vp vneg1 vneg2 vn vpos1 vpos2; do r+=" $(fmt "$(val "$f" boost_${n}_V)" 1 %.3f) |"; done
-  r+=" $(for n in vp vneg1 vneg2; do val "$f" boost_${n}_V; done | awk 'NF {x = -$1; if (x > m) m = x} END {printf "%.3f", m}') |"
-  r+=" $(for n in vn vpos1 vpos2; do awk -v x="$(val "$f" boost_${n}_V)" -v v="$(val "$f" vdd_V)" 'BEGIN {print x - v}'; done | awk 'NF {if ($1 > m) m = $1} END {printf "%.3f", m}') |"
+  r+=" $(past_rail - "vp vneg1 vneg2" "$f") | $(past_rail + "vn vpos1 vpos2" "$f") |"
   echo "$r $(limits "$f") |"
 }
 for k in $corners; do for L in $LINES_UM; do peakrow "$k" "$((L / 1000)) mm" "$run/cell/${k}_$L.txt"; done; done

@@ -34,7 +34,7 @@ test time from the real results or from inputs in tests/cases/.
 | Tie cells at DC | with TIE_LOAD_NA (1 nA) toward the other rail, and unloaded, the output within TIE_TOL (1 %) of VDD of its rail, every corner, extracted | sim/tie_verdict.sh (sim/tie_bench.sh) | fail: each level 0.1 mV past TIE_TOL x VDD, hi and lo, loaded and unloaded, both corners; a level missing / pass: 0.1 mV inside | test_extract_sim.sh |
 | Tie cells' Liberty | function and cell_leakage_power against a DC sweep of the supply (leakage from the ground lead) | verify/tie.sh (TOL_TIE_LEAK_PW) | fail: the function turned to the other constant; the leakage doubled; moved by 1.5 tolerances / pass: moved by half a tolerance; the committed files | test_lib_verify.sh |
 | Pin access | every signal pin offers >= PIN_ACCESS_MIN (2) on-grid points: a Metal2 track (x) crossing a Metal1 track (y) of the tech LEF where a Via1 lands whole on the pin, its Metal2 pad >= the Metal2 space from other Metal2 | signoff/lefcheck/pin_access.py | ruler: the kit's sg13g2_buf_4 counted by reading its LEF (X 4, A 1; tests/fixtures/pins); fail: a pin with one point, two points with Metal2 0.20 um from one pad, a bar 1 nm short for the second via; a cell's input cut down to one point / pass: two points, the Metal2 at 0.21 um; the LEFs | test_pins.sh (owner) |
-| Unmet targets listed | every "NOT MET" target of reports/*.md names its cell in a GAPS.md row | tests/test_reports.sh | fail: GAPS.md without the row / pass: GAPS.md | test_reports.sh |
+| Unmet targets listed | every "NOT MET" target of reports/*.md names its cell in a GAPS.md row | tests/test_reports.sh | fail: GAPS.md without the row of its first unmet target; written targets (tests/cases/reports/unmet_targets.md, three not met among met ones) without the row of the middle or of the last (an "on N mm" target, its cell named after the length), with a row of fl_bufrc_ee_80 for fl_bufrc_ee_8, with one target not evaluated / pass: GAPS.md; the written targets with every row (a met target has none) | test_reports.sh |
 | Mission and GAPS.md | every `not built` item of README's mission table has exactly one GAPS.md row of its name and every row names such an item; a built item names a make target or file and tests that exist; a figure row's target is `KEY = VALUE (config/FILE)` with that line in the file, its run a target or test that exists | tests/mission_check.sh | fail: a GAPS.md row removed; a row naming no item; a row for a built item; a state other than built / not built; a row one cell short in either table and in the figure table; the mission heading gone; an item twice; README or GAPS.md missing, or empty; a figure's key unknown, its value changed, its target in free text, its run no target; the figure section gone; a built item checked by a test that does not exist; the listed misses' section gone, a listed miss one cell short, naming a test that does not exist; each failing with its own reason / pass: README and GAPS.md | test_mission.sh (owner) |
 | Words | no project file holds a phrase of tests/cases/words/forbidden.txt (a document cited by file name or path, the rules or a target credited to another file or a tracker, a person doing the work) | tests/test_mission.sh | fail: README with each phrase added / pass: every file git lists | test_mission.sh (owner) |
 | Liberty read by OpenSTA | no Warning, no Error | char/sta_read.tcl | fail: an unknown table template / pass: the committed files | test_lib_sta.sh (owner) |
@@ -45,7 +45,7 @@ test time from the real results or from inputs in tests/cases/.
 | Block: DRC | 0 items | signoff/drc/run_drc.sh via block/run.sh | fail: a Metal1 sliver 0.08 um from the rail (M1.b) / pass: the block | test_block.sh (owner) |
 | Block: route, placement | 0 route violations; every cell placed on a VSS-bottom row | block/lib.sh, block/checks.tcl | fail: a 1-violation report, a driver one row up, a driver UNPLACED, no filler left / pass: one filler left; the block | test_block.sh (owner) |
 | Spec | config/corners.env agrees with the process spec, cornerCAP.lib, the SDC, the Liberty files, the ladders, the RCX rules, the SPEF and STA | config/spec_check.sh | fail: each kind of value changed in a copy of each side / pass: the files as made | test_spec.sh, test_block.sh (owner) |
-| Reports | every published figure recomputed equal; Liberty area = LEF SIZE | tests/test_reports.sh | fail: one figure changed; one area changed / pass: the regenerated reports | test_reports.sh (owner) |
+| Reports | every published figure recomputed equal; Liberty area = LEF SIZE | tests/test_reports.sh | fail: one figure changed; one area changed; min and max (or < and >) swapped in a copy of each pick (tests/cases/reports/*.sed: the retention look's droop range, the EE study's fastest option, largest plates, greatest forward bias, C range, the reason of FWD_BIAS_MAX_V, the state check's NMOS and PMOS drive, device_width.py's span and sites); retention: vneg2 of fl_bufrc_ee_4 at 27 C without its peak, end or droop, that bench without a result; conv_reading at slow: the drawn reading's rise or fall delay nan or missing, the rail reading's v1n 0.1 mV over VDD/2, nan or missing, either bench not run; EE study: one result of three (second or last) with each kind of miss (forward bias, boost, swing, a value missing, bench error, no verdict, no result), the cell missing a limit at one corner and line of four (third or last), the fastest option missing a limit (each kind) or its delay, the largest plates with forward bias, a junction current 0.01 % over or equal to the static current (each side), a boosted level missing; T1/T2 states: MN5 at T1 and MP5 at T2 0.1 mV under VDD/2, MN1 at T2 and MP5 at T1 0.1 mV over OFF_MAX_V, a measure missing; device_width.py: 1 nm past 4 sites / pass: the regenerated reports; each pick with its extreme first and last (retention_droops.txt, device_width_cells.txt, the EE study's picks); every edge 0.1 mV (0.01 %) inside, with a conducting device's drain 0.4 V from its source; exactly 4 sites; a forward-bias miss alone (reported, not failed) | test_reports.sh (owner) |
 | Liberty verification | every Liberty entry type of every driver at every corner within verify/verify.env's tolerances of an independent simulation | verify/check.sh | fail: each recipe of tests/cases/lib_damage, every figure moved by 1.5 tolerances from its measured value / pass: every figure moved by half its tolerance from its measured value; a recipe whose damage the file cannot show (rise and fall capacitance one value to its digits, or within a quarter tolerance: if-digits, if-distinct); the committed files | test_lib_verify.sh (owner) |
 | No kit | every sign-off target and test fails saying nokit | config/kit.sh | fail: PDK_ROOT empty or unset-to-empty, for every target and test / pass: the kit | test_nokit.sh (owner) |
 | Main job | publishes only when every check passed; a killed DRC leaves no count | flow/ | fail: a DRC killed, a part of a parallel run killed, a new driver with a spacing cut, a failing pip install / pass: a new, a wider and a removed driver | test_flow.sh (owner) |
