@@ -7,9 +7,7 @@ ee-design: $(BUILD)/reports/ee_design.md
 studies: $(BUILD)/reports/ee_design.md
 STUDY_REPORTS += $(BUILD)/reports/ee_design.md
 
-EE_DESIGN_SRC := $(wildcard $(ROOT)/studies/ee_design/*) $(ROOT)/cells/fl_bufrc_ee_4/fl_bufrc_ee_4.spice \
-    $(ROOT)/sim/line_bench.sh $(ROOT)/sim/rcline.tcl $(ROOT)/sim/spiceinit.sh $(ROOT)/sim/subckt.sh $(ROOT)/sim/limits.env \
-    $(ROOT)/char/cell_logic.sh $(ROOT)/config/line.env $(ROOT)/config/corners.env $(ROOT)/config/corners.sh \
+EE_DESIGN_SRC := $(wildcard $(ROOT)/studies/ee_design/*) $(ROOT)/cells/fl_bufrc_ee_4/fl_bufrc_ee_4.spice $(SIM_SRC) \
     $(ROOT)/config/kit.sh $(ROOT)/config/envfile.sh $(ROOT)/config/template.env $(ROOT)/config/rc.tcl
 
 $(BUILD)/reports/ee_design.md: $(EE_DESIGN_SRC)

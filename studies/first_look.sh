@@ -42,19 +42,23 @@ val() { awk -v k="$2" '$1==k {print $2}' "$1"; }
   echo "with R and C; the kit's buffers from its SPICE netlist. Delay: input 50 % to far end 50 %. Energy:"
   echo "drawn from VDD over one input cycle."
   echo "Input capacitance: input charge over the rising input edge / VDD. Boost: the extreme level of"
-  echo "each boosted node (below ground after an input rise, above VDD after an input fall)."
+  echo "each boosted node (below ground after an input rise, above VDD after an input fall). Forward"
+  echo "bias: the farthest any node of the cell passes a rail over the whole settled cycle"
+  echo "(sim/fwd_verdict.sh; FWD_BIAS_MAX_V $FWD_BIAS_MAX_V V). Input edge: the fastest of the Liberty's"
+  echo "slew axes, $(awk -v t="$(. "$root/sim/in_edge.sh"; in_edge_s)" 'BEGIN {printf "%.1f", t * 1e12}') ps from 0 to 100 %."
   echo
-  echo "| cell | line (mm) | far-end rise (ns) | far-end fall (ns) | mean (ns) | energy/cycle (fJ) | Cin (fF) | area (um^2) | peak boosted nodes (V) |"
-  echo "|---|---|---|---|---|---|---|---|---|"
+  echo "| cell | line (mm) | far-end rise (ns) | far-end fall (ns) | mean (ns) | energy/cycle (fJ) | Cin (fF) | area (um^2) | peak boosted nodes (V) | forward bias (V) |"
+  echo "|---|---|---|---|---|---|---|---|---|---|"
   for L in $LINES_UM; do
     for c in $drivers $KIT_PEERS; do
       f="$run/$c.${L}um.txt"
       a=$(area "$c" "$lef"); [ -n "$a" ] || a=$(area "$c" "$KIT_STD_LEF")
       boost=$(awk '$1 ~ /^boost_/ {sub(/^boost_/, "", $1); sub(/_V$/, "", $1); printf "%s%s %.3f", (n++ ? ", " : ""), $1, $2}' "$f")
       awk -v c="$c" -v L="$L" -v a="$a" -v b="${boost:--}" '{m[$1]=$2} END {
-        printf "| %s | %g | %.3f | %.3f | %.3f | %.1f | %.2f | %s | %s |\n", c, L/1000, m["d_far_inrise_s"]*1e9,
+        fb = ("fwd_bias_V" in m) ? sprintf("%.3f (%s)", m["fwd_bias_V"], m["fwd_bias_node"]) : "n/a"
+        printf "| %s | %g | %.3f | %.3f | %.3f | %.1f | %.2f | %s | %s | %s |\n", c, L/1000, m["d_far_inrise_s"]*1e9,
           m["d_far_infall_s"]*1e9, (m["d_far_inrise_s"]+m["d_far_infall_s"])/2*1e9, m["energy_per_cycle_J"]*1e15,
-          m["cin_rise_F"]*1e15, a, b}' "$f"
+          m["cin_rise_F"]*1e15, a, b, fb}' "$f"
     done
   done
   echo

@@ -232,7 +232,8 @@ ee_limits() {
   # limits over the corners and lines of an option: one result of each kind of miss, second of
   # three and last of three, the others passing
   for t in "fwd:forward bias > $FWD_BIAS_MAX_V V" "boost:boost < $BOOST_MIN_V V" "swing:no full swing" \
-           "value:verdict fail" "error:verdict error" "noverdict:verdict missing" "none:no result"; do
+           "value:verdict fail" "error:verdict error" "noverdict:verdict missing" "none:no result" \
+           "nofwd:no forward-bias verdict"; do
     f="$bench/${t%%:*}.txt"; w="${t#*:}"
     check "limits, $(basename "$f") second of three" "$(limits "$bench/pass.txt" "$f" "$bench/pass.txt")" "$w"
     check "limits, $(basename "$f") last of three" "$(limits "$bench/pass.txt" "$bench/pass.txt" "$f")" "$w"
@@ -272,23 +273,22 @@ ee_largest() {
 }
 ee_past_rail() {
   ee
-  # the greatest forward bias of a side over nodes and results: the greatest first, then last,
+  # the greatest forward bias of a side over results (each the greatest over every node): the greatest first, then last,
   # in another result; nodes that stay inside their rail give the greatest (least negative);
   # a node without a value gives n/a
-  printf 'vdd_V 0.60\nboost_vp_V -0.3200\nboost_vneg1_V -0.2500\nboost_vneg2_V -0.2800\nboost_vn_V 0.9300\nboost_vpos1_V 0.8500\nboost_vpos2_V 0.8800\n' > "$work/peak_first.txt"
-  printf 'vdd_V 0.54\nboost_vp_V -0.2500\nboost_vneg1_V -0.2800\nboost_vneg2_V -0.3300\nboost_vn_V 0.7800\nboost_vpos1_V 0.8100\nboost_vpos2_V 0.8800\n' > "$work/peak_last.txt"
-  printf 'vdd_V 0.60\nboost_vp_V 0.0100\nboost_vneg1_V 0.0300\nboost_vneg2_V 0.0200\nboost_vn_V 0.5500\nboost_vpos1_V 0.5900\nboost_vpos2_V 0.5700\n' > "$work/peak_inside.txt"
-  grep -v vneg1 "$work/peak_first.txt" > "$work/peak_novalue.txt"
-  check "past_rail -, the greatest first" "$(past_rail - "vp vneg1 vneg2" "$work/peak_first.txt")" 0.320
-  check "past_rail -, the greatest last" "$(past_rail - "vp vneg1 vneg2" "$work/peak_last.txt")" 0.330
-  check "past_rail -, over two results" "$(past_rail - "vp vneg1 vneg2" "$work/peak_first.txt" "$work/peak_last.txt")" 0.330
-  check "past_rail +, the greatest first" "$(past_rail + "vn vpos1 vpos2" "$work/peak_first.txt")" 0.330
-  check "past_rail +, the greatest last (VDD 0.54 V)" "$(past_rail + "vn vpos1 vpos2" "$work/peak_last.txt")" 0.340
-  check "past_rail +, over two results" "$(past_rail + "vn vpos1 vpos2" "$work/peak_last.txt" "$work/peak_first.txt")" 0.340
-  check "past_rail -, inside the rail" "$(past_rail - "vp vneg1 vneg2" "$work/peak_inside.txt")" -0.010
-  check "past_rail +, inside the rail" "$(past_rail + "vn vpos1 vpos2" "$work/peak_inside.txt")" -0.010
-  check "past_rail -, a value missing" "$(past_rail - "vp vneg1 vneg2" "$work/peak_last.txt" "$work/peak_novalue.txt")" n/a
-  check "past_rail +, a result missing" "$(past_rail + "vn vpos1 vpos2" "$work/peak_first.txt" "$work/no_such.txt")" n/a
+  printf 'vdd_V 0.60\nfwd_below_ground_V 0.3300\nfwd_above_VDD_V 0.3300\n' > "$work/peak_a.txt"
+  printf 'vdd_V 0.54\nfwd_below_ground_V 0.2500\nfwd_above_VDD_V 0.3400\n' > "$work/peak_b.txt"
+  printf 'vdd_V 0.60\nfwd_below_ground_V 0.3200\nfwd_above_VDD_V 0.2900\n' > "$work/peak_c.txt"
+  printf 'vdd_V 0.60\nfwd_below_ground_V -0.0100\nfwd_above_VDD_V -0.0100\n' > "$work/peak_inside.txt"
+  grep -v fwd_below "$work/peak_a.txt" > "$work/peak_novalue.txt"
+  check "past_rail -, the greatest first" "$(past_rail - "$work/peak_a.txt" "$work/peak_b.txt" "$work/peak_c.txt")" 0.330
+  check "past_rail -, the greatest last" "$(past_rail - "$work/peak_c.txt" "$work/peak_b.txt" "$work/peak_a.txt")" 0.330
+  check "past_rail +, the greatest first" "$(past_rail + "$work/peak_b.txt" "$work/peak_a.txt" "$work/peak_c.txt")" 0.340
+  check "past_rail +, the greatest last" "$(past_rail + "$work/peak_c.txt" "$work/peak_a.txt" "$work/peak_b.txt")" 0.340
+  check "past_rail -, inside the rail" "$(past_rail - "$work/peak_inside.txt")" -0.010
+  check "past_rail +, inside the rail" "$(past_rail + "$work/peak_inside.txt")" -0.010
+  check "past_rail -, a value missing" "$(past_rail - "$work/peak_b.txt" "$work/peak_novalue.txt")" n/a
+  check "past_rail +, a result missing" "$(past_rail + "$work/peak_a.txt" "$work/no_such.txt")" n/a
 }
 ee_range() {
   ee

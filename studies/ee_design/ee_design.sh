@@ -302,8 +302,8 @@ ineg=$(ij_at "$TEMP_MAX" "$FWD_BIAS_MAX_V" 3); ipos=$(ij_at "$TEMP_MAX" "$FWD_BI
 shi=$(idd "$TEMP_MAX" idd_inhigh); slo=$(idd "$TEMP_MAX" idd_inlow)
 reason=$(fwd_reason "$ineg" "$ipos" "$shi" "$slo")
 [ "$reason" = holds ] || problems+=("the reason of FWD_BIAS_MAX_V fails: junction current at $FWD_BIAS_MAX_V V, $TEMP_MAX C not below the static current")
-hotneg=$(past_rail - "vp vneg1 vneg2" $(for L in $LINES_UM; do echo "$run/cell/hot_$L.txt"; done))
-hotpos=$(past_rail + "vn vpos1 vpos2" $(for L in $LINES_UM; do echo "$run/cell/hot_$L.txt"; done))
+hotneg=$(past_rail - $(for L in $LINES_UM; do echo "$run/cell/hot_$L.txt"; done))
+hotpos=$(past_rail + $(for L in $LINES_UM; do echo "$run/cell/hot_$L.txt"; done))
 [ "$hotneg" != n/a ] && [ "$hotpos" != n/a ] || problems+=("no boosted levels at $TEMP_MAX C (see $run/cell/hot_*.log)")
 awk -v lim="$FWD_BIAS_MAX_V" -v T="$TEMP_MAX" -v a="$ineg" -v b="$ipos" -v h="$shi" -v l="$slo" -v reason="$reason" \
     -v vn="$(vf_at "$TEMP_MAX" "$shi" 3)" -v vp="$(vf_at "$TEMP_MAX" "$slo" 4)" \
@@ -323,16 +323,18 @@ echo
 echo "### Peak boosted levels of $CELL"
 echo
 echo "Schematic level (the extracted cell's come from the main job's line bench, build/sim, which"
-echo "holds them to both limits). The schematic has no wiring, whose 2.5-4 fF a node take about"
-echo "0.1 V of the boost: the plates are sized on the extracted cell, so the schematic's levels may"
-echo "pass FWD_BIAS_MAX_V here (reported, not failed) while the extracted cell's stay within it."
+echo "judges them against both limits; GAPS.md lists the cells and corners over FWD_BIAS_MAX_V)."
+echo "The schematic has no wiring, whose 2.5-4 fF a node take about 0.1 V of the boost: the plates"
+echo "are sized on the extracted cell, so the schematic's levels pass FWD_BIAS_MAX_V further here"
+echo "(reported, not failed). Boosted nodes: the extreme after the edge that boosts each; any node:"
+echo "every node of the cell over the whole settled cycle (sim/fwd_verdict.sh)."
 echo
-echo "| corner | line | vp (V) | vneg1 (V) | vneg2 (V) | vn (V) | vpos1 (V) | vpos2 (V) | below ground, max (V) | above VDD, max (V) | within limits |"
+echo "| corner | line | vp (V) | vneg1 (V) | vneg2 (V) | vn (V) | vpos1 (V) | vpos2 (V) | any node below ground, max (V) | any node above VDD, max (V) | within limits |"
 echo "|---|---|---|---|---|---|---|---|---|---|---|"
 peakrow() {
   local f="$3" r="| $1 | $2 |" n
   for n in vp vneg1 vneg2 vn vpos1 vpos2; do r+=" $(fmt "$(val "$f" boost_${n}_V)" 1 %.3f) |"; done
-  r+=" $(past_rail - "vp vneg1 vneg2" "$f") | $(past_rail + "vn vpos1 vpos2" "$f") |"
+  r+=" $(past_rail - "$f") | $(past_rail + "$f") |"
   echo "$r $(limits "$f") |"
 }
 for k in $corners; do for L in $LINES_UM; do peakrow "$k" "$((L / 1000)) mm" "$run/cell/${k}_$L.txt"; done; done

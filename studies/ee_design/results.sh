@@ -9,19 +9,21 @@ mean_ns() { local r f; r=$(val "$1" d_far_inrise_s); f=$(val "$1" d_far_infall_s
   [ -n "$r" ] && [ -n "$f" ] && [ "$r" != nan ] && [ "$f" != nan ] && awk -v r="$r" -v f="$f" 'BEGIN {printf "%.3f", (r + f) / 2 * 1e9}' || echo n/a; }
 above() { local x v; x=$(val "$1" "$2"); v=$(val "$1" vdd_V)
   [[ "$x" =~ $NUM && "$v" =~ $NUM ]] && awk -v x="$x" -v v="$v" 'BEGIN {printf "%+.3f", x - v}' || echo n/a; }
-# the line bench's misses in a few words: "yes" when every result is within every limit; a
-# result that failed without a miss of these kinds (a missing value, a bench that did not run,
-# no verdict) gives its verdict
+# the line bench's misses in a few words: "yes" when every result is within every limit (its
+# verdict and its forward-bias verdict, sim/fwd_verdict.sh, both pass); a result that failed
+# without a miss of these kinds (a missing value, a bench that did not run, no verdict) gives
+# its verdict
 limits() {
-  local f w=() n v
+  local f w=() n v fv
   for f in "$@"; do
     [ -s "$f" ] || { w+=("no result"); continue; }
-    v=$(val "$f" verdict); [ "$v" = pass ] && continue
+    v=$(val "$f" verdict); fv=$(val "$f" fwd_verdict)
+    [ "$v" = pass ] && [ "$fv" = pass ] && continue
     n=${#w[@]}
-    grep -q 'of forward bias >' "$f" && w+=("forward bias > $FWD_BIAS_MAX_V V")
+    [ "$fv" = fail ] && w+=("forward bias > $FWD_BIAS_MAX_V V")
     grep -q 'past its rail <' "$f" && w+=("boost < $BOOST_MIN_V V")
-    grep -qE '^miss (swing|logic|delay|measure)' "$f" && w+=("no full swing")
-    [ ${#w[@]} -gt "$n" ] || w+=("verdict ${v:-missing}")
+    grep -qE '^miss (swing|logic|delay|measure|settle)' "$f" && w+=("no full swing")
+    [ ${#w[@]} -gt "$n" ] || { [ "$v" = pass ] && w+=("no forward-bias verdict") || w+=("verdict ${v:-missing}"); }
   done
   [ ${#w[@]} -eq 0 ] && echo yes || printf '%s\n' "${w[@]}" | sort -u | paste -sd ',' | sed 's/,/, /g'
 }
@@ -43,18 +45,18 @@ largest_plates() {
   awk 'NF == 3 && $3 == "yes" { a = $1 * $1 + $2 * $2; if (!n++ || a > m) { m = a; s = $1 " x " $1 " / " $2 " x " $2 } }
     END { print s }'
 }
-# SIDE NODES FILE...: the greatest forward bias (V, past the rail: -V below ground for SIDE "-",
-# V - vdd_V above VDD for "+") of the boosted NODES ("vp vneg1") over the FILEs; n/a if a value
+# SIDE FILE...: the greatest forward bias (V past the rail) of a side over the FILEs: below
+# ground (SIDE "-", fwd_below_ground_V) or above VDD ("+", fwd_above_VDD_V), each the greatest
+# over every node of the cell and the whole settled cycle (sim/fwd_verdict.sh); n/a if a value
 # is missing
 past_rail() {
-  local s="$1" nodes="$2" f; shift 2
+  local s="$1" f k; shift
   for f in "$@"; do [ -s "$f" ] || { echo n/a; return; }; done
-  awk -v s="$s" -v nodes="$nodes" -v num="$NUM" 'FNR == 1 { f++ } { v[f, $1] = $2 }
-    END { k = split(nodes, n, " ")
-      for (i = 1; i <= f; i++) for (j = 1; j <= k; j++) {
-        x = v[i, "boost_" n[j] "_V"]; d = v[i, "vdd_V"]
-        if (x !~ num || (s == "+" && d !~ num)) { print "n/a"; exit }
-        b = (s == "-") ? -x : x - d
+  k=$([ "$s" = - ] && echo fwd_below_ground_V || echo fwd_above_VDD_V)
+  awk -v k="$k" -v num="$NUM" 'FNR == 1 { f++ } $1 == k { v[f] = $2 }
+    END { for (i = 1; i <= f; i++) {
+        b = v[i]
+        if (b !~ num) { print "n/a"; exit }
         if (!c++ || b > m) m = b }
       if (c) printf "%.3f\n", m; else print "n/a" }' "$@"
 }

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # The reconstruction of fl_bufrc_ee checked against the paper: every device's state at T1 and
 # T2 (paper_states.txt) from the node voltages of a line transient (states.spice, the line of
-# config/line.env or $LINE_ENV, PERIOD_NS / IN_TR_PS of sim/limits.env).
+# config/line.env or $LINE_ENV, PERIOD_NS of sim/limits.env, the line bench's input edge of
+# sim/in_edge.sh).
 #   states.sh CORNER OUT_MD [NETLIST [CELL]]    (default: cells/fl_bufrc_ee_4, fl_bufrc_ee_4)
 # Gate drive per device: NMOS Vgs = Vg - min(Vd,Vs), PMOS Vsg = max(Vd,Vs) - Vg; on when it is
 # at least VDD/2, off when at most OFF_MAX_V, weak between. For the devices of Table 1 it also
@@ -14,6 +15,7 @@ root="$(cd "$here/../.." && pwd)"
 . "$root/config/kit.sh"
 . "$root/config/corners.sh"
 . "$root/sim/subckt.sh"
+. "$root/sim/in_edge.sh"
 load_env "$root/sim/limits.env"
 OFF_MAX_V=0.1
 corner_name="$1"; out="$2"
@@ -23,7 +25,8 @@ mkdir -p "$(dirname "$out")"
 run="$(cd "$(dirname "$out")" && pwd)/run/$(basename "$out" .md)"
 rm -rf "$run"; mkdir -p "$run"
 tclsh "$root/sim/rcline.tcl" "${LINE_ENV:-$root/config/line.env}" "$KIT_TECH_LEF" "$run/rcline.spice" "$corner_name" "$c_temp" > /dev/null || exit 2
-awk -v p="$PERIOD_NS" -v t="$IN_TR_PS" 'BEGIN {printf ".param per=%g tr=%g\n", p*1e-9, t*1e-12}' > "$run/params.inc"
+tr=$(in_edge_s) || { echo "states: no input slew in char/char.env" >&2; exit 2; }
+awk -v p="$PERIOD_NS" -v t="$tr" 'BEGIN {printf ".param per=%g tr=%g\n", p*1e-9, t}' > "$run/params.inc"
 printf '.include %s\n.subckt dut A X VDD VSS\nXc %s %s\n.ends dut\n' "$netlist" "$(subckt_pins "$netlist" "$cell")" "$cell" > "$run/dut.inc"
 # every internal net of the cell's devices, probed at T2 and T1 (pins: A = in, X = out)
 nodes=$(awk '/^X/ {for (i = 2; i <= 5; i++) print tolower($i)}' "$netlist" | sort -u | grep -vxE 'a|x|vdd|vss')

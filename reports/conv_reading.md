@@ -10,10 +10,10 @@ boosted levels (sim/limits.env) are judged on the extracted cell by the sign-off
 
 | reading | corner | VDD (V) | far-end rise (ns) | far-end fall (ns) | v1p | v2p | v1n | v2n | MN4 Vgs at the boost (V) | line switches |
 |---|---|---|---|---|---|---|---|---|---|---|
-| drawn | typ | 0.60 | 0.574 | 0.467 | -0.321 | -0.325 | 0.925 | 0.939 | 0.325 | yes |
-| drawn | slow | 0.54 | 4.394 | 3.433 | -0.301 | -0.301 | 0.851 | 0.851 | 0.301 | yes |
-| rail | typ | 0.60 | - | - | -0.082 | -0.110 | 0.199 | 0.376 | 0.110 | no |
-| rail | slow | 0.54 | - | - | -0.087 | -0.087 | 0.000 | 0.195 | 0.087 | no |
+| drawn | typ | 0.60 | 0.567 | 0.460 | -0.322 | -0.325 | 0.925 | 0.936 | 0.325 | yes |
+| drawn | slow | 0.54 | 4.400 | 3.438 | -0.301 | -0.301 | 0.851 | 0.851 | 0.301 | yes |
+| rail | typ | 0.60 | - | - | 0.045 | -0.029 | 0.034 | 0.315 | 0.029 | no |
+| rail | slow | 0.54 | - | - | 0.540 | 0.105 | 0.000 | 0.417 | -0.105 | no |
 
 Verdict: the drawn reading (gates on vx) switches the line at every corner, with both sides boosted;
 the rail reading does not: after the first input fall nothing brings v2p back to ground or v2n to

@@ -29,39 +29,39 @@ fF per um^2: MIM per um^2 of plate at the cell's sides (4.4 x 4.4 um, 4.0 x 4.0 
 MOS per um^2 of gate (one finger, NMOS 0.74 / PMOS 1.12 x 1 um). "mean": charge moved over
 voltage moved along the path (the large-signal value the boost sees).
 
-typ (mos_tt, cap_typ, 27 C, VDD 0.60 V; vneg1 peak -0.339 V, vpos1 peak 0.936 V):
+typ (mos_tt, cap_typ, 27 C, VDD 0.60 V; vneg1 peak -0.338 V, vpos1 peak 0.936 V):
 
 | u | vx, vneg1 (V) | MIM Cneg | PMOS Cneg, gate vneg1 | NMOS Cneg, gate vx | vx, vpos1 (V) | MIM Cpos | NMOS Cpos, gate vpos1 | PMOS Cpos, gate vx |
 |---|---|---|---|---|---|---|---|---|
 | 0 | 0.60, -0.000 | 1.54 / 0.00 | 11.30 / 0.37 | 11.75 / 2.17 | 0.00, 0.600 | 1.54 / 0.00 | 11.92 / 0.13 | 11.16 / 2.49 |
 | 0.1 | 0.54, -0.034 | 1.54 / 0.00 | 11.08 / 0.39 | 11.63 / 2.20 | 0.06, 0.634 | 1.54 / 0.00 | 11.77 / 0.14 | 11.02 / 2.51 |
 | 0.2 | 0.48, -0.068 | 1.54 / 0.00 | 10.78 / 0.43 | 11.51 / 2.23 | 0.12, 0.667 | 1.54 / 0.00 | 11.60 / 0.15 | 10.86 / 2.53 |
-| 0.3 | 0.42, -0.102 | 1.54 / 0.00 | 10.36 / 0.48 | 11.37 / 2.26 | 0.18, 0.701 | 1.54 / 0.00 | 11.38 / 0.17 | 10.68 / 2.55 |
-| 0.4 | 0.36, -0.135 | 1.54 / 0.00 | 9.78 / 0.55 | 11.21 / 2.30 | 0.24, 0.734 | 1.54 / 0.00 | 11.11 / 0.19 | 10.46 / 2.57 |
-| 0.5 | 0.30, -0.169 | 1.54 / 0.00 | 8.92 / 0.66 | 11.04 / 2.33 | 0.30, 0.768 | 1.54 / 0.00 | 10.77 / 0.22 | 10.20 / 2.58 |
-| 0.6 | 0.24, -0.203 | 1.54 / 0.00 | 7.65 / 0.81 | 10.84 / 2.36 | 0.36, 0.802 | 1.54 / 0.00 | 10.31 / 0.26 | 9.90 / 2.59 |
-| 0.7 | 0.18, -0.237 | 1.54 / 0.00 | 5.89 / 1.03 | 10.62 / 2.40 | 0.42, 0.835 | 1.54 / 0.00 | 9.70 / 0.31 | 9.53 / 2.59 |
-| 0.8 | 0.12, -0.271 | 1.54 / 0.00 | 3.88 / 1.28 | 10.37 / 2.44 | 0.48, 0.869 | 1.54 / 0.00 | 8.83 / 0.39 | 9.09 / 2.58 |
-| 0.9 | 0.06, -0.305 | 1.54 / 0.00 | 2.29 / 1.47 | 10.07 / 2.47 | 0.54, 0.902 | 1.54 / 0.00 | 7.61 / 0.50 | 8.56 / 2.56 |
-| 1.0 | 0.00, -0.339 | 1.54 / 0.00 | 1.48 / 1.56 | 9.73 / 2.51 | 0.60, 0.936 | 1.54 / 0.00 | 5.97 / 0.65 | 7.93 / 2.51 |
-| mean | | 1.54 / 0.00 | 7.70 / 0.81 | 10.94 / 2.33 | | 1.54 / 0.00 | 10.20 / 0.27 | 9.99 / 2.56 |
+| 0.3 | 0.42, -0.101 | 1.54 / 0.00 | 10.36 / 0.48 | 11.37 / 2.26 | 0.18, 0.701 | 1.54 / 0.00 | 11.38 / 0.17 | 10.68 / 2.55 |
+| 0.4 | 0.36, -0.135 | 1.54 / 0.00 | 9.77 / 0.55 | 11.21 / 2.30 | 0.24, 0.734 | 1.54 / 0.00 | 11.11 / 0.19 | 10.46 / 2.57 |
+| 0.5 | 0.30, -0.169 | 1.54 / 0.00 | 8.91 / 0.66 | 11.04 / 2.33 | 0.30, 0.768 | 1.54 / 0.00 | 10.77 / 0.22 | 10.20 / 2.58 |
+| 0.6 | 0.24, -0.203 | 1.54 / 0.00 | 7.63 / 0.82 | 10.84 / 2.36 | 0.36, 0.802 | 1.54 / 0.00 | 10.31 / 0.26 | 9.90 / 2.59 |
+| 0.7 | 0.18, -0.236 | 1.54 / 0.00 | 5.86 / 1.04 | 10.61 / 2.40 | 0.42, 0.835 | 1.54 / 0.00 | 9.70 / 0.31 | 9.53 / 2.59 |
+| 0.8 | 0.12, -0.270 | 1.54 / 0.00 | 3.84 / 1.28 | 10.36 / 2.43 | 0.48, 0.869 | 1.54 / 0.00 | 8.83 / 0.39 | 9.09 / 2.58 |
+| 0.9 | 0.06, -0.304 | 1.54 / 0.00 | 2.27 / 1.47 | 10.06 / 2.47 | 0.54, 0.902 | 1.54 / 0.00 | 7.61 / 0.50 | 8.56 / 2.56 |
+| 1.0 | 0.00, -0.338 | 1.54 / 0.00 | 1.47 / 1.56 | 9.71 / 2.51 | 0.60, 0.936 | 1.54 / 0.00 | 5.97 / 0.65 | 7.93 / 2.51 |
+| mean | | 1.54 / 0.00 | 7.69 / 0.81 | 10.94 / 2.33 | | 1.54 / 0.00 | 10.20 / 0.27 | 9.99 / 2.56 |
 
-slow (mos_ss, cap_bcs, -40 C, VDD 0.54 V; vneg1 peak -0.289 V, vpos1 peak 0.837 V):
+slow (mos_ss, cap_bcs, -40 C, VDD 0.54 V; vneg1 peak -0.288 V, vpos1 peak 0.838 V):
 
 | u | vx, vneg1 (V) | MIM Cneg | PMOS Cneg, gate vneg1 | NMOS Cneg, gate vx | vx, vpos1 (V) | MIM Cpos | NMOS Cpos, gate vpos1 | PMOS Cpos, gate vx |
 |---|---|---|---|---|---|---|---|---|
 | 0 | 0.54, -0.000 | 1.39 / 0.00 | 10.14 / 0.49 | 10.88 / 2.07 | 0.00, 0.540 | 1.39 / 0.00 | 11.07 / 0.18 | 9.99 / 2.27 |
 | 0.1 | 0.49, -0.029 | 1.39 / 0.00 | 9.42 / 0.58 | 10.66 / 2.08 | 0.05, 0.570 | 1.39 / 0.00 | 10.76 / 0.21 | 9.61 / 2.24 |
-| 0.2 | 0.43, -0.058 | 1.39 / 0.00 | 8.28 / 0.73 | 10.39 / 2.08 | 0.11, 0.599 | 1.39 / 0.00 | 10.35 / 0.25 | 9.12 / 2.20 |
-| 0.3 | 0.38, -0.087 | 1.39 / 0.00 | 6.47 / 0.96 | 10.07 / 2.07 | 0.16, 0.629 | 1.39 / 0.00 | 9.77 / 0.30 | 8.49 / 2.13 |
-| 0.4 | 0.32, -0.115 | 1.39 / 0.00 | 4.09 / 1.27 | 9.66 / 2.06 | 0.22, 0.659 | 1.39 / 0.00 | 8.91 / 0.38 | 7.68 / 2.02 |
-| 0.5 | 0.27, -0.144 | 1.39 / 0.00 | 2.17 / 1.52 | 9.16 / 2.03 | 0.27, 0.688 | 1.39 / 0.00 | 7.63 / 0.51 | 6.65 / 1.87 |
-| 0.6 | 0.22, -0.173 | 1.39 / 0.00 | 1.33 / 1.62 | 8.50 / 1.97 | 0.32, 0.718 | 1.39 / 0.00 | 5.80 / 0.69 | 5.43 / 1.69 |
-| 0.7 | 0.16, -0.202 | 1.39 / 0.00 | 1.08 / 1.64 | 7.65 / 1.89 | 0.38, 0.748 | 1.39 / 0.00 | 3.71 / 0.89 | 4.13 / 1.48 |
-| 0.8 | 0.11, -0.231 | 1.39 / 0.00 | 1.01 / 1.64 | 6.58 / 1.78 | 0.43, 0.777 | 1.39 / 0.00 | 2.21 / 1.03 | 2.96 / 1.28 |
-| 0.9 | 0.05, -0.260 | 1.39 / 0.00 | 0.99 / 1.63 | 5.29 / 1.62 | 0.49, 0.807 | 1.39 / 0.00 | 1.54 / 1.09 | 2.10 / 1.14 |
-| 1.0 | 0.00, -0.289 | 1.39 / 0.00 | 0.99 / 1.62 | 3.96 / 1.45 | 0.54, 0.837 | 1.39 / 0.00 | 1.32 / 1.10 | 1.57 / 1.06 |
-| mean | | 1.39 / 0.00 | 4.04 / 1.26 | 8.54 / 1.93 | | 1.39 / 0.00 | 6.69 / 0.60 | 6.19 / 1.77 |
+| 0.2 | 0.43, -0.058 | 1.39 / 0.00 | 8.27 / 0.73 | 10.39 / 2.08 | 0.11, 0.600 | 1.39 / 0.00 | 10.35 / 0.24 | 9.13 / 2.20 |
+| 0.3 | 0.38, -0.086 | 1.39 / 0.00 | 6.45 / 0.97 | 10.06 / 2.07 | 0.16, 0.629 | 1.39 / 0.00 | 9.77 / 0.30 | 8.50 / 2.13 |
+| 0.4 | 0.32, -0.115 | 1.39 / 0.00 | 4.07 / 1.27 | 9.66 / 2.06 | 0.22, 0.659 | 1.39 / 0.00 | 8.93 / 0.38 | 7.70 / 2.03 |
+| 0.5 | 0.27, -0.144 | 1.39 / 0.00 | 2.16 / 1.52 | 9.14 / 2.02 | 0.27, 0.689 | 1.39 / 0.00 | 7.66 / 0.50 | 6.69 / 1.88 |
+| 0.6 | 0.22, -0.173 | 1.39 / 0.00 | 1.32 / 1.62 | 8.48 / 1.97 | 0.32, 0.719 | 1.39 / 0.00 | 5.84 / 0.68 | 5.48 / 1.70 |
+| 0.7 | 0.16, -0.201 | 1.39 / 0.00 | 1.08 / 1.64 | 7.62 / 1.89 | 0.38, 0.748 | 1.39 / 0.00 | 3.76 / 0.88 | 4.18 / 1.49 |
+| 0.8 | 0.11, -0.230 | 1.39 / 0.00 | 1.01 / 1.64 | 6.53 / 1.77 | 0.43, 0.778 | 1.39 / 0.00 | 2.24 / 1.03 | 3.01 / 1.29 |
+| 0.9 | 0.05, -0.259 | 1.39 / 0.00 | 0.99 / 1.63 | 5.24 / 1.61 | 0.49, 0.808 | 1.39 / 0.00 | 1.55 / 1.09 | 2.14 / 1.15 |
+| 1.0 | 0.00, -0.288 | 1.39 / 0.00 | 0.99 / 1.62 | 3.90 / 1.44 | 0.54, 0.838 | 1.39 / 0.00 | 1.32 / 1.10 | 1.60 / 1.06 |
+| mean | | 1.39 / 0.00 | 4.03 / 1.26 | 8.52 / 1.93 | | 1.39 / 0.00 | 6.71 / 0.60 | 6.22 / 1.78 |
 
 ### In the circuit: area and boost, 16 mm line
 
@@ -72,13 +72,13 @@ node between BOOST_MIN_V and FWD_BIAS_MAX_V past its rail, full swing, at every 
 
 | option | Cneg | Cpos | MOS gate area in the cell (um^2) | MIM plate area over the cell (um^2) | typ: vneg1, vpos1 - VDD (V) | typ: mean delay (ns), energy (fJ) | slow: vneg1, vpos1 - VDD (V) | slow: mean delay (ns), energy (fJ) | within limits |
 |---|---|---|---|---|---|---|---|---|---|
-| fl_bufrc_ee_4 (MIM) | MIM 4.4 x 4.4 | MIM 4.0 x 4.0 | - | 35.36 | -0.339, +0.336 | 1.568, 542.7 | -0.289, +0.297 | 6.923, 439.3 | forward bias > 0.30 V |
-| mos1_ng3 | PMOS 3.36/1 ng=3 | NMOS 2.22/1 ng=3 | 5.58 | - | -0.236, +0.302 | 2.085, 543.1 | -0.063, +0.124 | 30.527, 340.9 | boost < 0.10 V, forward bias > 0.30 V, no full swing |
-| mos1_ng4 | PMOS 4.48/1 ng=4 | NMOS 2.96/1 ng=4 | 7.44 | - | -0.332, +0.365 | 1.698, 547.0 | -0.112, +0.202 | 14.865, 437.2 | forward bias > 0.30 V |
-| mos2_ng3 | NMOS 2.22/1 ng=3 | PMOS 3.36/1 ng=3 | 5.58 | - | -0.240, +0.324 | 2.038, 544.3 | -0.091, +0.152 | 20.566, 426.0 | boost < 0.10 V, forward bias > 0.30 V |
-| mos2_ng4 | NMOS 2.96/1 ng=4 | PMOS 4.48/1 ng=4 | 7.44 | - | -0.296, +0.359 | 1.819, 547.2 | -0.178, +0.220 | 11.559, 439.4 | forward bias > 0.30 V |
-| mos1_typ | PMOS 3.36/1.2 ng=3 | NMOS 2.22/0.85 ng=3 | 5.92 | - | -0.298, +0.244 | 2.087, 543.4 | -0.084, +0.074 | 29.994, 379.8 | boost < 0.10 V, no full swing |
-| mos2_typ | NMOS 2.96/0.95 ng=4 | PMOS 3.36/0.8 ng=3 | 5.50 | - | -0.288, +0.285 | 1.969, 544.3 | -0.165, +0.094 | 20.363, 432.6 | boost < 0.10 V |
+| fl_bufrc_ee_4 (MIM) | MIM 4.4 x 4.4 | MIM 4.0 x 4.0 | - | 35.36 | -0.338, +0.336 | 1.560, 542.9 | -0.288, +0.298 | 6.910, 438.5 | forward bias > 0.30 V |
+| mos1_ng3 | PMOS 3.36/1 ng=3 | NMOS 2.22/1 ng=3 | 5.58 | - | -0.237, +0.301 | 2.079, 543.2 | -0.063, +0.123 | 30.610, 340.2 | boost < 0.10 V, forward bias > 0.30 V, no full swing |
+| mos1_ng4 | PMOS 4.48/1 ng=4 | NMOS 2.96/1 ng=4 | 7.44 | - | -0.332, +0.365 | 1.694, 547.2 | -0.112, +0.201 | 14.885, 437.3 | forward bias > 0.30 V |
+| mos2_ng3 | NMOS 2.22/1 ng=3 | PMOS 3.36/1 ng=3 | 5.58 | - | -0.241, +0.324 | 2.034, 544.3 | -0.091, +0.150 | 20.703, 425.5 | boost < 0.10 V, forward bias > 0.30 V |
+| mos2_ng4 | NMOS 2.96/1 ng=4 | PMOS 4.48/1 ng=4 | 7.44 | - | -0.296, +0.359 | 1.816, 547.2 | -0.178, +0.220 | 11.577, 439.4 | forward bias > 0.30 V |
+| mos1_typ | PMOS 3.36/1.2 ng=3 | NMOS 2.22/0.85 ng=3 | 5.92 | - | -0.299, +0.244 | 2.082, 543.6 | -0.084, +0.073 | 29.968, 377.7 | boost < 0.10 V, forward bias > 0.30 V, no full swing |
+| mos2_typ | NMOS 2.96/0.95 ng=4 | PMOS 3.36/0.8 ng=3 | 5.50 | - | -0.288, +0.284 | 1.967, 544.4 | -0.164, +0.094 | 20.531, 432.3 | boost < 0.10 V, forward bias > 0.30 V |
 
 Rule: of the options within the limits at every corner, the fastest at the slow corner on
 16 mm: **none** (not the cell's MIM: the choice needs revisiting).
@@ -91,8 +91,8 @@ Its coupling is flat along the path (slow: 1.39 / 1.39 fF/um^2 mean for Cneg / C
 no parasitic on the boosted node in the kit's model. A MOS capacitor gives more per um^2 at the
 precharged end (slow: 9.99-11.06 fF/um^2), but its |Vgs| never exceeds VDD here and falls as
 the boost builds: it leaves inversion, and at the boosted end its coupling is down to
-0.99 (PMOS, gate vneg1) / 3.96 (NMOS, gate vx) fF/um^2 for Cneg and 1.32 (NMOS, gate vpos1) /
-1.57 (PMOS, gate vx) for Cpos, while its parasitic on the boosted node grows; S/D on the
+0.99 (PMOS, gate vneg1) / 3.90 (NMOS, gate vx) fF/um^2 for Cneg and 1.32 (NMOS, gate vpos1) /
+1.60 (PMOS, gate vx) for Cpos, while its parasitic on the boosted node grows; S/D on the
 boosted node (capmode 2) also adds forward-biased junctions. Sized for the MIM's typical boost
 (the *_typ rows) the MOS options take 5.92 and 5.50 um^2 of gate inside the rows against 35.36 um^2 of
 plate over the cell, but at the slow corner their boost and delay gain collapse (table above).
@@ -108,29 +108,29 @@ typ:
 
 | Cneg (um) | Cpos (um) | plate area (um^2) | vneg1 (V) | vpos1 - VDD (V) | 2 mm: mean delay (ns), energy (fJ) | 16 mm: mean delay (ns), energy (fJ) | within limits |
 |---|---|---|---|---|---|---|---|
-| 2 x 2 | 2 x 2 | 8.00 | -0.079 | +0.091 | 2.059, 79.7 | 11.972, 533.5 | boost < 0.10 V |
-| 3 x 3 | 3 x 3 | 18.00 | -0.173 | +0.220 | 0.698, 84.7 | 2.622, 538.7 | yes |
-| 3.4 x 3.4 | 3 x 3 | 20.56 | -0.232 | +0.219 | 0.653, 85.5 | 2.292, 539.5 | yes |
-| 3.8 x 3.8 | 3.4 x 3.4 | 26.00 | -0.281 | +0.273 | 0.597, 86.9 | 1.885, 541.0 | yes |
-| 4 x 4 | 3.6 x 3.6 | 28.96 | -0.302 | +0.296 | 0.579, 87.5 | 1.753, 541.6 | forward bias > 0.30 V |
-| 4.4 x 4.4 | 4 x 4 | 35.36 | -0.339 | +0.336 | 0.552, 88.6 | 1.568, 542.7 | forward bias > 0.30 V |
-| 5 x 5 | 4.5 x 4.5 | 45.25 | -0.383 | +0.375 | 0.527, 89.9 | 1.411, 543.9 | forward bias > 0.30 V |
-| 6 x 6 | 6 x 6 | 72.00 | -0.435 | +0.453 | 0.495, 92.0 | 1.234, 545.6 | forward bias > 0.30 V |
+| 2 x 2 | 2 x 2 | 8.00 | -0.079 | +0.102 | 2.017, 79.7 | 11.684, 533.6 | boost < 0.10 V |
+| 3 x 3 | 3 x 3 | 18.00 | -0.174 | +0.219 | 0.690, 85.0 | 2.601, 539.0 | forward bias > 0.30 V |
+| 3.4 x 3.4 | 3 x 3 | 20.56 | -0.233 | +0.219 | 0.645, 85.8 | 2.276, 539.8 | forward bias > 0.30 V |
+| 3.8 x 3.8 | 3.4 x 3.4 | 26.00 | -0.281 | +0.273 | 0.589, 87.2 | 1.874, 541.2 | forward bias > 0.30 V |
+| 4 x 4 | 3.6 x 3.6 | 28.96 | -0.301 | +0.296 | 0.570, 87.7 | 1.744, 541.9 | forward bias > 0.30 V |
+| 4.4 x 4.4 | 4 x 4 | 35.36 | -0.338 | +0.336 | 0.543, 88.8 | 1.560, 542.9 | forward bias > 0.30 V |
+| 5 x 5 | 4.5 x 4.5 | 45.25 | -0.382 | +0.376 | 0.519, 90.1 | 1.404, 544.2 | forward bias > 0.30 V |
+| 6 x 6 | 6 x 6 | 72.00 | -0.434 | +0.454 | 0.487, 92.2 | 1.228, 546.1 | forward bias > 0.30 V |
 
 slow:
 
 | Cneg (um) | Cpos (um) | plate area (um^2) | vneg1 (V) | vpos1 - VDD (V) | 2 mm: mean delay (ns), energy (fJ) | 16 mm: mean delay (ns), energy (fJ) | within limits |
 |---|---|---|---|---|---|---|---|
-| 2 x 2 | 2 x 2 | 8.00 | -0.045 | +0.053 | 43.165, 40.4 | n/a, 79.8 | boost < 0.10 V, no full swing |
-| 3 x 3 | 3 x 3 | 18.00 | -0.152 | +0.199 | 5.288, 67.7 | 11.483, 435.4 | yes |
-| 3.4 x 3.4 | 3 x 3 | 20.56 | -0.201 | +0.198 | 4.997, 68.3 | 9.700, 436.1 | yes |
-| 3.8 x 3.8 | 3.4 x 3.4 | 26.00 | -0.241 | +0.245 | 4.668, 69.3 | 7.966, 437.3 | yes |
-| 4 x 4 | 3.6 x 3.6 | 28.96 | -0.258 | +0.264 | 4.552, 69.8 | 7.493, 437.9 | yes |
-| 4.4 x 4.4 | 4 x 4 | 35.36 | -0.289 | +0.297 | 4.380, 71.2 | 6.923, 439.3 | yes |
-| 5 x 5 | 4.5 x 4.5 | 45.25 | -0.325 | +0.314 | 4.268, 72.7 | 6.612, 440.8 | forward bias > 0.30 V |
-| 6 x 6 | 6 x 6 | 72.00 | -0.376 | +0.245 | 4.465, 74.2 | 7.216, 442.3 | forward bias > 0.30 V |
+| 2 x 2 | 2 x 2 | 8.00 | -0.045 | +0.052 | 43.817, 40.0 | n/a, 78.7 | boost < 0.10 V, no full swing |
+| 3 x 3 | 3 x 3 | 18.00 | -0.151 | +0.199 | 5.302, 67.7 | 11.525, 435.4 | forward bias > 0.30 V |
+| 3.4 x 3.4 | 3 x 3 | 20.56 | -0.201 | +0.198 | 5.010, 68.3 | 9.731, 436.1 | forward bias > 0.30 V |
+| 3.8 x 3.8 | 3.4 x 3.4 | 26.00 | -0.241 | +0.245 | 4.678, 69.3 | 7.981, 437.3 | forward bias > 0.30 V |
+| 4 x 4 | 3.6 x 3.6 | 28.96 | -0.258 | +0.264 | 4.560, 69.6 | 7.505, 437.7 | forward bias > 0.30 V |
+| 4.4 x 4.4 | 4 x 4 | 35.36 | -0.288 | +0.298 | 4.374, 70.3 | 6.910, 438.5 | forward bias > 0.30 V |
+| 5 x 5 | 4.5 x 4.5 | 45.25 | -0.324 | +0.330 | 4.179, 71.0 | 6.448, 439.5 | forward bias > 0.30 V |
+| 6 x 6 | 6 x 6 | 72.00 | -0.375 | +0.390 | 3.912, 72.4 | 5.899, 440.6 | forward bias > 0.30 V |
 
-Largest plates (in this list) within the limits at every corner on both lines: **3.8 x 3.8 / 3.4 x 3.4**;
+Largest plates (in this list) within the limits at every corner on both lines: **none**;
 the cell has 4.4 x 4.4 / 4.0 x 4.0. Larger plates boost further and pass FWD_BIAS_MAX_V at some corner;
 smaller ones boost less and drive the line slower.
 
@@ -174,24 +174,26 @@ PNP (not in the MOS model) passes to the substrate; at the limit that is a few n
 boosted, a fraction of the cell's own leakage, collected by the taps every cell carries. So the limit
 keeps the forward current a fraction of the leakage budget at 150 C: the reason holds.
 
-The cell at 150 C (typical models and supply): largest forward bias 0.334 V (negative side) and 0.340 V
-(positive side), where the junctions pass 8.8e-09 A and 9.9e-09 A.
+The cell at 150 C (typical models and supply): largest forward bias 0.390 V (negative side) and 0.389 V
+(positive side), where the junctions pass 4.1e-08 A and 2.3e-08 A.
 
 ### Peak boosted levels of fl_bufrc_ee_4
 
 Schematic level (the extracted cell's come from the main job's line bench, build/sim, which
-holds them to both limits). The schematic has no wiring, whose 2.5-4 fF a node take about
-0.1 V of the boost: the plates are sized on the extracted cell, so the schematic's levels may
-pass FWD_BIAS_MAX_V here (reported, not failed) while the extracted cell's stay within it.
+judges them against both limits; GAPS.md lists the cells and corners over FWD_BIAS_MAX_V).
+The schematic has no wiring, whose 2.5-4 fF a node take about 0.1 V of the boost: the plates
+are sized on the extracted cell, so the schematic's levels pass FWD_BIAS_MAX_V further here
+(reported, not failed). Boosted nodes: the extreme after the edge that boosts each; any node:
+every node of the cell over the whole settled cycle (sim/fwd_verdict.sh).
 
-| corner | line | vp (V) | vneg1 (V) | vneg2 (V) | vn (V) | vpos1 (V) | vpos2 (V) | below ground, max (V) | above VDD, max (V) | within limits |
+| corner | line | vp (V) | vneg1 (V) | vneg2 (V) | vn (V) | vpos1 (V) | vpos2 (V) | any node below ground, max (V) | any node above VDD, max (V) | within limits |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 2 mm | -0.313 | -0.313 | -0.315 | 0.918 | 0.918 | 0.925 | 0.315 | 0.325 | forward bias > 0.30 V |
-| typ | 16 mm | -0.336 | -0.339 | -0.339 | 0.933 | 0.936 | 0.941 | 0.339 | 0.341 | forward bias > 0.30 V |
-| slow | 2 mm | -0.279 | -0.279 | -0.279 | 0.820 | 0.820 | 0.820 | 0.279 | 0.280 | yes |
-| slow | 16 mm | -0.287 | -0.289 | -0.289 | 0.835 | 0.837 | 0.837 | 0.289 | 0.297 | yes |
-| typ at 150 C | 2 mm | -0.304 | -0.312 | -0.314 | 0.912 | 0.913 | 0.928 | 0.314 | 0.328 | forward bias > 0.30 V |
-| typ at 150 C | 16 mm | -0.326 | -0.331 | -0.334 | 0.926 | 0.930 | 0.940 | 0.334 | 0.340 | forward bias > 0.30 V |
+| typ | 2 mm | -0.314 | -0.314 | -0.314 | 0.919 | 0.919 | 0.919 | 0.471 | 0.473 | forward bias > 0.30 V |
+| typ | 16 mm | -0.336 | -0.338 | -0.338 | 0.933 | 0.936 | 0.936 | 0.470 | 0.473 | forward bias > 0.30 V |
+| slow | 2 mm | -0.277 | -0.277 | -0.277 | 0.821 | 0.821 | 0.821 | 0.512 | 0.518 | forward bias > 0.30 V |
+| slow | 16 mm | -0.287 | -0.288 | -0.288 | 0.836 | 0.838 | 0.838 | 0.512 | 0.518 | forward bias > 0.30 V |
+| typ at 150 C | 2 mm | -0.306 | -0.309 | -0.309 | 0.913 | 0.913 | 0.913 | 0.390 | 0.389 | forward bias > 0.30 V |
+| typ at 150 C | 16 mm | -0.326 | -0.328 | -0.328 | 0.925 | 0.928 | 0.928 | 0.390 | 0.389 | forward bias > 0.30 V |
 
 ## 3. T1/T2 device states against the paper (states.sh)
 
@@ -207,7 +209,7 @@ corner typ, VDD 0.60 V. Drive: NMOS Vgs = Vg - min(Vd,Vs), PMOS Vsg = max(Vd,Vs)
 | device | T1: drive (V) | T1: abs Vds (V) | T1: state / paper | T2: drive (V) | T2: abs Vds (V) | T2: state / paper | Table 1 form (from the boosted node) |
 |---|---|---|---|---|---|---|---|
 | XMP1 (pmos) | 0.000 | 0.600 | off / off | 0.914 | 0.000 | on / on | - |
-| XMN1 (nmos) | 0.920 | 0.000 | on / on | 0.000 | 0.600 | off / off | - |
+| XMN1 (nmos) | 0.919 | 0.000 | on / on | 0.000 | 0.600 | off / off | - |
 | XMPI (pmos) | 0.600 | 0.000 | on / on | 0.000 | 0.600 | off / off | - |
 | XMNI (nmos) | 0.000 | 0.600 | off / off | 0.600 | 0.000 | on / on | - |
 | XMP2 (pmos) | 0.600 | 0.000 | on / on | 0.000 | 0.914 | off / off | T1 Vsg = +0.600, T2 Vsg = -0.914 |
@@ -215,13 +217,13 @@ corner typ, VDD 0.60 V. Drive: NMOS Vgs = Vg - min(Vd,Vs), PMOS Vsg = max(Vd,Vs)
 | XMP3 (pmos) | 0.600 | 0.000 | on / on | 0.000 | 0.914 | off / off | T1 Vsg = +0.600, T2 Vsg = -0.914 |
 | XMN5 (nmos) | 0.600 | 0.000 | on / on | 0.000 | 0.314 | off / off | T1 Vgs = +0.600, T2 Vgs = +0.000 |
 | XMN6 (nmos) | 0.000 | 0.600 | off / off | 0.914 | 0.000 | on / on | - |
-| XMN2 (nmos) | 0.000 | 0.920 | off / off | 0.600 | 0.000 | on / on | T1 Vgs = -0.920, T2 Vgs = +0.600 |
-| XMP4 (pmos) | 0.920 | 0.000 | on / on | 0.000 | 0.600 | off / off | - |
-| XMN3 (nmos) | 0.000 | 0.920 | off / off | 0.600 | 0.000 | on / on | T1 Vgs = -0.920, T2 Vgs = +0.600 |
-| XMP5 (pmos) | 0.000 | 0.320 | off / off | 0.600 | 0.000 | on / on | T1 Vsg = +0.000, T2 Vsg = +0.600 |
-| XMP6 (pmos) | 0.920 | 0.000 | on / on | 0.000 | 0.600 | off / off | - |
+| XMN2 (nmos) | 0.000 | 0.919 | off / off | 0.600 | 0.000 | on / on | T1 Vgs = -0.919, T2 Vgs = +0.600 |
+| XMP4 (pmos) | 0.919 | 0.000 | on / on | 0.000 | 0.600 | off / off | - |
+| XMN3 (nmos) | 0.000 | 0.919 | off / off | 0.600 | 0.000 | on / on | T1 Vgs = -0.919, T2 Vgs = +0.600 |
+| XMP5 (pmos) | 0.000 | 0.319 | off / off | 0.600 | 0.000 | on / on | T1 Vsg = +0.000, T2 Vsg = +0.600 |
+| XMP6 (pmos) | 0.919 | 0.000 | on / on | 0.000 | 0.600 | off / off | - |
 
-Boosted nodes: T2 vp -0.314, vneg1 -0.314, vneg2 -0.314, vx 0.000 V; T1 vn 0.920, vpos1 0.920, vpos2 0.920, vx 0.600 V.
+Boosted nodes: T2 vp -0.314, vneg1 -0.314, vneg2 -0.314, vx 0.000 V; T1 vn 0.919, vpos1 0.919, vpos2 0.919, vx 0.600 V.
 states: all as the paper says
 
 ### slow

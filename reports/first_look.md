@@ -7,36 +7,39 @@ config/corners.env; C from the kit's tech LEF), input period 200 ns. flboost's c
 with R and C; the kit's buffers from its SPICE netlist. Delay: input 50 % to far end 50 %. Energy:
 drawn from VDD over one input cycle.
 Input capacitance: input charge over the rising input edge / VDD. Boost: the extreme level of
-each boosted node (below ground after an input rise, above VDD after an input fall).
+each boosted node (below ground after an input rise, above VDD after an input fall). Forward
+bias: the farthest any node of the cell passes a rail over the whole settled cycle
+(sim/fwd_verdict.sh; FWD_BIAS_MAX_V 0.30 V). Input edge: the fastest of the Liberty's
+slew axes, 83.3 ps from 0 to 100 %.
 
-| cell | line (mm) | far-end rise (ns) | far-end fall (ns) | mean (ns) | energy/cycle (fJ) | Cin (fF) | area (um^2) | peak boosted nodes (V) |
-|---|---|---|---|---|---|---|---|---|
-| fl_bufrc_ee_4 | 2 | 0.964 | 0.883 | 0.924 | 98.5 | 18.03 | 94.35 | vp -0.223, vneg1 -0.225, vneg2 -0.225, vn 0.805, vpos1 0.810, vpos2 0.810 |
-| fl_bufrc_ee_8 | 2 | 0.816 | 0.732 | 0.774 | 127.0 | 32.59 | 105.24 | vp -0.186, vneg1 -0.186, vneg2 -0.186, vn 0.782, vpos1 0.795, vpos2 0.795 |
-| fl_bufrc_ee_16 | 2 | 0.701 | 0.625 | 0.663 | 182.8 | 61.07 | 177.81 | vp -0.185, vneg1 -0.185, vneg2 -0.185, vn 0.779, vpos1 0.785, vpos2 0.779 |
-| fl_bufrc_conv_4 | 2 | 0.890 | 0.816 | 0.853 | 97.1 | 15.08 | 94.35 | v1p -0.252, v2p -0.252, v1n 0.834, v2n 0.842 |
-| fl_bufrc_conv_8 | 2 | 0.788 | 0.661 | 0.724 | 121.4 | 28.42 | 94.35 | v1p -0.175, v2p -0.180, v1n 0.791, v2n 0.804 |
-| fl_bufrc_conv_16 | 2 | 0.665 | 0.570 | 0.617 | 176.3 | 56.07 | 166.92 | v1p -0.191, v2p -0.191, v1n 0.811, v2n 0.811 |
-| fl_bufrc_plain_16 | 2 | 0.721 | 0.728 | 0.725 | 110.8 | 39.03 | 50.80 | - |
-| fl_bufrc_plain_8 | 2 | 1.003 | 1.054 | 1.028 | 88.0 | 18.12 | 29.03 | - |
-| fl_bufrc_plain_4 | 2 | 1.679 | 1.684 | 1.681 | 76.6 | 7.55 | 18.14 | - |
-| sg13g2_buf_4 | 2 | 1.767 | 1.690 | 1.728 | 73.0 | 4.02 | 14.52 | - |
-| sg13g2_buf_8 | 2 | 1.032 | 1.090 | 1.061 | 80.6 | 8.50 | 23.59 | - |
-| sg13g2_buf_16 | 2 | 0.755 | 0.778 | 0.766 | 95.1 | 16.24 | 45.36 | - |
-| fl_bufrc_ee_4 | 16 | 2.523 | 2.384 | 2.453 | 552.6 | 18.04 | 94.35 | vp -0.246, vneg1 -0.248, vneg2 -0.248, vn 0.824, vpos1 0.827, vpos2 0.827 |
-| fl_bufrc_ee_8 | 16 | 1.770 | 1.592 | 1.681 | 581.6 | 32.59 | 105.24 | vp -0.204, vneg1 -0.208, vneg2 -0.208, vn 0.804, vpos1 0.811, vpos2 0.810 |
-| fl_bufrc_ee_16 | 16 | 1.210 | 1.091 | 1.151 | 640.2 | 61.05 | 177.81 | vp -0.203, vneg1 -0.211, vneg2 -0.211, vn 0.797, vpos1 0.808, vpos2 0.806 |
-| fl_bufrc_conv_4 | 16 | 2.279 | 2.089 | 2.184 | 551.4 | 15.08 | 94.35 | v1p -0.276, v2p -0.278, v1n 0.858, v2n 0.861 |
-| fl_bufrc_conv_8 | 16 | 1.757 | 1.453 | 1.605 | 576.0 | 28.42 | 94.35 | v1p -0.201, v2p -0.205, v1n 0.818, v2n 0.824 |
-| fl_bufrc_conv_16 | 16 | 1.165 | 0.979 | 1.072 | 633.4 | 56.07 | 166.92 | v1p -0.207, v2p -0.215, v1n 0.823, v2n 0.835 |
-| fl_bufrc_plain_16 | 16 | 2.529 | 2.732 | 2.631 | 564.6 | 39.04 | 50.80 | - |
-| fl_bufrc_plain_8 | 16 | 4.597 | 5.079 | 4.838 | 541.8 | 18.12 | 29.03 | - |
-| fl_bufrc_plain_4 | 16 | 8.871 | 9.792 | 9.331 | 530.5 | 7.55 | 18.14 | - |
-| sg13g2_buf_4 | 16 | 9.020 | 9.902 | 9.461 | 526.9 | 4.02 | 14.52 | - |
-| sg13g2_buf_8 | 16 | 4.675 | 5.215 | 4.945 | 534.5 | 8.50 | 23.59 | - |
-| sg13g2_buf_16 | 16 | 2.596 | 2.863 | 2.729 | 549.2 | 16.23 | 45.36 | - |
+| cell | line (mm) | far-end rise (ns) | far-end fall (ns) | mean (ns) | energy/cycle (fJ) | Cin (fF) | area (um^2) | peak boosted nodes (V) | forward bias (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| fl_bufrc_ee_4 | 2 | 0.962 | 0.880 | 0.921 | 98.4 | 18.16 | 94.35 | vp -0.223, vneg1 -0.224, vneg2 -0.224, vn 0.805, vpos1 0.810, vpos2 0.810 | 0.341 (vneg2.t0) |
+| fl_bufrc_ee_8 | 2 | 0.813 | 0.728 | 0.770 | 126.6 | 32.85 | 105.24 | vp -0.186, vneg1 -0.186, vneg2 -0.186, vn 0.782, vpos1 0.796, vpos2 0.795 | 0.288 (vneg1.t2) |
+| fl_bufrc_ee_16 | 2 | 0.697 | 0.623 | 0.660 | 183.5 | 61.47 | 177.81 | vp -0.185, vneg1 -0.185, vneg2 -0.185, vn 0.779, vpos1 0.785, vpos2 0.779 | 0.292 (vneg1.t2) |
+| fl_bufrc_conv_4 | 2 | 0.887 | 0.812 | 0.850 | 97.0 | 15.21 | 94.35 | v1p -0.252, v2p -0.252, v1n 0.834, v2n 0.842 | 0.319 (v2p.t0) |
+| fl_bufrc_conv_8 | 2 | 0.784 | 0.657 | 0.720 | 121.2 | 28.64 | 94.35 | v1p -0.175, v2p -0.181, v1n 0.792, v2n 0.804 | 0.281 (v2n.t0) |
+| fl_bufrc_conv_16 | 2 | 0.663 | 0.566 | 0.614 | 176.5 | 56.44 | 166.92 | v1p -0.192, v2p -0.192, v1n 0.811, v2n 0.811 | 0.298 (v2n.t2) |
+| fl_bufrc_plain_16 | 2 | 0.719 | 0.728 | 0.724 | 111.3 | 39.28 | 50.80 | - | 0.093 (a_151_96.t0) |
+| fl_bufrc_plain_8 | 2 | 1.003 | 1.054 | 1.028 | 88.3 | 18.25 | 29.03 | - | 0.086 (a_139_108.t2) |
+| fl_bufrc_plain_4 | 2 | 1.679 | 1.683 | 1.681 | 76.5 | 7.63 | 18.14 | - | 0.072 (a_54_120.t2) |
+| sg13g2_buf_4 | 2 | 1.767 | 1.689 | 1.728 | 73.0 | 4.03 | 14.52 | - | 0.062 (net1) |
+| sg13g2_buf_8 | 2 | 1.031 | 1.089 | 1.060 | 80.8 | 8.58 | 23.59 | - | 0.062 (net1) |
+| sg13g2_buf_16 | 2 | 0.754 | 0.777 | 0.765 | 95.6 | 16.41 | 45.36 | - | 0.061 (net1) |
+| fl_bufrc_ee_4 | 16 | 2.523 | 2.384 | 2.454 | 552.6 | 18.16 | 94.35 | vp -0.246, vneg1 -0.248, vneg2 -0.248, vn 0.824, vpos1 0.827, vpos2 0.827 | 0.341 (vneg2.t0) |
+| fl_bufrc_ee_8 | 16 | 1.769 | 1.590 | 1.679 | 581.4 | 32.85 | 105.24 | vp -0.204, vneg1 -0.208, vneg2 -0.208, vn 0.803, vpos1 0.811, vpos2 0.811 | 0.287 (vneg1.t2) |
+| fl_bufrc_ee_16 | 16 | 1.206 | 1.089 | 1.148 | 639.9 | 61.47 | 177.81 | vp -0.202, vneg1 -0.211, vneg2 -0.211, vn 0.796, vpos1 0.808, vpos2 0.805 | 0.292 (vneg1.t2) |
+| fl_bufrc_conv_4 | 16 | 2.278 | 2.088 | 2.183 | 551.2 | 15.21 | 94.35 | v1p -0.275, v2p -0.278, v1n 0.857, v2n 0.861 | 0.319 (v2p.t0) |
+| fl_bufrc_conv_8 | 16 | 1.754 | 1.450 | 1.602 | 575.9 | 28.64 | 94.35 | v1p -0.201, v2p -0.205, v1n 0.817, v2n 0.824 | 0.281 (v2n.t0) |
+| fl_bufrc_conv_16 | 16 | 1.162 | 0.975 | 1.069 | 633.1 | 56.43 | 166.92 | v1p -0.206, v2p -0.215, v1n 0.822, v2n 0.835 | 0.298 (v2n.t2) |
+| fl_bufrc_plain_16 | 16 | 2.528 | 2.733 | 2.630 | 565.1 | 39.28 | 50.80 | - | 0.093 (a_151_96.t0) |
+| fl_bufrc_plain_8 | 16 | 4.597 | 5.079 | 4.838 | 542.1 | 18.25 | 29.03 | - | 0.085 (a_139_108.t2) |
+| fl_bufrc_plain_4 | 16 | 8.870 | 9.791 | 9.331 | 530.4 | 7.63 | 18.14 | - | 0.072 (a_54_120.t2) |
+| sg13g2_buf_4 | 16 | 9.019 | 9.901 | 9.460 | 526.9 | 4.06 | 14.52 | - | 0.062 (net1) |
+| sg13g2_buf_8 | 16 | 4.674 | 5.214 | 4.944 | 534.7 | 8.57 | 23.59 | - | 0.062 (net1) |
+| sg13g2_buf_16 | 16 | 2.596 | 2.862 | 2.729 | 549.6 | 16.41 | 45.36 | - | 0.061 (net1) |
 
 Target: on 16 mm, fl_bufrc_ee_4 mean far-end delay 0.263 x fl_bufrc_plain_4 (target <= 0.35) at 1.042 x its energy per cycle (target <= 1.2): met
 Target: fl_bufrc_plain_16 area 50.80 um^2 = 1.120 x sg13g2_buf_16 (target <= 1.15); mean far-end delay, 2 mm 0.945 x, 16 mm 0.964 x its (target <= 1.00): met
-Target: fl_bufrc_plain_8 area 29.03 um^2 = 1.231 x sg13g2_buf_8 (target <= 1.15); mean far-end delay, 2 mm 0.969 x, 16 mm 0.978 x its (target <= 1.00): NOT MET (a GAPS.md row)
+Target: fl_bufrc_plain_8 area 29.03 um^2 = 1.231 x sg13g2_buf_8 (target <= 1.15); mean far-end delay, 2 mm 0.970 x, 16 mm 0.978 x its (target <= 1.00): NOT MET (a GAPS.md row)
 Target: fl_bufrc_plain_4 area 18.14 um^2 = 1.249 x sg13g2_buf_4 (target <= 1.15); mean far-end delay, 2 mm 0.973 x, 16 mm 0.986 x its (target <= 1.00): NOT MET (a GAPS.md row)

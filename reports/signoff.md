@@ -18,14 +18,14 @@ capacitors sit over the cell; the kit peer: sg13g2_buf_N for drive N, the kit's 
 | fl_fill_2 | 0 | 0 | match | n/a | n/a | n/a | n/a | unique | 0.96 x 7.56 = 7.258 | - | sg13g2_fill_2 | 3.629 | 2.00 |
 | fl_tiehi | 0 | 0 | match | pass | 0.6000 V | pass | 0.5382 V | unique | 1.44 x 7.56 = 10.886 | - | sg13g2_tiehi | 7.258 | 1.50 |
 | fl_tielo | 0 | 0 | match | pass | 0.0000 V | pass | 0.0002 V | unique | 1.44 x 7.56 = 10.886 | - | sg13g2_tielo | 7.258 | 1.50 |
-| fl_inv_1 | 0 | 0 | match | pass | 2.49 / 2.2 | pass | 31 / 27.7 | unique | 1.44 x 7.56 = 10.886 | - | sg13g2_inv_1 | 5.443 | 2.00 |
-| fl_bufrc_ee_4 | 0 | 0 | match | pass | 0.964 / 0.883 | pass | 8.79 / 8.24 | unique | 12.48 x 7.56 = 94.349 | 47.174 | sg13g2_buf_4 | 14.515 | 6.50 |
-| fl_bufrc_ee_8 | 0 | 0 | match | pass | 0.816 / 0.732 | pass | 8 / 7.01 | unique | 13.92 x 7.56 = 105.235 | 79.834 | sg13g2_buf_8 | 23.587 | 4.46 |
-| fl_bufrc_ee_16 | 0 | 0 | match | pass | 0.701 / 0.625 | pass | 7.26 / 6.13 | unique | 23.52 x 7.56 = 177.811 | 141.523 | sg13g2_buf_16 | 45.360 | 3.92 |
-| fl_bufrc_conv_4 | 0 | 0 | match | pass | 0.89 / 0.816 | pass | 7.87 / 7.08 | unique | 12.48 x 7.56 = 94.349 | 50.803 | sg13g2_buf_4 | 14.515 | 6.50 |
-| fl_bufrc_conv_8 | 0 | 0 | match | pass | 0.788 / 0.661 | pass | 7.59 / 5.98 | unique | 12.48 x 7.56 = 94.349 | 87.091 | sg13g2_buf_8 | 23.587 | 4.00 |
-| fl_bufrc_conv_16 | 0 | 0 | match | pass | 0.665 / 0.57 | pass | 6.57 / 5.27 | unique | 22.08 x 7.56 = 166.925 | 159.667 | sg13g2_buf_16 | 45.360 | 3.68 |
-| fl_bufrc_plain_16 | 0 | 0 | match | pass | 0.721 / 0.728 | pass | 8.78 / 8.42 | unique | 6.72 x 7.56 = 50.803 | - | sg13g2_buf_16 | 45.360 | 1.12 |
+| fl_inv_1 | 0 | 0 | match | pass | 2.48 / 2.2 | pass | 31 / 27.7 | unique | 1.44 x 7.56 = 10.886 | - | sg13g2_inv_1 | 5.443 | 2.00 |
+| fl_bufrc_ee_4 | 0 | 0 | match | pass | 0.962 / 0.88 | pass | 8.73 / 7.98 | unique | 12.48 x 7.56 = 94.349 | 47.174 | sg13g2_buf_4 | 14.515 | 6.50 |
+| fl_bufrc_ee_8 | 0 | 0 | match | pass | 0.813 / 0.728 | pass | 8 / 7.01 | unique | 13.92 x 7.56 = 105.235 | 79.834 | sg13g2_buf_8 | 23.587 | 4.46 |
+| fl_bufrc_ee_16 | 0 | 0 | match | pass | 0.697 / 0.623 | pass | 7.27 / 6.13 | unique | 23.52 x 7.56 = 177.811 | 141.523 | sg13g2_buf_16 | 45.360 | 3.92 |
+| fl_bufrc_conv_4 | 0 | 0 | match | pass | 0.887 / 0.812 | pass | 7.87 / 7.09 | unique | 12.48 x 7.56 = 94.349 | 50.803 | sg13g2_buf_4 | 14.515 | 6.50 |
+| fl_bufrc_conv_8 | 0 | 0 | match | pass | 0.784 / 0.657 | pass | 7.59 / 5.99 | unique | 12.48 x 7.56 = 94.349 | 87.091 | sg13g2_buf_8 | 23.587 | 4.00 |
+| fl_bufrc_conv_16 | 0 | 0 | match | pass | 0.663 / 0.566 | pass | 6.58 / 5.27 | unique | 22.08 x 7.56 = 166.925 | 159.667 | sg13g2_buf_16 | 45.360 | 3.68 |
+| fl_bufrc_plain_16 | 0 | 0 | match | pass | 0.719 / 0.728 | pass | 8.78 / 8.42 | unique | 6.72 x 7.56 = 50.803 | - | sg13g2_buf_16 | 45.360 | 1.12 |
 | fl_bufrc_plain_8 | 0 | 0 | match | pass | 1 / 1.05 | pass | 12.5 / 12.6 | unique | 3.84 x 7.56 = 29.030 | - | sg13g2_buf_8 | 23.587 | 1.23 |
 | fl_bufrc_plain_4 | 0 | 0 | match | pass | 1.68 / 1.68 | pass | 21.8 / 20.8 | unique | 2.40 x 7.56 = 18.144 | - | sg13g2_buf_4 | 14.515 | 1.25 |
 
