@@ -5,7 +5,8 @@
 # of the regenerated typical file, one figure moved: a delay 1.05 % over / under fails, 0.95 %
 # passes; a delay of 20 ps (where 0.5 ps rules) 0.51 ps off fails, 0.49 ps passes; a
 # capacitance 0.49 fF off (under 0.5 "ps" but 2.45 %) fails, 0.95 % passes, and so does a
-# load axis point 0.49 fF off: the 0.5 ps holds for time figures only.
+# load axis point 0.49 fF off: the 0.5 ps holds for time figures only. Then one figure among
+# many (below), and the 1 % taken of the larger figure in either file.
 set -u
 root="$(cd "$(dirname "$0")/.." && pwd)"
 . "$root/config/kit.sh"
@@ -66,4 +67,46 @@ set_attr "$regen" "$d" rise_capacitance 0.02019 > "$out/cap_rel.lib"
 edge cap_1pct_inside pass "$out/ref_cap.lib" "$out/cap_rel.lib"
 awk -v c="  cell ($d) {" '$0==c {on=1} on && /index_2 \("0.001, / && !done {sub(/"0.001, /, "\"0.00149, "); done=1} {print}' "$regen" > "$out/axis.lib"
 edge load_axis_0.49fF_not_a_time fail "$regen" "$out/axis.lib"
+
+# One figure among many, not in the first cell, the rest exact; a failure must name that figure
+# alone. 1 % term (every figure; one case stands for all: capacitances, leakage and energies
+# take the same code path), on rise_power (5, 2) of the middle driver: 1.05 % over / under
+# fails, 0.95 % passes. 0.5 ps term (time figures), on fall_transition (2, 5) of the last
+# driver set to 20 ps in the reference: 0.51 ps over / under fails, 0.49 ps passes.
+read -r mid last <<<"$(awk '!/^#/ && ($2=="driver" || $2=="logic") {c[++n]=$1} END {print c[int((n+1)/2)], c[n]}' "$root/cells/CELLS")"
+one() {  # NAME EXPECT REF CANDIDATE MOVED: edge, and a failure names MOVED (a figure's key) alone
+  edge "$1" "$2" "$3" "$4"
+  if [ "$2" = fail ] && { [ "$(grep -c '^MISS' "$out/$1.txt")" != 1 ] || ! grep -q "^MISS .*$5" "$out/$1.txt"; }; then
+    echo "FAIL: edge case $1 should miss on $5 alone"; grep '^MISS' "$out/$1.txt" | head -3; fail=1
+  fi
+}
+p=$(awk -v c="  cell ($mid) {" '$0==c {on=1} on && $1=="rise_power" {t=1; r=-1} on && t && /^ *"/ && ++r==5 {
+      match($0, /"[^"]*"/); split(substr($0, RSTART+1, RLENGTH-2), f, ", "); print f[3]; exit}' "$regen")
+for e in "up_past 1.0105 fail" "up_inside 1.0095 pass" "down_past 0.9895 fail" "down_inside 0.9905 pass"; do
+  read -r name k expect <<<"$e"
+  set_value "$regen" "$mid" rise_power 5 2 "$(awk -v x="$p" -v k="$k" 'BEGIN {printf "%.9g", x*k}')" > "$out/one_rel_$name.lib"
+  one "one_figure_1pct_$name" "$expect" "$regen" "$out/one_rel_$name.lib" "cell($mid)#0/.*/rise_power(energy_template)#0/values#0\\[37\\]"
+done
+set_value "$regen" "$last" fall_transition 2 5 0.02 > "$out/one_ref_20ps.lib"
+for e in "up_past 0.02051 fail" "up_inside 0.02049 pass" "down_past 0.01949 fail" "down_inside 0.01951 pass"; do
+  read -r name v expect <<<"$e"
+  set_value "$regen" "$last" fall_transition 2 5 "$v" > "$out/one_abs_$name.lib"
+  one "one_figure_0.5ps_$name" "$expect" "$out/one_ref_20ps.lib" "$out/one_abs_$name.lib" "cell($last)#0/.*/fall_transition(delay_template)#0/values#0\\[19\\]"
+done
+# The 1 % is of the larger of the two figures, whichever file holds it: the middle driver's
+# cell_leakage_power 1.01 % larger in the candidate, then in the reference, passes (1 % of the
+# smaller would fail it). A copy of compare_lib.py taking the smaller (tests/cases/lib/
+# compare_lib_min.sed, a deliberate test bug) must fail both.
+l=$(awk -v c="  cell ($mid) {" '$0==c {on=1} on && $1=="cell_leakage_power" {print $3+0; exit}' "$regen")
+set_attr "$regen" "$mid" cell_leakage_power "$(awk -v x="$l" 'BEGIN {printf "%.9g", x*1.0101}')" > "$out/leak_larger.lib"
+edge larger_in_candidate pass "$regen" "$out/leak_larger.lib"
+edge larger_in_reference pass "$out/leak_larger.lib" "$regen"
+. "$root/tests/cases/lib/patched_copy.sh"
+if bug=$(patched_copy char/compare_lib.py "$root/tests/cases/lib/compare_lib_min.sed" "$out/min"); then
+  for c in "larger_in_candidate $regen $out/leak_larger.lib" "larger_in_reference $out/leak_larger.lib $regen"; do
+    set -- $c
+    if "$py" "$bug" "$2" "$3" > "$out/min_$1.txt"; then echo "FAIL: the copy taking the smaller figure passed $1"; fail=1
+    else echo "ok: the copy taking the smaller figure is caught on $1: $(grep -m1 '^MISS' "$out/min_$1.txt")"; fi
+  done
+else echo "FAIL: compare_lib_min.sed plants nothing"; fail=1; fi
 exit $fail

@@ -3,14 +3,21 @@
 # (nom_* and operating conditions), 20/80 % slew and 50 % delay thresholds with
 # slew_derate_from_library 1, ns / pF units, a load axis that reaches the capacitance of a
 # 10 mm, 2 um wide TopMetal2 line (from the kit's tech LEF), power and leakage tables, and
-# pg_pins on every cell. Each attribute is read whole in its own group (lib_facts below): the
-# library's nom_voltage is not the operating conditions' voltage.
+# pg_pins on every cell. On every driver, the figures make_lib.py derives from others:
+# capacitance = max(rise_capacitance, fall_capacitance), cell_leakage_power the mean of the
+# states. Each attribute is read whole in its own group (lib_facts below): the library's
+# nom_voltage is not the operating conditions' voltage.
 # Edge cases, on copies of the typical file: each value just off (voltage 1 mV, temperature
 # 0.1 C, a threshold 1 %, the load axis 0.1 fF short), the operating conditions of another
 # corner (0.9 V / 125 C), an attribute moved out of its group, a default naming no group, a
-# missing pg_pin or table, a threshold, unit or load axis line deleted and the file cut short must
-# fail; the same values written otherwise (0.600, 27.0) and a load
-# axis ending exactly at the line's capacitance must pass.
+# missing pg_pin (first, middle and last cell) or table (each table type of the middle
+# driver), a threshold, unit or load axis line deleted and the file cut short must fail; the
+# same values written otherwise (0.600, 27.0) and a load axis ending exactly at the line's
+# capacitance must pass. On the middle driver, rise and fall capacitance unequal both ways:
+# capacitance the larger passes, the smaller (or 2e-6 over) fails; the two leakage states
+# unequal both ways: cell_leakage_power their mean (or 0.95e-5 off) passes, the larger or
+# smaller state (or 1.05e-5 off) fails. Then make_lib.py itself on made-up measurements, and
+# copies of it with a max turned min (tests/cases/lib).
 set -u
 root="$(cd "$(dirname "$0")/.." && pwd)"
 . "$root/config/kit.sh"
@@ -85,26 +92,34 @@ check() {  # $1 lib  $2 vdd  $3 temp ; prints misses, returns their count
                         END {exit !(n > 0 && bad == 0 && n == n1)}' "$facts"; then
     echo "  a load axis ends below $c10 pF, or a slew axis has no load axis"; miss=$((miss+1))
   fi
-  for cell in $(awk '!/^#/ && NF {print $1}' "$root/cells/CELLS"); do
-    body=$(awk -v c="  cell ($cell) {" '$0==c {on=1} on {print} on && /^  }$/ {exit}' "$lib")
-    [ -n "$body" ] || { echo "  no cell $cell"; miss=$((miss+1)); continue; }
-    for w in 'area :' 'pg_pin (VDD)' 'pg_pin (VSS)'; do
-      grep -qF "$w" <<<"$body" || { echo "  $cell: no $w"; miss=$((miss+1)); }
-    done
-    case "$(awk -v c="$cell" '$1==c {print $2}' "$root/cells/CELLS")" in
-      driver|logic)
-        for w in cell_rise cell_fall rise_transition fall_transition rise_power fall_power \
-                 rise_capacitance fall_capacitance 'leakage_power ()' 'timing_sense'; do
-          grep -qF "$w" <<<"$body" || { echo "  $cell: no $w"; miss=$((miss+1)); }
-        done ;;
-      tie)
-        # its output's constant (cells/CELLS logic hi | lo) and its leakage
-        want=$(awk -v c="$cell" '$1==c {print ($5 == "hi") ? 1 : 0}' "$root/cells/CELLS")
-        for w in "function : \"$want\";" 'cell_leakage_power'; do
-          grep -qF "$w" <<<"$body" || { echo "  $cell: no $w"; miss=$((miss+1)); }
-        done ;;
-    esac
-  done
+  # Every cell of cells/CELLS: its group (from "  cell (NAME) {" to the first "  }") holds what
+  # its kind needs; read in one pass.
+  m=$(awk 'NR==FNR {if (!/^#/ && NF) {n++; name[n]=$1; kind[$1]=$2; hi[$1]=($5=="hi")}; next}
+    !on && /^  cell \(.*\) \{$/ {c=$0; sub(/^  cell \(/, "", c); sub(/\) \{$/, "", c); if (!(c in body)) {on=1; body[c]=""}}
+    on {body[c]=body[c] $0 "\n"; if (/^  }$/) on=0}
+    function need(c, b, list,    w, k, i) {k=split(list, w, "|"); for (i=1; i<=k; i++) if (!index(b, w[i])) print "  " c ": no " w[i]}
+    END {for (q=1; q<=n; q++) {c=name[q]; b=body[c]
+      if (b == "") {print "  no cell " c; continue}
+      need(c, b, "area :|pg_pin (VDD)|pg_pin (VSS)")
+      if (kind[c] == "tie") need(c, b, "function : \"" (hi[c] ? 1 : 0) "\";|cell_leakage_power")
+      if (kind[c] != "driver" && kind[c] != "logic") continue
+      need(c, b, "cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power|rise_capacitance|fall_capacitance|leakage_power ()|timing_sense")
+      # the figures char/make_lib.py derives from others: capacitance the larger of
+      # rise_capacitance and fall_capacitance (max and %.6g commute: equal as written),
+      # cell_leakage_power the mean of the two states (each written to 6 digits, so within
+      # 5e-6 of itself: the written mean within 1e-5 of the mean of the written states)
+      nr=nf=nc=ns=ncl=s=lk=0; k=split(b, ln, "\n")
+      for (i=1; i<=k; i++) {split(ln[i], w, " ")
+        if (w[1]=="rise_capacitance") {r=w[3]+0; nr++}; if (w[1]=="fall_capacitance") {f=w[3]+0; nf++}
+        if (w[1]=="capacitance") {cp=w[3]+0; nc++}; if (w[1]=="cell_leakage_power") {cl=w[3]+0; ncl++}
+        if (w[1]=="leakage_power") lk=1; if (lk && w[1]=="value") {s+=w[3]; ns++; lk=0}}
+      if (nr != 1 || nf != 1 || nc != 1) {print "  " c ": not one capacitance, rise_capacitance, fall_capacitance each"; continue}
+      mx = (r > f) ? r : f
+      if (cp != mx) printf "  %s: capacitance %s is not max(rise_capacitance %s, fall_capacitance %s)\n", c, cp, r, f
+      if (ns != 2 || ncl != 1) {print "  " c ": not two leakage_power states and one cell_leakage_power"; continue}
+      d = cl - s / 2; if (d < 0) d = -d
+      if (d > 1e-5 * s / 2) printf "  %s: cell_leakage_power %s is not the mean of the states, %s\n", c, cl, s / 2}}' "$root/cells/CELLS" "$lib")
+  [ -z "$m" ] || { echo "$m"; miss=$((miss+$(grep -c . <<<"$m"))); }
   rm -f "$facts"
   return $miss
 }
@@ -125,6 +140,13 @@ up() { awk -v x="$1" -v d="$2" 'BEGIN {printf "%.6g", x + d}'; }
 ocg='/^  operating_conditions (/,/^  }/'
 first_driver=$(awk '!/^#/ && $2=="driver" {print $1; exit}' "$root/cells/CELLS")
 first_cell=$(awk '!/^#/ && NF {print $1; exit}' "$root/cells/CELLS")
+# one item among many: the middle and the last cell, the middle driver (or logic cell)
+read -r mid_cell last_cell <<<"$(awk '!/^#/ && NF {c[++n]=$1} END {print c[int((n+1)/2)], c[n]}' "$root/cells/CELLS")"
+mid_driver=$(awk '!/^#/ && ($2=="driver" || $2=="logic") {c[++n]=$1} END {print c[int((n+1)/2)]}' "$root/cells/CELLS")
+md="/^  cell ($mid_driver) {/,/^  }/"
+caps() { echo "${md}{s/^      rise_capacitance : .*/      rise_capacitance : $1;/;s/^      fall_capacitance : .*/      fall_capacitance : $2;/;s/^      capacitance : .*/      capacitance : $3;/}"; }
+leaks() { echo "${md}{/when : \"!/{n;s/value : .*/value : $1;/};/when : \"[^!]/{n;s/value : .*/value : $2;/};s/^    cell_leakage_power : .*/    cell_leakage_power : $3;/}"; }
+no_table() { echo "${md}{/^        $1 (/,/^        }/d}"; }
 while IFS='|' read -r name expect script; do
   sed "$script" "$typ" > "$out/$name.lib"
   if cmp -s "$typ" "$out/$name.lib"; then echo "FAIL: edge case $name did not change the file"; fail=1; continue; fi
@@ -146,11 +168,49 @@ slew_derate_0.99|fail|s/^  slew_derate_from_library : .*/  slew_derate_from_libr
 load_axis_0.1fF_short|fail|0,/index_2 (/s/, [0-9.]*")/, $(up "$c10" -0.0001)")/
 load_axis_at_line|pass|/index_2 (/s/, [0-9.]*")/, $c10")/
 no_pg_pin_vss|fail|/^  cell ($first_cell) {/,/^  }/{/pg_pin (VSS)/s/VSS/VSSX/}
+no_pg_pin_vdd_${mid_cell}|fail|/^  cell ($mid_cell) {/,/^  }/{/pg_pin (VDD)/s/VDD/VDDX/}
+no_pg_pin_vss_${last_cell}|fail|/^  cell ($last_cell) {/,/^  }/{/pg_pin (VSS)/s/VSS/VSSX/}
 no_rise_power|fail|/^  cell ($first_driver) {/,/^  }/s/rise_power/rize_power/
+no_cell_rise_${mid_driver}|fail|$(no_table cell_rise)
+no_cell_fall_${mid_driver}|fail|$(no_table cell_fall)
+no_rise_transition_${mid_driver}|fail|$(no_table rise_transition)
+no_fall_transition_${mid_driver}|fail|$(no_table fall_transition)
+no_rise_power_${mid_driver}|fail|$(no_table rise_power)
+no_fall_power_${mid_driver}|fail|$(no_table fall_power)
+capacitance_max_rise_larger|pass|$(caps 0.05 0.04 0.05)
+capacitance_min_rise_larger|fail|$(caps 0.05 0.04 0.04)
+capacitance_max_fall_larger|pass|$(caps 0.04 0.05 0.05)
+capacitance_min_fall_larger|fail|$(caps 0.04 0.05 0.04)
+capacitance_2e-6_over_max|fail|$(caps 0.05 0.04 0.0500001)
+cell_leakage_mean_notA_larger|pass|$(leaks 300 100 200)
+cell_leakage_max_notA_larger|fail|$(leaks 300 100 300)
+cell_leakage_mean_A_larger|pass|$(leaks 100 300 200)
+cell_leakage_min_A_larger|fail|$(leaks 100 300 100)
+cell_leakage_mean_1.05e-5_over|fail|$(leaks 300 100 200.0021)
+cell_leakage_mean_1.05e-5_under|fail|$(leaks 300 100 199.9979)
+cell_leakage_mean_0.95e-5_over|pass|$(leaks 300 100 200.0019)
+cell_leakage_mean_0.95e-5_under|pass|$(leaks 300 100 199.9981)
 threshold_line_deleted|fail|/^  input_threshold_pct_rise : /d
 units_line_deleted|fail|/^  time_unit : /d
 load_axis_deleted|fail|0,/index_2 (/{/index_2 (/d}
 file_cut_short|fail|700,\$d
 same_values_written_otherwise|pass|${ocg}{s/^    voltage : .*/    voltage : $(printf %.3f "$vdd");/;s/^    temperature : .*/    temperature : $(printf %.1f "$temp");/}
 CASES
+
+# What char/make_lib.py writes where it takes a largest value or a mean, and its check of the
+# corner's limits against the table axes, fed made-up measurements (tests/cases/lib/
+# make_lib_cases.py); each copy of make_lib.py with a deliberate test bug (tests/cases/lib/
+# make_lib_*.sed: a max turned min, the mean turned max, the limits' comparison reversed) must
+# be caught by the same cases.
+py="$root/.venv/bin/python"
+. "$root/tests/cases/lib/patched_copy.sh"
+if "$py" "$root/tests/cases/lib/make_lib_cases.py" "$root/char/make_lib.py" > "$out/make_lib.txt" 2>&1; then
+  echo "ok: make_lib.py on made-up measurements: $(grep -c '^ok' "$out/make_lib.txt") cases"
+else echo "FAIL: make_lib.py on made-up measurements:"; grep -v '^ok' "$out/make_lib.txt"; fail=1; fi
+for p in "$root"/tests/cases/lib/make_lib_*.sed; do
+  n=$(basename "$p" .sed)
+  copy=$(patched_copy char/make_lib.py "$p" "$out/$n") || { echo "FAIL: $n plants nothing"; fail=1; continue; }
+  if "$py" "$root/tests/cases/lib/make_lib_cases.py" "$copy" > "$out/$n.txt" 2>&1; then echo "FAIL: the copy $n passed"; fail=1
+  else echo "ok: the copy $n is caught: $(grep -m1 '^MISS' "$out/$n.txt" || tail -n 1 "$out/$n.txt")"; fi
+done
 exit $fail

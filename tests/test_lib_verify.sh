@@ -16,7 +16,11 @@
 #      differ by less than half a tolerance the swapped file must pass.
 #   3b. The leakage floor TOL_LEAK_PW at its edges, wherever it (not the 1 %) is the tolerance.
 #   3c. The KCL judgement of the leakage operating points (verify/kcl.awk) at its edges.
-#   4. Tie cells: their function and leakage against verify/tie.sh, with damaged copies.
+#   3d. One figure among many, the rest exact, each term of check.sh at its tolerance's edges
+#       (check.sh fed entries made from a measurement), and copies of tol.awk and check.sh with
+#       a max turned min (deliberate test bugs) caught.
+#   4. Tie cells: their function and leakage against verify/tie.sh, with damaged copies; 4b.
+#      tie.sh fed values at its tolerances' edges, and a copy with its max turned min caught.
 set -u
 . "$(dirname "$0")/lib.sh"
 out="$root/build/verify/test"; rm -rf "$out"; mkdir -p "$out"
@@ -188,6 +192,132 @@ for st in 0 1; do
 done
 kcl_case one_solution fail 0 -1e-15 0
 
+# 3d. One figure among many, the rest exact: verify/check.sh fed an entries dump (--entries)
+#     that is the middle driver's typical measurement itself (with the corner's nom_voltage and
+#     nom_temperature), on a copy of that measurement whose three input capacitances are one
+#     value and whose two leakage states are their mean (so that one of them can move alone);
+#     then one figure moved. Each term, up and down: 1.04 of the tolerance fails, naming that
+#     entry type alone, 0.96 passes. The tolerance is worked out here from verify/verify.env for
+#     the term that rules (relative, or the floor where that is larger: a 50 ps delay or slew
+#     put into both files), so that a tolerance taken as the smaller term is caught (the copy
+#     of tol.awk in tests/cases/lib/tol_min.sed, a deliberate test bug). Terms: cell_rise
+#     (relative), cell_fall (2 ps floor), fall_transition (relative), rise_transition (2 ps
+#     floor), rise_power, rise_capacitance (down: the published max stays the other edge's),
+#     fall_capacitance (up, with capacitance following as their max: both named),
+#     leakage_power of one state, cell_leakage_power, the state difference (from a copy whose
+#     states differ by 4 % of their mean: the two moved apart or together by half of 1.04 / 0.96
+#     of the 25 % each, each within its own 1 %), the corner (nom_voltage 2e-6 V over / under fails, 0.5e-6
+#     passes; nom_temperature likewise). capacitance = max(rise_capacitance, fall_capacitance)
+#     in both orders: rise 1 % larger, then fall 1 % larger, capacitance the larger passes, the
+#     smaller fails (and a copy of check.sh taking min, tests/cases/lib/check_cap_min.sed, must
+#     fail the first); capacitance 2.1e-6 over / under the larger fails, 1.9e-6 passes.
+. "$root/config/corners.sh"; corner typ
+load_env "$root/sim/limits.env"
+lib="$root/views/lib/$c_lib"
+mid=$(tr ' ' '\n' <<<"$drivers" | grep . | awk '{c[NR]=$1} END {print c[int((NR+1)/2)]}')
+meas="$root/build/verify/meas/typ/$mid.meas"
+u="$out/unit"; mkdir -p "$u"
+. "$root/tests/cases/lib/patched_copy.sh"
+# edit FILE EDITS: FILE with each "FIELDS=VALUE" of EDITS (;-separated) applied: the line whose
+# fields but the last are FIELDS gets VALUE as its last; every FIELDS must be found
+edit() {
+  awk -v e="$2" 'BEGIN {n=split(e, x, ";"); for (i=1; i<=n; i++) {split(x[i], y, "="); E[y[1]]=y[2]}}
+    {k=$1; for (i=2; i<NF; i++) k=k " " $i; if (k in E) {$NF=E[k]; used[k]=1}} {print}
+    END {for (k in E) if (!(k in used)) {print "edit: no line " k > "/dev/stderr"; exit 1}}' "$1"
+}
+# key TYPE N: "TYPE SLEW LOAD VALUE" of the N-th measured point of TYPE
+key() { awk -v t="$1" -v n="$2" '$1==t && ++k==n {print; exit}' "$ubase"; }
+ubase="$u/base.meas"; ubase2="$u/states_apart.meas"
+if [ -s "$meas" ]; then
+  m=$(awk '$1=="capacitance" {print $2}' "$meas"); ml=$(awk '$1=="cell_leakage_power" {print $2}' "$meas")
+  edit "$meas" "rise_capacitance=$m;fall_capacitance=$m;leakage_power !A=$ml;leakage_power A=$ml" > "$ubase" || miss "3d: no capacitances or leakage states in $meas"
+  edit "$ubase" "leakage_power !A=$(awk -v x="$ml" 'BEGIN {printf "%.9g", 1.02*x}');leakage_power A=$(awk -v x="$ml" 'BEGIN {printf "%.9g", 0.98*x}')" > "$ubase2"
+fi
+dump() { printf 'nom_voltage %s\nnom_temperature %s\n' "${3:-$c_vdd}" "${4:-$c_temp}"; grep -v '^#' "$1" | edit /dev/stdin "$2"; }
+# unit NAME EXPECT NAMED MEAS EDITS [NOM_V NOM_T]: check.sh on the dump of MEAS with EDITS (kept
+# as NAME.entries, MEAS named in NAME.from); a failure must name exactly the entry types NAMED
+# ("corner" for the corner)
+unit() {
+  local r="$u/$1.txt" got named
+  dump "$4" "$5" "${6:-}" "${7:-}" > "$u/$1.entries" || { miss "3d $1: edit failed"; return; }
+  echo "$4" > "$u/$1.from"
+  if bash "$root/verify/check.sh" --entries "$u/$1.entries" "$mid" typ "$4" "$lib" > "$r"; then got=pass; else got=fail; fi
+  named="$(awk '$1=="MISS" {print $2}' "$r" | sort -u | xargs)"
+  if [ "$got" != "$2" ]; then miss "3d $mid $1 should $2, did $got: $(grep -m3 '^MISS' "$r")"
+  elif [ "$got" = fail ] && [ "$named" != "$3" ]; then miss "3d $mid $1 failed naming '$named', not '$3'"; grep -m3 '^MISS' "$r"
+  else echo "ok: 3d $mid $1: $got $(grep -m1 '^MISS' "$r")"; fi
+}
+# fig TYPE N REL FLOOR TERM K: "DUMP-EDIT|MEAS-EDIT" for the N-th measured point of TYPE moved by
+# K tolerances of TERM (rel, or floor: the point's value 0.05 ns in both files), which must rule
+fig() {
+  local line f v t
+  line=$(key "$1" "$2"); f="${line% *}"; v="${line##* }"
+  [ "$5" = floor ] && v=0.05
+  t=$(awk -v v="$v" -v r="$3" -v fl="$4" -v term="$5" 'BEGIN {t = (term == "floor") ? fl : r * v
+      # the term asked for must be the one that rules
+      if ((term == "floor") != (r * v < fl)) exit 1; printf "%.9g", t}') || { echo "3d: the $5 term does not rule at $f $v" >&2; return 1; }
+  echo "$f=$(awk -v v="$v" -v t="$t" -v k="$6" 'BEGIN {printf "%.9g", v + k * t}')|$f=$v"
+}
+if [ -s "$ubase" ]; then
+  for c in "cell_rise 5 $TOL_DELAY_REL $TOL_DELAY_NS rel" "cell_fall 9 $TOL_DELAY_REL $TOL_DELAY_NS floor" \
+           "fall_transition 6 $TOL_SLEW_REL $TOL_SLEW_NS rel" "rise_transition 8 $TOL_SLEW_REL $TOL_SLEW_NS floor" \
+           "rise_power 7 $TOL_POWER_REL 0 rel"; do
+    set -- $c
+    for e in "up_past 1.04 fail" "down_past -1.04 fail" "up_inside 0.96 pass" "down_inside -0.96 pass"; do
+      read -r name k expect <<<"$e"
+      x=$(fig "$1" "$2" "$3" "$4" "$5" "$k") || { miss "3d $1 $5: no case"; continue; }
+      # the measurement copy holds the point's value (0.05 ns for a floor case), the dump it moved
+      edit "$ubase" "${x#*|}" > "$u/$1_$5.meas"
+      unit "$1_$5_$name" "$expect" "$1" "$u/$1_$5.meas" "${x%|*}"
+    done
+  done
+  lk=$(awk -v x="$ml" -v r="$TOL_LEAK_REL" -v f="$TOL_LEAK_PW" 'BEGIN {if (r * x <= f) exit 1; printf "%.9g", r * x}') || miss "3d: the leakage's floor rules at $ml pW"
+  dv=$(awk -v x="$m" -v r="$TOL_CAP_REL" 'BEGIN {printf "%.9g", r * x}')
+  at() { awk -v x="$1" -v t="$2" -v k="$3" 'BEGIN {printf "%.9g", x + k * t}'; }   # X + K x T
+  for e in "past 1.04 fail" "inside 0.96 pass"; do
+    read -r name k expect <<<"$e"
+    unit "rise_capacitance_down_$name" "$expect" rise_capacitance "$ubase" "rise_capacitance=$(at "$m" "$dv" -$k)"
+    f=$(at "$m" "$dv" "$k"); unit "fall_capacitance_up_$name" "$expect" "capacitance fall_capacitance" "$ubase" "fall_capacitance=$f;capacitance=$f"
+    for s in 1 -1; do
+      d=$([ $s = 1 ] && echo up || echo down); ks=$(awk -v s=$s -v k=$k 'BEGIN {print s * k}')
+      unit "leakage_power_${d}_$name" "$expect" leakage_power "$ubase" "leakage_power !A=$(at "$ml" "$lk" "$ks")"
+      unit "cell_leakage_power_${d}_$name" "$expect" cell_leakage_power "$ubase" "cell_leakage_power=$(at "$ml" "$lk" "$ks")"
+      # the state difference (0.04 ml) off by k x 25 % of it: each state moved by half of that
+      h=$(awk -v x="$ml" -v r="$TOL_LEAK_DIFF_REL" -v k="$ks" 'BEGIN {printf "%.9g", k * r * 0.04 * x / 2}')
+      unit "state_difference_${d}_$name" "$expect" leakage_power "$ubase2" \
+        "leakage_power !A=$(awk -v x="$ml" -v h="$h" 'BEGIN {printf "%.9g", 1.02 * x + h}');leakage_power A=$(awk -v x="$ml" -v h="$h" 'BEGIN {printf "%.9g", 0.98 * x - h}')"
+      [ "$expect" = fail ] && ! grep -q '^MISS leakage_power .*state difference' "$u/state_difference_${d}_$name.txt" && miss "3d state_difference_${d}_$name: not missed on the difference"
+    done
+  done
+  unit nom_voltage_2e-6_over fail corner "$ubase" "" "$(awk -v v="$c_vdd" 'BEGIN {printf "%.9g", v + 2e-6}')"
+  unit nom_voltage_2e-6_under fail corner "$ubase" "" "$(awk -v v="$c_vdd" 'BEGIN {printf "%.9g", v - 2e-6}')"
+  unit nom_voltage_0.5e-6_over pass - "$ubase" "" "$(awk -v v="$c_vdd" 'BEGIN {printf "%.9g", v + 0.5e-6}')"
+  unit nom_voltage_0.5e-6_under pass - "$ubase" "" "$(awk -v v="$c_vdd" 'BEGIN {printf "%.9g", v - 0.5e-6}')"
+  unit nom_temperature_2e-6_over fail corner "$ubase" "" "$c_vdd" "$(awk -v v="$c_temp" 'BEGIN {printf "%.9g", v + 2e-6}')"
+  unit nom_temperature_0.5e-6_under pass - "$ubase" "" "$c_vdd" "$(awk -v v="$c_temp" 'BEGIN {printf "%.9g", v - 0.5e-6}')"
+  # capacitance = max(rise, fall), both orders, and at the digits (2e-6)
+  hi=$(awk -v x="$m" 'BEGIN {printf "%.9g", 1.01 * x}')
+  unit cap_max_rise_larger pass - "$ubase" "rise_capacitance=$hi;capacitance=$hi"
+  unit cap_min_rise_larger fail capacitance "$ubase" "rise_capacitance=$hi;capacitance=$m"
+  unit cap_max_fall_larger pass - "$ubase" "fall_capacitance=$hi;capacitance=$hi"
+  unit cap_min_fall_larger fail capacitance "$ubase" "fall_capacitance=$hi;capacitance=$m"
+  for e in "2.1e-6_over 2.1e-6 fail" "2.1e-6_under -2.1e-6 fail" "1.9e-6_over 1.9e-6 pass" "1.9e-6_under -1.9e-6 pass"; do
+    read -r name k expect <<<"$e"
+    unit "cap_max_digits_$name" "$expect" capacitance "$ubase" "rise_capacitance=$hi;capacitance=$(awk -v x="$hi" -v k="$k" 'BEGIN {printf "%.17g", x * (1 + k)}')"
+  done
+  # the copies with a deliberate test bug: caught by cases inside the tolerance
+  for c in "tol_min verify/tol.awk cell_rise_rel_up_inside cell_fall_floor_down_inside fall_transition_rel_down_inside rise_transition_floor_up_inside" \
+           "check_cap_min verify/check.sh cap_max_rise_larger cap_max_fall_larger"; do
+    set -- $c; bug="$1"; file="$2"; shift 2
+    copy="$(patched_copy "$file" "$root/tests/cases/lib/$bug.sed" "$u/$bug")" || { miss "3d: $bug.sed plants nothing"; continue; }
+    for n in "$@"; do
+      if bash "$(dirname "$copy")/check.sh" --entries "$u/$n.entries" "$mid" typ "$(cat "$u/$n.from")" "$lib" > "$u/$bug-$n.txt"; then
+        miss "3d: the copy $bug passed $n"
+      else echo "ok: 3d the copy $bug is caught on $n: $(grep -m1 '^MISS' "$u/$bug-$n.txt")"; fi
+    done
+  done
+else miss "3d: no measurement $meas"; fi
+
 # 4. Tie cells (verify/tie.sh: a DC sweep of the supply, the leakage from the ground lead): the
 #    committed entries pass; the function turned to the other constant fails on function, the
 #    leakage doubled on cell_leakage_power, the leakage moved by half its tolerance passes.
@@ -217,6 +347,46 @@ for corner in $corners; do
       elif [ "$got" = fail ] && ! grep -q "^MISS $5 " "$out/$corner-$cell-$1.txt"; then miss "$tag $1 failed, not on $5: $(grep MISS "$out/$corner-$cell-$1.txt")"
       else echo "ok: $tag $1: $got $(grep -m1 MISS "$out/$corner-$cell-$1.txt")"; fi
     done
+    # 4b. tie.sh fed values (--meas), one of its two entries off, the other exact: the leakage
+    #     at the simulation's value, the file moved by 1.04 / 0.96 of the tolerance that rules
+    #     there (worked out here: TOL_LEAK_REL of it, or TOL_TIE_LEAK_PW where that is larger),
+    #     up and down; the level (typical corner) 0.1 mV past TIE_TOL x VDD from its rail,
+    #     toward the other rail and beyond its own, fails, 0.1 mV inside passes. A copy of
+    #     tie.sh whose tolerance is the smaller term (tests/cases/lib/tie_tol_min.sed, a
+    #     deliberate test bug) must fail the leakage moved 0.96 up.
+    fed() {  # NAME EXPECT ENTRY MEAS LIB [TIE_SH]
+      local r="$out/$corner-$cell-$1.txt" got
+      if bash "${6:-$root/verify/tie.sh}" --meas "$4" "$cell" "$corner" "$5" > "$r"; then got=pass; else got=fail; fi
+      if [ "$got" != "$2" ]; then miss "$tag $1 should $2, did $got: $(tr '\n' ' ' < "$r")"
+      elif [ "$got" = fail ] && [ "$(awk '$1=="MISS" {print $2}' "$r" | xargs)" != "$3" ]; then miss "$tag $1 failed, not on $3 alone: $(grep MISS "$r")"
+      else echo "ok: $tag $1: $got $(grep -m1 MISS "$r")"; fi
+    }
+    rail=$([ "$fn" = 1 ] && echo "$c_vdd" || echo 0); sgn=$([ "$fn" = 1 ] && echo -1 || echo 1)
+    read -r term t <<<"$(awk -v s="$sim" -v r="$TOL_LEAK_REL" -v f="$TOL_TIE_LEAK_PW" 'BEGIN {
+      if (r * s > f) printf "relative %.9g", r * s; else printf "floor %.9g", f}')"
+    echo "$term" >> "$out/tie_terms"
+    printf 'level %s\nleak %s\n' "$rail" "$(awk -v s="$sim" 'BEGIN {printf "%.9g", s * 1e-12}')" > "$out/$corner-$cell-meas.txt"
+    for c in "up_past 1.04 fail" "down_past -1.04 fail" "up_inside 0.96 pass" "down_inside -0.96 pass"; do
+      set -- $c
+      body leak "$(awk -v s="$sim" -v t="$t" -v k="$2" 'BEGIN {printf "%.9g", s + k * t}')" > "$out/$corner-$cell-leak_$1.lib"
+      fed "leakage_${term}_$1" "$3" cell_leakage_power "$out/$corner-$cell-meas.txt" "$out/$corner-$cell-leak_$1.lib"
+    done
+    if bug=$(patched_copy verify/tie.sh "$root/tests/cases/lib/tie_tol_min.sed" "$out/tie_tol_min"); then
+      if bash "$bug" --meas "$out/$corner-$cell-meas.txt" "$cell" "$corner" "$out/$corner-$cell-leak_up_inside.lib" > "$out/$corner-$cell-tie_tol_min.txt"; then
+        miss "$tag: the copy of tie.sh with the smaller tolerance passed the leakage moved 0.96 up"
+      else echo "ok: $tag: the copy of tie.sh with the smaller tolerance is caught: $(grep -m1 MISS "$out/$corner-$cell-tie_tol_min.txt")"; fi
+    else miss "tie_tol_min.sed plants nothing"; fi
+    [ "$corner" = typ ] || continue
+    for c in "toward_past 1 fail" "toward_inside -1 pass" "beyond_past 1 fail" "beyond_inside -1 pass"; do
+      set -- $c
+      d=$([ "${1%_*}" = toward ] && echo "$sgn" || echo $((-sgn)))
+      printf 'level %s\nleak %s\n' "$(awk -v r="$rail" -v d="$d" -v t="$TIE_TOL" -v v="$c_vdd" -v e="$2" 'BEGIN {printf "%.9g", r + d * (t * v + e * 1e-4)}')" \
+        "$(awk -v l="$lk" 'BEGIN {printf "%.9g", l * 1e-12}')" > "$out/$corner-$cell-level_$1.meas"
+      fed "level_$1" "$3" function "$out/$corner-$cell-level_$1.meas" "$lib"
+    done
   done
+done
+for term in relative floor; do
+  grep -qx "$term" "$out/tie_terms" 2>/dev/null || miss "4b: no tie cell at any corner whose leakage tolerance is the $term term: it is not tested"
 done
 finish

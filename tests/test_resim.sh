@@ -7,7 +7,8 @@
 # edge, per driver: a cell_rise value 5.2 % over / under the simulation fails, 4.8 % passes;
 # where the simulation is 20 ps (a cell_fall point of a copy of it), 2 ps rules: 2.1 ps off
 # fails, 1.9 ps passes. As CI's damage, one cell_fall value halved must be caught. (Only for a
-# driver whose committed tables pass against that simulation.)
+# driver whose committed tables pass against that simulation.) Then one figure among many with
+# the rest exact (below).
 set -u
 root="$(cd "$(dirname "$0")/.." && pwd)"
 . "$root/config/kit.sh"
@@ -16,11 +17,14 @@ fail=0
 make -C "$root" -j"$(nproc)" resim || { echo "FAIL: make resim"; fail=1; }
 lib="$root/views/lib/$(bash "$root/config/corners.sh" lib typ)"
 . "$root/tests/lib_edit.sh"   # set_value
-# judge NAME EXPECT LIB DRIVER SIM: char/resim.sh on LIB against the kept simulation SIM
+# judge NAME EXPECT LIB DRIVER SIM: char/resim.sh on LIB against the kept simulation SIM (a
+# failure must miss on exactly one value: each case moves one)
 judge() {
   local got
   if RESIM_SIM="$5" bash "$root/char/resim.sh" "$4" "$3" typ > "$out/$1.txt" 2>&1; then got=pass; else got=fail; fi
   if [ "$got" != "$2" ]; then echo "FAIL: $1 should $2, did $got:"; grep -v '^ok' "$out/$1.txt" | head -5; fail=1
+  elif [ "$got" = fail ] && [ "$(grep -c '^MISS' "$out/$1.txt")" != 1 ]; then
+    echo "FAIL: $1 should miss on the one value moved:"; grep '^MISS' "$out/$1.txt" | head -5; fail=1
   else echo "ok: $1: $got $(grep -m1 '^MISS' "$out/$1.txt")"; fi
 }
 for driver in $(awk '!/^#/ && ($2=="driver" || $2=="logic") {print $1}' "$root/cells/CELLS"); do
@@ -50,6 +54,44 @@ for driver in $(awk '!/^#/ && ($2=="driver" || $2=="logic") {print $1}' "$root/c
     judge "${driver}_2ps_$name" "$expect" "$out/abs_$name.lib" "$driver" "$out/sim_20ps.txt"
   done
 done
+# One figure among many, the rest exact, in the middle driver: against a copy of its kept
+# simulation holding the typical file's own delays (header kept: the same cell, bench and index
+# points), the committed file passes with no miss; one value moved fails or passes at the
+# tolerance's edge. 5 % term: cell_fall at the last row, middle column, 5.2 % over / under
+# fails, 4.8 % passes. 2 ps term: cell_rise at (4, 5) set to 20 ps in that copy, 2.1 ps over /
+# under fails, 1.9 ps passes. A copy of resim.sh whose tolerance is the smaller of the two terms
+# instead of the larger (tests/cases/lib/resim_tol_min.sed, a deliberate test bug) must fail
+# the cases inside.
+mid=$(awk '!/^#/ && ($2=="driver" || $2=="logic") {c[++n]=$1} END {print c[int((n+1)/2)]}' "$root/cells/CELLS")
+sim="$root/build/resim/typ/$mid.sim.txt"
+if [ -s "$sim" ] && "$root/.venv/bin/python" "$root/char/lib_table.py" "$lib" "$mid" > "$out/mid_lib.txt"; then
+  awk 'NR==FNR {if (FNR>1) {r[$1" "$2]=$5; f[$1" "$2]=$6}; next}
+       $1=="r" || $1=="f" {$4=sprintf("%.9g", (($1=="r") ? r[$2" "$3] : f[$2" "$3]) * 1e-9)} {print}' "$out/mid_lib.txt" "$sim" > "$out/sim_exact.txt"
+  awk '$1=="r" && $2==4 && $3==5 {$4="2e-11"} {print}' "$out/sim_exact.txt" > "$out/sim_exact_20ps.txt"
+  set_value "$lib" "$mid" cell_rise 4 5 0.02 > "$out/mid_20ps.lib"
+  judge "${mid}_exact_committed" pass "$lib" "$mid" "$out/sim_exact.txt"
+  grep -q " 0 misses$" "$out/${mid}_exact_committed.txt" || { echo "FAIL: the committed file has misses against its own delays"; fail=1; }
+  v=$(awk '$1==6 && $2==3 {print $6}' "$out/mid_lib.txt")
+  for edge in "up_past 1.052 fail" "up_inside 1.048 pass" "down_past 0.948 fail" "down_inside 0.952 pass"; do
+    read -r name k expect <<<"$edge"
+    set_value "$lib" "$mid" cell_fall 6 3 "$(awk -v v="$v" -v k="$k" 'BEGIN {printf "%.9g", v*k}')" > "$out/one_rel_$name.lib"
+    judge "${mid}_one_cell_fall_5pct_$name" "$expect" "$out/one_rel_$name.lib" "$mid" "$out/sim_exact.txt"
+  done
+  for edge in "up_past 0.0221 fail" "up_inside 0.0219 pass" "down_past 0.0179 fail" "down_inside 0.0181 pass"; do
+    read -r name v expect <<<"$edge"
+    set_value "$lib" "$mid" cell_rise 4 5 "$v" > "$out/one_abs_$name.lib"
+    judge "${mid}_one_cell_rise_2ps_$name" "$expect" "$out/one_abs_$name.lib" "$mid" "$out/sim_exact_20ps.txt"
+  done
+  . "$root/tests/cases/lib/patched_copy.sh"
+  if bug=$(patched_copy char/resim.sh "$root/tests/cases/lib/resim_tol_min.sed" "$out/tol_min"); then
+    for c in "one_rel_up_inside sim_exact" "one_abs_down_inside sim_exact_20ps"; do
+      set -- $c
+      if RESIM_SIM="$out/$2.txt" bash "$bug" "$mid" "$out/$1.lib" typ > "$out/tol_min_$1.txt" 2>&1; then
+        echo "FAIL: the copy with the smaller tolerance passed $1"; fail=1
+      else echo "ok: the copy with the smaller tolerance is caught on $1: $(grep -m1 '^MISS' "$out/tol_min_$1.txt")"; fi
+    done
+  else echo "FAIL: resim_tol_min.sed plants nothing"; fail=1; fi
+else echo "FAIL: no kept simulation or no tables of $mid"; fail=1; fi
 # A kept simulation is not reused for another cell.
 set -- $(awk '!/^#/ && ($2=="driver" || $2=="logic") {print $1}' "$root/cells/CELLS")
 if [ $# -ge 2 ]; then

@@ -6,7 +6,8 @@
 # Self-check: the testbench must fail on a model whose gate is inverted. Edge of the 2 ps, per
 # driver and edge: a model whose specify value is 3 ps over or under must fail; every value
 # 1 ps over, or under, passes (the models' timescale rounds delays to 1 ps, so these are the
-# nearest steps that stay on each side of 2 ps whatever the rounding).
+# nearest steps that stay on each side of 2 ps whatever the rounding); each failing model misses
+# on its one arc alone. One arc of the middle or last driver 1 ps off is not the regenerated file.
 set -u
 root="$(cd "$(dirname "$0")/.." && pwd)"
 . "$root/config/kit.sh"
@@ -98,6 +99,8 @@ for cell in $drivers; do
       shifted "$v" "$cell" $e "$ps" > "$out/$name.v"
       if cmp -s "$v" "$out/$name.v"; then echo "FAIL: could not shift a specify value of $cell"; fail=1
       elif run_tb "$out/$name.v" > "$out/$name.out"; then echo "FAIL: edge case $name passed"; fail=1
+      elif [ "$(grep -c '^MISS' "$out/$name.out")" != 1 ] || ! grep -q "^MISS $cell " "$out/$name.out"; then
+        echo "FAIL: edge case $name should miss on $cell alone:"; grep '^MISS' "$out/$name.out" | head -3; fail=1
       else echo "ok: edge case $name fails: $(grep -m1 MISS "$out/$name.out")"; fi
     done
   done
@@ -108,5 +111,16 @@ for ps in 1 -1; do
   if cmp -s "$v" "$m"; then echo "FAIL: could not shift the specify values"; fail=1
   elif run_tb "$m" > "$out/all_${ps}ps.out"; then echo "ok: edge case every specify value ${ps} ps off passes"
   else echo "FAIL: edge case every specify value ${ps} ps off: $(grep -m1 MISS "$out/all_${ps}ps.out")"; fail=1; fi
+done
+# One arc among many off by the models' resolution (1 ps), the rest as regenerated: the middle
+# driver's rise, then the last driver's fall value, over and under, must differ from the
+# regenerated file.
+read -r mid last <<<"$(tr ' ' '\n' <<<"$drivers" | grep . | awk '{c[NR]=$1} END {print c[int((NR+1)/2)], c[NR]}')"
+for c in "$mid rise 1" "$mid rise -1" "$last fall 1" "$last fall -1"; do
+  set -- $c
+  shifted "$root/build/char/flboost.v" "$1" "$2" "$3" > "$out/one_$1_$2_$3ps.v"
+  if cmp -s "$out/one_$1_$2_$3ps.v" "$root/build/char/flboost.v"; then echo "FAIL: could not shift the $2 value of $1"; fail=1
+  elif diff -q "$out/one_$1_$2_$3ps.v" "$root/build/char/flboost.v" > /dev/null; then echo "FAIL: $1's $2 value $3 ps off passed as regenerated"; fail=1
+  else echo "ok: $1's $2 value $3 ps off differs from the regenerated file"; fi
 done
 exit $fail

@@ -14,10 +14,10 @@ test time from the real results or from inputs in tests/cases/.
 | Liberty states the corner | nom_voltage, nom_temperature, voltage_map (VDD), one operating_conditions group with voltage and temperature, default_operating_conditions naming it: equal to config/corners.env, each read whole in its own group | tests/test_lib_content.sh (lib_facts, check) | fail: operating conditions of 0.9 V / 125 C; its voltage 1 mV off; its temperature 0.1 C off; nom_voltage 1 mV off; nom_temperature 0.1 C off; voltage_map 1 mV off; voltage only at library level; default naming no group / pass: the same values written 0.600 and 27.0 | test_lib_content.sh |
 | Liberty units and thresholds | table_lookup, 1ns, (1, pf), delay 50 %, slew 20 / 80 %, slew_derate_from_library 1 | tests/test_lib_content.sh | fail: input_threshold_pct_rise 51, slew_upper_threshold_pct_fall 79, slew_derate 0.99 / pass: the committed files | test_lib_content.sh |
 | Liberty load axis | last index_2 >= C of 10 mm of 2 um TopMetal2 (tech LEF, 0.9006 pF) | tests/test_lib_content.sh | fail: one axis ending 0.1 fF short (0.9005), an axis ending at 0.72 pF / pass: every axis ending at 0.9006 | test_lib_content.sh |
-| Liberty cell content | area, pg_pin VDD/VSS on every cell; delay, transition, power, capacitance, leakage, timing_sense on every driver | tests/test_lib_content.sh | fail: a cell without pg_pin (VSS), a driver without rise_power / pass: the committed files | test_lib_content.sh |
-| Committed Liberty = regenerated | every figure within 1 % of the larger, or 0.5 ps on time figures | char/compare_lib.py | fail: a delay 1.05 % over / under; a 20 ps delay 0.51 ps over / under; a capacitance 0.49 fF (2.45 %) off; a load axis point 0.49 fF off (0.5 ps is for time only); a delay 5 % off / pass: 0.95 % over / under; 0.49 ps over / under; a capacitance 0.95 % off | test_lib_compare.sh |
-| Re-simulation of the delay tables | every point within max(5 % of the simulation, 2 ps) | char/resim.sh (edge cases judged against the simulation make resim kept, RESIM_SIM) | fail, per driver whose committed tables pass: a cell_rise value 5.2 % over / under; where the simulation is 20 ps, 2.1 ps over / under; a cell_fall value halved; a kept simulation offered for another cell (refused) / pass: 4.8 % over / under; 1.9 ps over / under; the committed file | test_resim.sh |
-| Verilog models | views/verilog = regenerated from views/lib; the testbench output follows the logic, each edge within 2 ps of the specify value | tests/test_verilog.sh (testbench) | fail: per driver and edge a specify value 3 ps over / under (1 ps is the models' resolution); an inverted gate / pass: every value 1 ps over, every value 1 ps under | test_verilog.sh |
+| Liberty cell content | area, pg_pin VDD/VSS on every cell; delay, transition, power, capacitance, leakage, timing_sense on every driver | tests/test_lib_content.sh | fail: a cell without pg_pin (VSS) (the first, fl_tap); the middle cell (fl_bufrc_ee_8) without pg_pin (VDD); the last (fl_bufrc_plain_4) without pg_pin (VSS); the first driver without rise_power; the middle driver (fl_bufrc_conv_4) without each table type in turn (cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power); its capacitance the smaller of rise / fall capacitance, rise larger then fall larger, or 2e-6 over the larger; its cell_leakage_power the larger state (!A larger) or the smaller (A larger), or 1.05e-5 over / under the states' mean; copies of char/make_lib.py with a deliberate test bug (tests/cases/lib/make_lib_*.sed: capacitance the min, either table's smallest charge, cell_leakage_power the larger state, the limits' check reversed) on made-up measurements (tests/cases/lib/make_lib_cases.py) / pass: capacitance the larger, both orders; cell_leakage_power the mean, both orders, 0.95e-5 over / under; make_lib.py itself on those measurements (the largest charge first, middle or last in the table, rise then fall larger; states unequal both ways; a corner limit at the axis end passes, 1 ps / 0.1 fF past it is refused); the committed files | test_lib_content.sh |
+| Committed Liberty = regenerated | every figure within 1 % of the larger, or 0.5 ps on time figures | char/compare_lib.py | fail: a delay 1.05 % over / under; a 20 ps delay 0.51 ps over / under; a capacitance 0.49 fF (2.45 %) off; a load axis point 0.49 fF off (0.5 ps is for time only); a delay 5 % off; one figure among many, the rest exact, named alone: rise_power (5, 2) of the middle driver 1.05 % over / under (the 1 % term, one code path for every figure), fall_transition (2, 5) of the last driver at 20 ps 0.51 ps over / under (the 0.5 ps term); a copy of compare_lib.py taking 1 % of the smaller figure (tests/cases/lib/compare_lib_min.sed, deliberate test bug) on the two cases next / pass: 0.95 % over / under; 0.49 ps over / under; a capacitance 0.95 % off; the same single figures 0.95 % and 0.49 ps over / under; cell_leakage_power 1.01 % larger in the candidate, then in the reference | test_lib_compare.sh |
+| Re-simulation of the delay tables | every point within max(5 % of the simulation, 2 ps) | char/resim.sh (edge cases judged against the simulation make resim kept, RESIM_SIM) | fail, per driver whose committed tables pass: a cell_rise value 5.2 % over / under; where the simulation is 20 ps, 2.1 ps over / under; a cell_fall value halved; a kept simulation offered for another cell (refused); the middle driver against a copy of its simulation holding the file's own delays (the rest exact), each missing on its one value alone: cell_fall (6, 3) 5.2 % over / under, cell_rise (4, 5) at 20 ps 2.1 ps over / under; a copy of resim.sh taking the smaller of 5 % and 2 ps (tests/cases/lib/resim_tol_min.sed, deliberate test bug) on the 4.8 % and 1.9 ps cases / pass: 4.8 % over / under; 1.9 ps over / under; the committed file; the committed file with no miss against its own delays, the single values 4.8 % and 1.9 ps over / under | test_resim.sh |
+| Verilog models | views/verilog = regenerated from views/lib; the testbench output follows the logic, each edge within 2 ps of the specify value | tests/test_verilog.sh (testbench) | fail: per driver and edge a specify value 3 ps over / under (1 ps is the models' resolution), missing on that arc alone; an inverted gate; one arc among many 1 ps over / under (the middle driver's rise, the last driver's fall) against the regenerated file / pass: every value 1 ps over, every value 1 ps under | test_verilog.sh |
 | LEF against the layout | SIZE = prBoundary within 0.1 nm; pin set = layout labels; every pin RECT on its pin's Metal1 | signoff/lefcheck/lef_vs_layout.py | fail, per driver whose committed macro passes, each on a miss of its own kind: SIZE one site wider / narrower, 1 nm wider, 1 nm taller; input pin missing; an extra pin; the pin's first RECT 1 nm past its metal; a RECT moved 1 um (damage) / pass: SIZE 0.05 nm off; the committed LEF | test_lef.sh |
 | Committed LEF = regenerated | identical (diff) | signoff/lefcheck/lefcheck.mk (lef-same) | no edge case (a text diff) | test_lef.sh |
 | Line bench: far-end swing | far end within SWING_TOL x VDD (10 %) of each rail | sim/line_verdict.sh (sim/limits.env) | fail, both corners, buf and inv: the high level 0.1 mV under 0.9 VDD, the low level 0.1 mV over 0.1 VDD / pass: 0.1 mV inside each | test_extract_sim.sh |
@@ -32,12 +32,12 @@ test time from the real results or from inputs in tests/cases/.
 | Cell LVS | netgen match against the schematic, W and L within the kit setup's 1 %, the .subckt pin order equal, every pin paired in netgen's pin table; a cell without devices: netgen's 'Not checked' verdict with its pin lists equivalent and no unpaired pin, and every node of the extraction a port | signoff/lvs/run_lvs.sh | fail, per cell with a function (ties: the output for the input): pins swapped, a gate moved, a width doubled, the input contact removed, the inner node cut (mark inner_cut), each boost capacitor plate's only contact removed (marks cap_*); for fl_bufrc_plain_4, fl_bufrc_ee_4, fl_bufrc_conv_4, fl_inv_1, fl_tiehi, fl_tielo: the first device's W x 1.015, x 0.985, its L x 1.015, x 0.985, VDD and VSS swapped in the .subckt line; per tap and filler: VSS renamed, a port added, every n-tap contact erased / pass: the cells; the same devices' W x 1.005, L x 0.995 | test_lvs.sh (owner) |
 | Bootstrapped faults | a fault is caught by LVS, the re-simulation, the line bench, or a droop >= intact + 0.02 V over 1000 ns; the EE design study's T1/T2 state check reports a mismatch | tests/test_boost.sh, studies/ee_design/states.sh | fail: tests/cases/boost/faults.txt (marks: ee_4 MN6's drain cut: LVS, resim, droop; conv_4 the node between MN3 and Cbp cut: LVS, line bench); fl_bufrc_ee_4's schematic with MN6 cut off vneg2 (tests/cases/boost/mn6_cut_states.sed, a patch to a copy): the state check / pass: the intact cell; the schematic as drawn | test_boost.sh (owner) |
 | Tie cells at DC | with TIE_LOAD_NA (1 nA) toward the other rail, and unloaded, the output within TIE_TOL (1 %) of VDD of its rail, every corner, extracted | sim/tie_verdict.sh (sim/tie_bench.sh) | fail: each level 0.1 mV past TIE_TOL x VDD, hi and lo, loaded and unloaded, both corners; a level missing / pass: 0.1 mV inside | test_extract_sim.sh |
-| Tie cells' Liberty | function and cell_leakage_power against a DC sweep of the supply (leakage from the ground lead) | verify/tie.sh (TOL_TIE_LEAK_PW) | fail: the function turned to the other constant; the leakage doubled; moved by 1.5 tolerances / pass: moved by half a tolerance; the committed files | test_lib_verify.sh |
+| Tie cells' Liberty | function and cell_leakage_power against a DC sweep of the supply (leakage from the ground lead) | verify/tie.sh (TOL_TIE_LEAK_PW) | fail: the function turned to the other constant; the leakage doubled; moved by 1.5 tolerances; fed values (verify/tie.sh --meas), one entry off, the other exact, named alone: per tie and corner the leakage 1.04 of its tolerance over / under (the relative term rules at typ, the floor TOL_TIE_LEAK_PW at slow), per tie (typ) the level 0.1 mV past TIE_TOL x VDD toward the other rail and beyond its own; a copy of tie.sh taking the smaller term (tests/cases/lib/tie_tol_min.sed, deliberate test bug) on the leakage 0.96 over / pass: moved by half a tolerance; the committed files; 0.96 of the tolerance over / under; the level 0.1 mV inside, both sides | test_lib_verify.sh |
 | Pin access | every signal pin offers >= PIN_ACCESS_MIN (2) on-grid points: a Metal2 track (x) crossing a Metal1 track (y) of the tech LEF where a Via1 lands whole on the pin, its Metal2 pad >= the Metal2 space from other Metal2 | signoff/lefcheck/pin_access.py | ruler: the kit's sg13g2_buf_4 counted by reading its LEF (X 4, A 1; tests/fixtures/pins); fail: a pin with one point, two points with Metal2 0.20 um from one pad, a bar 1 nm short for the second via; a cell's input cut down to one point / pass: two points, the Metal2 at 0.21 um; the LEFs | test_pins.sh (owner) |
 | Unmet targets listed | every "NOT MET" target of reports/*.md names its cell in a GAPS.md row | tests/test_reports.sh | fail: GAPS.md without the row / pass: GAPS.md | test_reports.sh |
 | Mission and GAPS.md | every `not built` item of README's mission table has exactly one GAPS.md row of its name and every row names such an item; a built item names a make target or file and tests that exist; a figure row's target is `KEY = VALUE (config/FILE)` with that line in the file, its run a target or test that exists | tests/mission_check.sh | fail: a GAPS.md row removed; a row naming no item; a row for a built item; a state other than built / not built; a row one cell short in either table and in the figure table; the mission heading gone; an item twice; README or GAPS.md missing, or empty; a figure's key unknown, its value changed, its target in free text, its run no target; the figure section gone; a built item checked by a test that does not exist; the listed misses' section gone, a listed miss one cell short, naming a test that does not exist; each failing with its own reason / pass: README and GAPS.md | test_mission.sh (owner) |
 | Words | no project file holds a phrase of tests/cases/words/forbidden.txt (a document cited by file name or path, the rules or a target credited to another file or a tracker, a person doing the work) | tests/test_mission.sh | fail: README with each phrase added / pass: every file git lists | test_mission.sh (owner) |
-| Liberty read by OpenSTA | no Warning, no Error | char/sta_read.tcl | fail: an unknown table template / pass: the committed files | test_lib_sta.sh (owner) |
+| Liberty read by OpenSTA | no Warning, no Error | char/sta_read.tcl | fail: an unknown table template; a copy with the middle cell renamed (that cell alone not found) / pass: the committed files | test_lib_sta.sh (owner) |
 | Block: tap gap | largest tap gap of a row < 20 um (LU.a / LU.b) | block/checks.tcl (check_tap_gap) | fail: 20.00 um / pass: 19.99 um | test_block.sh (owner) |
 | Block: long nets | every driver stage drives >= 500 um of routed net | block/lib.sh (block_net_long_enough) | fail: 499.9 um / pass: 500.0 um | test_block.sh (owner) |
 | Block: slack | worst slack >= 0 at every corner | block/lib.sh (block_slack_ok) | fail: clock 2 ps under the path; -0.001, -0.000, FAIL, none / pass: 2 ps over; 0.000 | test_block.sh (owner) |
@@ -46,7 +46,7 @@ test time from the real results or from inputs in tests/cases/.
 | Block: route, placement | 0 route violations; every cell placed on a VSS-bottom row | block/lib.sh, block/checks.tcl | fail: a 1-violation report, a driver one row up, a driver UNPLACED, no filler left / pass: one filler left; the block | test_block.sh (owner) |
 | Spec | config/corners.env agrees with the process spec, cornerCAP.lib, the SDC, the Liberty files, the ladders, the RCX rules, the SPEF and STA | config/spec_check.sh | fail: each kind of value changed in a copy of each side / pass: the files as made | test_spec.sh, test_block.sh (owner) |
 | Reports | every published figure recomputed equal; Liberty area = LEF SIZE | tests/test_reports.sh | fail: one figure changed; one area changed / pass: the regenerated reports | test_reports.sh (owner) |
-| Liberty verification | every Liberty entry type of every driver at every corner within verify/verify.env's tolerances of an independent simulation | verify/check.sh | fail: each recipe of tests/cases/lib_damage, every figure moved by 1.5 tolerances from its measured value / pass: every figure moved by half its tolerance from its measured value; a recipe whose damage the file cannot show (rise and fall capacitance one value to its digits, or within a quarter tolerance: if-digits, if-distinct); the committed files | test_lib_verify.sh (owner) |
+| Liberty verification | every Liberty entry type of every driver at every corner within verify/verify.env's tolerances of an independent simulation | verify/check.sh | fail: each recipe of tests/cases/lib_damage, every figure moved by 1.5 tolerances from its measured value; one figure among many, the rest exact (check.sh fed a dump of the middle driver's typical measurement, section 3d), 1.04 of its tolerance over / under, naming its type alone, per term: cell_rise (relative), cell_fall (2 ps floor), fall_transition (relative), rise_transition (floor), rise_power, rise_capacitance (under), fall_capacitance (over, capacitance with it), one leakage state, cell_leakage_power, the state difference, nom_voltage / nom_temperature 2e-6 off; capacitance the smaller of rise / fall capacitance (rise larger, then fall larger), 2.1e-6 over / under the larger; copies of verify/tol.awk and check.sh taking the smaller (tests/cases/lib/tol_min.sed, check_cap_min.sed, deliberate test bugs) on the cases inside / pass: every figure moved by half its tolerance from its measured value; a recipe whose damage the file cannot show (rise and fall capacitance one value to its digits, or within a quarter tolerance: if-digits, if-distinct); the committed files; the single figures 0.96 of the tolerance over / under; 0.5e-6 off; capacitance the larger, both orders, 1.9e-6 over / under | test_lib_verify.sh (owner) |
 | No kit | every sign-off target and test fails saying nokit | config/kit.sh | fail: PDK_ROOT empty or unset-to-empty, for every target and test / pass: the kit | test_nokit.sh (owner) |
 | Main job | publishes only when every check passed; a killed DRC leaves no count | flow/ | fail: a DRC killed, a part of a parallel run killed, a new driver with a spacing cut, a failing pip install / pass: a new, a wider and a removed driver | test_flow.sh (owner) |
 
