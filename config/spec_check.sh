@@ -74,15 +74,15 @@ spec_check_lib() {   # spec corner lib
   [ -s "$lib" ] || { echo "spec: no Liberty $lib"; return 1; }
   local mt mc v
   mt=$(spec_val "$spec" "${K}_MAX_TRANSITION_NS"); mc=$(spec_val "$spec" "${K}_MAX_CAPACITANCE_PF")
-  _spec_cmp "nom_temperature" "$(awk -F'[:;]' '$1 ~ /^ *nom_temperature/ {print $2 + 0}' "$lib")" "$(spec_val "$spec" "${K}_TEMP")" "$lib"
-  _spec_cmp "nom_voltage" "$(awk -F'[:;]' '$1 ~ /^ *nom_voltage/ {print $2 + 0}' "$lib")" "$(spec_val "$spec" "${K}_VDD")" "$lib"
-  _spec_cmp "default_max_transition" "$(awk -F'[:;]' '$1 ~ /^ *default_max_transition *$/ {print $2 + 0}' "$lib")" "$mt" "$lib"
-  _spec_cmp "default_max_capacitance" "$(awk -F'[:;]' '$1 ~ /^ *default_max_capacitance *$/ {print $2 + 0}' "$lib")" "$mc" "$lib"
+  _spec_cmp "nom_temperature" "$(awk -F'[:;]' '$1 ~ /^ *nom_temperature/ {printf "%.12g\n", $2 + 0}' "$lib")" "$(spec_val "$spec" "${K}_TEMP")" "$lib"
+  _spec_cmp "nom_voltage" "$(awk -F'[:;]' '$1 ~ /^ *nom_voltage/ {printf "%.12g\n", $2 + 0}' "$lib")" "$(spec_val "$spec" "${K}_VDD")" "$lib"
+  _spec_cmp "default_max_transition" "$(awk -F'[:;]' '$1 ~ /^ *default_max_transition *$/ {printf "%.12g\n", $2 + 0}' "$lib")" "$mt" "$lib"
+  _spec_cmp "default_max_capacitance" "$(awk -F'[:;]' '$1 ~ /^ *default_max_capacitance *$/ {printf "%.12g\n", $2 + 0}' "$lib")" "$mc" "$lib"
   local n=0
   while read -r v; do n=$((n + 1)); _spec_cmp "a pin's max_transition" "$v" "$mt" "$lib"; done \
-    < <(awk -F'[:;]' '$1 ~ /^ *max_transition *$/ {print $2 + 0}' "$lib")
+    < <(awk -F'[:;]' '$1 ~ /^ *max_transition *$/ {printf "%.12g\n", $2 + 0}' "$lib")
   while read -r v; do n=$((n + 1)); _spec_cmp "a pin's max_capacitance" "$v" "$mc" "$lib"; done \
-    < <(awk -F'[:;]' '$1 ~ /^ *max_capacitance *$/ {print $2 + 0}' "$lib")
+    < <(awk -F'[:;]' '$1 ~ /^ *max_capacitance *$/ {printf "%.12g\n", $2 + 0}' "$lib")
   [ "$n" -gt 0 ] || _spec_miss "no pin max_transition / max_capacitance in $lib"
   # the axes of the delay template: slews (index_1) and loads (index_2)
   local axes; axes=$(awk '/lu_table_template *\( *delay_template/ {on = 1} on && /index_[12]/ {
@@ -110,14 +110,15 @@ spec_check_ladder() {   # spec corner ladder line_env tech_lef [temp]
   local named; named=$(sed -n 's/^\* R of corner \([^:]*\): RC corner \([a-z]*\),.*/\1 \2/p' "$lad")
   [ "$named" = "$c $rc" ] || _spec_miss "$lad is for corner/RC corner '$named', the spec pairs $c with $rc"
   local r c_tot
-  read -r r c_tot < <(awk '/^R/ {r += $4} /^C/ {c += $4} END {printf "%.10g %.10g\n", r, c}' "$lad")
+  # C in fF: spec_same's absolute floor (1e-12) would hold any C in farads equal
+  read -r r c_tot < <(awk '/^R/ {r += $4} /^C/ {c += $4} END {printf "%.10g %.10g\n", r, c * 1e15}' "$lad")
   local r_spec; r_spec=$(awk -v p="$rpsq" -v l="$l" -v w="$w" 'BEGIN {printf "%.10g", p * l / w}')
   spec_same "$r" "$r_spec" 1e-5 || _spec_miss "ladder R is $r ohm in $lad, the spec gives $r_spec ohm ($c, RC corner $rc${t:+ at $t C})"
   local c_lef; c_lef=$(awk -v L="$layer" -v w="$w" -v l="$l" '
     $1 == "LAYER" && $2 == L && NF == 2 {on = 1} on && $1 == "END" && $2 == L {on = 0}
     on && $1 == "CAPACITANCE" && $2 == "CPERSQDIST" {c = $3} on && $1 == "EDGECAPACITANCE" {e = $2}
-    END {printf "%.10g", (c * w * l + e * 2 * (w + l)) * 1e-12}' "$lef")
-  spec_same "$c_tot" "$c_lef" 1e-4 || _spec_miss "ladder C is $c_tot F in $lad, the tech LEF gives $c_lef F"
+    END {printf "%.10g", (c * w * l + e * 2 * (w + l)) * 1e3}' "$lef")
+  spec_same "$c_tot" "$c_lef" 1e-4 || _spec_miss "ladder C is $c_tot fF in $lad, the tech LEF gives $c_lef fF"
   return $_spec_bad
 }
 
@@ -131,7 +132,7 @@ spec_check_mim() {   # spec cornerCAP.lib
     want=$(spec_val "$spec" "CMIM_FF_UM2_$col")
     got=$(awk -v s="$sec" 'toupper($1) == ".LIB" && $2 == s {on = 1} toupper($1) == ".ENDL" {on = 0}
       on && $1 == ".param" && $2 == "cap_carea" {e = $0; sub(/.*= */, "", e); n = split(e, f, "*"); v = 1
-        for (i = 1; i <= n; i++) v *= f[i]; printf "%.6g", v * 1e15; exit}' "$caplib")
+        for (i = 1; i <= n; i++) v *= f[i]; printf "%.10g", v * 1e15; exit}' "$caplib")
     [ -n "$want" ] || { _spec_miss "no CMIM_FF_UM2_$col for corner $c"; continue; }
     _spec_cmp "cap_carea (fF/um^2) of $sec, corner $c" "$got" "$want" "$caplib"
   done
@@ -182,7 +183,9 @@ _spec_lef_layer() {   # tech_lef layer
 }
 
 # The platform's RCX rules: the line layer's resistance ("Metal IDX RESOVER 0", first row of
-# its first table, kOhm/um at the table's width) is BLOCK_RCX_RS_MOHM.
+# its first table, kOhm/um at the table's width) is BLOCK_RCX_RS_MOHM. The rules file writes it
+# to 6 significant digits (TopMetal2: 5.50001e-06 kOhm/um at 2 um, 11.00002 mOhm/sq), so it
+# is read at those 6.
 spec_check_rcx() {   # spec tech_lef rcx_rules
   local spec=$1 lef=$2 rules=$3 layer idx w; _spec_bad=0
   layer=$(spec_val "$spec" RC_LAYER)

@@ -184,10 +184,11 @@ spec_check_ladder "$d/spec_new.env" slow "$work/bench/run/slow_new/rcline.spice"
 
 # --- 5. one corner just off while the other corners agree -------------------------------------
 # Each case damages one value of the last corner (or of the slow ladder, the middle one of
-# three) and runs the check over every corner. The Liberty files and cornerCAP.lib are read at
-# 6 significant digits, so there a value 1e-5 off is the least the check can see (the spec
-# allows 1e-6); 1e-7 off passes. The ladders' R (1e-5) and the SPEF (R 2e-4 off the corner's
-# factor, C 1e-6) are read whole: 1.5 x and 0.5 x (R of the SPEF 1.25 x, 0.75 x) the tolerance.
+# three) and runs the check over every corner, 1.5 x and 0.5 x the tolerance off: the Liberty
+# files and cornerCAP.lib 1e-6 (read at 12 significant digits: at awk's default 6 a value
+# 2-4e-6 off read as equal), the ladders' R 1e-5 and C 1e-4 (C compared in fF: in farads the
+# comparison's absolute floor of 1e-12 held every ladder's C equal); the SPEF (R 2e-4 off the
+# corner's factor, C 1e-6) at 1.25 x and 0.75 x for R.
 one_case() {   # NAME EXPECT COMMAND...: the check's verdict must be EXPECT
   local name=$1 want=$2 got; shift 2
   if "$@" > "$work/one_$name.txt"; then got=pass; else got=fail; fi
@@ -206,22 +207,22 @@ lib_one() {   # NAME KEY FACTOR: the last corner's Liberty with its last KEY lin
   one_case "lib_$1" "$4" lib_corners "$spec" "$d/one_$1"
 }
 while read -r name key f want; do lib_one "$name" "$key" "$f" "$want"; done <<'CASES'
-mt_over  max_transition  1.00001   fail
-mt_under max_transition  0.99999   fail
-mt_in_o  max_transition  1.0000001 pass
-mt_in_u  max_transition  0.9999999 pass
-mc_over  max_capacitance 1.00001   fail
-mc_under max_capacitance 0.99999   fail
-mc_in_o  max_capacitance 1.0000001 pass
-mc_in_u  max_capacitance 0.9999999 pass
-v_over   nom_voltage     1.00001   fail
-v_under  nom_voltage     0.99999   fail
-v_in_o   nom_voltage     1.0000001 pass
-v_in_u   nom_voltage     0.9999999 pass
+mt_over  max_transition  1.0000015 fail
+mt_under max_transition  0.9999985 fail
+mt_in_o  max_transition  1.0000005 pass
+mt_in_u  max_transition  0.9999995 pass
+mc_over  max_capacitance 1.0000015 fail
+mc_under max_capacitance 0.9999985 fail
+mc_in_o  max_capacitance 1.0000005 pass
+mc_in_u  max_capacitance 0.9999995 pass
+v_over  nom_voltage     1.0000015 fail
+v_under nom_voltage     0.9999985 fail
+v_in_o  nom_voltage     1.0000005 pass
+v_in_u  nom_voltage     0.9999995 pass
 CASES
 # the last corner's MIM section times FACTOR (cap_carea may be a product)
 corner "$last_corner"
-for c in "over 1.00001 fail" "under 0.99999 fail" "in_o 1.0000001 pass" "in_u 0.9999999 pass"; do
+for c in "over 1.0000015 fail" "under 0.9999985 fail" "in_o 1.0000005 pass" "in_u 0.9999995 pass"; do
   read -r name f want <<< "$c"
   sed "/^\.LIB $c_cap\$/,/^\.ENDL/s/^\(\.param cap_carea = .*\)$/\1*$f/" "$caplib" > "$d/one_cap_$name.lib"
   cmp -s "$caplib" "$d/one_cap_$name.lib" && miss "mim case $name changed nothing"
@@ -244,6 +245,10 @@ r_over   R  1.5e-5 fail
 r_under  R -1.5e-5 fail
 r_in_o   R  0.5e-5 pass
 r_in_u   R -0.5e-5 pass
+c_over   C  1.5e-4 fail
+c_under  C -1.5e-4 fail
+c_in_o   C  0.5e-4 pass
+c_in_u   C -0.5e-4 pass
 CASES
 # a block run written for the test: 3 nets of 3 resistances and 2 capacitances; each corner's
 # SPEF the RCX one with R x the corner's factor x (1 + the element's deviation)
