@@ -75,5 +75,5 @@ fail=0
     awk -v p="$pk" -v e="$en" -v s="$s" -v n="$n" 'BEGIN {printf "hold_%s_droop_V %.6g\n", n, (s == "-") ? e - p : p - e}'
   done
 } > "$out_txt"
-echo "hold_bench $cell $corner_name ${temp} C, ${hold_ns} ns: $(grep -c droop "$out_txt") nodes -> $out_txt"
+echo "hold_bench $cell $corner_name ${temp} C, ${hold_ns} ns: $(grep -c "^hold_.*_droop_V " "$out_txt") nodes -> $out_txt"
 [ "$fail" = 0 ]

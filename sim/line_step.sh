@@ -8,6 +8,7 @@
 # any node's extremes per (cell, corner); exits 1 when a peak moves by more than LINE_STEP_TOL_V
 # (sim/limits.env) or a run fails.
 #   line_step.sh <run folder> <report.md> [CELL ...]     (LINE_STEP_CORNERS: corners, default all)
+#   line_step.sh --judge PEAK PEAK_HALF                  the judgement of one pair alone
 # Each setting runs from a copy of sim/ under <run folder>/<setting>/ (config/, char/ and
 # cells/ linked), so the product's own setting is never switched; one ngspice run at a time
 # per job, as many jobs at once as there are cores.
@@ -16,6 +17,11 @@ here="$(cd "$(dirname "$0")" && pwd)"
 . "$here/../config/kit.sh"
 set -a; . "$here/limits.env"; set +a
 . "$here/../config/corners.sh"
+# step_judge PEAK PEAK_HALF: "CHANGE_MV pass|fail", pass when the two lie within LINE_STEP_TOL_V
+step_judge() { awk -v a="$1" -v b="$2" -v t="$LINE_STEP_TOL_V" 'BEGIN {n = "^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$"
+  if (a !~ n || b !~ n) {print "- fail"; exit}; d = a - b; if (d < 0) d = -d; printf "%.2f %s\n", d * 1e3, (d <= t ? "pass" : "fail")}'; }
+# line_step.sh --judge PEAK PEAK_HALF: the judgement alone (tests/test_extract_sim.sh)
+if [ "${1:-}" = --judge ]; then v=$(step_judge "$2" "$3"); echo "$v"; [ "${v#* }" = pass ]; exit; fi
 [ $# -ge 2 ] || { echo "usage: line_step.sh <run folder> <report.md> [CELL ...]" >&2; exit 2; }
 cmd="bash sim/line_step.sh $*"
 runs="$(realpath -m "$1")"; report="$(realpath -m "$2")"; shift 2
@@ -57,7 +63,7 @@ for k in $corners; do for c in $cells; do
   if [ -z "$pa" ] || [ -z "$pb" ] || [ -z "$nd" ]; then
     echo "| $c | $k | ${pa:--} | ${pb:--} | - | - | no result |" >> "$report"; bad=1; continue
   fi
-  v=$(awk -v a="$pa" -v b="$pb" -v t="$LINE_STEP_TOL_V" 'BEGIN {d = a - b; if (d < 0) d = -d; printf "%.2f %s", d * 1e3, (d <= t ? "pass" : "fail")}')
+  v=$(step_judge "$pa" "$pb")
   echo "| $c | $k | $pa | $pb | ${v% *} | $nd | ${v#* } |" >> "$report"
   [ "${v#* }" = pass ] || bad=1
 done; done

@@ -401,8 +401,14 @@ for order in first last; do
     || miss "input edge with the least slew $order: $got, expected $(awk 'BEGIN {print 0.04e-9/0.6}')"
 done
 
-# 12. The steps: fl_bufrc_ee_4 at the typical corner, as set and at half the steps (sim/line_step.sh):
+# 12. The steps: the judgement of a pair (sim/line_step.sh --judge) 0.01 mV past and inside
+#     LINE_STEP_TOL_V, either way round; then fl_bufrc_ee_4 at the typical corner, as set and at half the steps (sim/line_step.sh):
 #     the peak forward bias within LINE_STEP_TOL_V.
+for c in "0.34 0.34101 fail" "0.34101 0.34 fail" "0.34 0.34099 pass" "0.34099 0.34 pass" "0.34 0.34 pass" "0.34 x fail"; do
+  read -r a b want <<< "$c"
+  if bash "$root/sim/line_step.sh" --judge "$a" "$b" > "$work/step_judge.out" 2>&1; then got=pass; else got=fail; fi
+  [ "$got" = "$want" ] && echo "ok: steps judged, $a V against $b V: $got" || miss "steps judged, $a V against $b V should $want, did $got: $(cat "$work/step_judge.out")"
+done
 if LINE_STEP_CORNERS="$(corner_list | awk '{print $1}')" bash "$root/sim/line_step.sh" "$work/line_step" "$work/line_step.md" fl_bufrc_ee_4 > "$work/line_step.out" 2>&1; then
   echo "ok: steps halved: $(grep '^| fl_bufrc_ee_4' "$work/line_step.md")"
 else miss "steps halved: $(grep '^| fl_bufrc_ee_4' "$work/line_step.md" 2>/dev/null || tail -n 3 "$work/line_step.out")"; fi

@@ -18,7 +18,7 @@
 *  - caps as 6.12 um tall rectangles (the tallest a MIM over the cell may be), sized on the
 *    extracted cell. The devices set the cell's width; caps of 9.0 / 7.4 um would keep every
 *    boosted node 0.15 V past its rail at the slow corner (BOOST_MIN_V 0.10 V and 50 mV), these
-*    fill the room over the devices and keep 0.17 V, with forward bias at most 0.22 V at typ
+*    fill the room over the devices and keep 0.17 V, with boosted levels after their edge at most 0.22 V past the rail at typ
 *    (FWD_BIAS_MAX_V 0.30 V): Cbp 9.60 x 6.12 um (58.8 um^2), Cbn 8.40 x 6.12 um (51.4 um^2).
 * NMOS fingers <= 0.74 um, PMOS <= 1.12 um, l = 0.13 um. cap_cmim: w along x, l along y.
 .subckt fl_bufrc_conv_16 A X VDD VSS

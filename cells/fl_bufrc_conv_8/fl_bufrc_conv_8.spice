@@ -17,7 +17,7 @@
 *    0.385 V at the end of a 100 ns half period at ss / -40 C / 0.54 V, and v1n's boost starts low;
 *  - caps as 6.12 um tall rectangles (the tallest a MIM over the cell may be), sized on the
 *    extracted cell: every boosted node at least 0.15 V past its rail at the slow corner (BOOST_MIN_V
-*    0.10 V and 50 mV), forward bias at most 0.21 V at typ (FWD_BIAS_MAX_V 0.30 V):
+*    0.10 V and 50 mV), boosted levels after their edge at most 0.21 V past the rail at typ (FWD_BIAS_MAX_V 0.30 V):
 *    Cbp 4.60 x 6.12 um (28.2 um^2), Cbn 3.80 x 6.12 um (23.3 um^2).
 * NMOS fingers <= 0.74 um, PMOS <= 1.12 um, l = 0.13 um. cap_cmim: w along x, l along y.
 .subckt fl_bufrc_conv_8 A X VDD VSS

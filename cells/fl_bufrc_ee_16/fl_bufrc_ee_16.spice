@@ -17,7 +17,7 @@
 *    period at ss / -40 C / 0.54 V, and the boost starts low;
 *  - caps as 6.12 um tall rectangles (the tallest a MIM over the cell may be), sized on the
 *    extracted cell: every boosted node at least 0.15 V past its rail at the slow corner (BOOST_MIN_V
-*    0.10 V and 50 mV, as ee_4 keeps), forward bias at most 0.19 V at typ (FWD_BIAS_MAX_V 0.30 V):
+*    0.10 V and 50 mV, as ee_4 keeps), boosted levels after their edge at most 0.19 V past the rail at typ (FWD_BIAS_MAX_V 0.30 V):
 *    Cneg 10.50 x 6.12 um (64.3 um^2), Cpos 8.95 x 6.12 um (54.8 um^2).
 * NMOS fingers <= 0.74 um, PMOS <= 1.12 um, l = 0.13 um. as/ad/ps/pd are left to the kit's
 * model until extraction. cap_cmim: w along x, l along y of the layout.

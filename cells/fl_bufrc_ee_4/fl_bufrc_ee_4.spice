@@ -18,7 +18,8 @@
 * reports/ee_design.md, `make ee-design`).
 * Sizes: output stage as fl_bufrc_plain_4; NMOS fingers <= 0.74 um, PMOS <= 1.12 um, l = 0.13 um.
 * Cneg 4.4 x 4.4 um, Cpos 4.0 x 4.0 um: after extraction every boosted node passes its rail by
-* >= 0.10 V at the slow corner and its peak forward bias stays <= 0.30 V at the typical one.
+* >= 0.10 V at the slow corner, and after the edge that boosts it stays within 0.30 V of it at the
+* typical one; over the whole settled cycle vneg2 passes 0.30 V (a listed miss of GAPS.md).
 * as/ad/ps/pd are left to the kit's model (computed from w and ng) until extraction.
 * cap_cmim needs `.lib cornerCAP.lib <KEY_CAP of the corner>` in a bench, besides cornerMOSlv.lib.
 .subckt fl_bufrc_ee_4 A X VDD VSS

@@ -69,7 +69,8 @@ XMP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 * reports/ee_design.md, `make ee-design`).
 * Sizes: output stage as fl_bufrc_plain_4; NMOS fingers <= 0.74 um, PMOS <= 1.12 um, l = 0.13 um.
 * Cneg 4.4 x 4.4 um, Cpos 4.0 x 4.0 um: after extraction every boosted node passes its rail by
-* >= 0.10 V at the slow corner and its peak forward bias stays <= 0.30 V at the typical one.
+* >= 0.10 V at the slow corner, and after the edge that boosts it stays within 0.30 V of it at the
+* typical one; over the whole settled cycle vneg2 passes 0.30 V (a listed miss of GAPS.md).
 * as/ad/ps/pd are left to the kit's model (computed from w and ng) until extraction.
 * cap_cmim needs `.lib cornerCAP.lib <KEY_CAP of the corner>` in a bench, besides cornerMOSlv.lib.
 .subckt fl_bufrc_ee_4 A X VDD VSS
@@ -141,7 +142,7 @@ XCPOS vpos1 vx cap_cmim w=4.0u l=4.0u
 *    VDD at the end of a 100 ns half period at ss / -40 C / 0.54 V, and the boost starts low;
 *  - caps as 6.12 um tall rectangles (the tallest a MIM over the cell may be), sized on the
 *    extracted cell: every boosted node at least 0.15 V past its rail at the slow corner (BOOST_MIN_V
-*    0.10 V and 50 mV, as ee_4 keeps), forward bias at most 0.20 V at typ (FWD_BIAS_MAX_V 0.30 V):
+*    0.10 V and 50 mV, as ee_4 keeps), boosted levels after their edge at most 0.20 V past the rail at typ (FWD_BIAS_MAX_V 0.30 V):
 *    Cneg 5.30 x 6.12 um (32.4 um^2), Cpos 4.55 x 6.12 um (27.8 um^2).
 * NMOS fingers <= 0.74 um, PMOS <= 1.12 um, l = 0.13 um. as/ad/ps/pd are left to the kit's
 * model until extraction. cap_cmim: w along x, l along y of the layout.
@@ -203,7 +204,7 @@ XCPOS vpos1 vx cap_cmim w=4.55u l=6.12u
 *    period at ss / -40 C / 0.54 V, and the boost starts low;
 *  - caps as 6.12 um tall rectangles (the tallest a MIM over the cell may be), sized on the
 *    extracted cell: every boosted node at least 0.15 V past its rail at the slow corner (BOOST_MIN_V
-*    0.10 V and 50 mV, as ee_4 keeps), forward bias at most 0.19 V at typ (FWD_BIAS_MAX_V 0.30 V):
+*    0.10 V and 50 mV, as ee_4 keeps), boosted levels after their edge at most 0.19 V past the rail at typ (FWD_BIAS_MAX_V 0.30 V):
 *    Cneg 10.50 x 6.12 um (64.3 um^2), Cpos 8.95 x 6.12 um (54.8 um^2).
 * NMOS fingers <= 0.74 um, PMOS <= 1.12 um, l = 0.13 um. as/ad/ps/pd are left to the kit's
 * model until extraction. cap_cmim: w along x, l along y of the layout.
@@ -330,7 +331,7 @@ XCBN v2n vx cap_cmim w=4.0u l=4.0u
 *    0.385 V at the end of a 100 ns half period at ss / -40 C / 0.54 V, and v1n's boost starts low;
 *  - caps as 6.12 um tall rectangles (the tallest a MIM over the cell may be), sized on the
 *    extracted cell: every boosted node at least 0.15 V past its rail at the slow corner (BOOST_MIN_V
-*    0.10 V and 50 mV), forward bias at most 0.21 V at typ (FWD_BIAS_MAX_V 0.30 V):
+*    0.10 V and 50 mV), boosted levels after their edge at most 0.21 V past the rail at typ (FWD_BIAS_MAX_V 0.30 V):
 *    Cbp 4.60 x 6.12 um (28.2 um^2), Cbn 3.80 x 6.12 um (23.3 um^2).
 * NMOS fingers <= 0.74 um, PMOS <= 1.12 um, l = 0.13 um. cap_cmim: w along x, l along y.
 .subckt fl_bufrc_conv_8 A X VDD VSS
@@ -380,7 +381,7 @@ XCBN v2n vx cap_cmim w=3.80u l=6.12u
 *  - caps as 6.12 um tall rectangles (the tallest a MIM over the cell may be), sized on the
 *    extracted cell. The devices set the cell's width; caps of 9.0 / 7.4 um would keep every
 *    boosted node 0.15 V past its rail at the slow corner (BOOST_MIN_V 0.10 V and 50 mV), these
-*    fill the room over the devices and keep 0.17 V, with forward bias at most 0.22 V at typ
+*    fill the room over the devices and keep 0.17 V, with boosted levels after their edge at most 0.22 V past the rail at typ
 *    (FWD_BIAS_MAX_V 0.30 V): Cbp 9.60 x 6.12 um (58.8 um^2), Cbn 8.40 x 6.12 um (51.4 um^2).
 * NMOS fingers <= 0.74 um, PMOS <= 1.12 um, l = 0.13 um. cap_cmim: w along x, l along y.
 .subckt fl_bufrc_conv_16 A X VDD VSS

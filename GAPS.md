@@ -26,8 +26,6 @@ tables to README, config/ and tests/.
 | use case 5: the cells in an OpenROAD-flow-scripts design | no recipe or make target places the cells in a design of the flow scripts with the kit's platform |
 | fault: MN6 cut, retention and delay at every temperature | the MN6 cut is caught at the Liberty corners (test_boost) but not run at -40, 27, 125 and 150 C |
 | CI: within its time budget on 2 cores | no per-test time budget in tests/GATES.md and no timing report; a clean clone of e2e041d took 47 min 46 s on 2 cores (`taskset -c 0,1`, empty HOME: test_block 708 s, test_lib_verify 519 s, test_resim 442 s, test_flow 400 s, test_drc 385 s), inside the hour but not the 35 minutes asked, and a slower host has taken twice as long per test |
-| CI: worst values tested in both orders | the worst, least and greatest values judged or written (slack, peaks, tap gap, pin access, droop, limits, min/max capacitance) have no test on unequal inputs in both orders |
-| CI: one item failing among many | checks over several corners, nodes, pins or cells have no case with a single item failing while the rest pass |
 | Monte Carlo on sg13_lv mismatch | no `make mc`: no mismatch samples, no sigma of delay, duty cycle or boost |
 | full temperature sweep behind a make target | no `make temp-sweep` over -40 to 150 C |
 

@@ -79,8 +79,8 @@ until it is built. `tests/test_mission.sh` holds this table and GAPS.md to each 
 | CI: faults as patches to copies, none in the product | ci | built | tests/cases/boost/mn6_cut_states.sed, tests/cases/flow/extend_right.tcl | test_boost, test_flow |
 | CI: a bench or tool that cannot run fails, never reads as a result | ci | built | tests/test_inputs.sh | test_inputs, test_boost, test_extract_sim |
 | CI: every gate fails on a missing or garbled input | ci | built | tests/GATES.md ("Inputs missing or garbled") | test_inputs, test_spec, test_lib_content, test_mission |
-| CI: worst values tested in both orders | ci | not built | - | - |
-| CI: one item failing among many | ci | not built | - | - |
+| CI: worst values tested in both orders | ci | built | tests/GATES.md (the cases of each gate) | test_block, test_pins, test_xor, test_corner_temp, test_boost, test_lib_content, test_lib_verify, test_reports, test_extract_sim |
+| CI: one item failing among many | ci | built | tests/GATES.md (the cases of each gate) | test_block, test_drc, test_lef, test_pins, test_spec, test_lvs, test_lib_compare, test_resim, test_lib_verify, test_extract_sim |
 | CI: forward bias over the whole settled cycle | ci | built | `make sim` (sim/line_bench.sh, sim/fwd_verdict.sh) | test_extract_sim |
 | Monte Carlo on sg13_lv mismatch | next release | not built | - | - |
 | full temperature sweep behind a make target | next release | not built | - | - |
@@ -242,8 +242,8 @@ of 0.65 (`PACTIV_EDGE`, which no cell under about six sites could afford).
   extracted cells to the largest margin on both edges against sg13g2_buf_N (design run): the
   kit's model gives an extracted finger (ng = 1) more gate capacitance than the kit netlist's
   multi-finger device (16 fingers of 0.74 um: 15.6 fF against 11.2 fF), and with the kit's first
-  stages the cells were 8-23 % slower (design run). From the ideal 100 ps input of the first
-  look at the typical corner (`make studies`, reports/first_look.md), each plain_N is faster
+  stages the cells were 8-23 % slower (design run). From the ideal input of the first look
+  (83 ps, the fastest edge of the Liberty's slew axes) at the typical corner (`make studies`, reports/first_look.md), each plain_N is faster
   than its kit buffer on 2 and 16 mm at both edges, at 1.9-2.4 x its input capacitance and
   5-16 % more energy per cycle on 2 mm (1-3 % on 16 mm). Behind a real upstream driver, which
   charges that input capacitance to the cell, this is not measured (GAPS.md, use case 1).
@@ -268,8 +268,11 @@ caps. How they scale with N (`fl::boost_sizes`):
 - from drive 8 both caps are 6.12 um tall MIMs with their TopVia1s in one gap between them
   (`fl::boost_caps_tall`), their widths sized on the extracted cells (design runs of the line
   bench) so every boosted node passes its rail by at least 0.15 V at the slow corner and stays
-  under the 0.30 V forward-bias limit at the typical one (as the line bench sees them: after the
-  boosting edge, on the boost side; GAPS.md, forward bias over the whole cycle): Cneg / Cpos 5.30 / 4.55 (ee_8), 10.50 / 8.95 (ee_16), Cbp / Cbn
+  under the 0.30 V forward-bias limit at the typical one (as the line bench then saw them: after
+  the boosting edge, on the boost side). Over the whole settled cycle, every node, at the
+  fastest Liberty edge (`make sim`): ee_8, ee_16 and conv_8 stay under 0.30 V at both corners,
+  conv_16 at typ (0.298 V) but not at the slow corner (0.316 V, v2n: a listed miss of GAPS.md):
+  Cneg / Cpos 5.30 / 4.55 (ee_8), 10.50 / 8.95 (ee_16), Cbp / Cbn
   4.60 / 3.80 (conv_8), 9.60 / 8.40 um (conv_16) wide; drive 4 keeps ee_4's squares (4.4 / 4.0).
 The caps sit over the devices: `reports/signoff.md` gives each bootstrapped cell's area beside
 its devices' alone.
@@ -298,16 +301,21 @@ device's T1/T2 state against the paper and writes `reports/ee_design.md`.
   a sixth to a fifth of the cell's own static current (24 nA); it equals it at 0.37-0.39 V
   (`make ee-design`, reports/ee_design.md, typical models). Each boosted node must also
   pass its rail by at least `BOOST_MIN_V` = 0.10 V (below that the cell is no faster than the
-  plain buffer). The line bench checks both on the extracted cell at every corner.
+  plain buffer). The line bench checks both on the extracted cell at every corner: the boost on
+  each boosted node after the edge that boosts it, the forward bias on every node of the cell
+  over the whole settled cycle, both sides, at the fastest edge the Liberty's slew axes allow.
 - **Peaks after extraction** (line bench, below ground / above VDD, each node after the edge
   that boosts it): typ 2 mm vp -0.223 V, vn +0.205 V (vneg1 -0.225, vpos1 +0.210) and typ 16 mm
-  vneg1 -0.248 / vpos1 +0.227 V (`make studies`, reports/first_look.md); slow 2 mm vp -0.188 V,
-  vn +0.152 V (vneg1 -0.188, vpos1 +0.152) (`make sim`, build/sim/fl_bufrc_ee_4_slow.txt); slow
+  vneg1 -0.248 / vpos1 +0.227 V (`make studies`, reports/first_look.md); slow 2 mm vp -0.190 V,
+  vn +0.167 V (each of the six within 1 mV of these) (`make sim`, build/sim/fl_bufrc_ee_4_slow.txt); slow
   models at 150 C vp -0.181 V, vn +0.165 V (vpos1 +0.176) (tests/test_corner_temp.sh,
   build/tests/corner_temp). The first layout (3.8 / 3.4 um plates, 20 sites) kept only 6 mV
   over BOOST_MIN_V at the slow corner and missed it at 150 C (design run); these plates keep
-  50 mV over it at the slow corner and, at typ, stay 73 mV under FWD_BIAS_MAX_V on 16 mm.
-- **First look** (`make studies`, reports/first_look.md, typ, extracted, ideal 100 ps input,
+  66 mV over it at the slow corner and, at typ, these boost-side peaks stay 73 mV under
+  FWD_BIAS_MAX_V on 16 mm. Over the whole settled cycle vneg2 goes further, to -0.341 V at typ
+  and -0.321 V at the slow corner, in a spike of some 50 ps just after the input falls (`make
+  sim`): over FWD_BIAS_MAX_V, listed misses of GAPS.md until the plates are resized (use case 3).
+- **First look** (`make studies`, reports/first_look.md, typ, extracted, ideal 83 ps input,
   200 ns period): on 16 mm of 2 um TopMetal2 ee_4's mean far-end delay is 0.263 x
   fl_bufrc_plain_4's (`TARGET_DELAY_RATIO` <= 0.35 x, config/targets.env) at 1.04 x its energy
   per cycle (`TARGET_ENERGY_RATIO` <= 1.2 x).
@@ -347,7 +355,7 @@ Their Liberty has the constant and the leakage; `verify/tie.sh` checks both by a
 
 | report | target | what |
 |---|---|---|
-| first_look.md | `make studies` | every driver and the kit's sg13g2_buf_4/8/16 on 2 and 16 mm at typ, ideal 100 ps input, 200 ns period: delays, energy, input capacitance, area, boosted peaks; the targets of config/targets.env |
+| first_look.md | `make studies` | every driver and the kit's sg13g2_buf_4/8/16 on 2 and 16 mm at typ, ideal 83 ps input, 200 ns period: delays, energy, input capacitance, area, boosted peaks, forward bias; the targets of config/targets.env |
 | ee_design.md | `make ee-design` | ee_4's capacitor options, forward-bias limit, T1/T2 states against the paper |
 | conv_reading.md | `make conv-reading` | the two readings of Figure 1 on the line bench at every corner |
 | retention.md | `make retention` | conv_4 and ee_4 holding each input state 1 us at 27 and 125 C |

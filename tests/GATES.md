@@ -14,7 +14,7 @@ test time from the real results or from inputs in tests/cases/.
 | Liberty states the corner | nom_voltage, nom_temperature, voltage_map (VDD), one operating_conditions group with voltage and temperature, default_operating_conditions naming it: equal to config/corners.env, each read whole in its own group | tests/test_lib_content.sh (lib_facts, check) | fail: operating conditions of 0.9 V / 125 C; its voltage 1 mV off; its temperature 0.1 C off; nom_voltage 1 mV off; nom_temperature 0.1 C off; voltage_map 1 mV off; voltage only at library level; default naming no group / pass: the same values written 0.600 and 27.0 | test_lib_content.sh |
 | Liberty units and thresholds | table_lookup, 1ns, (1, pf), delay 50 %, slew 20 / 80 %, slew_derate_from_library 1 | tests/test_lib_content.sh | fail: input_threshold_pct_rise 51, slew_upper_threshold_pct_fall 79, slew_derate 0.99 / pass: the committed files | test_lib_content.sh |
 | Liberty load axis | last index_2 >= C of 10 mm of 2 um TopMetal2 (tech LEF, 0.9006 pF) | tests/test_lib_content.sh | fail: one axis ending 0.1 fF short (0.9005), an axis ending at 0.72 pF / pass: every axis ending at 0.9006 | test_lib_content.sh |
-| Liberty cell content | area, pg_pin VDD/VSS on every cell; delay, transition, power, capacitance, leakage, timing_sense on every driver | tests/test_lib_content.sh | fail: a cell without pg_pin (VSS) (the first, fl_tap); the middle cell (fl_bufrc_ee_8) without pg_pin (VDD); the last (fl_bufrc_plain_4) without pg_pin (VSS); the first driver without rise_power; the middle driver (fl_bufrc_conv_4) without each table type in turn (cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power); its capacitance the smaller of rise / fall capacitance, rise larger then fall larger, or 2e-6 over the larger; its cell_leakage_power the larger state (!A larger) or the smaller (A larger), or 1.05e-5 over / under the states' mean; copies of char/make_lib.py with a deliberate test bug (tests/cases/lib/make_lib_*.sed: capacitance the min, either table's smallest charge, cell_leakage_power the larger state, the limits' check reversed) on made-up measurements (tests/cases/lib/make_lib_cases.py) / pass: capacitance the larger, both orders; cell_leakage_power the mean, both orders, 0.95e-5 over / under; make_lib.py itself on those measurements (the largest charge first, middle or last in the table, rise then fall larger; states unequal both ways; a corner limit at the axis end passes, 1 ps / 0.1 fF past it is refused); the committed files | test_lib_content.sh |
+| Liberty cell content | area, pg_pin VDD/VSS on every cell; delay, transition, power, capacitance, leakage, timing_sense on every driver; capacitance = max(rise_capacitance, fall_capacitance), cell_leakage_power = the mean of the states (1e-5) | tests/test_lib_content.sh | fail: a cell without pg_pin (VSS) (the first, fl_tap); the middle cell (fl_bufrc_ee_8) without pg_pin (VDD); the last (fl_bufrc_plain_4) without pg_pin (VSS); the first driver without rise_power; the middle driver (fl_bufrc_conv_4) without each table type in turn (cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power); its capacitance the smaller of rise / fall capacitance, rise larger then fall larger, or 2e-6 over the larger; its cell_leakage_power the larger state (!A larger) or the smaller (A larger), or 1.05e-5 over / under the states' mean; copies of char/make_lib.py with a deliberate test bug (tests/cases/lib/make_lib_*.sed: capacitance the min, either table's smallest charge, cell_leakage_power the larger state, the limits' check reversed) on made-up measurements (tests/cases/lib/make_lib_cases.py) / pass: capacitance the larger, both orders; cell_leakage_power the mean, both orders, 0.95e-5 over / under; make_lib.py itself on those measurements (the largest charge first, middle or last in the table, rise then fall larger; states unequal both ways; a corner limit at the axis end passes, 1 ps / 0.1 fF past it is refused); the committed files | test_lib_content.sh |
 | Committed Liberty = regenerated | every figure within 1 % of the larger, or 0.5 ps on time figures | char/compare_lib.py | fail: a delay 1.05 % over / under; a 20 ps delay 0.51 ps over / under; a capacitance 0.49 fF (2.45 %) off; a load axis point 0.49 fF off (0.5 ps is for time only); a delay 5 % off; one figure among many, the rest exact, named alone: rise_power (5, 2) of the middle driver 1.05 % over / under (the 1 % term, one code path for every figure), fall_transition (2, 5) of the last driver at 20 ps 0.51 ps over / under (the 0.5 ps term); a copy of compare_lib.py taking 1 % of the smaller figure (tests/cases/lib/compare_lib_min.sed, deliberate test bug) on the two cases next / pass: 0.95 % over / under; 0.49 ps over / under; a capacitance 0.95 % off; the same single figures 0.95 % and 0.49 ps over / under; cell_leakage_power 1.01 % larger in the candidate, then in the reference | test_lib_compare.sh |
 | Re-simulation of the delay tables | every point within max(5 % of the simulation, 2 ps) | char/resim.sh (edge cases judged against the simulation make resim kept, RESIM_SIM) | fail, per driver whose committed tables pass: a cell_rise value 5.2 % over / under; where the simulation is 20 ps, 2.1 ps over / under; a cell_fall value halved; a kept simulation offered for another cell (refused); the middle driver against a copy of its simulation holding the file's own delays (the rest exact), each missing on its one value alone: cell_fall (6, 3) 5.2 % over / under, cell_rise (4, 5) at 20 ps 2.1 ps over / under; a copy of resim.sh taking the smaller of 5 % and 2 ps (tests/cases/lib/resim_tol_min.sed, deliberate test bug) on the 4.8 % and 1.9 ps cases / pass: 4.8 % over / under; 1.9 ps over / under; the committed file; the committed file with no miss against its own delays, the single values 4.8 % and 1.9 ps over / under | test_resim.sh |
 | Verilog models | views/verilog = regenerated from views/lib; the testbench output follows the logic, each edge within 2 ps of the specify value | tests/test_verilog.sh (testbench) | fail: per driver and edge a specify value 3 ps over / under (1 ps is the models' resolution), missing on that arc alone; an inverted gate; one arc among many 1 ps over / under (the middle driver's rise, the last driver's fall) against the regenerated file / pass: every value 1 ps over, every value 1 ps under | test_verilog.sh |
@@ -23,8 +23,12 @@ test time from the real results or from inputs in tests/cases/.
 | Line bench: far-end swing | far end within SWING_TOL x VDD (10 %) of each rail | sim/line_verdict.sh (sim/limits.env) | fail, both corners, buf and inv: the high level 0.1 mV under 0.9 VDD, the low level 0.1 mV over 0.1 VDD / pass: 0.1 mV inside each | test_extract_sim.sh |
 | Line bench: logic | out and far end on the side of VDD/2 the logic asks, in both input states | sim/line_verdict.sh | fail: out 0.1 mV on the wrong side with the input high, with it low (buf, inv, both corners); cells/CELLS with the opposite logic (damage) / pass: 0.1 mV on the right side | test_extract_sim.sh |
 | Line bench: delays | both far-end delays > 0, every measure present | sim/line_verdict.sh | fail: a delay of 0, of -1 fs; a level missing; the inner node cut (damage) / pass: 1 fs | test_extract_sim.sh |
-| Line bench: boost | each boosted node past its rail by >= BOOST_MIN_V (0.10 V) | sim/line_verdict.sh | fail: a node below ground, and one above VDD, 0.1 mV short, both corners; a node checked on the wrong side (damage, test_boost.sh) / pass: 0.1 mV past | test_extract_sim.sh |
-| Line bench: forward bias | each boosted node past its rail by <= FWD_BIAS_MAX_V (0.30 V) | sim/line_verdict.sh | fail: 0.1 mV over, below ground and above VDD, both corners / pass: 0.1 mV under | test_extract_sim.sh |
+| Line bench: boost | each boosted node past its rail by >= BOOST_MIN_V (0.10 V), at its extreme after the edge that boosts it, in the settled cycle | sim/line_verdict.sh | fail, both corners: of six boosted nodes the third (vneg2, below ground) or the last (vpos2, above VDD) 0.1 mV short, the rest passing; a node checked on the wrong side (damage, test_boost.sh) / pass: 0.1 mV past | test_extract_sim.sh |
+| Line bench: forward bias | every node of the extracted cell (each piece of a split node, and the output) passes neither rail by more than FWD_BIAS_MAX_V (0.30 V) over the whole settled cycle, both sides, at the fastest input edge of the Liberty's slew axes; or the (cell, corner) is a listed miss of GAPS.md (`<cell> forward bias at <corner>`) | sim/fwd_verdict.sh (its own verdict, fwd_verdict), sim/line_bench.sh, tests/test_extract_sim.sh (fwd_gate) | fail, both corners: of nine nodes the third (vneg2) 0.1 mV past FWD_BIAS_MAX_V below ground, the last (vx) 0.1 mV past it above VDD, a node boosted above VDD 0.1 mV past it below ground; no node; a value not a number; no VDD; the gate over three cells and both corners with one node of the second cell 0.1 mV over at the last corner only and no GAPS.md row (one miss, naming it), and 0.1 mV under with a row (a stale row: one miss); a result without its verdict; a copy of fwd_verdict.sh taking the least excursion (tests/cases/sim/fwd_peak_least.sed) fails the cases below / pass: 0.1 mV under, each side; the peak's node and value with the extreme node first (vp) and last (vx), below ground and above VDD; each side's greatest, first and last; the over-limit node with a listed row; the benches of make sim, five of them listed misses | test_extract_sim.sh |
+| Line bench: settled state | the last two input cycles within LINE_SETTLE_FRAC (0.1 %): each node's highest and lowest level (of VDD), each far-end delay (of itself); cycles 3, 5, 9, 17, LINE_SETTLE_TRIES (4) runs at most | sim/line_bench.sh, sim/settle_change.awk, sim/line_verdict.sh | fail, both corners: a change 1e-7 over LINE_SETTLE_FRAC; no figure; a node line one value short; a copy of settle_change.awk keeping the least change (tests/cases/sim/settle_least.sed) fails the cases below / pass: 1e-7 under; the greatest change first, last, and in a delay | test_extract_sim.sh |
+| Line bench over the corners | every corner's result ends "verdict pass" (make sim) | sim/sim_verdict.sh | fail, with each corner in turn the one failing while the others pass, naming it alone: a boosted node below ground and one above VDD 0.1 mV short, the far end's low and high level 0.1 mV past SWING_TOL, the output 0.1 mV on the wrong side of VDD/2, a delay of 0, the settled-state change 1e-7 over; a result file missing / pass: each of them just inside | test_extract_sim.sh |
+| Line bench: input edge | the least input slew of the Liberty's axes (char/char.env) / 0.6, 0 to 100 % (83.3 ps) | sim/in_edge.sh | equal to the least index_1 of every committed Liberty file; the least slew first and last in a char.env written for the test | test_extract_sim.sh |
+| Line bench: steps | the peak forward bias at half the steps (1/(2 LINE_STEP_DIV), LINE_RELTOL / 8) within LINE_STEP_TOL_V (1 mV) | sim/line_step.sh | fail: a pair 0.01 mV past LINE_STEP_TOL_V either way round; a peak not a number / pass: 0.01 mV inside either way round, equal; fl_bufrc_ee_4 at the typical corner, run (0.2 mV) | test_extract_sim.sh |
 | RC ladder of the bench | R and C totals within 1e-4 of the tech LEF's; LINE_SEGS segments | tests/test_extract_sim.sh (ladder_ok) | fail: the first R 1.5e-4 of the total over / under; the first C 1.5e-4 over; a segment left out / pass: R 0.5e-4 over, C 0.5e-4 under | test_extract_sim.sh |
 | Extraction | the extracted netlist holds R and C elements | tests/test_extract_sim.sh (parasitics_ok) | fail: a copy without R, without C / pass: the extracted netlists | test_extract_sim.sh |
 | Extraction: one element order | every extracted netlist is in the order signoff/extract/canonical_netlist.sh gives (Magic's order changes from run to run and moves ngspice's last digits: published figures could not be recomputed equal); the order keeps every R, C and other line | tests/test_extract_sim.sh | fail: a netlist as Magic wrote it; two Magic runs of one layout (tests/cases/extract) giving two netlists, or changed elements, or fl_inv_1 other than expected; a changed capacitance giving the same netlist / pass: the two runs, the extracted netlists | test_extract_sim.sh |
@@ -40,7 +44,8 @@ test time from the real results or from inputs in tests/cases/.
 | Liberty read by OpenSTA | no Warning, no Error | char/sta_read.tcl | fail: an unknown table template; a copy with the middle cell renamed (that cell alone not found) / pass: the committed files | test_lib_sta.sh (owner) |
 | Block: tap gap | largest tap gap of a row < 20 um (LU.a / LU.b) | block/checks.tcl (check_tap_gap) | fail: 20.00 um in the routed block; judge_tap_gaps fed rows: one row at 20.00 um among rows under it, in the middle and last; a row end 20.00 um past its last tap (row_tap_gaps); no gap at all; the largest first and last on checks.tcl with largest and least swapped (tests/cases/block/swap_largest.sed, must be caught) / pass: 19.99 um in the routed block; 19.99 um in the middle and last; a row end 19.99 um past its last tap; unequal gaps with the largest (19.50) first and last, picked both times (tests/cases/block/judges.tcl, judges.want) | test_block.sh (owner) |
 | Block: long nets | every driver stage drives >= 500 um of routed net | block/lib.sh (block_net_long_enough) | fail: 499.9 um; over every stage's net (block_shortest_net on a copy of pnr.log): one net at 499.9 um among longer ones, in the middle and last; a net without a length, in the middle; the shortest first and last on lib.sh with least and greatest swapped (tests/cases/block/swap_least.sed, must be caught) / pass: 500.0 um; 500.0 um in the middle and last; the shortest (500.5 um) first and last, picked both times; the block's nets | test_block.sh (owner) |
-| Block: slack | worst slack >= 0 at every corner | block/lib.sh (block_slack_ok) | fail: clock 2 ps under the path; -0.001, -0.000, FAIL, none; over corners (block_corners_slack on a summary of three): -0.001 in the middle and last, -0.000 in the middle, FAIL last, a corner without a line; the least first and last on lib.sh with least and greatest swapped (swap_least.sed, must be caught); a stage's worst delay (judge_stage_delays, block/sta.tcl) 1 ps over its budget, in the middle and last of its delays; the worst first and last with largest and least swapped (swap_largest.sed, must be caught) / pass: 2 ps over; 0.000; over corners: 0.000 in the middle and last, every corner 0.000, unequal slacks with the least first and last, picked both times; the block's corners; a stage delay at its budget, in the middle and last; the worst first and last, picked both times | test_block.sh (owner) |
+| Block: slack | worst slack >= 0 at every corner | block/lib.sh (block_slack_ok) | fail: clock 2 ps under the path; -0.001, -0.000, FAIL, none; over corners (block_corners_slack on a summary of three): -0.001 in the middle and last, -0.000 in the middle, FAIL last, a corner without a line; the least first and last on lib.sh with least and greatest swapped (swap_least.sed, must be caught) / pass: 2 ps over; 0.000; over corners: 0.000 in the middle and last, every corner 0.000, unequal slacks with the least first and last, picked both times; the block's corners | test_block.sh (owner) |
+| Block: stage delay | each stage's worst delay within its budget (SDC_STAGE_NS, config/corners.env) | block/sta.tcl (judge_stage_delays, block/checks.tcl) | fail: a stage's worst delay 1 ps over its budget, in the middle and last of its delays; the worst first and last with largest and least swapped (swap_largest.sed, must be caught) / pass: a stage delay at its budget, in the middle and last; the worst first and last, picked both times | test_block.sh (owner) |
 | Block: LVS | netgen match with no property errors (kit tolerance 1 %) | block/lib.sh | fail: a device 1.2 % wider, doubled; TopMetal2 removed; the block's report with one cell (the second, the last) matching "with property errors", with netgen's list of cells with property errors appended, with the final result of a failed top / pass: 0.8 % wider; the block; the block's report as it is | test_block.sh (owner) |
 | Block: DRC | 0 items | signoff/drc/run_drc.sh via block/run.sh | fail: a Metal1 sliver 0.08 um from the rail (M1.b) / pass: the block | test_block.sh (owner) |
 | Block: route, placement | 0 route violations; every cell placed on a VSS-bottom row | block/lib.sh, block/checks.tcl | fail: a 1-violation report, a 3-violation report (counts 3), a driver one row up (the first; the middle stage's up, the last stage's down), a driver UNPLACED (the first; the middle stage's, the last stage's: that one reported), no filler left / pass: one filler left; the middle and last stages' drivers one double row off; the block | test_block.sh (owner) |
@@ -66,7 +71,7 @@ LVS that could not run gives the verdict "error", so neither reads as a caught d
 | Re-simulation | the Liberty cut in half | test_inputs.sh (resim_lib_cut) |
 | Verilog models | the Liberty cut in half | test_inputs.sh (verilog_lib_cut) |
 | LEF against the layout, committed LEF | the LEF cut in half; the committed LEF with a syntax error | test_inputs.sh (lef_vs_layout_cut), test_flow.sh |
-| Line bench (swing, logic, delays, boost, forward bias) | ngspice not found (exit 2, verdict error); the extracted netlist cut in half; an empty netlist (exit 2); a level missing | test_inputs.sh (line_no_ngspice, line_netlist_cut, line_netlist_empty), test_extract_sim.sh |
+| Line bench (swing, logic, delays, boost, forward bias) | ngspice not found (exit 2, verdict error); the extracted netlist cut in half; an empty netlist (exit 2); a level missing; no settled-state figure; a forward-bias set without nodes, without VDD, with a value not a number; a result without its forward-bias verdict; a result file missing in the verdict over the corners | test_inputs.sh (line_no_ngspice, line_netlist_cut, line_netlist_empty), test_extract_sim.sh |
 | RC ladder of the bench | the tech LEF missing; a segment left out | test_inputs.sh (rcline_no_lef), test_extract_sim.sh |
 | Extraction, one element order | Magic not found; an empty netlist to order | test_inputs.sh (extract_no_magic, canonical_empty) |
 | Slow corner temperature | a delay missing | test_corner_temp.sh |
@@ -119,7 +124,8 @@ measured it.
 | characterisation steps | at most 1/2000 of a run, reltol 1e-5, trtol 1; each input ramp a PWL of RAMP_SEGS (5) pieces | char/bench_char.sp.in | held by verify/ to the figures above (`make verify`); the step limit of a fifth of the ramp over the whole run it replaced cost 30-60 % more time (README.md) |
 | characterisation settling | window from SETTLE_TYP 40 / SETTLE_SLOW 400 ns/pF, doubled at most MAX_TRIES (6) times until the output is within 0.1 % of the rails at both window ends; each state held at least HOLD_MIN_TYP 30 / HOLD_MIN_SLOW 300 ns (also the re-simulation's and verify's) | char/bench_char.sp.in, char/resim_bench.sp.in, verify/bench_verify.sp.in | looser settling shifted slow-corner small-load figures by 3 % (char/README.md; no run recorded); HOLD_MIN lets a bootstrapped cell's boosted nodes settle before the next edge (char.env) |
 | Liberty regenerated against committed | 1 % of the larger, or 0.5 ps on time figures | char/compare_lib.py | no run recorded |
-| line bench limits | SWING_TOL 10 % of VDD, BOOST_MIN_V 0.10 V, FWD_BIAS_MAX_V 0.30 V | sim/line_verdict.sh (sim/limits.env) | the line bench's pass limits (sim/limits.env): a boost under 0.1 V leaves it slower than fl_bufrc_plain_4; at 0.30 V and 150 C its junctions pass a few nA, a fifth of the cell's static current (sim/limits.env) |
-| line bench stimulus and steps | PERIOD_NS 200, IN_TR_PS 100; steps at most 1/2000 of the period under ngspice's default truncation control; LINE_SEGS 20 pi segments (config/line.env) | sim/line_bench.sh, sim/rcline.tcl | the half period lets sg13g2_buf_4's far end settle at the slow corner (~26 ns); against 1/10000 every delay moved by under 0.25 %, the energy 0.15 %, a boosted level 0.2 %, at a quarter of the time (sim/line_bench.sh; no run recorded). LINE_SEGS: no run recorded |
+| line bench limits | SWING_TOL 10 % of VDD, BOOST_MIN_V 0.10 V, FWD_BIAS_MAX_V 0.30 V | sim/line_verdict.sh, sim/fwd_verdict.sh (sim/limits.env) | the line bench's pass limits (sim/limits.env): a boost under 0.1 V leaves it slower than fl_bufrc_plain_4; at 0.30 V and 150 C its junctions pass a few nA, a fifth of the cell's static current (`make ee-design`, reports/ee_design.md) |
+| line bench stimulus and steps | PERIOD_NS 200; input edge 83.3 ps (sim/in_edge.sh); steps at most 1/2000 of the period (LINE_STEP_DIV), reltol 1e-6 (LINE_RELTOL), trtol 1; LINE_SEGS 20 pi segments (config/line.env) | sim/line_bench.sh, sim/rcline.tcl | the half period lets sg13g2_buf_4's far end settle at the slow corner (~26 ns). Steps: at half of them (1/4000, reltol 1.25e-7) every timed cell's peak forward bias at both corners moved by at most 0.3 mV (fl_bufrc_plain_4 typ) and any node's extreme by at most 0.24 mV (`make line-step`, build/sim/line_step.md, LINE_STEP_TOL_V 1 mV); at ngspice's default reltol (1e-3) and the same step limit fl_bufrc_ee_4's vneg2 peak on 16 mm came out 0.322 against 0.335 V (a design run of the bench; no make target). LINE_SEGS: no run recorded |
+| line bench settling | LINE_SETTLE_FRAC 0.1 % between the last two cycles, LINE_SETTLE_TRIES 4 (3, 5, 9, 17 cycles) | sim/line_bench.sh, sim/settle_change.awk | seen (`make sim`): 3 cycles settle every cell but fl_bufrc_conv_4 and fl_bufrc_conv_16 at the slow corner (5) and fl_bufrc_ee_4 there (9), where the boosted nodes climb to their level over several cycles; the last changes lie under 8.4e-5 (fl_bufrc_plain_8 typ). 0.1 % of VDD is 0.6 mV, under LINE_STEP_TOL_V |
 | tie benches | TIE_LOAD_NA 1 nA, TIE_TOL 1 % of VDD; operating points and a DC sweep at ngspice's defaults | sim/tie_bench.sh, sim/tie_verdict.sh, verify/tie.sh | 1 nA holds some hundreds of tied inputs at fA-pA each (sim/limits.env); the two leakages agree to 0.00006 pW (TOL_TIE_LEAK_PW) at -40 C, where the currents lie under the default abstol of 1e-12 A |
 | droop bench | print step 0.05 ns, steps at most 0.2 ns, ngspice's defaults | sim/hold_bench.sh (test_boost.sh: droop >= intact + 0.02 V) | no run recorded |
