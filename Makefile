@@ -12,6 +12,9 @@ export PDK := ihp-sg13g2
 # Only an unset PDK_ROOT takes the default: set but empty is no kit (config/kit.sh says nokit).
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+# Every step's seconds (flow/step.sh), for the time report (`make time-report`).
+FLB_STEP_TIMES ?= $(BUILD)/step_times.tsv
+export FLB_STEP_TIMES
 
 # The cell table (cells/CELLS) is the one source of cell names and kinds.
 CELL_TABLE := $(ROOT)/cells/CELLS
@@ -83,6 +86,8 @@ help:
 	@echo "  report     write build/reports/signoff.md"
 	@echo "  studies    the study reports of the main job into build/reports (first look, EE design, conv reading, retention)"
 	@echo "  ee-design  one of them: the design study of fl_bufrc_ee_4 (~2 min)"
+	@echo "  line-step  the line bench at its steps and at half of them (sim/line_step.sh)"
+	@echo "  time-report  where the last test run's time went (FLB_TOOL_LOG: flow/time_tools.sh's log)"
 	@echo "  publish    = all"
 	@echo "  venv kit clean distclean help"
 

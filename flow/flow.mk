@@ -44,3 +44,9 @@ publish: checks views studies drc-alone
 	@bash $(ROOT)/flow/publish.sh --prune $(VIEWS) $(ROOT)/views $(VIEW_FILES:$(VIEWS)/%=%)
 	@bash $(ROOT)/flow/publish.sh $(BUILD)/reports $(ROOT)/reports signoff.md $(notdir $(STUDY_REPORTS))
 	@echo "make all: every check passed, views/ published; report: reports/signoff.md"
+
+# Where the last test run's time went (flow/time_report.sh): the tests' seconds, the make steps'
+# and, with FLB_TOOL_LOG naming the log of flow/time_tools.sh's stand-ins, every tool run's.
+.PHONY: time-report
+time-report:
+	@bash $(ROOT)/flow/time_report.sh $(BUILD)/tests/times.tsv $(FLB_STEP_TIMES) $(FLB_TOOL_LOG)

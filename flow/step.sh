@@ -7,8 +7,12 @@ set -u
 what="$1"; log="$2"; shift 2
 mkdir -p "$(dirname "$log")"
 echo "-- $what (log: $log)"
+start=$(date +%s.%N)
 "$@" > "$log" 2>&1 < /dev/null
 rc=$?
+# FLB_STEP_TIMES (the Makefile sets it): each step appends "SECONDS<tab>EXIT<tab>WHAT", read by
+# flow/time_report.sh
+[ -n "${FLB_STEP_TIMES:-}" ] && printf '%s\t%d\t%s\n' "$(awk -v s="$start" -v e="$(date +%s.%N)" 'BEGIN {printf "%.1f", e - s}')" "$rc" "$what" >> "$FLB_STEP_TIMES"
 if [ $rc -ne 0 ]; then
   echo "FAILED: $what (exit $rc); read $log" >&2
   tail -n 12 "$log" | sed 's/^/   | /' >&2

@@ -90,6 +90,38 @@ LVS that could not run gives the verdict "error", so neither reads as a caught d
 | Spec | a key deleted from the spec (SDC_LOAD_PF, RC_RS_MOHM_MAX, TYP_MAX_TRANSITION_NS, SLOW_RC); the SDC's set_load deleted; a Liberty's default_max_transition deleted | test_spec.sh (spec_no_*, sdc_no_load, lib_no_default_max_transition) |
 | Block: tap gap | a block with no row of the site (an error, never a gap of 0) | test_inputs.sh (block_tap_gap_no_rows) |
 
+## Time budgets
+
+Seconds each test may take on 2 quiet cores in a clean clone (`taskset -c 0,1`, empty HOME), so that
+CI ends within its 35 minutes: each test's share of the run of reports/ci_time.md (c8e165d, 2 of 8
+cores, a second CI beside it), scaled to 2100 s in all, at least 10 s, up to the next 5 s. tests/run
+prints a warning line for a test over its budget and for a test without one; time is noisy, so
+it never fails on time. Today every large test is over: GAPS.md, the CI time row.
+
+| test | budget (s) | measured (s) |
+|---|---|---|
+| test_block | 480 | 827 |
+| test_resim | 305 | 531 |
+| test_boost | 60 | 105 |
+| test_lvs | 30 | 52 |
+| test_drc | 210 | 366 |
+| test_extract_sim | 40 | 66 |
+| test_lib_verify | 340 | 590 |
+| test_corner_temp | 85 | 144 |
+| test_inputs | 30 | 46 |
+| test_lef | 10 | 12 |
+| test_lib_compare | 15 | 20 |
+| test_lib_content | 10 | 1 |
+| test_lib_sta | 10 | 1 |
+| test_mission | 10 | 19 |
+| test_nokit | 10 | 1 |
+| test_pins | 10 | 9 |
+| test_reports | 115 | 193 |
+| test_spec | 15 | 24 |
+| test_verilog | 10 | 2 |
+| test_xor | 10 | 7 |
+| test_flow | 365 | 631 |
+
 ## Tolerances and simulation settings
 
 Every tolerance and simulation setting that sets a check's accuracy: its value, where it is
