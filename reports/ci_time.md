@@ -113,7 +113,13 @@ the tool table: run_drc.py (pyexe) starts the klayout processes listed beside it
 - Keeping only the vectors the characterisation measures (`save` of the input, output and the
   two supply currents, every node still solved): fl_bufrc_ee_4 at typ took 31.1 s against 31.3 s
   as set, with a byte-identical raw file: no gain, not taken.
+- The Liberty verification's leakage seeds: fl_bufrc_ee_4 at the slow corner took 65 s
+  (`bash verify/measure.sh fl_bufrc_ee_4 slow OUT`, one core), 52 s with VERIFY_LEAKHOLD at 1e2
+  instead of 1e4 (a copy of verify/): the hold is a fifth of the run; not taken, it sets the
+  leakage figures.
+- KLayout's run mode on the largest DRC array (single_fl_bufrc_plain_4.gds, the kit's
+  run_drc.py --no_density, one core each): deep (the kit's default) 80 s, flat 67 s, both 0
+  items; not taken until every DRC case of the tests is shown caught in flat mode too.
 - Not tried yet: test_flow's cases on a table of fewer cells (its DRC arrays and block hold
-  every cell), one characterisation shared by the Liberty verification's start-up points, and
-  the DRC arrays' run mode. Until one of them is made and measured the time stays as above:
-  over the 35 minutes asked (GAPS.md).
+  every cell). Until a lever is taken and measured the time stays as above: over the 35
+  minutes asked (GAPS.md).
