@@ -401,6 +401,15 @@ for order in first last; do
     || miss "input edge with the least slew $order: $got, expected $(awk 'BEGIN {print 0.04e-9/0.6}')"
 done
 
+# a char.env without slew axes, or with a slew that is no number: no input edge (the bench then exits 2)
+for g in none garbled; do
+  mkdir -p "$work/edge_$g/sim" "$work/edge_$g/char"; cp "$root/sim/in_edge.sh" "$work/edge_$g/sim/"
+  if [ $g = none ]; then printf 'LOAD=0.001,0.02\n' > "$work/edge_$g/char/char.env"
+  else printf 'SLEW_TYP=x,y\nSLEW_SLOW=\n' > "$work/edge_$g/char/char.env"; fi
+  got=$(bash -c ". '$work/edge_$g/sim/in_edge.sh'; in_edge_s") && miss "input edge from a char.env with slews $g: $got" \
+    || echo "ok: a char.env with slews $g gives no input edge"
+done
+
 # 12. The steps: the judgement of a pair (sim/line_step.sh --judge) 0.01 mV past and inside
 #     LINE_STEP_TOL_V, either way round; then fl_bufrc_ee_4 at the typical corner, as set and at half the steps (sim/line_step.sh):
 #     the peak forward bias within LINE_STEP_TOL_V.

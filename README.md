@@ -308,7 +308,7 @@ device's T1/T2 state against the paper and writes `reports/ee_design.md`.
   that boosts it): typ 2 mm vp -0.223 V, vn +0.205 V (vneg1 -0.225, vpos1 +0.210) and typ 16 mm
   vneg1 -0.248 / vpos1 +0.227 V (`make studies`, reports/first_look.md); slow 2 mm vp -0.190 V,
   vn +0.167 V (each of the six within 1 mV of these) (`make sim`, build/sim/fl_bufrc_ee_4_slow.txt); slow
-  models at 150 C vp -0.181 V, vn +0.165 V (vpos1 +0.176) (tests/test_corner_temp.sh,
+  models at 150 C vp -0.181 V, vn +0.165 V (vpos1 +0.175) (tests/test_corner_temp.sh,
   build/tests/corner_temp). The first layout (3.8 / 3.4 um plates, 20 sites) kept only 6 mV
   over BOOST_MIN_V at the slow corner and missed it at 150 C (design run); these plates keep
   66 mV over it at the slow corner and, at typ, these boost-side peaks stay 73 mV under

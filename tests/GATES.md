@@ -27,7 +27,7 @@ test time from the real results or from inputs in tests/cases/.
 | Line bench: forward bias | every node of the extracted cell (each piece of a split node, and the output) passes neither rail by more than FWD_BIAS_MAX_V (0.30 V) over the whole settled cycle, both sides, at the fastest input edge of the Liberty's slew axes; or the (cell, corner) is a listed miss of GAPS.md (`<cell> forward bias at <corner>`) | sim/fwd_verdict.sh (its own verdict, fwd_verdict), sim/line_bench.sh, tests/test_extract_sim.sh (fwd_gate) | fail, both corners: of nine nodes the third (vneg2) 0.1 mV past FWD_BIAS_MAX_V below ground, the last (vx) 0.1 mV past it above VDD, a node boosted above VDD 0.1 mV past it below ground; no node; a value not a number; no VDD; the gate over three cells and both corners with one node of the second cell 0.1 mV over at the last corner only and no GAPS.md row (one miss, naming it), and 0.1 mV under with a row (a stale row: one miss); a result without its verdict; a copy of fwd_verdict.sh taking the least excursion (tests/cases/sim/fwd_peak_least.sed) fails the cases below / pass: 0.1 mV under, each side; the peak's node and value with the extreme node first (vp) and last (vx), below ground and above VDD; each side's greatest, first and last; the over-limit node with a listed row; the benches of make sim, five of them listed misses | test_extract_sim.sh |
 | Line bench: settled state | the last two input cycles within LINE_SETTLE_FRAC (0.1 %): each node's highest and lowest level (of VDD), each far-end delay (of itself); cycles 3, 5, 9, 17, LINE_SETTLE_TRIES (4) runs at most | sim/line_bench.sh, sim/settle_change.awk, sim/line_verdict.sh | fail, both corners: a change 1e-7 over LINE_SETTLE_FRAC; no figure; a node line one value short; a copy of settle_change.awk keeping the least change (tests/cases/sim/settle_least.sed) fails the cases below / pass: 1e-7 under; the greatest change first, last, and in a delay | test_extract_sim.sh |
 | Line bench over the corners | every corner's result ends "verdict pass" (make sim) | sim/sim_verdict.sh | fail, with each corner in turn the one failing while the others pass, naming it alone: a boosted node below ground and one above VDD 0.1 mV short, the far end's low and high level 0.1 mV past SWING_TOL, the output 0.1 mV on the wrong side of VDD/2, a delay of 0, the settled-state change 1e-7 over; a result file missing / pass: each of them just inside | test_extract_sim.sh |
-| Line bench: input edge | the least input slew of the Liberty's axes (char/char.env) / 0.6, 0 to 100 % (83.3 ps) | sim/in_edge.sh | equal to the least index_1 of every committed Liberty file; the least slew first and last in a char.env written for the test | test_extract_sim.sh |
+| Line bench: input edge | the least input slew of the Liberty's axes (char/char.env) / 0.6, 0 to 100 % (83.3 ps) | sim/in_edge.sh | equal to the least index_1 of every committed Liberty file; the least slew first and last in a char.env written for the test; a char.env without slew axes, or with slews that are no number, gives no edge (the bench exits 2) | test_extract_sim.sh |
 | Line bench: steps | the peak forward bias at half the steps (1/(2 LINE_STEP_DIV), LINE_RELTOL / 8) within LINE_STEP_TOL_V (1 mV) | sim/line_step.sh | fail: a pair 0.01 mV past LINE_STEP_TOL_V either way round; a peak not a number / pass: 0.01 mV inside either way round, equal; fl_bufrc_ee_4 at the typical corner, run (0.2 mV) | test_extract_sim.sh |
 | RC ladder of the bench | R and C totals within 1e-4 of the tech LEF's; LINE_SEGS segments | tests/test_extract_sim.sh (ladder_ok) | fail: the first R 1.5e-4 of the total over / under; the first C 1.5e-4 over; a segment left out / pass: R 0.5e-4 over, C 0.5e-4 under | test_extract_sim.sh |
 | Extraction | the extracted netlist holds R and C elements | tests/test_extract_sim.sh (parasitics_ok) | fail: a copy without R, without C / pass: the extracted netlists | test_extract_sim.sh |
