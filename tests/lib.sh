@@ -20,3 +20,25 @@ listed_miss() {
     on && /^\|/ {split($0, c, "|"); gsub(/^[ \t]+|[ \t]+$/, "", c[2]); if (c[2] == n) f = 1}
     END {exit !f}' "${2:-$root/GAPS.md}" 2>/dev/null
 }
+# par_each FUNC ITEM...: `FUNC ITEM` for every item, as many at once as there are cores (each
+# item's work must use run folders of its own). Each item's output is printed whole, in item
+# order, once all have ended, and its misses are added to this test's; an item that ends without
+# saying its count (it crashed, or exited) is a miss of its own.
+par_each() {
+  local f="$1" d i=0 j item m
+  shift
+  d="$(mktemp -d)"
+  for item in "$@"; do
+    i=$((i + 1))
+    while [ "$(jobs -rp | wc -l)" -ge "$(nproc)" ]; do wait -n; done
+    ( misses=0; "$f" "$item"; echo "$misses" > "$d/$i.misses" ) > "$d/$i.out" 2>&1 < /dev/null &
+  done
+  wait
+  for j in $(seq 1 "$i"); do
+    cat "$d/$j.out"
+    m="$(cat "$d/$j.misses" 2>/dev/null)"
+    if [[ "$m" =~ ^[0-9]+$ ]]; then misses=$((misses + m))
+    else item="${*:j:1}"; miss "$f $item ended without its count of misses"; fi
+  done
+  rm -rf "$d"
+}

@@ -42,7 +42,10 @@ boosted=""
 for c in $(mk print-DRIVERS); do cell_logic "$c" && [ "$boost" != - ] && boosted+=" $c"; done
 [ -n "$boosted" ] || { echo "no bootstrapped driver in cells/CELLS"; finish; exit; }
 
-for cell in $boosted; do
+# Each bootstrapped cell's checks, the cells side by side (tests/lib.sh par_each); every run
+# has a folder of its own (the cell's and the fault's name in it).
+boost_cell() {
+  local cell="$1" net k f b v first node side other intact_hold d layer x1 y1 x2 y2 e dnet kept rc ab a fault expect hold_node
   cell_logic "$cell"
   net="$build/extract/$cell/$cell.rc.spice"
   # --- 1. boosted nodes recorded and checked at every corner ----------------------------------
@@ -54,8 +57,8 @@ for cell in $boosted; do
     done
   done
   first="${boost%%,*}"; node="${first%[-+]}"; side="${first: -1}"; other=$([ "$side" = - ] && echo + || echo -)
-  sed "s/^\($cell .*\)\b$node$side/\1$node$other/" "$root/cells/CELLS" > "$work/CELLS_side"
-  CELL_TABLE="$work/CELLS_side" bash "$root/sim/line_bench.sh" "$cell" typ "$net" "$work/${cell}_side.txt" > "$work/${cell}_side.log" 2>&1; rc=$?
+  sed "s/^\($cell .*\)\b$node$side/\1$node$other/" "$root/cells/CELLS" > "$work/${cell}_CELLS_side"
+  CELL_TABLE="$work/${cell}_CELLS_side" bash "$root/sim/line_bench.sh" "$cell" typ "$net" "$work/${cell}_side.txt" > "$work/${cell}_side.log" 2>&1; rc=$?
   if [ $rc = 0 ]; then miss "$cell: $node checked on the wrong side passed the bench"
   elif [ $rc != 1 ] || ! grep -q '^verdict fail' "$work/${cell}_side.txt"; then miss "$cell: wrong side: the bench did not run (exit $rc, see $work/${cell}_side.log)"
   else echo "caught: $cell: $node on the wrong side ($(grep -m1 '^miss' "$work/${cell}_side.txt"))"; fi
@@ -113,7 +116,8 @@ for cell in $boosted; do
       esac
     done
   done < <(awk -v c="$cell" '!/^#/ && $1==c' "$root/tests/cases/boost/faults.txt")
-done
+}
+par_each boost_cell $boosted
 # every cell the fault table names is a bootstrapped driver of cells/CELLS
 for c in $(awk '!/^#/ && NF {print $1}' "$root/tests/cases/boost/faults.txt"); do
   case " $boosted " in *" $c "*) ;; *) miss "tests/cases/boost/faults.txt names $c, no bootstrapped driver of cells/CELLS" ;; esac

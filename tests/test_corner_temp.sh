@@ -76,9 +76,14 @@ for bug in "$root"/tests/cases/corner_temp/*.sed; do
   [ -n "$wrong" ] && echo "caught: slowest_ok with $(basename "$bug" .sed): ${wrong#MISS }" || miss "slowest_ok with $(basename "$bug" .sed) got every decision right"
 done
 
-# 2. The real benches at SLOW_MODEL / SLOW_VDD, at each temperature.
-for cell in $(mk print-TIMED); do
-  args=()
+# 2. The real benches at SLOW_MODEL / SLOW_VDD, at each temperature; the cells side by side
+#    (tests/lib.sh par_each), each bench in its own run folder. par_each's own check first: an
+#    item that ends without its count of misses is a miss.
+crash() { [ "$1" = b ] && exit 3; echo "item $1"; }
+got=$(misses=0; par_each crash a b c > "$work/par_each.txt"; echo "$(grep -c '^item [ac]$\|^MISS: crash b ended' "$work/par_each.txt") lines, $misses misses")
+[ "$got" = "3 lines, 1 misses" ] && echo "ok: par_each counts an item that crashed as a miss" || miss "par_each on a crashing item: $got"
+temp_cell() {
+  local cell="$1" T out args=() r
   for T in "${temps[@]}"; do
     out="$work/${cell}_T$T.txt"
     BENCH_TEMP="$T" bash "$root/sim/line_bench.sh" "$cell" slow "$build/extract/$cell/$cell.rc.spice" "$out" > /dev/null 2>&1 \
@@ -88,5 +93,6 @@ for cell in $(mk print-TIMED); do
   done
   r=$(slowest_ok "$SLOW_TEMP" "${args[@]}") && echo "ok: $cell $r" \
     || miss "$cell: $r; corners.env says SLOW_TEMP=$SLOW_TEMP"
-done
+}
+par_each temp_cell $(mk print-TIMED)
 finish

@@ -113,7 +113,9 @@ expect_fail() {  # name netlist [cell table]
   fi
 }
 
-for driver in $drivers; do
+# 4 and 5, the drivers side by side (tests/lib.sh par_each), each bench in a run folder of its own.
+damaged_benches() {
+  local driver="$1" net
   net="$build/extract/$driver/$driver.rc.spice"
   # 4. Inner node cut: the output stage's gates float.
   cell_logic "$driver" || miss "no logic for $driver in cells/CELLS"
@@ -121,9 +123,10 @@ for driver in $drivers; do
   expect_fail "${driver}_inner_node_cut" "$work/${driver}_cut_inner.rc.spice"
 
   # 5. A copy of cells/CELLS says the opposite logic: the logic check must object.
-  awk -v c="$driver" '$1==c {$5 = ($5=="buf") ? "inv" : "buf"} {print}' "$root/cells/CELLS" > "$work/CELLS_flipped"
-  expect_fail "${driver}_logic_flipped" "$net" "$work/CELLS_flipped"
-done
+  awk -v c="$driver" '$1==c {$5 = ($5=="buf") ? "inv" : "buf"} {print}' "$root/cells/CELLS" > "$work/${driver}_CELLS_flipped"
+  expect_fail "${driver}_logic_flipped" "$net" "$work/${driver}_CELLS_flipped"
+}
+par_each damaged_benches $drivers
 
 # 6. The judgement at each limit, on given values (no simulation). Each case is a passing set
 #    (levels at the rails, six boosted nodes midway in their window) with one value moved to
