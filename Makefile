@@ -27,6 +27,12 @@ LOGIC    := $(call kind_of,logic)
 # Every cell with a timing arc: extracted, benched on the line, characterised (the Liberty is then
 # held to a simulation of its own by `make verify`, run by tests/test_lib_verify.sh, not by `all`).
 TIMED    := $(DRIVERS) $(LOGIC)
+# The same, the largest first (most device fingers, ng, in the schematic): their simulations are
+# the longest, so make -j starts them first and a run ends sooner (one long run last would
+# leave the other cores idle).
+TIMED_BY_SIZE := $(shell for c in $(TIMED); do awk -v c=$$c 'toupper(substr($$1, 1, 1)) == "X" {n = 1; \
+  for (i = 2; i <= NF; i++) if (tolower($$i) ~ /^ng=/) n = substr($$i, 4) + 0; s += n} END {print s + 0, c}' \
+  $(ROOT)/cells/$$c/$$c.spice; done | sort -s -k1,1nr | awk '{print $$2}')
 # Tie cells: a constant output, checked at DC.
 TIES     := $(call kind_of,tie)
 TAPS     := $(call kind_of,tap)
@@ -37,6 +43,8 @@ PHYSICAL := $(TAPS) $(FILLERS)
 CORNERS  := $(shell awk -F= '$$1=="CORNERS" {print $$2}' $(ROOT)/config/corners.env)
 $(foreach c,$(CORNERS),$(eval LIBNAME_$(c) := $(shell bash $(ROOT)/config/corners.sh lib $(c))))
 LIBNAMES := $(foreach c,$(CORNERS),$(LIBNAME_$(c)))
+# a list turned round (the corners: the slow one, last in config/corners.env, first)
+reverse = $(if $(1),$(call reverse,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
 # One step of the flow: says what it runs and where its log is, names both on a failure.
 #   $(call step,WHAT,LOG) command...
 step = @bash $(ROOT)/flow/step.sh "$(1)" "$(2)"

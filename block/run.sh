@@ -114,15 +114,24 @@ step "merge GDS" "$out/merge.log" "$PYTHON_EXE" "$here/merge_gds.py" "$out/fl_bl
   "$BLOCK_LAYER_MAP" "$BLOCK_TECH_LEF" "$FL_LEF" "${gds_files[@]}" || fail "merge, see $out/merge.log"
 [ -s "$out/fl_block.gds" ] || fail "merge wrote no $out/fl_block.gds"
 
+# 4 and 5 side by side (each reads only the merged GDS): LVS (5) runs in the background with its
+# verdict and exit status kept in files, DRC (4) meanwhile; each is judged in that order, the LVS
+# only after it has ended.
+echo "-- LVS: magic extraction + netgen (logs: $out/lvs/extract.log, $out/lvs/netgen.log)"
+rm -f "$out/lvs.verdict" "$out/lvs.rc"
+( rc=0; block_lvs_verdict "$out/fl_block.gds" "$out/fl_block_pg.v" "$out/lvs" > "$out/lvs.verdict" || rc=$?
+  echo "$rc" > "$out/lvs.rc" ) &
+lvs_pid=$!
 # 4. DRC: the kit's run_drc.py, --no_density only
 echo "-- DRC: run_drc.py (log: $out/drc/run_drc.out)"
-n=$(block_drc_count "$out/fl_block.gds" fl_block "$out/drc") || fail "run_drc.py did not run, see $out/drc"
+n=$(block_drc_count "$out/fl_block.gds" fl_block "$out/drc") || { wait "$lvs_pid"; fail "run_drc.py did not run, see $out/drc"; }
 say "DRC items: $n (run_drc.py --no_density)"
-[ "$n" = 0 ] || fail "DRC"
+[ "$n" = 0 ] || { wait "$lvs_pid"; fail "DRC"; }
 
 # 5. LVS: Magic extraction + netgen against the netlist from the cell schematics
-echo "-- LVS: magic extraction + netgen (logs: $out/lvs/extract.log, $out/lvs/netgen.log)"
-v=$(block_lvs_verdict "$out/fl_block.gds" "$out/fl_block_pg.v" "$out/lvs") || fail "LVS did not run, see $out/lvs"
+wait "$lvs_pid"
+[ "$(cat "$out/lvs.rc" 2>/dev/null)" = 0 ] || fail "LVS did not run, see $out/lvs"
+v=$(cat "$out/lvs.verdict")
 say "LVS: $v (Magic + netgen vs fl_block_pg.v + $(basename "$FL_SPICE"))"
 [ "$v" = match ] || fail "LVS"
 

@@ -39,10 +39,16 @@ $(CHAR_BUILD)/$(1)/$(2).raw: $(call CHAR_NETLIST,$(2)) $(BUILD)/rows/$(2) $(TIE_
 endef
 $(foreach c,$(CORNERS),$(foreach d,$(TIES),$(eval $(call CHAR_TIE_RULE,$(c),$(d)))))
 
+# Every raw file, the largest cells first, each at the slow corner (the longest) first: every
+# Liberty file waits for this order-only target (so for every corner's runs), so make -j starts
+# the long runs first, whichever corner's file it comes to first.
+CHAR_RAWS := $(foreach d,$(TIMED_BY_SIZE) $(TIES),$(foreach c,$(call reverse,$(CORNERS)),$(CHAR_BUILD)/$(c)/$(d).raw))
+.PHONY: char-raws
+char-raws: $(CHAR_RAWS)
 # One Liberty file per corner from its raw files, the cell list and the regenerated LEF (areas).
 define CHAR_LIB_RULE
 $(VIEWS)/lib/$(LIBNAME_$(1)): $(foreach d,$(TIMED) $(TIES),$(CHAR_BUILD)/$(1)/$(d).raw) \
-    $(CHAR_LEF) $(CHAR_PYSRC) $(BUILD)/cells.list | $(CHAR_PY)
+    $(CHAR_LEF) $(CHAR_PYSRC) $(BUILD)/cells.list | $(CHAR_PY) char-raws
 	@mkdir -p $$(@D)
 	$$(call step,Liberty $(LIBNAME_$(1)),$(CHAR_BUILD)/$(1).lib.log) $(CHAR_PY) $(ROOT)/char/make_lib.py $(1) $(CHAR_BUILD)/$(1) $(CHAR_LEF) $$@.tmp
 	mv $$@.tmp $$@
@@ -71,4 +77,5 @@ resim-$(1)-$(2): $(call CHAR_NETLIST,$(2)) | $(CHAR_PY)
 	@tail -n 1 $(CHAR_BUILD)/resim-$(1)-$(2).txt
 resim: resim-$(1)-$(2)
 endef
-$(foreach c,$(CORNERS),$(foreach d,$(TIMED),$(eval $(call CHAR_RESIM_RULE,$(c),$(d)))))
+# (the slow corner and the largest cells first: the longest runs start first under make -j)
+$(foreach c,$(call reverse,$(CORNERS)),$(foreach d,$(TIMED_BY_SIZE),$(eval $(call CHAR_RESIM_RULE,$(c),$(d)))))

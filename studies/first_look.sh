@@ -20,16 +20,26 @@ for k in $KIT_PEERS; do echo "$k driver A X buf -" >> "$table"; done
 drivers=$(awk '!/^#/ && $2=="driver" {print $1}' "$root/cells/CELLS")
 area() {  # cell lef -> um^2
   awk -v c="$1" '$1=="MACRO" {m=$2} m==c && $1=="SIZE" {printf "%.2f", $2*$4; exit}' "$2"; }
-bad=0
+# One bench per (line, cell), as many at once as there are cores, each in its own run folder
+# (line_bench.sh's, named by its result file); each leaves its exit status beside its result.
+: > "$run/benches"
 for L in $LINES_UM; do
   sed "s/^LINE_L_UM=.*/LINE_L_UM=$L/" "$root/config/line.env" > "$run/line_$L.env"
   for c in $drivers $KIT_PEERS; do
     net="$root/build/extract/$c/$c.rc.spice"
     case " $KIT_PEERS " in *" $c "*) net="$kit_spice" ;; esac
-    CELL_TABLE="$table" LINE_ENV="$run/line_$L.env" bash "$root/sim/line_bench.sh" "$c" "$CORNER" "$net" "$run/$c.${L}um.txt" \
-      > "$run/$c.${L}um.log" 2>&1 || { echo "first_look: $c on $L um failed (see $run/$c.${L}um.log)" >&2; bad=1; }
+    echo "$c $L $net" >> "$run/benches"
   done
 done
+export root run table CORNER
+xargs -P "$(nproc)" -L 1 bash -c 'c=$0; L=$1; net=$2; rc=0
+  CELL_TABLE="$table" LINE_ENV="$run/line_$L.env" bash "$root/sim/line_bench.sh" "$c" "$CORNER" "$net" "$run/$c.${L}um.txt" \
+    > "$run/$c.${L}um.log" 2>&1 || rc=$?
+  echo "$rc" > "$run/$c.${L}um.rc"' < "$run/benches"
+bad=0
+while read -r c L net; do
+  [ "$(cat "$run/$c.${L}um.rc" 2>/dev/null)" = 0 ] || { echo "first_look: $c on $L um failed (see $run/$c.${L}um.log)" >&2; bad=1; }
+done < "$run/benches"
 [ "$bad" = 0 ] || exit 1
 val() { awk -v k="$2" '$1==k {print $2}' "$1"; }
 {

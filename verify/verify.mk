@@ -10,9 +10,9 @@ VERIFY_BUILD := $(BUILD)/verify
 VERIFY_SRC := $(addprefix $(ROOT)/verify/,bench_verify.sp.in measure.sh kcl.awk verify.env) \
               $(addprefix $(ROOT)/,char/char.env char/cell_logic.sh config/corners.env config/corners.sh \
               sim/spiceinit.sh sim/subckt.sh sim/nodeset.sh)
-# the last corner (the slow one) first: its runs are the longest, so -j2 ends sooner
-verify_reverse = $(if $(1),$(call verify_reverse,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
-VERIFY_MEAS := $(foreach c,$(call verify_reverse,$(CORNERS)),$(foreach d,$(TIMED),$(VERIFY_BUILD)/meas/$(c)/$(d).meas))
+# the last corner (the slow one) and the largest cells first: their runs are the longest, so
+# make -j ends sooner
+VERIFY_MEAS := $(foreach c,$(call reverse,$(CORNERS)),$(foreach d,$(TIMED_BY_SIZE),$(VERIFY_BUILD)/meas/$(c)/$(d).meas))
 
 .PHONY: verify verify-measure
 

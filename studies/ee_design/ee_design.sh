@@ -49,6 +49,7 @@ read -r cpos_w cpos_l < <(awk '$1 == "XCPOS" && $4 == "cap_cmim" {for (i = 5; i 
 [ -n "${cneg_w:-}" ] && [ -n "${cpos_w:-}" ] || { echo "ee_design: no cap_cmim XCNEG/XCPOS in $cellnet" >&2; exit 1; }
 
 # --- Benches ----------------------------------------------------------------------------------
+[ "$JOBS" = 0 ] && JOBS=$(nproc)
 job() { while [ "$(jobs -rp | wc -l)" -ge "$JOBS" ]; do wait -n; done; "$@" & }
 table="$run/CELLS"   # the cell table of the line benches: the cell and every sizing, same pins
 echo "$CELL driver A X buf $BOOSTED" > "$table"
