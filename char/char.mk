@@ -39,16 +39,13 @@ $(CHAR_BUILD)/$(1)/$(2).raw: $(call CHAR_NETLIST,$(2)) $(BUILD)/rows/$(2) $(TIE_
 endef
 $(foreach c,$(CORNERS),$(foreach d,$(TIES),$(eval $(call CHAR_TIE_RULE,$(c),$(d)))))
 
-# Every raw file, the largest cells first, each at the slow corner (the longest) first: every
-# Liberty file waits for this order-only target (so for every corner's runs), so make -j starts
-# the long runs first, whichever corner's file it comes to first.
+# Every raw file, the largest cells first, each at the slow corner (the longest) first. Every
+# Liberty file depends on all of them in this order (it reads its own corner's; assembling one
+# takes well under a second), so make -j starts the long runs first whichever file it comes to.
 CHAR_RAWS := $(foreach d,$(TIMED_BY_SIZE) $(TIES),$(foreach c,$(call reverse,$(CORNERS)),$(CHAR_BUILD)/$(c)/$(d).raw))
-.PHONY: char-raws
-char-raws: $(CHAR_RAWS)
 # One Liberty file per corner from its raw files, the cell list and the regenerated LEF (areas).
 define CHAR_LIB_RULE
-$(VIEWS)/lib/$(LIBNAME_$(1)): $(foreach d,$(TIMED) $(TIES),$(CHAR_BUILD)/$(1)/$(d).raw) \
-    $(CHAR_LEF) $(CHAR_PYSRC) $(BUILD)/cells.list | $(CHAR_PY) char-raws
+$(VIEWS)/lib/$(LIBNAME_$(1)): $(CHAR_RAWS) $(CHAR_LEF) $(CHAR_PYSRC) $(BUILD)/cells.list | $(CHAR_PY)
 	@mkdir -p $$(@D)
 	$$(call step,Liberty $(LIBNAME_$(1)),$(CHAR_BUILD)/$(1).lib.log) $(CHAR_PY) $(ROOT)/char/make_lib.py $(1) $(CHAR_BUILD)/$(1) $(CHAR_LEF) $$@.tmp
 	mv $$@.tmp $$@
