@@ -161,13 +161,18 @@ ly = pya.Layout(); ly.read(src); top = ly.top_cell()
 top.shapes(ly.layer(134, 0)).clear()
 ly.write(f"{dmg}/tm2_open.gds")
 PY
+# (the LVS in the background beside the DRC, its verdict kept in a file; judged after both)
+rm -f "$dmg/lvs.verdict"
+block_lvs_verdict "$dmg/tm2_open.gds" "$out/fl_block_pg.v" "$dmg/lvs" > "$dmg/lvs.verdict" &
+lvs_pid=$!
 n=$(block_drc_count "$dmg/m1_space.gds" fl_block "$dmg/drc")
 if [ -n "$n" ] && [ "$n" -gt 0 ] 2>/dev/null && grep -q "<category>'M1.b'</category>" "$dmg"/drc/*_full.lyrdb; then
   ok "DRC catches a Metal1 spacing cut ($n items, M1.b)"
 else
   miss "DRC passed a Metal1 spacing cut ($n items)"
 fi
-v=$(block_lvs_verdict "$dmg/tm2_open.gds" "$out/fl_block_pg.v" "$dmg/lvs")
+wait "$lvs_pid"
+v=$(cat "$dmg/lvs.verdict" 2>/dev/null)
 [ "$v" = mismatch ] && ok "LVS catches the opened long nets" || miss "LVS passed opened long nets ($v)"
 
 # --- 3. the spec: each corner's own parasitics and STA inputs (config/spec_check.sh) ------------

@@ -40,10 +40,13 @@ cut_layout() {  # name layer x1 y1 x2 y2
   else miss "could not make damage $1 (see $work/$1.cut.log)"; fi
 }
 
-for driver in $drivers; do
+# Sections 2-6 for each cell, the cells side by side (tests/lib.sh par_each): every damaged copy
+# and LVS run has a folder of its own, named by the cell.
+damage_cell() {
+  local driver="$1" sch a_pin m n name layer x1 y1 x2 y2
   cell_logic "$driver" 2>/dev/null || tie_logic "$driver" || out_pin=""
   sch="$sch_dir/$driver/$driver.spice"
-  [ -n "$out_pin" ] && [ -f "$sch" ] || { miss "$driver: no pins / schematic"; continue; }
+  [ -n "$out_pin" ] && [ -f "$sch" ] || { miss "$driver: no pins / schematic"; return; }
   # a tie has no input: its output is swapped with the supply, and its inner node's gate moved
   a_pin="$in_pin"; [ "$kind" = tie ] && a_pin=VDD
 
@@ -83,7 +86,8 @@ for driver in $drivers; do
     cut_layout "${driver}_$name" "$layer" "$x1" "$y1" "$x2" "$y2"; n=$((n+1))
   done < <(marks_named "$driver" cap_)
   [ "${boost:--}" = - ] || [ "$n" -ge 3 ] || miss "bootstrapped $driver has $n cap_* marks (a top contact per cap and the bottom plate's)"
-done
+}
+par_each damage_cell $drivers
 
 # 7. The kit's tolerance on device properties (its netgen setup: W and L within 1 %), for one
 #    cell of each generator, the inverter and both ties: a schematic copy with the first

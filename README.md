@@ -453,6 +453,17 @@ re-runs them; tests/GATES.md lists every setting with its source):
 - the line bench steps at most 1/2000 of its period under the truncation control (delays within
   0.25 %, energies 0.15 %, boosted levels 0.2 % of 1/10000, a quarter of the time): the sign-off
   benches, the temperature test, the damages and the studies all run it;
-- the block places its taps round the drivers, and runs DRC in two parts;
+- the block places its taps round the drivers, and runs DRC in two parts with its LVS beside it;
 - test_flow runs last, so its scratch copy starts from everything the other tests built; its
-  killed-DRC cases re-run one cell's DRC, not every array, with two tries instead of three.
+  killed-DRC cases re-run one cell's DRC, not every array, with two tries instead of three;
+- the longest runs start first: characterisation, verification and re-simulation take the
+  largest cells (most fingers in the schematic: TIMED_BY_SIZE of the Makefile) and the slow
+  corner first, so make -j does not end on one long run with the other cores idle;
+- per-cell work inside a test runs as many cells at once as there are cores (tests/lib.sh
+  par_each: test_corner_temp, test_boost, test_extract_sim, test_lvs; each item's output whole,
+  in order, and an item that ends without its count of misses is a miss), as do the first
+  look's benches and the ee design study's runs.
+
+Where the time goes, what was tried and what was not taken: reports/ci_time.md (`make
+time-report` makes its tables of the last test run; `bash flow/check_list.sh --compare BEFORE
+AFTER` lists the checks of two runs' test logs side by side).
