@@ -207,10 +207,28 @@ py="$root/.venv/bin/python"
 if "$py" "$root/tests/cases/lib/make_lib_cases.py" "$root/char/make_lib.py" > "$out/make_lib.txt" 2>&1; then
   echo "ok: make_lib.py on made-up measurements: $(grep -c '^ok' "$out/make_lib.txt") cases"
 else echo "FAIL: make_lib.py on made-up measurements:"; grep -v '^ok' "$out/make_lib.txt"; fail=1; fi
+# Each copy must be caught for its own bug: a MISS on what it writes wrong (a copy run as another
+# one's code, as when they shared compiled Python, is caught for the other's reason).
+reason() {
+  case "$1" in
+    make_lib_capacitance_min) echo ': capacitance [0-9.]*, want' ;;
+    make_lib_fall_table_min) echo ': fall_capacitance [0-9.]*, want' ;;
+    make_lib_rise_table_min) echo ': rise_capacitance [0-9.]*, want' ;;
+    make_lib_leakage_max) echo 'cell_leakage_power, ' ;;
+    make_lib_limits_reversed) echo 'past the [a-z]* axis: want refused' ;;
+  esac
+}
 for p in "$root"/tests/cases/lib/make_lib_*.sed; do
   n=$(basename "$p" .sed)
   copy=$(patched_copy char/make_lib.py "$p" "$out/$n") || { echo "FAIL: $n plants nothing"; fail=1; continue; }
+  r="$(reason "$n")"
   if "$py" "$root/tests/cases/lib/make_lib_cases.py" "$copy" > "$out/$n.txt" 2>&1; then echo "FAIL: the copy $n passed"; fail=1
-  else echo "ok: the copy $n is caught: $(grep -m1 '^MISS' "$out/$n.txt" || tail -n 1 "$out/$n.txt")"; fi
+  elif [ -z "$r" ]; then echo "FAIL: the copy $n has no reason in test_lib_content.sh"; fail=1
+  elif ! grep -q "^MISS: .*$r" "$out/$n.txt"; then echo "FAIL: the copy $n is caught, but not for its bug ($r): $(grep -m1 '^MISS' "$out/$n.txt")"; fail=1
+  else echo "ok: the copy $n is caught for its bug: $(grep -m1 "^MISS: .*$r" "$out/$n.txt")"; fi
 done
+# the reasons tell the copies apart: the rise copy's misses hold none of the fall copy's reason
+if [ -s "$out/make_lib_rise_table_min.txt" ] && ! grep -q "^MISS: .*$(reason make_lib_fall_table_min)" "$out/make_lib_rise_table_min.txt"; then
+  echo "ok: the rise copy's misses are not the fall copy's"
+else echo "FAIL: the rise copy's misses hold the fall copy's reason (or it did not run)"; fail=1; fi
 exit $fail

@@ -8,7 +8,9 @@ patched_copy() {
   local rel="$1" sedf="$2" farm="$3" dir="${1%%/*}" e
   rm -rf "$farm"; mkdir -p "$farm/$dir"
   for e in "$root"/* "$root/.venv"; do [ "$(basename "$e")" = "$dir" ] || ln -s "$e" "$farm/"; done
-  for e in "$root/$dir"/*; do ln -s "$e" "$farm/$dir/"; done
+  # (not the folder's __pycache__: linked, every copy of a Python file would share its compiled
+  # code there, and a copy of the same size made in the same second would run another's)
+  for e in "$root/$dir"/*; do [ "$(basename "$e")" = __pycache__ ] || ln -s "$e" "$farm/$dir/"; done
   rm "$farm/$rel"; sed -f "$sedf" "$root/$rel" > "$farm/$rel"
   cmp -s "$root/$rel" "$farm/$rel" && { echo "patched_copy: $sedf changes nothing in $rel" >&2; return 1; }
   echo "$farm/$rel"
