@@ -25,7 +25,7 @@ tables to README, config/ and tests/.
 | use case 5: OpenSTA against SPICE on the block | the block's OpenSTA delays are not compared with a SPICE simulation of its extracted stages |
 | use case 5: the cells in an OpenROAD-flow-scripts design | no recipe or make target places the cells in a design of the flow scripts with the kit's platform |
 | fault: MN6 cut, retention and delay at every temperature | the MN6 cut is caught at the Liberty corners (test_boost) but not run at -40, 27, 125 and 150 C |
-| CI: within its time budget on 2 cores | the run is measured (reports/ci_time.md: ngspice 3.9 ks of tool time, KLayout 1.8 ks) and each test has a budget in tests/GATES.md summing to 35 minutes, but no lever is taken yet: a clean clone of f2e314b took 69 min 51 s on 2 quiet cores (`taskset -c 0,1`, empty HOME; the host ran slow: the same characterisation took 1.5 x as long as in the run of reports/ci_time.md): test_block 1025 s, test_lib_verify 677 s, test_resim 639 s, test_flow 588 s, test_drc 551 s, test_reports 167 s, test_corner_temp 146 s; c8e165d took 60 min 45 s with a second CI beside it. Over the hour and over the 35 minutes asked |
+| CI: within its time budget on 2 cores | the levers that check nothing less are taken and measured (reports/ci_time.md: the longest runs first, per-cell work side by side, the block's LVS beside its DRC); a clean clone of a774a60 took 66 min 32 s on 2 quiet cores (`taskset -c 0,1`, empty HOME), against 69 min 51 s for f2e314b at the same host speed, and `make all -j8` took 451 s on 8 quiet cores (360 s asked). What remains is the simulation and DRC work itself: the make steps and the re-simulation alone take 46 min of two cores with neither ever idle. Over the hour and over the 35 minutes asked; reaching them needs fewer cells, corners or points checked or looser simulation settings, neither taken |
 | Monte Carlo on sg13_lv mismatch | no `make mc`: no mismatch samples, no sigma of delay, duty cycle or boost |
 | full temperature sweep behind a make target | no `make temp-sweep` over -40 to 150 C |
 

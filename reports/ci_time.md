@@ -1,71 +1,95 @@
 # Where CI's time goes
 
-The run: a clean clone of c8e165d, `.ci/run` with an empty HOME on 2 cores (`taskset -c 2,3`) of
-an 8-core host, 2026-12-17, while a second CI of the same commit ran on two other cores (the
-memory and disk were shared: a quiet host is faster). The tools ran through the stand-ins of
-flow/time_tools.sh (PATH and PYTHON_EXE pointed at them, FLB_TOOL_LOG at their log), the make
-steps' seconds came from flow/step.sh, and the tables below are `bash flow/time_report.sh` of
-that run's test times, steps and tool log (`make time-report` makes the same tables of the last
-run of the tests). The second CI, uninstrumented: 21 passed, 60 min 45 s in all.
+## The runs
 
-CI runs no `make all` of its own: the first tests build what they check (test_block makes the
-cells, views and the block; test_resim and test_lib_verify simulate; test_reports the studies),
-so a test's seconds include the building it is the first to need. Nested runs count twice in
-the tool table: run_drc.py (pyexe) starts the klayout processes listed beside it.
+Each CI run is a clean clone of the commit, `env -i HOME=$(mktemp -d) PATH=$PATH CI=true
+taskset -c CORES bash .ci/run`, on an 8-core host of this project's kind; "quiet" means nothing
+else ran on the host.
 
-## Tests
+| run | commit | cores | date | what ran beside it | result |
+|---|---|---|---|---|---|
+| A (instrumented) | c8e165d | 2,3 | 2026-12-17 | a second CI of c8e165d on two other cores | tool stand-ins (flow/time_tools.sh) in PATH: the tool table below; its uninstrumented twin: 21 passed, 60 min 45 s |
+| B (before) | f2e314b | 0,1 | 2026-12-17 | nothing | 21 passed, 4191 s (69 min 51 s) |
+| C (after, with a neighbour) | 7091091 | 0,1 | 2026-12-18 | `make all -j2` of 7091091 on cores 2,3 for its first 25 minutes, then the CI of 8cdc685 there for its last 46 | 21 passed, 4362 s (72 min 42 s) |
+| D (after) | a774a60 | 0,1 | 2026-12-18 | nothing | 21 passed, 3992 s (66 min 32 s) |
 
-| test | seconds |
-|---|---|
-| test_block | 827 |
-| test_resim | 531 |
-| test_boost | 105 |
-| test_lvs | 52 |
-| test_drc | 366 |
-| test_extract_sim | 66 |
-| test_lib_verify | 590 |
-| test_corner_temp | 144 |
-| test_inputs | 46 |
-| test_lef | 12 |
-| test_lib_compare | 20 |
-| test_lib_content | 1 |
-| test_lib_sta | 1 |
-| test_mission | 19 |
-| test_nokit | 1 |
-| test_pins | 9 |
-| test_reports | 193 |
-| test_spec | 24 |
-| test_verilog | 2 |
-| test_xor | 7 |
-| test_flow | 631 |
-| all | 3647 |
+Runs B and D ran at the same host speed: their characterisation runs took 50.8 and 50.4 s on
+average, their Liberty verifications 63.2 and 59.6 s. Run A's host was faster (41.7 s a
+characterisation): the same work took 20-30 % longer on the host of B, C and D, so only B and D
+are compared below. Run C shows what a neighbour costs: its DRC of a cell alone took 18.8 s
+against 12.6 s in D.
 
-## Make steps (all runs of make, the tests' own included), by kind
+`make all` from a clean clone (`env -i HOME=... PATH=$PATH PDK_ROOT=... PYTHON_EXE=...
+FLOW_HOME=... make all -j$(nproc)`):
+
+| commit | cores | what ran beside it | seconds |
+|---|---|---|---|
+| 8cdc685 (before) | 8 | nothing | 474 (7 min 54 s) |
+| a774a60 (after) | 8 | nothing | 451 (7 min 31 s) |
+| 7091091 | 2 (2,3) | run C on cores 0,1 | 1481 (24 min 41 s) |
+
+## Tests, before (B) and after (D)
+
+Seconds of each test (tests/run, build/tests/times.tsv); the budgets are tests/GATES.md's.
+
+| test | B f2e314b | D a774a60 | change | budget |
+|---|---|---|---|---|
+| test_block | 1025 | 889 | -136 | 480 |
+| test_resim | 639 | 564 | -75 | 305 |
+| test_boost | 106 | 117 | +11 | 60 |
+| test_lvs | 60 | 43 | -17 | 30 |
+| test_drc | 551 | 586 | +35 | 210 |
+| test_extract_sim | 95 | 116 | +21 | 40 |
+| test_lib_verify | 677 | 635 | -42 | 340 |
+| test_corner_temp | 146 | 64 | -82 | 85 |
+| test_inputs | 47 | 85 | +38 | 30 |
+| test_lef | 12 | 21 | +9 | 10 |
+| test_lib_compare | 17 | 36 | +19 | 15 |
+| test_lib_content | 2 | 8 | +6 | 10 |
+| test_lib_sta | 0 | 0 | +0 | 10 |
+| test_mission | 17 | 42 | +25 | 10 |
+| test_nokit | 1 | 2 | +1 | 10 |
+| test_pins | 6 | 10 | +4 | 10 |
+| test_reports | 167 | 199 | +32 | 115 |
+| test_spec | 22 | 17 | -5 | 15 |
+| test_verilog | 3 | 2 | -1 | 10 |
+| test_xor | 8 | 6 | -2 | 10 |
+| test_flow | 572 | 536 | -36 | 365 |
+| all | 4173 | 3978 | -195 | 2100 |
+
+The small tests (test_inputs, test_mission, test_lib_compare) took 15-25 s longer in D with no
+change of theirs: the host's own scatter over an hour is of that size, so a change under a
+minute in one test is not a measured gain or loss.
+
+## Make steps of run D, by kind
+
+Every run of make in the tests (test_flow's copy included), from flow/step.sh's times
+(`make time-report` makes these tables of the last test run). The tests' own runs outside make
+(the re-simulation of the delay tables, the damaged copies' DRC, LVS and benches) are not steps.
 
 | step | count | mean (s) | total (s) |
 |---|---|---|---|
-| characterise CELL at CORNER | 28 | 41.7 | 1167 |
-| verify: measure CELL at CORNER | 20 | 53.4 | 1068 |
-| DRC of CELL (between taps / tap-free / beside kit cells / against the cells before it) | 21 | 35.9 | 754 |
-| study: first look at the rivals | 2 | 107.4 | 215 |
-| DRC of CELL alone | 17 | 9.8 | 166 |
-| XOR CELL against the kit | 18 | 7.0 | 126 |
-| study: CELL design (boost capacitors, forward bias, T1/T2 states) | 1 | 108.2 | 108 |
-| line bench CELL at CORNER | 24 | 3.6 | 86 |
-| LEF of every cell | 3 | 5.9 | 18 |
-| study: first retention look (bootstrapped cells holding each state) | 1 | 13.1 | 13 |
-| layout CELL | 18 | 0.6 | 10 |
-| DRC array of CELL | 18 | 0.4 | 7 |
+| characterise CELL at CORNER | 28 | 50.4 | 1412 |
+| verify: measure CELL at CORNER | 20 | 59.6 | 1192 |
+| DRC of CELL (between taps / tap-free / beside kit cells / against the cells before it) | 21 | 47.0 | 986 |
+| DRC of CELL alone | 17 | 12.6 | 214 |
+| study: first look at the rivals | 2 | 91.5 | 183 |
+| XOR CELL against the kit | 18 | 8.6 | 154 |
+| line bench CELL at CORNER | 24 | 5.7 | 137 |
+| study: CELL design (boost capacitors, forward bias, T1/T2 states) | 1 | 117.5 | 118 |
+| study: first retention look (bootstrapped cells holding each state) | 1 | 14.1 | 14 |
+| LEF of every cell | 3 | 4.6 | 14 |
+| layout CELL | 18 | 0.5 | 9 |
+| DRC array of CELL | 18 | 0.4 | 8 |
+| study: the reading of the conventional driver (gates of MN4 and MP4) | 1 | 7.0 | 7 |
 | LVS CELL | 18 | 0.3 | 6 |
-| study: the reading of the conventional driver (gates of MN4 and MP4) | 1 | 5.6 | 6 |
-| extraction CELL | 14 | 0.4 | 5 |
-| pin access points (flboost.lef) | 3 | 1.5 | 4 |
-| LEF pins against the layout (flboost.lef) | 3 | 0.2 | 1 |
-| tie bench CELL at CORNER | 4 | 0.1 | 0 |
-| Liberty flboost_slow_0p54V_m40C.lib | 3 | 0.0 | 0 |
-| Liberty flboost_typ_0p60V_27C.lib | 3 | 0.0 | 0 |
+| pin access points (flboost.lef) | 3 | 1.9 | 6 |
+| extraction CELL | 14 | 0.3 | 4 |
 
-## Tool runs, by test
+## Tool runs of run A, by test
+
+Run A's tool stand-ins logged every tool run; nested runs count twice (run_drc.py, pyexe, starts
+the klayout processes listed beside it). On the host of B and D each runs 20-30 % longer.
 
 | test | tool | runs | mean (s) | total (s) |
 |---|---|---|---|---|
@@ -96,30 +120,116 @@ the tool table: run_drc.py (pyexe) starts the klayout processes listed beside it
 | test_xor | pyexe:xor_kit.py | 6 | 0.95 | 6 |
 | test_flow | openroad | 1 | 5.20 | 5 |
 
-## What the time is
+## What the time is, and the floor
 
-- ngspice: 3.9 ks of tool time (the run took 3.6 ks on two cores; KLayout 1.8 ks, all else
-  under 0.5 ks): characterisation (28 runs of
-  42 s, 8 of them test_flow's new and widened drivers), the Liberty verification (20 cells x
-  corners, 53 s each), the re-simulation of the delay tables (20 runs, 45 s each), the line
-  benches of the studies (test_reports, 111 runs of 3 s) and the corner-temperature benches.
-- KLayout DRC: 0.7 ks in test_drc (the arrays of every cell against the cells before it, and
-  each cell alone), 0.5 ks in test_flow (the arrays of the new and the widened driver, and the
-  killed runs), 0.2 ks for the block.
-- The block's place and route, Magic's extractions and netgen: under 0.2 ks together.
+The work is simulation and DRC, and every core is busy with it most of the run: in D the make
+steps alone took 4466 s of single-thread time (characterisation 28 runs of 50 s, the Liberty
+verification 20 of 60 s, the DRC arrays 21 of 47 s), 2233 s on two cores, and the tests' own
+runs outside make add the re-simulation of the delay tables (20 ngspice runs of 45-60 s) and
+the damaged copies (A: ngspice 3.9 ks and KLayout 1.8 ks of tool time in all). D took 3992 s.
+35 minutes (2100 s) is under what the characterisation, the verification, the re-simulation
+and the DRC arrays take on two cores even with no core ever idle: reaching it needs fewer
+cells, corners or table points checked, or looser simulation settings than tests/GATES.md's
+(each chosen by a measurement there), and neither is taken. The same holds for `make all` on
+8 cores: in a774a60's run its steps took 3110 s of single-thread time (characterisation 1470 s,
+DRC 1110 s with two threads each) and the block 83 s more, about 400 s on 8 cores with none
+idle, against the 360 s asked; the run took 451 s, its last 80 s the block's DRC after the cell arrays (make starts the block only when
+the arrays of every cell have started: it walks the checks in the order that stops a serial run
+at the first failing cell).
 
-## Levers tried
+## Levers taken
 
-- Keeping only the vectors the characterisation measures (`save` of the input, output and the
-  two supply currents, every node still solved): fl_bufrc_ee_4 at typ took 31.1 s against 31.3 s
-  as set, with a byte-identical raw file: no gain, not taken.
-- The Liberty verification's leakage seeds: fl_bufrc_ee_4 at the slow corner took 65 s
-  (`bash verify/measure.sh fl_bufrc_ee_4 slow OUT`, one core), 52 s with VERIFY_LEAKHOLD at 1e2
-  instead of 1e4 (a copy of verify/): the hold is a fifth of the run; not taken, it sets the
-  leakage figures.
-- KLayout's run mode on the largest DRC array (single_fl_bufrc_plain_4.gds, the kit's
-  run_drc.py --no_density, one core each): deep (the kit's default) 80 s, flat 67 s, both 0
-  items; not taken until every DRC case of the tests is shown caught in flat mode too.
-- Not tried yet: test_flow's cases on a table of fewer cells (its DRC arrays and block hold
-  every cell). Until a lever is taken and measured the time stays as above: over the 35
-  minutes asked (GAPS.md).
+Each keeps every check, case, fault and tolerance (the list below); what each gained, from
+runs B and D and from paired runs of the old and new test (8cdc685's) one after the other on
+the built tree of D, cores 0 and 1, nothing beside:
+
+| run (2 quiet cores, the built tree of D) | old (8cdc685) | new (a774a60) |
+|---|---|---|
+| test_corner_temp | 189 s | 83 s |
+| test_boost | 101 s | 78 s |
+| test_extract_sim | 98 s | 50 s |
+| test_lvs | 76 s | 43 s |
+| studies/first_look.sh (its report byte-identical) | 65 s | 45 s |
+
+Made by a script run once in the CI folder of run D (each test's file at 8cdc685 taken with `git
+show`, run as tests/old_<test>.sh, then the current one; `taskset -c 0,1`); 428 s against 299 s
+over the five. A second pair would move each figure by the host's scatter (above).
+
+- The longest runs first. Characterisation (the Liberty files depend on every raw file in
+  order), verification and re-simulation take the largest cells first (TIMED_BY_SIZE of the
+  Makefile: the most fingers in the schematic; fl_bufrc_ee_16 and fl_bufrc_conv_16 run 3-4 x as
+  long as a drive-4 cell) and the slow corner first, so that make -j does not end on one long
+  run with the other core idle. test_block 1025 -> 889 s, test_resim 639 -> 564 s,
+  test_lib_verify 677 -> 635 s (B -> D). On 8 cores the four longest characterisation runs
+  (fl_bufrc_ee_16 and fl_bufrc_conv_16 at both corners, 150-196 s each) start within the first
+  10 s in a774a60's make all; at 1c0cb1f, where the order was given to an order-only target that
+  make visits last, fl_bufrc_ee_16 at slow started 55 s late.
+- Per-cell work inside a test side by side (tests/lib.sh par_each: each item's output printed
+  whole and in order, its misses added; an item that ends without its count is a miss, which
+  test_corner_temp checks on a crashing item): test_corner_temp, test_boost, test_extract_sim,
+  test_lvs.
+- The block's LVS beside its DRC (block/run.sh; and in test_block, the damaged block's).
+- The first look's benches and the ee design study's runs as many at once as there are cores
+  (they had been one at a time, and two at a time).
+
+## Levers measured, not taken
+
+- Keeping only the vectors the characterisation measures (`save`): fl_bufrc_ee_4 at typ 31.1 s
+  against 31.3 s, the raw file byte-identical: no gain.
+- The verification's leakage hold (VERIFY_LEAKHOLD 1e2 instead of 1e4): fl_bufrc_ee_4 at slow
+  52 s against 65 s; it sets the leakage figures.
+- The verification's step limit (a fifth of the input ramp over the whole run) replaced by the
+  ramp cut in five PWL pieces, as the characterisation does: fl_bufrc_ee_4 at typ 23.6 s against
+  37.5 s, but its rise_power at 0.05 ns / 1.44 pF moved by 1.3 % and fl_inv_1 at slow ended
+  unsettled (the 0.01 % settling test sees the trapezoidal ringing of a 1 fF output without the
+  limit; README says so): it would check less.
+- ngspice's matrix solver: KLU is ngspice 45's default already (the characterisation bench of
+  fl_bufrc_ee_4 at typ: KLU 47.0 s, Sparse 55.3 s).
+- One DRC thread instead of two per run: two runs of the fl_bufrc_plain_16 array at once on two
+  cores took 90.5 s against 86.5 s.
+- KLayout's flat mode instead of the kit's deep mode: the largest array 67 s against 80 s, both
+  0 items; not taken: the kit's DRC is run as the kit sets it up, --no_density only.
+- Cutting the characterisation runs into parts by slew: on two cores the same work plus a
+  process start per part; on eight it would shorten the longest run, but the DRC arrays and the
+  block, not the characterisation, end the run of a774a60.
+- test_flow's cases on a smaller cell table: its make all runs the studies and the block, which
+  hold every rival; a smaller table would re-run both at its start.
+
+## Checks before and after
+
+`bash flow/check_list.sh --compare BEFORE AFTER` on the test logs of the CI run of 8cdc685 (this
+work's parent; 8 cores, 2026-12-17) and of run D: every verdict line (ok, caught, listed, MISS,
+FAIL) with its numbers written as #, per test.
+
+| test | checks before | after | only before | only after |
+|---|---|---|---|---|
+| test_block | 109 | 109 | 0 | 0 |
+| test_boost | 80 | 80 | 0 | 0 |
+| test_corner_temp | 52 | 53 | 0 | 1 |
+| test_drc | 49 | 49 | 0 | 0 |
+| test_extract_sim | 248 | 248 | 0 | 0 |
+| test_flow | 29 | 29 | 0 | 0 |
+| test_inputs | 30 | 30 | 0 | 0 |
+| test_lef | 118 | 118 | 0 | 0 |
+| test_lib_compare | 25 | 25 | 0 | 0 |
+| test_lib_content | 49 | 50 | 5 | 6 |
+| test_lib_sta | 3 | 3 | 0 | 0 |
+| test_lib_verify | 373 | 373 | 0 | 0 |
+| test_lvs | 130 | 130 | 0 | 0 |
+| test_mission | 33 | 33 | 0 | 0 |
+| test_nokit | 37 | 37 | 0 | 0 |
+| test_pins | 17 | 17 | 0 | 0 |
+| test_reports | 132 | 132 | 0 | 0 |
+| test_resim | 102 | 102 | 0 | 0 |
+| test_spec | 88 | 88 | 0 | 0 |
+| test_verilog | 69 | 69 | 0 | 0 |
+| test_xor | 14 | 14 | 0 | 0 |
+
+Only in 8cdc685's run: test_lib_content's five "ok: the copy make_lib_... is caught" lines,
+which now say "caught for its bug". Only in D: those five lines, test_lib_content's check that
+the rise copy's misses are not the fall copy's, and test_corner_temp's check that par_each
+counts a crashing item as a miss. (In 8cdc685's run two of the make_lib copies were caught by
+the misses of other copies: every copy's compiled Python went to char/__pycache__, linked into
+each copy's folder, and copies of one size made in one second ran each other's code.
+tests/cases/lib/patched_copy.sh no longer links it, and test_lib_content holds each copy to a
+miss of its own bug.)
