@@ -58,8 +58,9 @@ ifneq ($(filter-out $(NOKIT_GOALS),$(or $(MAKECMDGOALS),all)),)
 endif
 
 .PHONY: all test kit venv help clean distclean
-# The main job: publish depends on every check (flow/flow.mk), and reports last.
-all: publish
+# The main job: publish depends on every check (flow/flow.mk), and reports last. (Its
+# prerequisites are given after the parts are read, below.)
+all:
 
 # The project venv: Python 3.11 with the pinned packages the Liberty tools import. Built aside
 # and moved into place whole, so a failed install leaves no venv that counts as done.
@@ -120,3 +121,13 @@ TIE_SRC := $(ROOT)/sim/tie_bench.sh $(ROOT)/sim/tie_verdict.sh $(ROOT)/sim/spice
            $(ROOT)/char/cell_logic.sh $(ROOT)/sim/limits.env $(ROOT)/config/corners.env $(ROOT)/config/corners.sh
 
 -include $(wildcard $(ROOT)/*/*.mk $(ROOT)/*/*/*.mk)
+
+# make -jN all: the longest steps are named before publish, so that they start at once and the
+# run does not end on one of them with the other cores idle: LONG_STEPS (each part's own, in the
+# order the parts are read: the block and the characterisation it waits for first), then
+# LONG_STUDY_STEPS (the studies' benches). A serial run keeps the order of publish
+# (flow/flow.mk: the cheap checks first, so that it stops early at a failing cell).
+ifneq ($(filter -j%,$(MAKEFLAGS)),)
+all: $(LONG_STEPS) $(LONG_STUDY_STEPS)
+endif
+all: publish

@@ -74,6 +74,8 @@ $(BLOCK_PASS): $(BLOCK_INPUTS) | kit
 	cp $(BLOCK_OUT)/summary.txt $@
 
 block: $(BLOCK_PASS)
+# the block waits on every Liberty file: named first in make -jN all, it sets the chain's pace
+LONG_STEPS += $(BLOCK_PASS)
 
 # The same settings as shell exports, for the tests: eval "$$(make -s block-env)"
 block-env:

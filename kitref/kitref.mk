@@ -38,6 +38,7 @@ $(KITREF)/anchor/$(1)/$(1).lib: $(call KITREF_NET,$(1)) $(KITREF_CHAR_SRC) $(KIT
 	$$(call step,kit anchor: characterise the kit's $(1),$(KITREF)/anchor/$(1).log) bash $(ROOT)/kitref/anchor_char.sh $(1) $$< $(KITREF)/anchor/$(1)
 endef
 $(foreach c,$(KIT_ANCHOR_CELLS),$(eval $(call KITREF_ANCHOR_RULE,$(c))))
+LONG_STEPS += $(foreach c,$(call reverse,$(KIT_ANCHOR_CELLS)),$(KITREF)/anchor/$(c)/$(c).lib)
 
 # The report: the judge's figures (kitref/anchor_judge.py) as a table. Its verdict is judged by
 # tests/test_kit_anchor.sh; the report is written either way (a judge that cannot run fails).

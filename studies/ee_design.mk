@@ -6,6 +6,7 @@
 ee-design: $(BUILD)/reports/ee_design.md
 studies: $(BUILD)/reports/ee_design.md
 STUDY_REPORTS += $(BUILD)/reports/ee_design.md
+LONG_STUDY_STEPS += $(BUILD)/reports/ee_design.md
 
 EE_DESIGN_SRC := $(wildcard $(ROOT)/studies/ee_design/*) $(ROOT)/cells/fl_bufrc_ee_4/fl_bufrc_ee_4.spice $(SIM_SRC) \
     $(ROOT)/config/kit.sh $(ROOT)/config/envfile.sh $(ROOT)/config/template.env $(ROOT)/config/rc.tcl

@@ -4,42 +4,33 @@
 # kit's GDS by the same Magic flow: build/kitref/extract, `make kit-extract`) drive each line through
 # sim/line_bench.sh at one corner. Writes a markdown table: far-end rise / fall delay, energy
 # per cycle, input capacitance, area, peak boosted-node voltages; then the target's verdict.
-#   first_look.sh OUT.md [RUN_DIR]     exits 1 if a bench fails; a target not met is a GAPS.md row
+#   first_look.sh --benches          the benches, one "CELL L_UM" line each (studies/studies.mk
+#                                    makes each one a step: RUN_DIR/CELL.L_UMum.txt by line_bench.sh)
+#   first_look.sh OUT.md RUN_DIR     the table from those results; exits 1 if one is missing or
+#                                    failed; a target not met is a GAPS.md row
 set -u
 here="$(cd "$(dirname "$0")" && pwd)"
 root="$(cd "$here/.." && pwd)"
 . "$root/config/kit.sh"
 load_env "$here/first_look.env" "$root/config/line.env" "$root/config/targets.env" "$root/sim/limits.env"
-out="$1"; run="${2:-$root/build/studies/first_look}"
-rm -rf "$run"; mkdir -p "$run" "$(dirname "$out")"
-lef="$root/build/views/lef/flboost.lef"
-# The cell table the benches read: ours, plus the kit peers as plain buffers.
-table="$run/CELLS"
-cp "$root/cells/CELLS" "$table"
-for k in $KIT_PEERS; do echo "$k driver A X buf -" >> "$table"; done
 drivers=$(awk '!/^#/ && $2=="driver" {print $1}' "$root/cells/CELLS")
+if [ "${1:-}" = --benches ]; then
+  for L in $LINES_UM; do for c in $drivers $KIT_PEERS; do echo "$c $L"; done; done
+  exit 0
+fi
+[ $# = 2 ] || { echo "usage: first_look.sh OUT.md RUN_DIR | --benches" >&2; exit 2; }
+out="$1"; run="$2"
+rm -f "$out"; mkdir -p "$(dirname "$out")"
+lef="$root/build/views/lef/flboost.lef"
 area() {  # cell lef -> um^2
   awk -v c="$1" '$1=="MACRO" {m=$2} m==c && $1=="SIZE" {printf "%.2f", $2*$4; exit}' "$2"; }
-# One bench per (line, cell), as many at once as there are cores, each in its own run folder
-# (line_bench.sh's, named by its result file); each leaves its exit status beside its result.
-: > "$run/benches"
+bad=0
 for L in $LINES_UM; do
-  sed "s/^LINE_L_UM=.*/LINE_L_UM=$L/" "$root/config/line.env" > "$run/line_$L.env"
   for c in $drivers $KIT_PEERS; do
-    net="$root/build/extract/$c/$c.rc.spice"
-    case " $KIT_PEERS " in *" $c "*) net="$root/build/kitref/extract/$c/$c.rc.spice" ;; esac
-    echo "$c $L $net" >> "$run/benches"
+    [ "$(tail -n 1 "$run/$c.${L}um.txt" 2>/dev/null)" = "verdict pass" ] \
+      || { echo "first_look: $c on $L um: no passing result (see $run/$c.${L}um.log)" >&2; bad=1; }
   done
 done
-export root run table CORNER
-xargs -P "$(nproc)" -L 1 bash -c 'c=$0; L=$1; net=$2; rc=0
-  CELL_TABLE="$table" LINE_ENV="$run/line_$L.env" bash "$root/sim/line_bench.sh" "$c" "$CORNER" "$net" "$run/$c.${L}um.txt" \
-    > "$run/$c.${L}um.log" 2>&1 || rc=$?
-  echo "$rc" > "$run/$c.${L}um.rc"' < "$run/benches"
-bad=0
-while read -r c L net; do
-  [ "$(cat "$run/$c.${L}um.rc" 2>/dev/null)" = 0 ] || { echo "first_look: $c on $L um failed (see $run/$c.${L}um.log)" >&2; bad=1; }
-done < "$run/benches"
 [ "$bad" = 0 ] || exit 1
 val() { awk -v k="$2" '$1==k {print $2}' "$1"; }
 {

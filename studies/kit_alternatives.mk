@@ -3,17 +3,39 @@
 # on the long line, at every corner, all extracted (flboost's cells and the kit's); part of the
 # main job's studies, published to reports/ by it.
 #   make kit-alternatives    writes build/reports/kit_alternatives.md
-KITALT_ENV := $(ROOT)/studies/kit_alternatives/kit_alternatives.env
-# the kit cells the study uses (upstream, receiver and every cell of the kit-built devices)
-KITALT_KIT_CELLS := $(shell awk -F= '$$1 ~ /^(UPSTREAM|RECEIVER|KIT_DUTS)$$/ {n = split($$2, w, /[ >*]+/); \
-  for (i = 1; i <= n; i++) if (w[i] ~ /^sg13g2_/) print w[i]}' $(KITALT_ENV) | sort -u)
+# Each bench (a device at a corner on a length) is a step of its own, rebuilt only when its own
+# cells' extraction or the bench's sources change: a changed or added driver re-runs its own
+# benches, not the study's other ones; make -j spreads them over the cores with every other step.
+KITALT_DIR := $(ROOT)/studies/kit_alternatives
+KITALT_ENV := $(KITALT_DIR)/kit_alternatives.env
+KITALT_RUN := $(BUILD)/studies/kit_alternatives
+# the benches, the longest first: words KEY:CORNER:L_UM:DUT (kit_alternatives.sh --benches)
+KITALT_BENCHES := $(shell bash $(KITALT_DIR)/kit_alternatives.sh --benches | tr ' ' ':')
+kitalt_w = $(word $(2),$(subst :, ,$(1)))
+# the cells of a device ("sg13g2_buf_8>4*sg13g2_buf_16": sg13g2_buf_8 sg13g2_buf_16)
+kitalt_cells = $(sort $(foreach s,$(subst >, ,$(1)),$(lastword $(subst *, ,$(s)))))
+# a cell's extracted netlist (and a driver's own row of cells/CELLS, which tells bench.sh it is
+# one of flboost's), else the kit's extraction
+kitalt_net = $(if $(filter $(1),$(DRIVERS)),$(BUILD)/extract/$(1)/$(1).rc.spice $(BUILD)/rows/$(1),$(call KITREF_NET,$(1)))
+KITALT_UPSTREAM := $(shell awk -F= '$$1 ~ /^(UPSTREAM|RECEIVER)$$/ {print $$2}' $(KITALT_ENV))
+KITALT_BENCH_SRC := $(KITALT_DIR)/bench.sh $(KITALT_ENV) $(SIM_SRC) $(ROOT)/config/kit.sh $(ROOT)/config/envfile.sh
+kitalt_txt = $(KITALT_RUN)/$(call kitalt_w,$(1),1).$(call kitalt_w,$(1),2).$(call kitalt_w,$(1),3)um.txt
+KITALT_OUT := $(foreach b,$(KITALT_BENCHES),$(call kitalt_txt,$(b)))
+
+define KITALT_RULE
+$(call kitalt_txt,$(1)): $(KITALT_BENCH_SRC) $(foreach c,$(KITALT_UPSTREAM) $(call kitalt_cells,$(call kitalt_w,$(1),4)),$(call kitalt_net,$(c)))
+	$$(call step,study: kit alternatives bench $(call kitalt_w,$(1),4) at $(call kitalt_w,$(1),2) on $(call kitalt_w,$(1),3) um,$$(@:.txt=.log)) \
+	  bash $(KITALT_DIR)/bench.sh '$(call kitalt_w,$(1),4)' $(call kitalt_w,$(1),2) $(call kitalt_w,$(1),3) $$@
+endef
+$(foreach b,$(KITALT_BENCHES),$(eval $(call KITALT_RULE,$(b))))
+LONG_STUDY_STEPS += $(KITALT_OUT)
+
 .PHONY: kit-alternatives
 kit-alternatives: $(BUILD)/reports/kit_alternatives.md
 studies: $(BUILD)/reports/kit_alternatives.md
 STUDY_REPORTS += $(BUILD)/reports/kit_alternatives.md
 
-$(BUILD)/reports/kit_alternatives.md: $(wildcard $(ROOT)/studies/kit_alternatives/*) $(CELL_TABLE) $(VIEWS)/lef/flboost.lef $(SIM_SRC) \
-    $(foreach c,$(DRIVERS),$(BUILD)/extract/$(c)/$(c).rc.spice) \
-    $(foreach c,$(KITALT_KIT_CELLS),$(BUILD)/kitref/extract/$(c)/$(c).rc.spice)
-	$(call step,study: the rivals against kit-built drivers behind a kit buffer,$(BUILD)/studies/kit_alternatives.log) \
-	  bash $(ROOT)/studies/kit_alternatives/kit_alternatives.sh $@
+$(BUILD)/reports/kit_alternatives.md: $(KITALT_OUT) $(KITALT_DIR)/kit_alternatives.sh $(KITALT_DIR)/tables.awk $(KITALT_ENV) \
+    $(CELL_TABLE) $(VIEWS)/lef/flboost.lef
+	$(call step,study: the rivals against kit-built drivers behind a kit buffer (the tables),$(BUILD)/studies/kit_alternatives.log) \
+	  bash $(KITALT_DIR)/kit_alternatives.sh $@ $(KITALT_RUN)

@@ -5,7 +5,34 @@ STUDY_REPORTS += $(BUILD)/reports/first_look.md
 .PHONY: studies
 studies: $(STUDY_REPORTS)
 
-$(BUILD)/reports/first_look.md: $(ROOT)/studies/first_look.sh $(ROOT)/studies/first_look.env $(ROOT)/config/targets.env \
-    $(foreach c,$(DRIVERS),$(BUILD)/extract/$(c)/$(c).rc.spice) $(VIEWS)/lef/flboost.lef $(SIM_SRC) \
-    $(foreach c,$(shell awk -F= '$$1=="KIT_PEERS" {print $$2}' $(ROOT)/studies/first_look.env),$(BUILD)/kitref/extract/$(c)/$(c).rc.spice)
-	$(call step,study: first look at the rivals,$(BUILD)/studies/first_look.log) bash $(ROOT)/studies/first_look.sh $@
+# The first look: each bench (a cell on a length) a step of its own, rebuilt only when its own
+# cell's extraction or row, or the bench's sources, change (a changed or added driver re-runs
+# its own benches only). The bench reads the cell's logic from a one-row table: a driver's own
+# row of cells/CELLS, or a kit peer's row as a plain buffer.
+FIRST_LOOK_ENV := $(ROOT)/studies/first_look.env
+FIRST_LOOK_RUN := $(BUILD)/studies/first_look
+FIRST_LOOK_CORNER := $(shell awk -F= '$$1=="CORNER" {print $$2}' $(FIRST_LOOK_ENV))
+FIRST_LOOK_PEERS := $(shell awk -F= '$$1=="KIT_PEERS" {print $$2}' $(FIRST_LOOK_ENV))
+# words CELL:L_UM (first_look.sh --benches)
+FIRST_LOOK_BENCHES := $(shell bash $(ROOT)/studies/first_look.sh --benches | tr ' ' ':')
+fl_w = $(word $(2),$(subst :, ,$(1)))
+fl_txt = $(FIRST_LOOK_RUN)/$(call fl_w,$(1),1).$(call fl_w,$(1),2)um.txt
+fl_row = $(if $(filter $(1),$(DRIVERS)),$(BUILD)/rows/$(1),$(FIRST_LOOK_RUN)/rows/$(1))
+fl_net = $(if $(filter $(1),$(DRIVERS)),$(BUILD)/extract/$(1)/$(1).rc.spice,$(call KITREF_NET,$(1)))
+
+define FIRST_LOOK_RULE
+$(call fl_txt,$(1)): $(call fl_net,$(call fl_w,$(1),1)) $(call fl_row,$(call fl_w,$(1),1)) \
+    $(FIRST_LOOK_RUN)/line_$(call fl_w,$(1),2).env $(SIM_SRC) $(FIRST_LOOK_ENV)
+	$$(call step,study: first look bench $(call fl_w,$(1),1) on $(call fl_w,$(1),2) um,$$(@:.txt=.log)) \
+	  env CELL_TABLE=$(call fl_row,$(call fl_w,$(1),1)) LINE_ENV=$(FIRST_LOOK_RUN)/line_$(call fl_w,$(1),2).env \
+	  bash $(ROOT)/sim/line_bench.sh $(call fl_w,$(1),1) $(FIRST_LOOK_CORNER) $$< $$@
+endef
+$(foreach b,$(FIRST_LOOK_BENCHES),$(eval $(call FIRST_LOOK_RULE,$(b))))
+$(FIRST_LOOK_RUN)/rows/%: $(FIRST_LOOK_ENV)
+	@mkdir -p $(@D); echo "$* driver A X buf -" > $@
+$(FIRST_LOOK_RUN)/line_%.env: $(ROOT)/config/line.env
+	@mkdir -p $(@D); sed "s/^LINE_L_UM=.*/LINE_L_UM=$*/" $< > $@
+
+$(BUILD)/reports/first_look.md: $(foreach b,$(FIRST_LOOK_BENCHES),$(call fl_txt,$(b))) $(ROOT)/studies/first_look.sh \
+    $(FIRST_LOOK_ENV) $(ROOT)/config/targets.env $(CELL_TABLE) $(VIEWS)/lef/flboost.lef
+	$(call step,study: first look at the rivals (the table),$(BUILD)/studies/first_look.log) bash $(ROOT)/studies/first_look.sh $@ $(FIRST_LOOK_RUN)

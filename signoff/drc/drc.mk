@@ -61,6 +61,8 @@ $(BUILD)/drc/group_$(1)/done: $(foreach c,$(DRC_GROUP_$(1)),$(BUILD)/drc/single_
 endef
 $(foreach c,$(DRC_CELLS),$(eval $(call DRC_RULE,$(c))))
 $(foreach g,$(DRC_GROUP_NAMES),$(eval $(call DRC_GROUP_RULE,$(g))))
+# the groups of the largest arrays (the last rows: an array holds every cell before it) first
+LONG_STEPS += $(foreach c,$(call reverse,$(DRC_CELLS)),$(BUILD)/drc/group_$(DRC_GROUP_OF_$(c))/done)
 
 drc: $(DRC_CELLS:%=$(BUILD)/drc/single_%/count)
 	@for f in $^; do printf '%-40s %s\n' "$${f#$(BUILD)/}" "$$(cat $$f)"; done

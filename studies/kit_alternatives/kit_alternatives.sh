@@ -5,17 +5,17 @@
 # line length of the .env. Writes a markdown table per corner and line: far-end delays, their
 # ratios to the reference buffer and to the fastest kit-built device, each supply's energy per
 # cycle, area; then each rival against its kit peer and the fastest kit-built device.
-#   kit_alternatives.sh OUT.md [RUN_DIR]     exits 1, writing no report, if any bench fails
+#   kit_alternatives.sh --benches          the benches, one "KEY CORNER L_UM DUT" line each, the
+#                                          longest first (studies/kit_alternatives.mk makes each
+#                                          one a step: RUN_DIR/KEY.CORNER.L_UMum.txt by bench.sh)
+#   kit_alternatives.sh OUT.md RUN_DIR     the tables from those results; exits 1, writing no
+#                                          report, if a bench's result is missing or not a pass
 set -u
 here="$(cd "$(dirname "$0")" && pwd)"
 root="$(cd "$here/../.." && pwd)"
 . "$root/config/kit.sh"
 . "$root/config/corners.sh"
 load_env "$here/kit_alternatives.env" "$root/config/line.env" "$root/sim/limits.env"
-out="$1"; run="${2:-$root/build/studies/kit_alternatives}"
-rm -rf "$run" "$out"; mkdir -p "$run" "$(dirname "$out")"
-trap 'rm -f "$out.tmp"' EXIT   # a report is written whole or not at all
-lef="$root/build/views/lef/flboost.lef"
 drivers=$(awk '!/^#/ && $2 == "driver" {print $1}' "$root/cells/CELLS")
 [ -n "$drivers" ] || { echo "kit_alternatives: no driver in cells/CELLS" >&2; exit 1; }
 key() { tr '>*' '-x' <<< "$1"; }                      # a device's file name
@@ -23,25 +23,29 @@ label() { sed 's/>/ -> /g; s/\*/ x /g' <<< "$1"; }     # its name in the report
 kit_dut() { case " $KIT_DUTS " in *" $1 "*) return 0 ;; esac; return 1; }
 kit_dut "$REF_DUT" || { echo "kit_alternatives: REF_DUT $REF_DUT is not among KIT_DUTS" >&2; exit 1; }
 
-# The benches, the longest first (the slow corner, the kit-built devices of the most cells) so
-# that the last runs are short ones; as many at once as there are cores (one thread each), each
-# leaving its exit status beside its result.
+# The benches, the longest first (the slow corner, the kit-built devices of the most cells), so
+# that make -j does not end on a long one with the other cores idle.
 rev() { local a=() w; for w in $1; do a=("$w" "${a[@]}"); done; echo "${a[*]}"; }
-: > "$run/benches"
-for k in $(rev "$CORNERS"); do
-  for L in $LINES_UM; do
-    for d in $(rev "$KIT_DUTS") $drivers; do echo "$d $k $L" >> "$run/benches"; done
+benches() {
+  local k L d
+  for k in $(rev "$CORNERS"); do
+    for L in $LINES_UM; do
+      for d in $(rev "$KIT_DUTS") $drivers; do echo "$(key "$d") $k $L $d"; done
+    done
   done
-done
-export here run
-xargs -P "$(nproc)" -L 1 bash -c 'd=$0; k=$1; L=$2; f="$run/$(tr ">*" "-x" <<< "$d").$k.${L}um"; rc=0
-  bash "$here/bench.sh" "$d" "$k" "$L" "$f.txt" > "$f.log" 2>&1 || rc=$?
-  echo "$rc" > "$f.rc"' < "$run/benches"
+}
+if [ "${1:-}" = --benches ]; then benches; exit 0; fi
+[ $# = 2 ] || { echo "usage: kit_alternatives.sh OUT.md RUN_DIR | --benches" >&2; exit 2; }
+out="$1"; run="$2"
+rm -f "$out"; mkdir -p "$(dirname "$out")"
+trap 'rm -f "$out.tmp"' EXIT   # a report is written whole or not at all
+lef="$root/build/views/lef/flboost.lef"
+benches | awk '{print $4, $2, $3}' > "$run/benches" || exit 1
 bad=0
 while read -r d k L; do
   f="$run/$(key "$d").$k.${L}um"
-  if [ "$(cat "$f.rc" 2>/dev/null)" != 0 ] || [ "$(tail -n 1 "$f.txt" 2>/dev/null)" != "verdict pass" ]; then
-    echo "kit_alternatives: $d at $k on $L um failed: $(grep -m1 '^miss' "$f.txt" 2>/dev/null || tail -n 1 "$f.log") (see $f.log)" >&2; bad=1
+  if [ "$(tail -n 1 "$f.txt" 2>/dev/null)" != "verdict pass" ]; then
+    echo "kit_alternatives: $d at $k on $L um: no passing result $f.txt ($(grep -m1 '^miss' "$f.txt" 2>/dev/null || tail -n 1 "$f.log" 2>/dev/null); see $f.log)" >&2; bad=1
   fi
 done < "$run/benches"
 [ "$bad" = 0 ] || exit 1
