@@ -11,6 +11,7 @@ deviations from the kit's own Liberty, so the judge (kitref/anchor_judge.py) see
            split N D1 D2  the first N points (row by row) at D1, the others at D2
            value D      the figure at kit x (1 + D/100)
 The file is edited as text (make_lib.py's layout: one table row a line), every other byte kept.
+As a module (run_cases.py): set_figure on the kit's tables and the file's text; Failed.
 """
 import os
 import re
@@ -19,6 +20,10 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "..", "kitref"))
 from kit_lib import kit_cell, tables  # noqa: E402
 from liberty.parser import parse_liberty  # noqa: E402
+
+
+class Failed(Exception):
+    """No such table, figure or mode (the command line: "set_figure: ...", exit 1)."""
 
 
 def table_rows(lines, cell, typ):
@@ -35,16 +40,14 @@ def table_rows(lines, cell, typ):
             rows.append(n)
         elif t and rows and line.strip() == ");":
             return rows
-    sys.exit("set_figure: no table %s of %s" % (typ, cell))
+    raise Failed("no table %s of %s" % (typ, cell))
 
 
-def main():
-    klib, ours, cell, out, typ, mode = sys.argv[1:7]
-    args = [float(a) for a in sys.argv[7:]]
-    k = tables(kit_cell(klib, cell), cell)
-    with open(ours) as f:
-        text = f.read()
-    o = tables(parse_liberty(text), cell)
+def set_figure(k, text, cell, typ, mode, args, o=None):
+    """TEXT (a Liberty file's) with CELL's TYPE set by MODE and ARGS (the command line's, as
+    numbers) against the kit's tables K (kit_lib.tables); o: TEXT's tables, when parsed already."""
+    if o is None:
+        o = tables(parse_liberty(text), cell)
     lines = text.split("\n")
     if mode == "value":
         d, = args
@@ -57,7 +60,7 @@ def main():
                 done = True
                 break
         if not done:
-            sys.exit("set_figure: no %s in %s" % (typ, cell))
+            raise Failed("no %s in %s" % (typ, cell))
     else:
         if typ == "power_sum":
             i, j, d = int(args[0]), int(args[1]), args[2]
@@ -81,12 +84,25 @@ def main():
                 i, j, d = int(args[0]), int(args[1]), args[2]
                 vals[i][j] = kv[i][j] * (1 + d / 100)
             else:
-                sys.exit("set_figure: mode %s?" % mode)
+                raise Failed("mode %s?" % mode)
         for n, r in zip(table_rows(lines, cell, typ), vals):
             end = ", \\" if lines[n].rstrip().endswith(", \\") else " \\"
             lines[n] = lines[n][:lines[n].index('"')] + '"%s"%s' % (", ".join("%.9g" % x for x in r), end)
+    return "\n".join(lines)
+
+
+def main():
+    klib, ours, cell, out, typ, mode = sys.argv[1:7]
+    args = [float(a) for a in sys.argv[7:]]
+    k = tables(kit_cell(klib, cell), cell)
+    with open(ours) as f:
+        text = f.read()
+    try:
+        text = set_figure(k, text, cell, typ, mode, args)
+    except Failed as e:
+        sys.exit("set_figure: %s" % e)
     with open(out, "w") as f:
-        f.write("\n".join(lines))
+        f.write(text)
 
 
 if __name__ == "__main__":
