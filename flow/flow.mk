@@ -23,6 +23,7 @@ $(BUILD)/rows/$(1): FORCE
 	@if cmp -s $$@.new $$@; then rm -f $$@.new; else mv $$@.new $$@; fi
 endef
 $(foreach c,$(CELLS),$(eval $(call ROW_RULE,$(c))))
+LONG_PREP += $(CELLS:%=$(BUILD)/rows/%)
 
 # Every view of the library, regenerated into build/views (same tree as views/).
 VIEW_FILES := $(VIEWS)/lef/flboost.lef $(LIBNAMES:%=$(VIEWS)/lib/%) \

@@ -30,6 +30,7 @@ $(call KITREF_NET,$(1)): $(KITREF)/mag/stamp $(KIT_SPICE_FILE) $(KITREF_EXT_SRC)
 endef
 $(foreach c,$(KIT_REF_CELLS),$(eval $(call KITREF_EXT_RULE,$(c))))
 kit-extract: $(foreach c,$(KIT_REF_CELLS),$(call KITREF_NET,$(c)))
+LONG_PREP += $(foreach c,$(KIT_REF_CELLS),$(call KITREF_NET,$(c)))
 
 # The anchor: one Liberty per kit cell from the project's char/ at the kit's corner and axes.
 KITREF_CHAR_SRC := $(CHAR_BENCH) $(CHAR_PYSRC) $(ROOT)/kitref/anchor_char.sh $(ROOT)/kitref/kit_lib.py $(KITREF_ENV)

@@ -32,6 +32,7 @@ $(BUILD)/extract/$(1)/$(1).rc.spice: $(MAG_DIR)/$(1).mag $(SCH_DIR)/$(1)/$(1).sp
 	$$(call step,extraction $(1),$(BUILD)/extract/$(1).log) bash $(ROOT)/signoff/extract/run_extract.sh $(1) $(MAG_DIR) $(SCH_DIR)/$(1)/$(1).spice $(BUILD)/extract/$(1)
 endef
 $(foreach c,$(EXT_CELLS),$(eval $(call EXT_RULE,$(c))))
+LONG_PREP += $(foreach c,$(EXT_CELLS),$(BUILD)/extract/$(c)/$(c).rc.spice)
 
 extract: $(foreach c,$(EXT_CELLS),$(BUILD)/extract/$(c)/$(c).rc.spice)
 

@@ -69,6 +69,7 @@ drc: $(DRC_CELLS:%=$(BUILD)/drc/single_%/count)
 	@for f in $^; do [ "$$(cat $$f)" = 0 ] || { echo "DRC: $$f is not 0"; exit 1; }; done
 
 drc-arrays: $(DRC_CELLS:%=$(BUILD)/drc/single_%.gds)
+LONG_PREP += $(DRC_CELLS:%=$(BUILD)/drc/single_%.gds)
 
 # Each cell alone (one instance, nothing beside it; make_arrays.py alone): build/drc/alone_<cell>/
 # items holds the item count of a complete run, whatever it is. The count is a figure of the
