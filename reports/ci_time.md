@@ -266,14 +266,9 @@ Levers taken since run D (each keeps every check; the lists below say what chang
   the same tree; the first with the helpers' runs beside it).
 
 **The solver.** ngspice 45 runs SPARSE 1.3 in every bench here (every ngspice.out: "Using SPARSE
-1.3 as Direct Linear Solver"). With `.options klu` in a copy of char/ (bench and leakage operating
-points), the characterisation of every timed cell at both corners gives Liberty files within
-0.80 % of SPARSE's in every figure (the largest a leakage state of fl_bufrc_conv_8 at slow;
-delays within 0.06 %, transitions 0.26 %, internal power 0.26 %), and fl_bufrc_ee_4 at typ took
-45.4 s against 55.1 s (one core each, side by side, `taskset`, the host shared). KLU is not
-taken: only the characterisation was measured; the line bench, the verification, the
-re-simulation, the block's benches and the studies were not, and the kit's .spiceinit says KLU
-does not yet work correctly for every simulation.
+1.3 as Direct Linear Solver"): ngspice takes KLU only for a deck without an `.options` line, and
+every deck of the project has one. KLU was measured on every bench (below, "KLU on every
+bench") and is not taken.
 
 **Extraction's last digit.** A clean clone's `make all -j8` (5a11ce5) wrote one figure of
 reports/kit_alternatives.md 1 off in its last digit (15.109 against 15.108 ns): Magic had
@@ -305,3 +300,113 @@ point set without a required point prints a line only when it fails); test_flow:
 cases, the killed DRC now that of the first cell's group; test_extract_sim: 4 new lines (a
 last-digit and a 4th-digit move of a value); test_lib_verify: a capacitance damage on a file
 whose rise and fall capacitance are one value is said ("no damage to make"), not a miss.
+
+## Per-bench study steps, the order of make -jN, KLU on every bench (runs G and H)
+
+Levers taken since run E (each keeps every check, case, fault and tolerance):
+- **Each study bench a make step of its own.** The kit-alternatives study's 60 benches and the
+  first look's 24 are each a target (studies/kit_alternatives.mk, studies/studies.mk), rebuilt
+  only when its own cells' extraction or row, or the bench's sources, change; the report step
+  only tabulates them (kit_alternatives.sh and first_look.sh `--benches` list them for make).
+  Before, either study re-ran every bench when cells/CELLS changed: test_flow's new and widened
+  driver re-ran 677 s of study benches (run E: 542 s kit alternatives, 135 s first look), now
+  34 s (`bash tests/run flow` on 8 shared cores, the study steps of its copy's
+  build/step_times.tsv). Both reports byte-identical from an empty run folder (`make
+  kit-alternatives` after `rm -rf build/studies/kit_alternatives`: 220 s on `make -j2`).
+- **make -jN all names the longest steps first.** In a parallel run `all` lists LONG_STEPS
+  (the block, the characterisation runs, the kit anchor, the DRC groups) and LONG_STUDY_STEPS
+  (the study benches) before publish, and their few-second inputs (LONG_PREP: rows,
+  extractions, the kit's extractions, the DRC arrays) before those, up to `.WAIT` (top
+  Makefile): make defers a step whose inputs are still being made and gives the cores to the
+  steps after it. In run F' below (without LONG_PREP) the cheap checks of publish (LVS, XOR,
+  line benches) took every core for the first 36 s and the characterisation ran from 36 to
+  355 s; in run H (with it) from 3 to 135 s, and `make all -j8` took 371 s against 460 s. A
+  serial run keeps publish's order (the cheap checks first).
+- **test_kit_anchor in one process.** Its 99 edge cases are made and judged in one Python
+  process (tests/cases/kit_anchor/run_cases.py: the kit's Liberty and the cells as made parsed
+  once; the deliberate-bug copies still real patched copies of the judge, loaded from their own
+  paths); every log line and every case's copy and judge output byte for byte as before; its
+  cases 62-72 s -> 6-7 s on 2 cores (`taskset -c 6,7 bash tests/run kit_anchor` after `make
+  kit-anchor`). What is left of the test's time is `make kit-anchor` in a clean clone.
+
+**KLU on every bench (measured, not taken).** Two work trees of 554ecfd side by side (`make -j3`
+each), one with `option klu` added to the .spiceinit sim/spiceinit.sh writes (every bench writes
+its .spiceinit there; every log then says "Using KLU"), ran `make all verify resim-full
+line-step driven-input kit-pin-power`; a script compared every number of every result file
+(about 200 000). Where both ran, the figures agree: the Liberty files within 0.69 % (a leakage
+state of fl_bufrc_conv_8 at slow; delays within 0.05 %, transitions 0.43 %, internal power
+0.26 %), the verification's measurements within 1.24 %, the line bench 0.12 %, the studies
+within 1.65 % (an input capacitance of the EE design study at slow), the kit anchor 3e-6.
+KLU is not taken:
+- `make verify` fails under KLU: the leakage operating point of fl_bufrc_conv_4 at slow (state
+  1) does not converge from its seed (gmin and source stepping fail; a transient operating
+  point, which verify/measure.sh refuses, is left), twice; it converges under SPARSE.
+- The verification of fl_bufrc_plain_16 takes 458 s at typ and 164 s at slow under KLU against
+  38 and 47 s (one settling transient: 2.92 million Newton iterations over 88 700 time points
+  against 3 700 over 830); over every ngspice step KLU took 3431 s against SPARSE's 3104 s
+  (without the verification 1975 s against 2142 s: the characterisation 0.89 x).
+
+**reports/resim_full.md** is `make resim-full` on the committed tables of f48b4f0 (0 misses,
+the greatest deviation 0.46 %, fl_inv_1 at typ, cell_rise at 0.05 ns and 1 fF; 149 s on 8
+cores).
+
+**Runs G, F' and H (2026-12-18).**
+
+| run | commit | cores | what ran beside it | result |
+|---|---|---|---|---|
+| G (CI, 2 cores) | f48b4f0 | 0,1 | the KLU measurement's last diagnostic ngspice runs, held to cores 2-7 (`taskset`), for its first 30 min; nothing after | 22 passed, 0 failed, 3352 s (55 min 52 s); characterisation 48.1 s a run on average (D: 50.4 s), verification 53.6 s |
+| F' (`make all -j8`, clean clone, venv made first) | f48b4f0 | 8 | nothing | 460 s (7 min 40 s) |
+| H (`make all -j8`, clean clone, venv made first) | caec8ba | 8 | nothing | 371 s (6 min 11 s); views/ and reports/ byte-identical to the commit |
+
+Seconds of each test, run E (b5c0aa3) and run G (f48b4f0), 2 cores:
+
+| test | E | G |
+|---|---|---|
+| test_block | 952 | 802 |
+| test_boost | 78 | 87 |
+| test_corner_temp | 56 | 64 |
+| test_drc | 298 | 397 |
+| test_extract_sim | 52 | 51 |
+| test_flow | 909 | 495 |
+| test_inputs | 48 | 52 |
+| test_kit_anchor | 146 | 76 |
+| test_lef | 12 | 13 |
+| test_lib_compare | 17 | 16 |
+| test_lib_content | 3 | 2 |
+| test_lib_sta | 0 | 0 |
+| test_lib_verify | 608 | 590 |
+| test_lvs | 46 | 60 |
+| test_mission | 21 | 21 |
+| test_nokit | 1 | 1 |
+| test_pins | 6 | 7 |
+| test_reports | 468 | 380 |
+| test_resim | 182 | 183 |
+| test_spec | 26 | 25 |
+| test_verilog | 2 | 2 |
+| test_xor | 7 | 8 |
+| CI in all | 3958 | 3352 |
+
+Run G against E: test_flow 909 -> 495 s (E had neighbours in its last 30 min; the studies' benches
+of the new driver alone), test_kit_anchor 146 -> 76 s, test_block 952 -> 802 s, test_reports 468
+-> 380 s (E's with neighbours), test_drc 298 -> 397 s (its DRC groups took 30 % longer in G, the
+KLU diagnostic beside it on the other cores; nothing of test_drc changed). 3352 s is over the 40
+minutes (2400 s) asked: what is left is the work itself on two cores: in run G the make steps
+alone took 4178 s of single-thread time (the characterisation 28 runs, 1156 s; the
+verification 20 runs, 1073 s; the DRC groups 879 s with two threads each; the studies' benches
+630 s), 2089 s on two cores with no core idle, before the tests' own runs (the re-simulation, the damaged copies'
+DRC, LVS and benches, the block's). Reaching 40 minutes needs fewer cells, corners or points
+checked, or simulation settings looser than tests/GATES.md's: neither is taken (GAPS.md, the CI
+time row).
+
+**Checks before and after.** `bash flow/check_list.sh --compare` on the test logs of runs E and
+G: every test has the same number of verdict lines (test_block 109, test_drc 68, test_kit_anchor
+110, test_lib_verify 373, ..., 1940 in all); the lines "only before" and "only after" differ
+only in the run folder's name written into them (ci2 and ci2b).
+
+Run H against the 6 minutes asked for `make all -j8`: 371 s, 11 s over. Its steps took 2373 s of
+single-thread time (the DRC groups with two threads each), about 300 s on eight cores with none
+idle, and the block 76 s more (its LVS beside its DRC). The block began at about 290 s, though
+both Liberty files were written at 136 s: make starts a deferred step only when its walk through
+`all`'s list comes back to it, after every step named later has been started. Not changed in
+this run: a `.WAIT` after the characterisation would start the block at once but leave cores
+idle over the characterisation's last runs; not measured.

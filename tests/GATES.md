@@ -95,36 +95,36 @@ LVS that could not run gives the verdict "error", so neither reads as a caught d
 ## Time budgets
 
 Seconds each test may take on 2 quiet cores in a clean clone (`taskset -c 0,1`, empty HOME), so that
-CI ends within its 35 minutes: each test's share of run A of reports/ci_time.md (c8e165d, 2 of 8
-cores, a second CI beside it), scaled to 2100 s in all, at least 10 s, up to the next 5 s. tests/run
+CI ends within the 40 minutes asked: each test's share of run G of reports/ci_time.md (f48b4f0, 2
+quiet cores, 3352 s in all), scaled to 2400 s in all, at least 10 s, up to the next 5 s. tests/run
 prints a warning line for a test over its budget and for a test without one; time is noisy, so
-it never fails on time. "Measured" is run D of reports/ci_time.md (a774a60, 2 quiet cores, 3992 s
-in all). Every large test is over: GAPS.md, the CI time row, and reports/ci_time.md for why.
+it never fails on time. "Measured" is run G. Every large test is over: GAPS.md, the CI time row,
+and reports/ci_time.md for why.
 
 | test | budget (s) | measured (s) |
 |---|---|---|
-| test_block | 480 | 889 |
-| test_resim | 305 | 564 |
-| test_boost | 60 | 117 |
-| test_lvs | 30 | 43 |
-| test_drc | 210 | 586 |
-| test_extract_sim | 40 | 116 |
-| test_lib_verify | 340 | 635 |
-| test_corner_temp | 85 | 64 |
-| test_inputs | 30 | 85 |
-| test_lef | 10 | 21 |
-| test_lib_compare | 15 | 36 |
-| test_lib_content | 10 | 8 |
+| test_block | 580 | 802 |
+| test_resim | 135 | 183 |
+| test_boost | 65 | 87 |
+| test_lvs | 45 | 60 |
+| test_drc | 290 | 397 |
+| test_extract_sim | 40 | 51 |
+| test_lib_verify | 425 | 590 |
+| test_corner_temp | 50 | 64 |
+| test_inputs | 40 | 52 |
+| test_lef | 10 | 13 |
+| test_lib_compare | 15 | 16 |
+| test_lib_content | 10 | 2 |
 | test_lib_sta | 10 | 0 |
-| test_mission | 10 | 42 |
-| test_nokit | 10 | 2 |
-| test_pins | 10 | 10 |
-| test_reports | 115 | 199 |
-| test_spec | 15 | 17 |
+| test_mission | 20 | 21 |
+| test_nokit | 10 | 1 |
+| test_pins | 10 | 7 |
+| test_reports | 275 | 380 |
+| test_spec | 20 | 25 |
 | test_verilog | 10 | 2 |
-| test_xor | 10 | 6 |
-| test_kit_anchor | 60 | 146 (run E of reports/ci_time.md) |
-| test_flow | 365 | 536 |
+| test_xor | 10 | 8 |
+| test_kit_anchor | 55 | 76 |
+| test_flow | 360 | 495 |
 
 ## Tolerances and simulation settings
 
