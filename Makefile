@@ -45,6 +45,8 @@ $(foreach c,$(CORNERS),$(eval LIBNAME_$(c) := $(shell bash $(ROOT)/config/corner
 LIBNAMES := $(foreach c,$(CORNERS),$(LIBNAME_$(c)))
 # a list turned round (the corners: the slow one, last in config/corners.env, first)
 reverse = $(if $(1),$(call reverse,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
+# field N of a word whose fields are joined by ":" (a bench list's words: CELL:L_UM ...)
+field = $(word $(2),$(subst :, ,$(1)))
 # One step of the flow: says what it runs and where its log is, names both on a failure.
 #   $(call step,WHAT,LOG) command...
 step = @bash $(ROOT)/flow/step.sh "$(1)" "$(2)"

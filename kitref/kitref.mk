@@ -13,6 +13,8 @@ KIT_GDS_FILE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcel
 KIT_SPICE_FILE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 KITREF := $(BUILD)/kitref
 KITREF_NET = $(KITREF)/extract/$(1)/$(1).rc.spice
+# a cell's netlist for a bench beside kit cells: a driver's own extraction, else the kit's
+bench_net = $(if $(filter $(1),$(DRIVERS)),$(BUILD)/extract/$(1)/$(1).rc.spice,$(call KITREF_NET,$(1)))
 .PHONY: kit-extract kit-anchor
 
 $(KITREF)/mag/stamp: $(KIT_GDS_FILE) $(ROOT)/kitref/kit_mag.sh $(ROOT)/kitref/kit_mag.tcl $(KITREF_ENV)

@@ -11,21 +11,20 @@ KITALT_ENV := $(KITALT_DIR)/kit_alternatives.env
 KITALT_RUN := $(BUILD)/studies/kit_alternatives
 # the benches, the longest first: words KEY:CORNER:L_UM:DUT (kit_alternatives.sh --benches)
 KITALT_BENCHES := $(shell bash $(KITALT_DIR)/kit_alternatives.sh --benches | tr ' ' ':')
-kitalt_w = $(word $(2),$(subst :, ,$(1)))
 # the cells of a device ("sg13g2_buf_8>4*sg13g2_buf_16": sg13g2_buf_8 sg13g2_buf_16)
 kitalt_cells = $(sort $(foreach s,$(subst >, ,$(1)),$(lastword $(subst *, ,$(s)))))
-# a cell's extracted netlist (and a driver's own row of cells/CELLS, which tells bench.sh it is
-# one of flboost's), else the kit's extraction
-kitalt_net = $(if $(filter $(1),$(DRIVERS)),$(BUILD)/extract/$(1)/$(1).rc.spice $(BUILD)/rows/$(1),$(call KITREF_NET,$(1)))
+# a cell's netlist (kitref/kitref.mk), and a driver's own row of cells/CELLS (it tells bench.sh
+# the cell is one of flboost's)
+kitalt_net = $(call bench_net,$(1)) $(if $(filter $(1),$(DRIVERS)),$(BUILD)/rows/$(1))
 KITALT_UPSTREAM := $(shell awk -F= '$$1 ~ /^(UPSTREAM|RECEIVER)$$/ {print $$2}' $(KITALT_ENV))
 KITALT_BENCH_SRC := $(KITALT_DIR)/bench.sh $(KITALT_ENV) $(SIM_SRC) $(ROOT)/config/kit.sh $(ROOT)/config/envfile.sh
-kitalt_txt = $(KITALT_RUN)/$(call kitalt_w,$(1),1).$(call kitalt_w,$(1),2).$(call kitalt_w,$(1),3)um.txt
+kitalt_txt = $(KITALT_RUN)/$(call field,$(1),1).$(call field,$(1),2).$(call field,$(1),3)um.txt
 KITALT_OUT := $(foreach b,$(KITALT_BENCHES),$(call kitalt_txt,$(b)))
 
 define KITALT_RULE
-$(call kitalt_txt,$(1)): $(KITALT_BENCH_SRC) $(foreach c,$(KITALT_UPSTREAM) $(call kitalt_cells,$(call kitalt_w,$(1),4)),$(call kitalt_net,$(c)))
-	$$(call step,study: kit alternatives bench $(call kitalt_w,$(1),4) at $(call kitalt_w,$(1),2) on $(call kitalt_w,$(1),3) um,$$(@:.txt=.log)) \
-	  bash $(KITALT_DIR)/bench.sh '$(call kitalt_w,$(1),4)' $(call kitalt_w,$(1),2) $(call kitalt_w,$(1),3) $$@
+$(call kitalt_txt,$(1)): $(KITALT_BENCH_SRC) $(foreach c,$(KITALT_UPSTREAM) $(call kitalt_cells,$(call field,$(1),4)),$(call kitalt_net,$(c)))
+	$$(call step,study: kit alternatives bench $(call field,$(1),4) at $(call field,$(1),2) on $(call field,$(1),3) um,$$(@:.txt=.log)) \
+	  bash $(KITALT_DIR)/bench.sh '$(call field,$(1),4)' $(call field,$(1),2) $(call field,$(1),3) $$@
 endef
 $(foreach b,$(KITALT_BENCHES),$(eval $(call KITALT_RULE,$(b))))
 LONG_STUDY_STEPS += $(KITALT_OUT)

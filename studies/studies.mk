@@ -12,20 +12,17 @@ studies: $(STUDY_REPORTS)
 FIRST_LOOK_ENV := $(ROOT)/studies/first_look.env
 FIRST_LOOK_RUN := $(BUILD)/studies/first_look
 FIRST_LOOK_CORNER := $(shell awk -F= '$$1=="CORNER" {print $$2}' $(FIRST_LOOK_ENV))
-FIRST_LOOK_PEERS := $(shell awk -F= '$$1=="KIT_PEERS" {print $$2}' $(FIRST_LOOK_ENV))
 # words CELL:L_UM (first_look.sh --benches)
 FIRST_LOOK_BENCHES := $(shell bash $(ROOT)/studies/first_look.sh --benches | tr ' ' ':')
-fl_w = $(word $(2),$(subst :, ,$(1)))
-fl_txt = $(FIRST_LOOK_RUN)/$(call fl_w,$(1),1).$(call fl_w,$(1),2)um.txt
+fl_txt = $(FIRST_LOOK_RUN)/$(call field,$(1),1).$(call field,$(1),2)um.txt
 fl_row = $(if $(filter $(1),$(DRIVERS)),$(BUILD)/rows/$(1),$(FIRST_LOOK_RUN)/rows/$(1))
-fl_net = $(if $(filter $(1),$(DRIVERS)),$(BUILD)/extract/$(1)/$(1).rc.spice,$(call KITREF_NET,$(1)))
 
 define FIRST_LOOK_RULE
-$(call fl_txt,$(1)): $(call fl_net,$(call fl_w,$(1),1)) $(call fl_row,$(call fl_w,$(1),1)) \
-    $(FIRST_LOOK_RUN)/line_$(call fl_w,$(1),2).env $(SIM_SRC) $(FIRST_LOOK_ENV)
-	$$(call step,study: first look bench $(call fl_w,$(1),1) on $(call fl_w,$(1),2) um,$$(@:.txt=.log)) \
-	  env CELL_TABLE=$(call fl_row,$(call fl_w,$(1),1)) LINE_ENV=$(FIRST_LOOK_RUN)/line_$(call fl_w,$(1),2).env \
-	  bash $(ROOT)/sim/line_bench.sh $(call fl_w,$(1),1) $(FIRST_LOOK_CORNER) $$< $$@
+$(call fl_txt,$(1)): $(call bench_net,$(call field,$(1),1)) $(call fl_row,$(call field,$(1),1)) \
+    $(FIRST_LOOK_RUN)/line_$(call field,$(1),2).env $(SIM_SRC) $(FIRST_LOOK_ENV)
+	$$(call step,study: first look bench $(call field,$(1),1) on $(call field,$(1),2) um,$$(@:.txt=.log)) \
+	  env CELL_TABLE=$(call fl_row,$(call field,$(1),1)) LINE_ENV=$(FIRST_LOOK_RUN)/line_$(call field,$(1),2).env \
+	  bash $(ROOT)/sim/line_bench.sh $(call field,$(1),1) $(FIRST_LOOK_CORNER) $$< $$@
 endef
 $(foreach b,$(FIRST_LOOK_BENCHES),$(eval $(call FIRST_LOOK_RULE,$(b))))
 $(FIRST_LOOK_RUN)/rows/%: $(FIRST_LOOK_ENV)

@@ -370,6 +370,33 @@ suite width_cases
 patched "$fake/reports/device_width.py" width_span.sed width_cases
 patched "$fake/reports/device_width.py" width_sites.sed width_cases
 
+# The two studies' report steps tabulate results make made one bench at a time: each must refuse
+# (exit 1, no report) a copy of its results with one bench's result missing (the first, a middle
+# one, the last) or ending "verdict fail", and write the same report from an unchanged copy.
+study_inputs() {  # NAME SCRIPT RUN REPORT
+  local name="$1" script="$2" run="$3" rep="$4" d list n i k t out rc
+  d="$work/inputs_$name"; rm -rf "$d"; mkdir -p "$d/ok"
+  cp "$run"/*.txt "$d/ok/" 2>/dev/null
+  bash "$script" "$d/ok.md" "$d/ok" > "$d/ok.log" 2>&1
+  if cmp -s "$d/ok.md" "$rep"; then echo "ok: $name: the report from a copy of its results is the report made"
+  else miss "$name: the report from a copy of its results differs from $rep (see $d/ok.log)"; fi
+  mapfile -t list < <(bash "$script" --benches | awk '{print ($4 != "" ? $1 "." $2 "." $3 "um" : $1 "." $2 "um")}')
+  n=${#list[@]}
+  [ "$n" -ge 3 ] || { miss "$name: fewer than 3 benches listed"; return; }
+  for i in 0 $((n / 2)) $((n - 1)); do
+    for k in missing failed; do
+      t="$d/${k}_$i"; rm -rf "$t"; cp -r "$d/ok" "$t"; out="$t.md"
+      if [ "$k" = missing ]; then rm -f "$t/${list[$i]}.txt"; else sed -i '$ s/^verdict pass$/verdict fail/' "$t/${list[$i]}.txt"; fi
+      bash "$script" "$out" "$t" > "$t.log" 2>&1; rc=$?
+      if [ "$rc" = 1 ] && [ ! -e "$out" ] && grep -q "${list[$i]%%.*}" "$t.log"; then
+        echo "ok: $name: bench ${list[$i]} $k: refused, no report ($(head -n 1 "$t.log"))"
+      else miss "$name: bench ${list[$i]} $k: exit $rc, report $([ -e "$out" ] && echo written || echo none) (see $t.log)"; fi
+    done
+  done
+}
+study_inputs first_look "$root/studies/first_look.sh" "$build/studies/first_look" "$build/reports/first_look.md"
+study_inputs kit_alternatives "$root/studies/kit_alternatives/kit_alternatives.sh" "$build/studies/kit_alternatives" "$build/reports/kit_alternatives.md"
+
 # The kit-alternatives study's picks (studies/kit_alternatives/tables.awk) on made-up figures
 # (tests/cases/reports/kit_alt_figures.txt): the fastest kit-built device (buf_8 -> 4 x buf_16,
 # the least mean among the kit's) and the fastest rival (fl_bufrc_ee_16), with the file as

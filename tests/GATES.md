@@ -34,6 +34,7 @@ test time from the real results or from inputs in tests/cases/.
 | Extraction: one element order | every extracted netlist is in the order signoff/extract/canonical_netlist.sh gives, its R and C values to 4 significant digits (Magic's order changes from run to run, and a value's sixth digit at times: either moves ngspice's last digits, and published figures could not be recomputed equal); the order keeps every R, C (to 4 digits) and other line | tests/test_extract_sim.sh | fail: a netlist as Magic wrote it; two Magic runs of one layout (tests/cases/extract) giving two netlists, or changed elements, or fl_inv_1 other than expected; a changed capacitance giving the same netlist; a value moved in its 4th digit giving the same netlist / pass: the two runs, the extracted netlists; a value moved 1 in its 6th digit gives the same netlist | test_extract_sim.sh |
 | Slow corner temperature | SLOW_TEMP gives the largest worst far-end delay of TEMP_MIN, 27 C, TEMP_MAX (ties pass) | tests/test_corner_temp.sh (slowest_ok) | fail: 27 C, or TEMP_MAX, 1 ps slower on the rising edge, on the falling edge; a delay missing; each with SLOW_TEMP's worst edge the rise and the fall, the temperatures listed in both orders; copies of slowest_ok taking the least edge or the fastest temperature (tests/cases/corner_temp/*.sed) must get a case wrong / pass: SLOW_TEMP 1 ps slower, or level; the same orders and edges | test_corner_temp.sh |
 | Cell LVS | netgen match against the schematic, W and L within the kit setup's 1 %, the .subckt pin order equal, every pin paired in netgen's pin table; a cell without devices: netgen's 'Not checked' verdict with its pin lists equivalent and no unpaired pin, and every node of the extraction a port | signoff/lvs/run_lvs.sh | fail, per cell with a function (ties: the output for the input): pins swapped, a gate moved, a width doubled, the input contact removed, the inner node cut (mark inner_cut), each boost capacitor plate's only contact removed (marks cap_*); for fl_bufrc_plain_4, fl_bufrc_ee_4, fl_bufrc_conv_4, fl_inv_1, fl_tiehi, fl_tielo: the first device's W x 1.015, x 0.985, its L x 1.015, x 0.985, VDD and VSS swapped in the .subckt line; per tap and filler: VSS renamed, a port added, every n-tap contact erased; fl_bufrc_ee_4 with every device's W x 1.005 and MN6's (a middle one) x 1.015: netgen's one property error, MN6's / pass: the cells; the same devices' W x 1.005, L x 0.995; fl_bufrc_ee_4 with every W x 1.005 and L x 0.995 | test_lvs.sh (owner) |
+| Study reports (first look, kit alternatives), tabulated from per-bench results | one bench's result missing, or ending "verdict fail" (the first, a middle, the last bench): exit 1, no report; an unchanged copy gives the report made | test_reports.sh (study_inputs) |
 | Bootstrapped faults | a fault is caught by LVS, the re-simulation, the line bench, or a droop >= intact + 0.02 V over 1000 ns; the EE design study's T1/T2 state check reports a mismatch | tests/test_boost.sh, studies/ee_design/states.sh | fail: tests/cases/boost/faults.txt (marks: ee_4 MN6's drain cut: LVS, resim, droop; conv_4 the node between MN3 and Cbp cut: LVS, line bench); fl_bufrc_ee_4's schematic with MN6 cut off vneg2 (tests/cases/boost/mn6_cut_states.sed, a patch to a copy): the state check; the hold bench on a stand-in cell (tests/cases/boost/hold_stub.*: per side the extreme early and late in the hold, deeper levels outside it) must give droops 0.10/0.03 V; a copy with the peaks turned round (peak_swapped.sed) must not; the droop judge: the named node, third of four, 0.1 mV short of intact + 0.02 V, another node far over, the node missing: not caught / pass: the intact cell; the schematic as drawn; the droop judge: the named node 0.1 mV past, third or last of four: caught | test_boost.sh (owner) |
 | Tie cells at DC | with TIE_LOAD_NA (1 nA) toward the other rail, and unloaded, the output within TIE_TOL (1 %) of VDD of its rail, every corner, extracted | sim/tie_verdict.sh (sim/tie_bench.sh) | fail: each level 0.1 mV past TIE_TOL x VDD, hi and lo, loaded and unloaded, both corners; a level missing / pass: 0.1 mV inside | test_extract_sim.sh |
 | Tie cells' Liberty | function and cell_leakage_power against a DC sweep of the supply (leakage from the ground lead) | verify/tie.sh (TOL_TIE_LEAK_PW) | fail: the function turned to the other constant; the leakage doubled; moved by 1.5 tolerances; fed values (verify/tie.sh --meas), one entry off, the other exact, named alone: per tie and corner the leakage 1.04 of its tolerance over / under (the relative term rules at typ, the floor TOL_TIE_LEAK_PW at slow), per tie (typ) the level 0.1 mV past TIE_TOL x VDD toward the other rail and beyond its own; a copy of tie.sh taking the smaller term (tests/cases/lib/tie_tol_min.sed, deliberate test bug) on the leakage 0.96 over / pass: moved by half a tolerance; the committed files; 0.96 of the tolerance over / under; the level 0.1 mV inside, both sides | test_lib_verify.sh |
