@@ -125,15 +125,19 @@ TIE_SRC := $(ROOT)/sim/tie_bench.sh $(ROOT)/sim/tie_verdict.sh $(ROOT)/sim/spice
 -include $(wildcard $(ROOT)/*/*.mk $(ROOT)/*/*/*.mk)
 
 # make -jN all: the longest steps are named before publish, so that they start at once and the
-# run does not end on one of them with the other cores idle: LONG_STEPS (each part's own, in the
-# order the parts are read: the block and the characterisation it waits for first), then
-# LONG_STUDY_STEPS (the studies' benches). Their inputs of a few seconds (LONG_PREP: layouts,
-# extractions, rows, DRC arrays) are made first, up to .WAIT: make defers a step whose inputs are
-# still being made and fills the cores with the steps after it, so without it the cheap checks
-# of publish took every core for the first 36 s (make all -j8 of f48b4f0). A serial run keeps
-# the order of publish (flow/flow.mk: the cheap checks first, so that it stops early at a failing
+# run does not end on one of them with the other cores idle. First the inputs of a few seconds
+# of everything long (LONG_PREP: layouts, extractions, rows, DRC arrays), up to .WAIT: make
+# defers a step whose inputs are still being made and fills the cores with the steps after it,
+# so without it the cheap checks of publish took every core for the first 36 s (make all -j8 of
+# f48b4f0). Then the inputs of the longest chain, the block's (LONG_FIRST: the characterisation
+# and the views), up to a second .WAIT: make starts a deferred step only when its walk through
+# the list comes back to it, after every step named later has started, so the block, deferred
+# behind the characterisation, began at about 290 s though its Liberty files were written at
+# 136 s (make all -j8 of caec8ba). Then LONG_STEPS (each part's own: the block first, the kit
+# anchor, the DRC groups) and LONG_STUDY_STEPS (the studies' benches). A serial run keeps the
+# order of publish (flow/flow.mk: the cheap checks first, so that it stops early at a failing
 # cell).
 ifneq ($(filter -j%,$(MAKEFLAGS)),)
-all: $(LONG_PREP) .WAIT $(LONG_STEPS) $(LONG_STUDY_STEPS)
+all: $(LONG_PREP) .WAIT $(LONG_FIRST) .WAIT $(LONG_STEPS) $(LONG_STUDY_STEPS)
 endif
 all: publish

@@ -46,7 +46,11 @@ BLOCK_TAP_PITCH  ?= 18
 # TopMetal1 strap pitch (block/pnr.tcl). At 75.6 no strap crosses the east driver column; 77.34
 # runs straps over it, a stress case for the grid's keep-out of cells with shapes above Metal1.
 BLOCK_STRAP_PITCH ?= 75.6
-BLOCK_DRC_MP     ?= 2
+# The kit DRC of the block in one process (run_drc.py --mp=1): its parallel mode runs each of
+# the deck's ~40 tables in a process of its own, each reading the layout. On the routed block of
+# dbd35c4 (0 items either way): one process 48 s on one core and on two; two parts 77 s on two
+# cores and 67 s on four.
+BLOCK_DRC_MP     ?= 1
 
 BLOCK_VARS := FLOW_HOME BLOCK_OUT BLOCK_TECH_LEF BLOCK_SITE_LEF BLOCK_RCX_RULES BLOCK_LAYER_MAP \
   FL_LEF FL_LIB_DIR FL_SPICE FL_GDS_DIR BLOCK_CORE_X0 BLOCK_CORE_Y0 BLOCK_CORE_W \
@@ -74,7 +78,10 @@ $(BLOCK_PASS): $(BLOCK_INPUTS) | kit
 	cp $(BLOCK_OUT)/summary.txt $@
 
 block: $(BLOCK_PASS)
-# the block waits on every Liberty file: named first in make -jN all, it sets the chain's pace
+# The block waits on every Liberty file, the longest chain of make -jN all: its inputs (the
+# characterisation) are made first, up to a .WAIT, and the block is named first after it, so it
+# starts the moment they are done (top Makefile).
+LONG_FIRST += $(BLOCK_INPUTS)
 LONG_STEPS += $(BLOCK_PASS)
 
 # The same settings as shell exports, for the tests: eval "$$(make -s block-env)"

@@ -10,8 +10,9 @@ block_route_violations() {   # report
 
 # The kit's DRC through signoff/drc/run_drc.sh (the one place that runs it); prints the
 # number of items it counted. run_drc.sh exits 1 on items too, so its count file decides.
+# BLOCK_DRC_MP: run_drc.py's parts (block/block.mk says why 1, the whole deck in one process).
 block_drc_count() {   # gds topcell run_dir
-  bash "$BLOCK_DIR/../signoff/drc/run_drc.sh" "$1" "$2" "$3" "${BLOCK_DRC_MP:-2}" >&2 || true
+  bash "$BLOCK_DIR/../signoff/drc/run_drc.sh" "$1" "$2" "$3" "${BLOCK_DRC_MP:-1}" >&2 || true
   local n; n=$(cat "$3/count" 2>/dev/null)
   [[ "$n" =~ ^[0-9]+$ ]] || { echo "run_drc.py wrote no report in $3" >&2; return 1; }
   echo "$n"

@@ -44,7 +44,6 @@ $(foreach c,$(CORNERS),$(foreach d,$(TIES),$(eval $(call CHAR_TIE_RULE,$(c),$(d)
 # Liberty file depends on all of them in this order (it reads its own corner's; assembling one
 # takes well under a second), so make -j starts the long runs first whichever file it comes to.
 CHAR_RAWS := $(foreach d,$(TIMED_BY_SIZE) $(TIES),$(foreach c,$(call reverse,$(CORNERS)),$(CHAR_BUILD)/$(c)/$(d).raw))
-LONG_STEPS += $(CHAR_RAWS)
 # One Liberty file per corner from its raw files, the cell list and the regenerated LEF (areas).
 define CHAR_LIB_RULE
 $(VIEWS)/lib/$(LIBNAME_$(1)): $(CHAR_RAWS) $(CHAR_LEF) $(CHAR_PYSRC) $(BUILD)/cells.list | $(CHAR_PY)

@@ -64,7 +64,10 @@ chmod +x "$work/killbin/klayout"
 first="$(awk '!/^#/ && NF {print $1; exit}' "$S/cells/CELLS")"
 group="$(cmake -s print-DRC_GROUP_OF_$first)"
 [ -n "$group" ] || miss "no DRC group of $first"
-rm -rf "$S/build/drc/single_$first" "$S/build/drc/group_$group"
+# (its results kept aside and put back after these cases: the cases after them need not run it
+# again)
+mkdir -p "$work/kept_drc"
+mv "$S/build/drc/single_$first" "$S/build/drc/group_$group" "$work/kept_drc/"
 # serial, as a person runs it: the run stops at the first DRC
 if DRC_TRIES=2 PATH="$work/killbin:$PATH" cmake all > "$work/killed.log" 2>&1; then miss "killed DRC: make all passed"
 else echo "ok: killed DRC run fails make all ($(grep -m1 '^FAILED' "$work/killed.log"))"; fi
@@ -80,6 +83,8 @@ gds1="$(ls -S "$S"/build/drc/single_*.gds | tail -n 1)"; top1="$(basename "$gds1
 if DRC_TRIES=2 PATH="$work/killbin:$PATH" bash "$root/signoff/drc/run_drc.sh" "$gds1" "$top1" "$work/drc_mp2" 2 > "$work/drc_mp2.log" 2>&1; then
   miss "a DRC run in two parts, one killed, passed"
 else echo "ok: a DRC run in two parts, one killed, fails ($(tail -n 1 "$work/drc_mp2.log"))"; fi
+rm -rf "$S/build/drc/single_$first" "$S/build/drc/group_$group"
+mv "$work/kept_drc/single_$first" "$work/kept_drc/group_$group" "$S/build/drc/"
 
 # --- 3. a new driver that fails DRC ------------------------------------------------------------
 # the driver's mark m1_gap: a Metal1 box that leaves 0.175 um to another net (M1.b 0.18)

@@ -57,8 +57,8 @@ done
 # One figure among many, the rest exact, in the middle driver: against a copy of its kept
 # simulation holding the typical file's own delays (header kept: the same cell, bench and index
 # points), the committed file passes with no miss; one value moved fails or passes at the
-# tolerance's edge. 5 % term: cell_fall at the last row, middle column, 5.2 % over / under
-# fails, 4.8 % passes. 2 ps term: cell_rise at (4, 5) set to 20 ps in that copy, 2.1 ps over /
+# tolerance's edge. 5 % term: cell_fall at the last row, first column, 5.2 % over / under
+# fails, 4.8 % passes. 2 ps term: cell_rise at (0, 6) set to 20 ps in that copy, 2.1 ps over /
 # under fails, 1.9 ps passes. A copy of resim.sh whose tolerance is the smaller of the two terms
 # instead of the larger (tests/cases/lib/resim_tol_min.sed, a deliberate test bug) must fail
 # the cases inside.
@@ -67,19 +67,19 @@ sim="$root/build/resim/typ/$mid.sim.txt"
 if [ -s "$sim" ] && "$root/.venv/bin/python" "$root/char/lib_table.py" "$lib" "$mid" > "$out/mid_lib.txt"; then
   awk 'NR==FNR {if (FNR>1) {r[$1" "$2]=$5; f[$1" "$2]=$6}; next}
        $1=="r" || $1=="f" {$4=sprintf("%.9g", (($1=="r") ? r[$2" "$3] : f[$2" "$3]) * 1e-9)} {print}' "$out/mid_lib.txt" "$sim" > "$out/sim_exact.txt"
-  awk '$1=="r" && $2==4 && $3==5 {$4="2e-11"} {print}' "$out/sim_exact.txt" > "$out/sim_exact_20ps.txt"
-  set_value "$lib" "$mid" cell_rise 4 5 0.02 > "$out/mid_20ps.lib"
+  awk '$1=="r" && $2==0 && $3==6 {$4="2e-11"} {print}' "$out/sim_exact.txt" > "$out/sim_exact_20ps.txt"
+  set_value "$lib" "$mid" cell_rise 0 6 0.02 > "$out/mid_20ps.lib"
   judge "${mid}_exact_committed" pass "$lib" "$mid" "$out/sim_exact.txt"
   grep -q " 0 misses$" "$out/${mid}_exact_committed.txt" || { echo "FAIL: the committed file has misses against its own delays"; fail=1; }
-  v=$(awk '$1==6 && $2==3 {print $6}' "$out/mid_lib.txt")
+  v=$(awk '$1==6 && $2==0 {print $6}' "$out/mid_lib.txt")
   for edge in "up_past 1.052 fail" "up_inside 1.048 pass" "down_past 0.948 fail" "down_inside 0.952 pass"; do
     read -r name k expect <<<"$edge"
-    set_value "$lib" "$mid" cell_fall 6 3 "$(awk -v v="$v" -v k="$k" 'BEGIN {printf "%.9g", v*k}')" > "$out/one_rel_$name.lib"
+    set_value "$lib" "$mid" cell_fall 6 0 "$(awk -v v="$v" -v k="$k" 'BEGIN {printf "%.9g", v*k}')" > "$out/one_rel_$name.lib"
     judge "${mid}_one_cell_fall_5pct_$name" "$expect" "$out/one_rel_$name.lib" "$mid" "$out/sim_exact.txt"
   done
   for edge in "up_past 0.0221 fail" "up_inside 0.0219 pass" "down_past 0.0179 fail" "down_inside 0.0181 pass"; do
     read -r name v expect <<<"$edge"
-    set_value "$lib" "$mid" cell_rise 4 5 "$v" > "$out/one_abs_$name.lib"
+    set_value "$lib" "$mid" cell_rise 0 6 "$v" > "$out/one_abs_$name.lib"
     judge "${mid}_one_cell_rise_2ps_$name" "$expect" "$out/one_abs_$name.lib" "$mid" "$out/sim_exact_20ps.txt"
   done
   . "$root/tests/cases/lib/patched_copy.sh"
@@ -102,7 +102,7 @@ fi
 # every point the cases above move; a point set naming no table point, or not i:j, cannot run
 # (exit 2, never a pass).
 . "$root/char/char.env"
-for p in 0:0 0:6 6:0 6:6 3:3 6:3 4:5; do
+for p in 0:0 0:6 6:0 6:6 3:3; do
   case ",$RESIM_POINTS," in *",$p,"*) ;; *) echo "FAIL: RESIM_POINTS lacks $p"; fail=1 ;; esac
 done
 d1=$(awk '!/^#/ && ($2=="driver" || $2=="logic") {print $1; exit}' "$root/cells/CELLS")
