@@ -80,8 +80,10 @@ $(BLOCK_PASS): $(BLOCK_INPUTS) | kit
 block: $(BLOCK_PASS)
 # The block waits on every Liberty file, the longest chain of make -jN all: its inputs (the
 # characterisation) are made first, up to a .WAIT, and the block is named first after it, so it
-# starts the moment they are done (top Makefile).
-LONG_FIRST += $(BLOCK_INPUTS)
+# starts the moment they are done (top Makefile). kit too: a phony prerequisite still to run
+# defers the block like any other (make all -j8 of ef676ef started it at 262 s, though its
+# Liberty files were written at 162 s).
+LONG_FIRST += $(BLOCK_INPUTS) kit
 LONG_STEPS += $(BLOCK_PASS)
 
 # The same settings as shell exports, for the tests: eval "$$(make -s block-env)"
