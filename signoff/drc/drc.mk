@@ -90,6 +90,9 @@ $(foreach c,$(DRC_CELLS),$(eval $(call DRC_ALONE_RULE,$(c))))
 $(BUILD)/drc/group_alone/done: $(DRC_CELLS:%=$(BUILD)/drc/alone_%.gds) $(DRC_RUN_SRC)
 	$(call step,DRC of every cell alone (one layout),$(BUILD)/drc/group_alone.log) bash $(ROOT)/signoff/drc/run_group.sh $(BUILD)/drc/group_alone drc_alone $(filter %.gds,$^)
 	@touch $@
+# (a run of ~20 s on 8 cores: named with the long steps, it no longer ends make all -j8 alone)
+LONG_STEPS += $(BUILD)/drc/group_alone/done
+LONG_PREP += $(DRC_CELLS:%=$(BUILD)/drc/alone_%.gds)
 
 .PHONY: drc-alone
 drc-alone: $(DRC_CELLS:%=$(BUILD)/drc/alone_%/items)
