@@ -26,6 +26,7 @@ $(call fl_txt,$(1)): $(call bench_net,$(call field,$(1),1)) $(call fl_row,$(call
 endef
 $(foreach b,$(FIRST_LOOK_BENCHES),$(eval $(call FIRST_LOOK_RULE,$(b))))
 LONG_STUDY_STEPS += $(foreach b,$(FIRST_LOOK_BENCHES),$(call fl_txt,$(b)))
+LONG_PREP += $(sort $(foreach b,$(FIRST_LOOK_BENCHES),$(call fl_row,$(call field,$(b),1)) $(FIRST_LOOK_RUN)/line_$(call field,$(b),2).env))
 $(FIRST_LOOK_RUN)/rows/%: $(FIRST_LOOK_ENV)
 	@mkdir -p $(@D); echo "$* driver A X buf -" > $@
 $(FIRST_LOOK_RUN)/line_%.env: $(ROOT)/config/line.env
