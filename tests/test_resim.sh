@@ -17,6 +17,7 @@ fail=0
 make -C "$root" -j"$(nproc)" resim || { echo "FAIL: make resim"; fail=1; }
 lib="$root/views/lib/$(bash "$root/config/corners.sh" lib typ)"
 . "$root/tests/lib_edit.sh"   # set_value
+. "$root/tests/lib.sh"        # par_each
 # judge NAME EXPECT LIB DRIVER SIM: char/resim.sh on LIB against the kept simulation SIM (a
 # failure must miss on exactly one value: each case moves one)
 judge() {
@@ -27,33 +28,40 @@ judge() {
     echo "FAIL: $1 should miss on the one value moved:"; grep '^MISS' "$out/$1.txt" | head -5; fail=1
   else echo "ok: $1: $got $(grep -m1 '^MISS' "$out/$1.txt")"; fi
 }
-for driver in $(awk '!/^#/ && ($2=="driver" || $2=="logic") {print $1}' "$root/cells/CELLS"); do
+# driver_cases DRIVER: the edge cases of one driver, its files named after it; the drivers side
+# by side (tests/lib.sh par_each: each driver's lines whole, in table order), a case that went
+# wrong a miss of its driver.
+driver_cases() {
+  local driver="$1" fail=0 sim v s edge name k expect
   sim="$root/build/resim/typ/$driver.sim.txt"
-  [ -s "$sim" ] || { echo "FAIL: make resim kept no simulation of $driver ($sim)"; fail=1; continue; }
+  [ -s "$sim" ] || { echo "FAIL: make resim kept no simulation of $driver ($sim)"; misses=1; return; }
   # the edge cases say something only where the committed tables pass
   if ! RESIM_SIM="$sim" bash "$root/char/resim.sh" "$driver" "$lib" typ > "$out/${driver}_committed.txt" 2>&1; then
     echo "FAIL: edge cases of $driver skipped: its committed tables miss the simulation ($(grep -m1 MISS "$out/${driver}_committed.txt"))"
-    fail=1; continue
+    misses=1; return
   fi
   # CI's damage: the 4th value of the 4th row of cell_fall halved (a mid-table point).
   v=$(awk '$1=="f" && $2==3 && $3==3 {printf "%.6g", $4*1e9 / 2}' "$sim")
-  set_value "$lib" "$driver" cell_fall 3 3 "$v" > "$out/halved.lib"
-  judge "${driver}_cell_fall_halved" fail "$out/halved.lib" "$driver" "$sim"
+  set_value "$lib" "$driver" cell_fall 3 3 "$v" > "$out/${driver}_halved.lib"
+  judge "${driver}_cell_fall_halved" fail "$out/${driver}_halved.lib" "$driver" "$sim"
   # 5 %: cell_rise at (3, 3), where 5 % of the simulation is far over 2 ps.
   s=$(awk '$1=="r" && $2==3 && $3==3 {print $4*1e9}' "$sim")
   for edge in "up_past 1.052 fail" "up_inside 1.048 pass" "down_past 0.948 fail" "down_inside 0.952 pass"; do
     read -r name k expect <<<"$edge"
-    set_value "$lib" "$driver" cell_rise 3 3 "$(awk -v s="$s" -v k="$k" 'BEGIN {printf "%.6g", s*k}')" > "$out/rel_$name.lib"
-    judge "${driver}_5pct_$name" "$expect" "$out/rel_$name.lib" "$driver" "$sim"
+    set_value "$lib" "$driver" cell_rise 3 3 "$(awk -v s="$s" -v k="$k" 'BEGIN {printf "%.6g", s*k}')" > "$out/${driver}_rel_$name.lib"
+    judge "${driver}_5pct_$name" "$expect" "$out/${driver}_rel_$name.lib" "$driver" "$sim"
   done
   # 2 ps: a copy of the simulation whose cell_fall at (0, 0) is 20 ps (5 % of it would be 1 ps).
-  awk '$1=="f" && $2==0 && $3==0 {$4="2e-11"} {print}' "$sim" > "$out/sim_20ps.txt"
+  awk '$1=="f" && $2==0 && $3==0 {$4="2e-11"} {print}' "$sim" > "$out/${driver}_sim_20ps.txt"
   for edge in "up_past 0.0221 fail" "up_inside 0.0219 pass" "down_past 0.0179 fail" "down_inside 0.0181 pass"; do
     read -r name v expect <<<"$edge"
-    set_value "$lib" "$driver" cell_fall 0 0 "$v" > "$out/abs_$name.lib"
-    judge "${driver}_2ps_$name" "$expect" "$out/abs_$name.lib" "$driver" "$out/sim_20ps.txt"
+    set_value "$lib" "$driver" cell_fall 0 0 "$v" > "$out/${driver}_abs_$name.lib"
+    judge "${driver}_2ps_$name" "$expect" "$out/${driver}_abs_$name.lib" "$driver" "$out/${driver}_sim_20ps.txt"
   done
-done
+  misses=$fail
+}
+par_each driver_cases $(awk '!/^#/ && ($2=="driver" || $2=="logic") {print $1}' "$root/cells/CELLS")
+[ "$misses" -eq 0 ] || fail=1
 # One figure among many, the rest exact, in the middle driver: against a copy of its kept
 # simulation holding the typical file's own delays (header kept: the same cell, bench and index
 # points), the committed file passes with no miss; one value moved fails or passes at the
