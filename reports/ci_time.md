@@ -410,3 +410,125 @@ both Liberty files were written at 136 s: make starts a deferred step only when 
 `all`'s list comes back to it, after every step named later has been started. Not changed in
 this run: a `.WAIT` after the characterisation would start the block at once but leave cores
 idle over the characterisation's last runs; not measured.
+
+## The block's DRC in one process, the re-simulation on 5 points, make -jN's second .WAIT (runs A, I, J)
+
+Levers taken since dbd35c4 (each keeps every check, case, fault and tolerance):
+- **The block's kit DRC in one process** (BLOCK_DRC_MP 1, block/block.mk). run_drc.py's
+  parallel mode (`--mp=2`, as before) runs each of the deck's ~40 tables in a process of its own,
+  each reading the layout again. On run A's routed block (0 items either way), `bash
+  signoff/drc/run_drc.sh fl_block.gds fl_block DIR PARTS`: one process 48.9 s on one core and
+  48.3 s on two; two parts 77.4 s on two cores, 67.2 s on four. The block runs it three times in
+  CI (test_block's block and its Metal1-spacing damage, test_flow's block), each with its LVS
+  beside it.
+- **test_flow keeps the first group's DRC results aside** through its killed-DRC cases and puts
+  them back after them; before, its next case (a driver failing DRC, a serial `make all`) first
+  ran the whole group again: 46.8 s of single-thread DRC at 140 s into run A's test_flow.
+- **The re-simulation on 5 points of each table** (RESIM_POINTS, char/char.env): the four
+  corners and the centre. test_resim's two one-figure-among-many cases now move corner points
+  (6:0 and 0:6, where they moved 6:3 and 4:5); every other case is as it was. In run J this
+  gained nothing: `make resim` ended 54 s into test_resim's 128 s, and the edge cases after it
+  (about a hundred runs of char/resim.sh against the kept simulations, each reading the Liberty
+  file in Python) took the rest on one core. Since 470494e each driver's cases run side by side
+  (tests/lib.sh par_each, each driver's files named after it): 55 s against 74 s for the cases
+  (`taskset -c 0,1 bash tests/run resim` in run I's tree, the other six cores busy with the
+  before-run below), the same verdict lines.
+- **make -jN all makes the block's inputs first.** The Makefile's `all` now holds LONG_PREP, a
+  `.WAIT`, LONG_FIRST (block/block.mk: the block's inputs, that is the characterisation and the
+  views, and `kit`), a second `.WAIT`, then the long steps with the block first. make starts a
+  deferred step only when its walk through the list comes back to it, after every step named
+  later has started: in run H the block began at about 290 s though its Liberty files were
+  written at 136 s. The phony `kit`, an order-only input of the block, deferred it the same way
+  (ef676ef's first try: block at 262 s, Liberty at 162 s). Every cell alone's DRC run and the
+  first look's benches are named with the long steps too (in the second try they ran last, the
+  DRC alone from 352 to 372 s of 375 s).
+
+`make all -j8` from a clean clone, venv made first, quiet host (each views/ and reports/
+byte-identical to the commit, `git status` clean):
+
+| commit | Liberty written | block started | block passed | make all -j8 | single-thread seconds of its steps |
+|---|---|---|---|---|---|
+| ef676ef (second .WAIT, without kit) | 162 s | 262 s | 330 s | 395 s | (not summed) |
+| d6f77f1 (with kit) | 153 s | 153 s | 240 s | 375 s | 2692 |
+| e4f57e2 (the DRC alone and the first look among the long steps) | 147 s | 147 s | 227 s | 358 s | 2694 |
+| I: 9ecbd5d (first look's inputs first) | 139 s | 140 s | 214 s | **335 s (5 min 35 s)** | 2515 |
+
+Steps running eight at once take longer than two at once (run I's characterisation: 51.8 s a
+run over the 20 timed cells' runs against run A's 49.3 s; fl_bufrc_ee_16 at slow 159.5 s in
+ef676ef's try against 128.7 s in run A): what is left of run I is its steps' 2515 s of
+single-thread time over 8 cores (314 s) and the characterisation before the block.
+
+**Measured, not taken.**
+- The verification's step limit of a fifth of the input ramp over the whole run, replaced by
+  ramp corners as in the characterisation (each edge a PWL of 5 pieces, steps at most 1/2000 of
+  the run elsewhere), in a scratch copy of verify/bench_verify.sp.in, every driver at both
+  corners (`verify/measure.sh` of each, six at once): the 18 runs of the drivers took 604 s
+  against run A's 919 s (two at once), but energies moved by up to 4.5 % (fl_bufrc_plain_4's slow rise_power at
+  0.5 ns, 1.44 pF: 0.002624 against 0.002512 pJ; every other entry within 1.1 %) and fl_inv_1's
+  fastest point at 1 fF no longer settled at either corner (at typ the output 0.08 to 8 mV over
+  its rail at the measured window's start in each of its six tries, against the 60 uV allowed): the verification keeps
+  its step limit (README.md says why).
+- KLayout's threads for a DRC group (DRC_THREADS 1 against 2, fl_tap's group of run I): 46-57 s
+  either way, four runs side by side; no lever.
+- Where run A's two cores stood idle (a sampler of /proc/stat every 10 s): 476 core-seconds
+  over its 2826 s, 143 of them in test_flow (its serial `make all` cases, kept serial: a person
+  runs make so, and it must stop at the first failing DRC), 53 in test_kit_anchor, 49 in
+  test_resim, 48 in test_drc, the rest under 40 a test. Filling every idle second would save
+  at most 238 s.
+
+**Runs A and J (2026-12-18).**
+
+| run | commit | cores | what ran beside it | result |
+|---|---|---|---|---|
+| A (2 cores) | dbd35c4 | 0,1 | for 8 of its last 9 minutes (test_flow), in a scratch copy on cores 4-7: `make extract`, four verification runs and a profile of one | 22 passed, 0 failed, 2826 s (47 min 6 s); characterisation 49.3 s a run over the 20 timed cells' runs, verification 46.9 s |
+| J (2 cores) | 9ecbd5d | 0,1 | nothing | 22 passed, 0 failed, 2918 s (48 min 38 s); characterisation 54.1 s a run over the 20 timed cells' runs, verification 51.6 s |
+
+Run J's host was slower than run A's: the same characterisation runs took 9.8 % longer on
+average (54.1 against 49.3 s), the same verification runs 10.1 % (51.6 against 46.9 s), and no
+time was stolen from either run's cores (/proc/stat's steal column: under 0.01 %). Scaled by
+the characterisation's ratio, run J is 2658 s against run A's 2826 s.
+
+Seconds of each test, run A (dbd35c4) and run J (9ecbd5d), 2 cores:
+
+| test | A | J | what changed |
+|---|---|---|---|
+| test_block | 693 | 658 | the block's DRC and its Metal1-spacing damage's in one process each |
+| test_resim | 125 | 128 | 5 points a table where 7 were; `make resim` ended 54 s in, its cases ran on one core for the rest (side by side since 470494e, above) |
+| test_boost | 67 | 71 | nothing of it changed |
+| test_lvs | 36 | 41 | nothing of it changed |
+| test_drc | 226 | 253 | nothing of it changed |
+| test_extract_sim | 42 | 49 | nothing of it changed |
+| test_lib_verify | 507 | 579 | nothing of it changed |
+| test_corner_temp | 53 | 65 | nothing of it changed |
+| test_inputs | 41 | 15 | nothing of it changed (run A's took 41 s; not looked into) |
+| test_kit_anchor | 73 | 85 | nothing of it changed |
+| test_lef | 10 | 13 | nothing of it changed |
+| test_lib_compare | 13 | 18 | nothing of it changed |
+| test_lib_content | 2 | 2 | nothing of it changed |
+| test_lib_sta | 0 | 0 | nothing of it changed |
+| test_mission | 18 | 22 | nothing of it changed |
+| test_nokit | 1 | 1 | nothing of it changed |
+| test_pins | 6 | 9 | nothing of it changed |
+| test_reports | 404 | 428 | nothing of it changed |
+| test_spec | 25 | 28 | nothing of it changed |
+| test_verilog | 2 | 3 | nothing of it changed |
+| test_xor | 6 | 8 | nothing of it changed |
+| test_flow | 458 | 427 | the first group's DRC kept aside through the killed-DRC cases; its block's DRC in one process |
+| CI in all | 2826 | 2918 | |
+
+**What 40 minutes needs.** Run J's two cores were busy for 5227 core-seconds (/proc/stat,
+sampled every 10 s over the run; run A's 5143): with no core ever idle it would still take
+2614 s on two cores of that host (run A's work: 2572 s). 2400 s needs 9 % less work than run J
+with no idle second, or 13 % less at run A's 92 % of the cores busy. What is left is the
+characterisation (run J's make steps: the 20 runs of the timed cells 1083 s, 1161 s with the
+ties' and test_flow's), the verification (20 runs, 1032 s), the studies' benches (757 s, with
+test_flow's), the kit DRC (the groups, each cell alone, test_flow's runs: 679 s) and the
+block's runs, outside make's step list; fewer cells, corners or points checked, or looser
+simulation settings (the verification's step limit above), are not taken.
+
+**Checks before and after.** `bash flow/check_list.sh --compare` on the test logs of run A
+(test_resim, test_block and test_flow from `bash tests/run resim block flow` on run A's tree at
+dbd35c4 again: run A's own logs of these three were overwritten) and of run J: every test has
+the same verdict lines, 1954 in all (test_block 109, test_drc 68, test_flow 29, test_kit_anchor
+110, test_lib_verify 373, test_resim 109, ...); the lines only before or only after differ only
+in the run folder's name written into them (ciA and ciJ).

@@ -96,36 +96,36 @@ LVS that could not run gives the verdict "error", so neither reads as a caught d
 ## Time budgets
 
 Seconds each test may take on 2 quiet cores in a clean clone (`taskset -c 0,1`, empty HOME), so that
-CI ends within the 40 minutes asked: each test's share of run G of reports/ci_time.md (f48b4f0, 2
-quiet cores, 3352 s in all), scaled to 2400 s in all, at least 10 s, up to the next 5 s. tests/run
+CI ends within the 40 minutes asked: each test's share of run J of reports/ci_time.md (9ecbd5d, 2
+quiet cores, 2918 s in all), scaled to 2400 s in all, at least 10 s, up to the next 5 s. tests/run
 prints a warning line for a test over its budget and for a test without one; time is noisy, so
-it never fails on time. "Measured" is run G. Every large test is over: GAPS.md, the CI time row,
+it never fails on time. "Measured" is run J. Every large test is over: GAPS.md, the CI time row,
 and reports/ci_time.md for why.
 
 | test | budget (s) | measured (s) |
 |---|---|---|
-| test_block | 580 | 802 |
-| test_resim | 135 | 183 |
-| test_boost | 65 | 87 |
-| test_lvs | 45 | 60 |
-| test_drc | 290 | 397 |
-| test_extract_sim | 40 | 51 |
-| test_lib_verify | 425 | 590 |
-| test_corner_temp | 50 | 64 |
-| test_inputs | 40 | 52 |
-| test_lef | 10 | 13 |
-| test_lib_compare | 15 | 16 |
+| test_block | 545 | 658 |
+| test_resim | 110 | 128 |
+| test_boost | 60 | 71 |
+| test_lvs | 35 | 41 |
+| test_drc | 210 | 253 |
+| test_extract_sim | 45 | 49 |
+| test_lib_verify | 480 | 579 |
+| test_corner_temp | 55 | 65 |
+| test_inputs | 15 | 15 |
+| test_lef | 15 | 13 |
+| test_lib_compare | 15 | 18 |
 | test_lib_content | 10 | 2 |
 | test_lib_sta | 10 | 0 |
-| test_mission | 20 | 21 |
+| test_mission | 20 | 22 |
 | test_nokit | 10 | 1 |
-| test_pins | 10 | 7 |
-| test_reports | 275 | 380 |
-| test_spec | 20 | 25 |
-| test_verilog | 10 | 2 |
+| test_pins | 10 | 9 |
+| test_reports | 355 | 428 |
+| test_spec | 25 | 28 |
+| test_verilog | 10 | 3 |
 | test_xor | 10 | 8 |
-| test_kit_anchor | 55 | 76 |
-| test_flow | 360 | 495 |
+| test_kit_anchor | 70 | 85 |
+| test_flow | 355 | 427 |
 
 ## Tolerances and simulation settings
 
