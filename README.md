@@ -593,7 +593,8 @@ re-runs them; tests/GATES.md lists every setting with its source):
   parallel mode reads the layout once per table: 77 s against 48 s on two cores) with its LVS
   beside it;
 - test_flow runs last, so its scratch copy starts from everything the other tests built; its
-  killed-DRC cases re-run one cell's DRC, not every array, with two tries instead of three;
+  killed-DRC cases re-run one cell's DRC, not every array, with two tries instead of three, and
+  keep that group's results aside, so the cases after them need not run it again;
 - the longest runs start first: characterisation, verification and re-simulation take the
   largest cells (most fingers in the schematic: TIMED_BY_SIZE of the Makefile) and the slow
   corner first, so make -j does not end on one long run with the other cores idle;
