@@ -476,12 +476,13 @@ single-thread time over 8 cores (314 s) and the characterisation before the bloc
   test_resim, 48 in test_drc, the rest under 40 a test. Filling every idle second would save
   at most 238 s.
 
-**Runs A and J (2026-12-18).**
+**Runs A, J and K (2026-12-18 and 19).**
 
 | run | commit | cores | what ran beside it | result |
 |---|---|---|---|---|
 | A (2 cores) | dbd35c4 | 0,1 | for 8 of its last 9 minutes (test_flow), in a scratch copy on cores 4-7: `make extract`, four verification runs and a profile of one | 22 passed, 0 failed, 2826 s (47 min 6 s); characterisation 49.3 s a run over the 20 timed cells' runs, verification 46.9 s |
 | J (2 cores) | 9ecbd5d | 0,1 | nothing | 22 passed, 0 failed, 2918 s (48 min 38 s); characterisation 54.1 s a run over the 20 timed cells' runs, verification 51.6 s |
+| K (2 cores) | 2840b6b (J with test_resim's cases side by side, and docs) | 0,1 | nothing | 22 passed, 0 failed, 3090 s (51 min 30 s); characterisation 56.4 s a run, verification 54.1 s (the host 14-15 % slower than run A's); test_resim 92 s against J's 128 s |
 
 Run J's host was slower than run A's: the same characterisation runs took 9.8 % longer on
 average (54.1 against 49.3 s), the same verification runs 10.1 % (51.6 against 46.9 s), and no
