@@ -590,8 +590,8 @@ re-runs them; tests/GATES.md lists every setting with its source):
   0.25 %, energies 0.15 %, boosted levels 0.2 % of 1/10000, a quarter of the time): the sign-off
   benches, the temperature test, the damages and the studies all run it;
 - the block places its taps round the drivers, and runs DRC in one process (run_drc.py's
-  parallel mode reads the layout once per table: 77 s against 48 s on two cores) with its LVS
-  beside it;
+  parallel mode reads the layout once per table: 77 s against 48 s on two cores, `bash
+  signoff/drc/run_drc.sh` on run A's block, reports/ci_time.md) with its LVS beside it;
 - test_flow runs last, so its scratch copy starts from everything the other tests built; its
   killed-DRC cases re-run one cell's DRC, not every array, with two tries instead of three, and
   keep that group's results aside, so the cases after them need not run it again;

@@ -411,7 +411,7 @@ both Liberty files were written at 136 s: make starts a deferred step only when 
 this run: a `.WAIT` after the characterisation would start the block at once but leave cores
 idle over the characterisation's last runs; not measured.
 
-## The block's DRC in one process, the re-simulation on 5 points, make -jN's second .WAIT (runs A, I, J)
+## The block's DRC in one process, the re-simulation on 5 points, make -jN's second .WAIT (runs A, I, J, K)
 
 Levers taken since dbd35c4 (each keeps every check, case, fault and tolerance):
 - **The block's kit DRC in one process** (BLOCK_DRC_MP 1, block/block.mk). run_drc.py's
