@@ -89,7 +89,7 @@ help:
 	@echo "  test       the tests (tests/run [NAME]); .ci/run calls this"
 	@echo "  cells      build every cell of cells/CELLS (build/gds, build/mag)"
 	@echo "  views      regenerate LEF, Liberty, Verilog, SPICE into build/views"
-	@echo "  drc lvs extract xor lefcheck sim block   one sign-off step each"
+	@echo "  contacts drc lvs extract xor lefcheck sim block   one sign-off step each"
 	@echo "  drc-alone  each cell's DRC alone, a figure of the report (tests/test_drc.sh judges it)"
 	@echo "  char       Liberty of every corner into build/views/lib"
 	@echo "  resim      re-simulate the committed Liberty delay tables at RESIM_POINTS (char/char.env)"

@@ -131,12 +131,18 @@ proc check_tap_gap {tap_master {limit ""}} {
 }
 
 # A stage's delay (block/sta.tcl): the largest of its delays (one per input edge, load and
-# output edge) against its budget. Returns {WORST ok}, {WORST over} when WORST exceeds the
-# budget, or {} when no delay was timed.
+# output edge) against its budget. Returns {WORST ok}, or {WORST over} when WORST exceeds the
+# budget. No delay, a delay that is not a number, or a budget that is not a number > 0 is an
+# error: Tcl compares a word that is no number as a string and NaN as false, and either can pass.
 proc judge_stage_delays {delays budget} {
+  set num {^-?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+  if {![regexp $num $budget] || $budget <= 0} { error "stage budget '$budget' is not a number > 0" }
+  if {![llength $delays]} { error "no stage delay to judge" }
   set worst ""
-  foreach d $delays { if {$worst eq "" || $d > $worst} { set worst $d } }
-  if {$worst eq ""} { return {} }
+  foreach d $delays {
+    if {![regexp $num $d]} { error "stage delay '$d' is not a number" }
+    if {$worst eq "" || $d > $worst} { set worst $d }
+  }
   return [list $worst [expr {$worst > $budget ? "over" : "ok"}]]
 }
 

@@ -80,9 +80,9 @@ foreach s $plan(stages) {
       }
     }
   }
-  # the stage's worst delay against its budget (checks.tcl)
-  set v [judge_stage_delays $delays $budget]
-  if {$v eq {}} continue
+  # the stage's worst delay against its budget (checks.tcl); no delay, or one or a budget that
+  # is no number, is a miss
+  if {[catch {judge_stage_delays $delays $budget} v]} { puts "STA_FAIL stage $k ($inst): $v"; continue }
   lassign $v worst verdict
   puts [format "STAGE %d %s %s: %.3f ns of %g ns" $k $inst $cell $worst $budget]
   if {$verdict ne "ok"} { puts [format "STA_FAIL stage %d (%s %s) takes %.3f ns, over its %g ns" $k $inst $cell $worst $budget] }

@@ -70,7 +70,9 @@ sed "${mode[@]}" -e "s|@CELL@|$cell|g" -e "s|@CORNER@|$corner|g" -e "s|@MOSLIB@|
     -e "s|@RAW@|out.raw|g" "$here/bench_char.sp.in" > "$run/bench.sp"
 (cd "$run" && ngspice -b bench.sp > ngspice.out 2>&1) || { tail -20 "$run/ngspice.out" >&2; exit 1; }
 # Leakage of each input state: a DC operating point started from the bench's settled state
-# (sim/nodeset.sh), the power drawn from VDD; ngspice's reltol (1e-3: tighter, the operating
+# (sim/nodeset.sh): the power every lead brings, VDD's and the input's (with the input high its
+# source feeds the gates' leakage; with it low, at VSS's level, it brings none), and the input's
+# current (char/make_lib.py takes its DC charge out of the window's input charge); ngspice's reltol (1e-3: tighter, the operating
 # point of a cell at -40 C, whose static currents are fA to pA, does not always converge) and
 # abstol 1e-16 A. The supply's node is the 0 V reference (VSS at -VDD, every level shifted):
 # a lead's current is exact only where its node sits at 0 V. At VDD the rails' milliohm
@@ -94,8 +96,11 @@ xdut $pins $cell
 .options reltol=1e-3 abstol=1e-16
 .control
 op
+* VDD's power, and the current into the input (exact in state 1, where the input sits at 0 V;
+* in state 0 it brings no power, its level being VSS's)
 let p = -$vdd*i(vsup)
-echo "leak $st \$&p" >> out.raw
+let ii = -i(va)
+echo "leak $st \$&p \$&ii" >> out.raw
 .endc
 .end
 SPICE

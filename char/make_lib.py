@@ -4,11 +4,17 @@
 
 Conventions (stated in the header of the file written):
 - delays at 50 % of VDD, slews between 20 % and 80 %, stored as measured (slew_derate 1);
-- internal energy (pJ) = supply energy of the half window - leakage of the states held
-  - C*VDD^2 on the edge where the supply charges the load (rising output). STA adds
-  0.5*C*VDD^2 per output toggle as switching power, so a full cycle sums to the supply energy;
+- internal energy (pJ) = supply energy of the half window - the supply's leakage of the states
+  held + VDD/2 x the input's charge of the window (its DC leakage charge taken out) - VDD x the
+  charge the load takes from the pull-up (~C*VDD^2 on a rising output). The half of the input's
+  charge is the mean of what the VDD and the VSS leads carry: the charge a rising input pushes
+  through a PMOS gate into VDD (an inverter's output falling) is returned on the other edge, so
+  no edge of a cell that draws energy is negative, and the two edges of a cycle sum as before.
+  STA adds 0.5*C*VDD^2 per output toggle as switching power, so a full cycle sums to the supply
+  energy;
 - input capacitance = input charge of a full input edge / VDD, the largest over the table;
-- leakage per input state from a DC operating point; cell_leakage_power is their mean.
+- leakage per input state from a DC operating point, every lead's power: VDD's and the input's
+  (the gates' leakage the input source feeds while high); cell_leakage_power is their mean.
 Tie cells get their output's constant function and the leakage of the tie bench (DC).
 Physical cells (tap, filler) get area, pg_pins and dont_use/dont_touch only.
 """
@@ -30,6 +36,7 @@ def fmt(v):
 
 
 def read_raw(path, ns, nl):
+    """leak: per input state (VDD's power W, the current into the input A); pts: the table's points."""
     leak, pts = {}, {}
     with open(path) as f:
         for line in f:
@@ -37,7 +44,9 @@ def read_raw(path, ns, nl):
             if not w or w[0].startswith("#"):
                 continue
             if w[0] == "leak":
-                leak[int(w[1])] = float(w[2])
+                if len(w) != 4:
+                    sys.exit("make_lib: %s: leakage line %r is not \"leak STATE P_VDD I_IN\"" % (path, line.strip()))
+                leak[int(w[1])] = (float(w[2]), float(w[3]))
             elif w[0] == "pt":
                 pts[(int(w[1]), int(w[2]))] = [float(x) for x in w[3:]]
     missing = [(i, j) for i in range(ns) for j in range(nl) if (i, j) not in pts]
@@ -70,8 +79,16 @@ def table(name, tmpl, slews, loads, vals, ind):
     return s
 
 
+def leak_power(vdd, leak, st):
+    """A state's leakage, every lead: VDD's power, and the input's (at VDD in state 1, at VSS's level in 0)."""
+    p_vdd, i_in = leak[st]
+    return p_vdd + (vdd * i_in if st == 1 else 0.0)
+
+
 def driver_cell(cell, logic, c, leak, pts, area):
     vdd, slews, loads = c["vdd"], c["slews"], c["loads"]
+    (pv0, ii0), (pv1, ii1) = leak[0], leak[1]
+    lk0, lk1 = leak_power(vdd, leak, 0), leak_power(vdd, leak, 1)
     ns, nl = len(slews), len(loads)
     a, x = logic["input"], logic["output"]
     pos = logic["sense"] == "positive_unate"
@@ -80,12 +97,17 @@ def driver_cell(cell, logic, c, leak, pts, area):
         for j in range(nl):
             td, tr, tb, tstop, d_r, d_f, s_r, s_f, qv1, qv2, qa1, qa2, ql1, ql2 = pts[(i, j)]
             # window 1: input rises at td+tr/2; window 2: input falls at tb+tr/2 (states 0 -> 1 -> 0).
-            # Internal energy: the supply's, less the leakage of the states held and VDD times the
-            # charge the load took from the pull-up (STA counts that as switching power); in the
-            # window where the output falls, that is the rise before's unsettled rest.
+            # Internal energy: the supply's, less its leakage over the states held, plus VDD/2
+            # times the input's charge (the mean of the VDD and VSS leads' share of it; its DC
+            # leakage charge over the states held taken out), less VDD times the charge the load
+            # took from the pull-up (STA counts that as switching power); in the window where the
+            # output falls, that is the rise before's unsettled rest. qa is the input source's
+            # charge (negative: into the cell).
             t1 = td + tr / 2
-            e1 = -vdd * qv1 - leak[0] * t1 - leak[1] * (tb - t1) - vdd * ql1
-            e2 = -vdd * qv2 - leak[1] * (tr / 2) - leak[0] * (tstop - tb - tr / 2) - vdd * ql2
+            qin1 = -qa1 - ii0 * t1 - ii1 * (tb - t1)
+            qin2 = -qa2 - ii1 * (tr / 2) - ii0 * (tstop - tb - tr / 2)
+            e1 = -vdd * qv1 - pv0 * t1 - pv1 * (tb - t1) + 0.5 * vdd * qin1 - vdd * ql1
+            e2 = -vdd * qv2 - pv1 * (tr / 2) - pv0 * (tstop - tb - tr / 2) + 0.5 * vdd * qin2 - vdd * ql2
             e_up, e_dn = (e1, e2) if pos else (e2, e1)
             # d_r, d_f: from the input's rise, fall. The output rises on the input's rise for a
             # positive-unate cell, on its fall for a negative-unate one.
@@ -100,11 +122,11 @@ def driver_cell(cell, logic, c, leak, pts, area):
     c_f = max(max(r) for r in cin_f)
     L = ["  cell (%s) {" % cell,
          "    area : %s;" % fmt_area(area),
-         "    cell_leakage_power : %s;" % fmt((leak[0] + leak[1]) / 2 * 1e12),
+         "    cell_leakage_power : %s;" % fmt((lk0 + lk1) / 2 * 1e12),
          "    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
          "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }",
-         "    leakage_power () {", '      when : "!%s";' % a, "      value : %s;" % fmt(leak[0] * 1e12), "    }",
-         "    leakage_power () {", '      when : "%s";' % a, "      value : %s;" % fmt(leak[1] * 1e12), "    }",
+         "    leakage_power () {", '      when : "!%s";' % a, "      value : %s;" % fmt(lk0 * 1e12), "    }",
+         "    leakage_power () {", '      when : "%s";' % a, "      value : %s;" % fmt(lk1 * 1e12), "    }",
          "    pin (%s) {" % a,
          "      direction : input;",
          "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
@@ -204,9 +226,11 @@ def main():
          "   is measured on the second of two full input cycles, the first settling the history a",
          "   bootstrapped cell keeps on its boosted nodes; re-simulation (char/resim.sh) likewise",
          "   measures each edge after a full cycle.",
-         "   Internal energy = supply energy - leakage - C*VDD^2 of the rising output (STA counts",
-         "   0.5*C*VDD^2 per toggle as switching power). Input cap = max over the table of the",
-         "   input charge per edge / VDD. Leakage per input state from DC operating points. */",
+         "   Internal energy = supply energy - the supply's leakage + VDD/2 x the input's charge of",
+         "   the edge (the mean of the VDD and VSS leads' share) - VDD x the load's charge from the",
+         "   pull-up (STA counts 0.5*C*VDD^2 per toggle as switching power). Input cap = max over the",
+         "   table of the input charge per edge / VDD. Leakage per input state from DC operating",
+         "   points, every lead: VDD's and the input's. */",
          "library (%s) {" % lib,
          "  delay_model : table_lookup;",
          "  technology (cmos);",

@@ -33,8 +33,9 @@ views: $(VIEW_FILES)
 
 
 # Every check of the main job, cheap ones first so that a failing cell stops the run early.
-# Each is a target of its concern's .mk (lvs, xor: signoff; drc; lefcheck; sim; block).
-CHECK_ORDER := lvs xor drc lefcheck sim block
+# Each is a target of its concern's .mk (contacts: signoff/template; lvs, xor: signoff; drc;
+# lefcheck; sim; block).
+CHECK_ORDER := contacts lvs xor drc lefcheck sim block
 checks: $(CHECK_ORDER)
 
 # Publish: copy the regenerated views over the committed ones (removing views of cells or

@@ -161,12 +161,17 @@ def kit_pin(cell):
 
 
 def anchor_leak(cell):
+    """Per input state: (VDD's power W, the current into the input A), as char/char_cell.sh writes them."""
     leak = {}
-    with open(os.path.join(adir, cell, cell + ".raw")) as f:
+    path = os.path.join(adir, cell, cell + ".raw")
+    with open(path) as f:
         for line in f:
             w = line.split()
             if w and w[0] == "leak":
-                leak[int(w[1])] = float(w[2])
+                # a raw of the form before (no input current) would book no input leakage: refuse it
+                if len(w) != 4:
+                    die("%s: leakage line %r is not \"leak STATE P_VDD_W I_IN_A\" (make kit-anchor)" % (path, line.strip()))
+                leak[int(w[1])] = (float(w[2]), float(w[3]))
     if set(leak) != {0, 1}:
         die("no leakage of both states in the anchor raw of %s" % cell)
     return leak
@@ -223,34 +228,40 @@ def caps(d, rs):
     }
 
 
-# -- internal energy per output edge: candidates (leak: the held states' leakage, as the project)
+# -- internal energy per output edge: candidates (leakage: VDD's over the held states and the
+# input's DC charge over them, booked as the project books them)
 PDEF = [
-    ("project", "the project's: VDD energy - leakage - VDD x load charge from the pull-up"),
-    ("project_noleak", "the project's, leakage not subtracted"),
+    ("project", "the project's: VDD energy - VDD's leakage + VDD/2 x the input's charge (DC leakage charge out) - VDD x load charge from the pull-up"),
+    ("project_noleak", "the project's, neither leakage taken out"),
+    ("vdd_lead", "the VDD lead's alone (the project's before): VDD energy - leakage - VDD x load charge from the pull-up"),
     ("half_cv2", "VDD energy - leakage - 0.5 C VDD^2 on both edges"),
-    ("project_plus_ein", "the project's + the input source's energy of the edge"),
-    ("project_minus_ein", "the project's - the input source's energy of the edge"),
+    ("vdd_lead_plus_ein", "the VDD lead's + the input source's energy of the edge"),
+    ("vdd_lead_minus_ein", "the VDD lead's - the input source's energy of the edge"),
     ("rail_mean", "mean of VDD's and VSS's energy - leakage - 0.5 VDD x the load's charge swing"),
     ("vss_rail", "VSS's energy (VDD x charge to VSS) - leakage - VDD x load charge to VSS"),
     ("cycle_half", "half the cycle's project energy on each edge"),
 ]
 
 
-def energies(d, leak_w):
+def energies(d, leak_w, q_dc):
+    """leak_w: VDD's leakage energy over the held states; q_dc: the input's DC leakage charge over them."""
     e_vdd = -vdd * d["q_vdd"]
     e_vss = vdd * d["q_vss"]
     e_in = -d["e_in"]
     dq = d["cload"] * (d["v_we"] - d["v_ws"])
     up = d["v_we"] > d["v_ws"]
-    proj = e_vdd - leak_w - vdd * d["q_load"]
-    # charge the load gives to VSS through the pull-down: falling, start - lowest; rising, the
-    # fall before's unsettled rest (mirror of the project's pull-up charge)
+    # q_we is the input source's charge (negative: into the cell)
+    q_in = -d["q_we"] - q_dc
+    vlead = e_vdd - leak_w - vdd * d["q_load"]
+    # half the input's charge: the mean of what the VDD and VSS leads carry of it (char/make_lib.py)
+    proj = vlead + 0.5 * vdd * q_in
     return {
         "project": proj,
-        "project_noleak": e_vdd - vdd * d["q_load"],
+        "project_noleak": e_vdd + 0.5 * vdd * -d["q_we"] - vdd * d["q_load"],
+        "vdd_lead": vlead,
         "half_cv2": e_vdd - leak_w - 0.5 * d["cload"] * vdd * vdd,
-        "project_plus_ein": proj + e_in,
-        "project_minus_ein": proj - e_in,
+        "vdd_lead_plus_ein": vlead + e_in,
+        "vdd_lead_minus_ein": vlead - e_in,
         "rail_mean": (e_vdd + e_vss) / 2 - leak_w - 0.5 * vdd * abs(dq),
         "vss_rail": e_vss - leak_w - (0.0 if up else vdd * (-dq)),
     }, up
@@ -345,19 +356,25 @@ print("## 2. Internal energy per output edge against the kit's rise_power / fall
 print()
 print("Candidates, per point, from the same runs; rise = the output rises (the kit's rise_power of")
 print("the output pin). Leakage of the held states: the kit anchor's operating points of each")
-print("extraction (build/kitref/anchor/<cell>/<cell>.raw), booked over the window as the project books")
-print("it, for every netlist (the rows with and without it show how little it moves).")
+print("extraction (build/kitref/anchor/<cell>/<cell>.raw: VDD's power and the current into the input")
+print("in each input state), booked over the window as the project books them (VDD's leakage energy")
+print("out of VDD's energy, the input's DC leakage charge out of its charge), for every netlist (the")
+print("project's rows with and without them show how little they move).")
 print("Each cell: median deviation (%) over its 49 points (the largest). Last column: over all 294")
 print("figures (3 cells x 2 edges x 49 points), the median and the largest |deviation| (%).")
 print()
 
 
 def window_energies(d, leak):
+    """The candidates of one window; the held states change at the input's 50 % (as char/make_lib.py)."""
     before, after = (0, 1) if d["w"] == 1 else (1, 0)
-    lw = leak[before] * d["t_in50"] + leak[after] * (d["t_w"] - d["t_in50"])
-    return energies(d, lw)
+    t1, t2 = d["t_in50"], d["t_w"] - d["t_in50"]
+    lw = leak[before][0] * t1 + leak[after][0] * t2
+    q_dc = leak[before][1] * t1 + leak[after][1] * t2
+    return energies(d, lw, q_dc)
 
 
+SUMS = ("project", "vdd_lead", "rail_mean")
 pres, chk, pts_of = {}, [], {}
 for cell in cells:
     leak = anchor_leak(cell)
@@ -386,7 +403,7 @@ for cell in cells:
                     for key, _ in PDEF:
                         pres.setdefault((kind, cell, edge, key), []).append((i, j, e[edge][key], kv))
                 ks = (kt["rise_power"][2][i][j] + kt["fall_power"][2][i][j]) * 1e-12
-                for key in ("project", "project_plus_ein", "rail_mean"):
+                for key in SUMS:
                     pres.setdefault((kind, cell, "sum", key), []).append((i, j, e["rise"][key] + e["fall"][key], ks))
 
 
@@ -424,35 +441,44 @@ print()
 print("| netlist | candidate | " + " | ".join(cells) + " |")
 print("|---|---|" + "---|" * len(cells))
 for kind in KINDS:
-    for key in ("project", "project_plus_ein", "rail_mean"):
+    for key in SUMS:
         print("| %s | %s | %s |" % (kind, key, " | ".join("%s (%s)" % tuple(fmtp(x) for x in stats(pres[(kind, c, "sum", key)]))
                                                        for c in cells)))
 print()
+# the same bench and definition as the anchor's Liberty: more than 1 % apart means a Liberty of
+# another definition (or a changed bench), and the project's rows above would not be the project's
+if max(chk) > 0.01:
+    die("the project's figures (ext) are up to %.1f %% off the anchor's Liberty: another definition? (make kit-anchor)" % (100 * max(chk)))
 print("The project's figures of this run (ext) reproduce the kit anchor's Liberty")
 print("(build/kitref/anchor/<cell>/<cell>.lib) within %.2f %% at every point (the same bench; the" % (100 * max(chk)))
 print("second copy of the cell is on its own rails).")
 print()
 
-# charge conservation: rail mean = project + VDD x half the input's charge of the window
-ident = []
+# charge conservation: rail mean = project + VDD/2 x the input's DC leakage charge, up to the load
+# charge (the project's from the output's own levels, the rail mean's the net swing)
+ident, dcq = [], []
 for cell in cells:
     pts, slews, loads, leak, kt = pts_of[(cell, "ext")]
     for (w, i, j), d in pts.items():
         en, up = window_energies(d, leak)
-        r = abs(en["rail_mean"] - en["project"] - vdd * (-d["q_we"]) / 2)
+        q_dc = -d["q_we"] - 2 * (en["project"] - en["vdd_lead"]) / vdd
+        dcq.append(abs(0.5 * vdd * q_dc))
+        r = abs(en["rail_mean"] - en["project"] - 0.5 * vdd * q_dc)
         ident.append((r, 100 * r / (kt[("rise" if up else "fall") + "_power"][2][i][j] * 1e-12)))
 print("Charge conservation (the input's charge leaves the cell by VDD and VSS) makes rail_mean the")
-print("project's figure plus VDD x half the input's charge of the window, up to the project's load")
-print("charge against the load's net charge of the window (at the falling output, the settling rest")
-print("of the rise before): at most %.2f fJ, %.1f %% of the kit's figure at that point." % (max(ident)[0] * 1e15, max(ident)[1]))
+print("project's figure plus VDD/2 x the input's DC leakage charge over the held states (at most")
+print("%.4f fJ here), up to the project's load charge against the load's net charge of the window (at" % (max(dcq) * 1e15))
+print("the falling output, the settling rest of the rise before): at most %.2f fJ, %.1f %% of the kit's" % (max(ident)[0] * 1e15, max(ident)[1]))
+print("figure at that point.")
 print()
-print("### Where the project's split comes from: the input's charge through the gate")
+print("### Where the split comes from: the input's charge through the gate")
 print()
 print("Per window at the stated points (the table's four corners and its centre), fJ: VDD's energy,")
-print("VDD x the load's charge from the pull-up (what the project subtracts), the input source's")
-print("energy, VDD x the input's charge, and the candidates (ext; project also on sch).")
+print("VDD x the load's charge from the pull-up (subtracted by both), the input source's energy,")
+print("VDD x the input's charge (into the cell), and the candidates (ext; project also on sch): the")
+print("VDD lead's alone (the project's before) and the project, which adds VDD/2 x the input's charge.")
 print()
-print("| cell | slew ns, load pF | output | VDD energy | VDD x load charge | input source energy | VDD x input charge | project | project, sch | project + input energy | rail mean | kit |")
+print("| cell | slew ns, load pF | output | VDD energy | VDD x load charge | input source energy | VDD x input charge | VDD lead's | project | project, sch | rail mean | kit |")
 print("|---|---|---|---|---|---|---|---|---|---|---|---|")
 for cell in cells:
     pts, slews, loads, leak, kt = pts_of[(cell, "ext")]
@@ -466,8 +492,8 @@ for cell in cells:
             edge = "rise" if up else "fall"
             print("| %s | %g, %g | %s | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f |" % (
                 cell, slews[i], loads[j], edge, -vdd * d["q_vdd"] * 1e15, vdd * d["q_load"] * 1e15,
-                -d["e_in"] * 1e15, -vdd * d["q_we"] * 1e15, en["project"] * 1e15, es["project"] * 1e15,
-                en["project_plus_ein"] * 1e15, en["rail_mean"] * 1e15, kt[edge + "_power"][2][i][j] * 1e3))
+                -d["e_in"] * 1e15, -vdd * d["q_we"] * 1e15, en["vdd_lead"] * 1e15, en["project"] * 1e15,
+                es["project"] * 1e15, en["rail_mean"] * 1e15, kt[edge + "_power"][2][i][j] * 1e3))
 print()
 
 
@@ -489,8 +515,27 @@ pb = ranked["f1"][0][2]
 rm = {k: [abs(pct(v, kv)) for c in cells for e in ("rise", "fall") for (_, _, v, kv) in pres[(k, c, e, pb)]] for k in KINDS}
 rmb = [stats(pres[("f1", c, e, pb)])[0] for c in cells[1:] for e in ("rise", "fall")]
 rmi = [stats(pres[("f1", cells[0], e, pb)])[0] for e in ("rise", "fall")]
-pe = [stats(pres[("ext", c, e, "project")])[0] for c in cells for e in ("rise", "fall")]
-d0 = pts_of[(cells[0], "ext")][0]
+
+def absdev(kind, key):
+    return statistics.median(abs(pct(v, kv)) for c in cells for e in ("rise", "fall") for (_, _, v, kv) in pres[(kind, c, e, key)])
+
+
+def edge_medians(kind, key):
+    return [stats(pres[(kind, c, e, key)])[0] for c in cells for e in ("rise", "fall")]
+
+
+def below0(kind, key):
+    return sum(v < 0 for c in cells for e in ("rise", "fall") for (_, _, v, _) in pres[(kind, c, e, key)])
+
+
+# what the input's term moves in a cycle: the sum rise + fall, project against the VDD lead's
+dsum = [abs(a[2] - b[2]) / abs(a[3]) * 100 for c in cells
+        for a, b in zip(pres[("ext", c, "sum", "project")], pres[("ext", c, "sum", "vdd_lead")])]
+npts = sum(len(pres[("ext", c, e, "project")]) for c in cells for e in ("rise", "fall"))
+d0, sl0, ld0, lk0, kt0 = pts_of[(cells[0], "ext")]
+f0 = [v for (_, _, v, _) in pres[("ext", cells[0], "fall", "project")]]
+# inv_1: the input's rise (window 1) is the output's fall; the fastest slew into the smallest and the largest load
+x0 = {j: window_energies(d0[(1, 0, j)], lk0)[0] for j in (0, len(ld0) - 1)}
 print("## Conclusion (`make kit-pin-power`)")
 print()
 print("- Pin capacitance: closest to the kit's rise/fall_capacitance is the window \"%s\"" % dict(CAPDEF)[cbest["f1"][1]])
@@ -506,19 +551,32 @@ print("  (%s) on f1: median |deviation| %.1f %% over all points (buffers: median
       (pb, statistics.median(rm["f1"]), span(rmb, "%+.1f")))
 print("  %s %%); the same definition is %.1f %% off on the extraction and %.1f %% on the kit's netlist" %
       (span(rmi, "%+.1f"), statistics.median(rm["ext"]), statistics.median(rm["sch"])))
-print("  as it is. The project's definition differs (a) in the split: it books VDD x the input's")
-print("  whole gate charge to the edge whose VDD current carries it, where the rail mean moves VDD x")
-print("  half the input's charge from the input's falling edge to its rising edge, so the project's")
-print("  per-edge tables are %s %% off by median; (b) in the load's charge: from the output's own" % span(pe, "%+.0f"))
-print("  levels (over- and undershoot, the settling rest) against the net swing; only (b) moves the")
-print("  sum rise + fall.")
-print("- sg13g2_inv_1's fall_power (output falls, input rises) is negative in the project's because the")
-print("  rising input pushes gate charge back into VDD (through the PMOS's gate-to-source and")
-print("  gate-to-well capacitance, and its gate-to-drain one while it still conducts): VDD's energy of")
-print("  that window is %.2f fJ at the fastest slew into 1 fF (%.2f fJ" %
-      (-vdd * d0[(1, 0, 0)]["q_vdd"] * 1e15, -vdd * d0[(1, 0, len(pts_of[(cells[0], "ext")][2]) - 1)]["q_vdd"] * 1e15))
-print("  into the largest load), and the project subtracts only the load's charge from it; rail_mean adds")
-print("  VDD x half the input's charge (%.2f fJ) to that edge, which brings it to the kit's." % (vdd * -d0[(1, 0, 0)]["q_we"] / 2 * 1e15))
+print("""  as it is. The project's figure books VDD/2 x the input's charge of the window to each edge, the
+  mean of what the VDD and VSS leads carry of it, so its per-edge tables follow the rail mean's
+  split: median |deviation| %.1f %% on f1, %.1f %% on the extraction, %.1f %% on the kit's netlist
+  (per cell and edge on the extraction, medians %s %%). The VDD lead's alone (vdd_lead, the
+  project's before) booked VDD x the input's whole gate charge to the edge whose VDD current
+  carries it: %.1f %% on f1, %.1f %% on the extraction (medians %s %%). What is left between the
+  project and the rail mean is the load's charge: from the output's own levels (over- and
+  undershoot, the settling rest) against the net swing, and the input's DC leakage charge. The
+  input's term moves energy between a cycle's edges, not into it: the project's rise + fall
+  differs from the VDD lead's by at most %.2f %% of the kit's sum (extraction, every point).
+- Below 0 on the extraction: %d of the project's %d figures, %d of the VDD lead's. sg13g2_inv_1's
+  fall_power (output falls, input rises): the rising input pushes gate charge back into VDD
+  (through the PMOS's gate-to-source and gate-to-well capacitance, and its gate-to-drain one while
+  it still conducts): VDD's energy of that window is %.2f fJ at the fastest slew into %g pF (%.2f fJ
+  into %g pF), the VDD lead's figure %.2f fJ (%.2f fJ); the project adds VDD/2 x the input's charge
+  (%.2f fJ) and books %.2f fJ (%.2f fJ), the kit %.2f fJ (%.2f fJ). Over its table the project's
+  inv_1 fall_power spans %.2f .. %.2f fJ (extraction).
+""" % (absdev("f1", "project"), absdev("ext", "project"), absdev("sch", "project"),
+       span(edge_medians("ext", "project"), "%+.1f"),
+       absdev("f1", "vdd_lead"), absdev("ext", "vdd_lead"), span(edge_medians("ext", "vdd_lead"), "%+.0f"),
+       max(dsum), below0("ext", "project"), npts, below0("ext", "vdd_lead"),
+       -vdd * d0[(1, 0, 0)]["q_vdd"] * 1e15, ld0[0], -vdd * d0[(1, 0, len(ld0) - 1)]["q_vdd"] * 1e15, ld0[-1],
+       x0[0]["vdd_lead"] * 1e15, x0[len(ld0) - 1]["vdd_lead"] * 1e15,
+       (x0[0]["project"] - x0[0]["vdd_lead"]) * 1e15, x0[0]["project"] * 1e15, x0[len(ld0) - 1]["project"] * 1e15,
+       kt0["fall_power"][2][0][0] * 1e3, kt0["fall_power"][2][0][len(ld0) - 1] * 1e3,
+       min(f0) * 1e15, max(f0) * 1e15), end="")
 print()
 PY
 mv "$out.tmp" "$out"

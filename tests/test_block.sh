@@ -326,8 +326,9 @@ done
 # the judging procs of block/checks.tcl fed values (tests/cases/block/judges.tcl, the results in
 # judges.want): the largest tap gap over the rows, and a stage's worst delay over its edges and
 # loads (block/sta.tcl), first and last; one row at 20.00 um (a stage 1 ps over its budget)
-# among ones under it, in the middle and last, fails; 19.99 um (at the budget) passes. The same
-# cases on checks.tcl with the largest turned into the least (swap_largest.sed) must fail.
+# among ones under it, in the middle and last, fails; 19.99 um (at the budget) passes; no delay,
+# a delay or a budget that is no number fails. The same cases on checks.tcl with the largest
+# turned into the least (swap_largest.sed) must fail.
 tclsh "$root/tests/cases/block/judges.tcl" "$root/block/checks.tcl" > "$dmg/judges.out" 2>&1
 while IFS= read -r want; do
   got=$(grep -F "${want%%: *}: " "$dmg/judges.out")

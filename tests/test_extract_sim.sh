@@ -5,7 +5,8 @@
 # LEF (within 1e-4: a copy 1.5e-4 off fails, 0.5e-4 off passes, one segment short fails), and
 # damaged inputs of every driver fail: the output stage's gates cut off, and the opposite
 # logic in cells/CELLS. Every extracted netlist is in one element order (two Magic runs of
-# one layout, tests/cases/extract, give one netlist with every element kept). The bench's
+# one layout, tests/cases/extract, give one netlist with every element kept; two fresh
+# extractions of fl_bufrc_ee_16 give one netlist byte for byte). The bench's
 # judgement (sim/line_verdict.sh) is fed values just past and just inside each limit of
 # sim/limits.env at every corner: the far-end swing (SWING_TOL
 # at each rail, buf and inv), the logic level (VDD/2, each input state), positive delays, and
@@ -89,6 +90,38 @@ for driver in $drivers $(mk print-SIM_TIES); do
 done
 bash "$canon" "$ex/fl_inv_1_run1.rc.spice" | cmp -s - "$ex/fl_inv_1_run1.rc.spice" \
   && miss "a netlist as Magic wrote it passes the order check" || echo "ok: a netlist as Magic wrote it fails the order check"
+
+# 2c. The same afresh: fl_bufrc_ee_16 (the most parasitics, 276 R and 241 C; about 0.6 s a run)
+#     extracted twice by make extract's script (signoff/extract/run_extract.sh), each run in a
+#     folder of its own, gives one netlist byte for byte, and the one make extract made. A copy
+#     keeping Magic's own order (tests/cases/extract/raw_order.sed) must give two.
+fresh=fl_bufrc_ee_16; mag_dir="$(mk print-MAG_DIR)"
+for i in 1 2; do
+  rm -rf "$work/fresh_$i"
+  bash "$root/signoff/extract/run_extract.sh" $fresh "$mag_dir" "$root/cells/$fresh/$fresh.spice" "$work/fresh_$i" \
+    > "$work/fresh_$i.log" 2>&1 || miss "$fresh: fresh extraction $i failed ($(tail -n 1 "$work/fresh_$i.log"))"
+done
+f1="$work/fresh_1/$fresh.rc.spice"; f2="$work/fresh_2/$fresh.rc.spice"
+if [ -s "$f1" ] && [ -s "$f2" ] && grep -q '^R' "$f1" && grep -q '^C' "$f1"; then
+  cmp -s "$f1" "$f2" && echo "ok: $fresh: two fresh Magic runs give one netlist ($(grep -c '^R' "$f1") R, $(grep -c '^C' "$f1") C)" \
+    || miss "$fresh: two fresh Magic runs give two netlists ($work/fresh_1, $work/fresh_2)"
+  cmp -s "$f1" "$build/extract/$fresh/$fresh.rc.spice" && echo "ok: $fresh: a fresh run gives the netlist make extract made" \
+    || miss "$fresh: a fresh run differs from $build/extract/$fresh/$fresh.rc.spice"
+else miss "$fresh: a fresh extraction wrote no netlist with R and C ($work/fresh_1, $work/fresh_2)"; fi
+sed -f "$ex/raw_order.sed" "$root/signoff/extract/run_extract.sh" > "$work/raw_order.sh"
+[ "$(diff "$root/signoff/extract/run_extract.sh" "$work/raw_order.sh" | grep -c '^>')" = 2 ] || miss "raw_order.sed: not both lines patched"
+for i in 1 2; do
+  rm -rf "$work/raw_$i"
+  EXTRACT_HERE="$root/signoff/extract" bash "$work/raw_order.sh" $fresh "$mag_dir" "$root/cells/$fresh/$fresh.spice" "$work/raw_$i" \
+    > "$work/raw_$i.log" 2>&1 || miss "$fresh: raw_order.sed run $i failed ($(tail -n 1 "$work/raw_$i.log"))"
+done
+r1="$work/raw_1/$fresh.rc.spice"; r2="$work/raw_2/$fresh.rc.spice"
+# (Magic's order is its own: should two runs happen to agree, the copy shows nothing this time
+# and says so; the stored runs of section 2 hold the canonical step against an order change)
+if [ ! -s "$r1" ] || [ ! -s "$r2" ]; then miss "raw_order.sed: a run gave no netlist ($work/raw_1, $work/raw_2)"
+elif ! cmp -s "$r1" "$r2"; then
+  echo "ok: raw_order.sed caught: two runs in Magic's own order differ ($(diff "$r1" "$r2" | grep -c '^<') lines)"
+else echo "note: raw_order.sed: Magic wrote one order in both runs this time; nothing to catch"; fi
 
 # 3. The ladder: totals recomputed from the LEF (area + perimeter C) and from its elements.
 set -a; . "$root/config/line.env"; set +a

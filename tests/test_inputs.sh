@@ -84,9 +84,21 @@ if [ -s "$meas" ]; then
   : > "$work/empty.meas"
   expect verify_meas_empty any bash "$root/verify/check.sh" $cell typ "$work/empty.meas" "$typ_lib"
 else miss "no $meas (make verify-measure)"; fi
+# the raw lines verify/entries.awk works out: a leak line without its input current, a pt line
+# without its input charges (the form before every lead was counted) must stop it
+raw="${meas%.meas}.raw"
+if [ -s "$raw" ]; then
+  . "$root/char/cell_logic.sh"; cell_logic $cell
+  for c in 'leak NF = 8' 'pt NF = 18'; do
+    set -- $c; awk -v k="$1" -v n="$4" '!done && $1 == k {NF = n; done = 1} {print}' "$raw" > "$work/raw_$1.raw"
+    cmp -s "$raw" "$work/raw_$1.raw" && miss "no $1 line to cut in $raw"
+    expect "verify_raw_$1_short" any awk -v vdd=0.6 -v inp="$in_pin" -v cell=$cell -v corner=typ -v npts="$(grep -c '^pt ' "$raw")" \
+      -f "$root/verify/entries.awk" "$work/raw_$1.raw"
+  done
+else miss "no $raw (make verify-measure)"; fi
 expect verify_tie_no_ngspice any env PATH="$(absent ngspice):$PATH" bash "$root/verify/tie.sh" $tie typ "$typ_lib"
 
-# --- the block's checks (block/lib.sh): reports missing, empty or cut short -----------------
+# --- the block's checks (block/lib.sh, block/sta.tcl): inputs missing, empty, cut short, garbled
 . "$root/block/lib.sh"
 expect block_route_report_missing any block_route_violations "$work/no_such.rpt"
 : > "$work/empty.rpt"
@@ -95,6 +107,59 @@ DRC_TRIES=1 expect block_drc_gds_cut any block_drc_count "$work/cut.gds" $cell "
 expect block_slack_empty any block_slack_ok ""
 expect block_net_length_empty any block_net_long_enough ""
 expect block_def_empty any block_cells_placed "$work/empty.rpt" $cell
+
+# the block's STA (block/sta.tcl through block_sta): each input it reads removed or garbled in a
+# copy of the block's results (make block's, never made here: it runs minutes) must give FAIL,
+# and its log the line of the check that caught it. The copy as it is must pass first, or a case
+# would fail for another reason.
+blk="$(mk print-BLOCK_OUT)"; . "$root/config/corners.sh"
+sta_corner=$(corner_list | awk '{print $1}'); corner "$sta_corner"
+sta_lib="$(mk print-FL_LIB_DIR)/$c_lib"; sta_spef="$blk/fl_block_$sta_corner.spef"; plan="$blk/fl_block.plan"
+# sta_copy NAME: a run folder holding the block's netlist and SDC, and a copy of its plan
+sta_copy() { rm -rf "$work/sta_$1"; mkdir -p "$work/sta_$1"; ln -s "$blk/fl_block.v" "$blk/fl_block.sdc" "$work/sta_$1/"; cp "$plan" "$work/sta_$1/"; }
+# sta_expect NAME PATTERN LIB SPEF [VAR=VALUE...]: block_sta on the copy NAME must say FAIL,
+# its log PATTERN (the case block_sta_NAME)
+sta_expect() {
+  local name=block_sta_$1 dir="$work/sta_$1" pat=$2 lib=$3 spef=$4 r log="$work/sta_$1.log"; shift 4
+  r=$(export BLOCK_OUT="$dir"; [ $# = 0 ] || export "$@"; block_sta "$lib" "$log" "$spef")
+  if [ "$r" != FAIL ]; then miss "$name: STA gave '$r', not FAIL ($log)"
+  elif ! grep -qE "$pat" "$log"; then miss "$name: FAIL, but no '$pat' in $log ($(grep -m 1 -E 'Error|STA_FAIL|Warning' "$log"))"
+  else echo "caught: $name ($(grep -m 1 -E "$pat" "$log" | cut -c1-150))"; fi
+}
+n_st=$(grep -c '^stage ' "$plan" 2>/dev/null)
+if [ -s "$blk/fl_block.v" ] && [ -s "$blk/fl_block.sdc" ] && [ -s "$sta_spef" ] && [ -s "$sta_lib" ] && [ "${n_st:-0}" -ge 2 ]; then
+  sta_copy intact
+  r=$(export BLOCK_OUT="$work/sta_intact"; block_sta "$sta_lib" "$work/sta_intact.log" "$sta_spef")
+  [ "$(grep -c '^STAGE ' "$work/sta_intact.log")" = "$n_st" ] && block_slack_ok "$r" \
+    && echo "passed: block_sta_intact (slack $r ns, $n_st stages)" || miss "block_sta_intact: the copy as it is gives '$r' ($work/sta_intact.log)"
+  k_mid=$((n_st / 2)); k_last=$((n_st - 1))
+  # the plan: no stage line; the middle stage's line cut after its cell; the last stage's output
+  # net renamed to one the netlist does not have
+  sta_copy plan_no_stages; grep -v '^stage ' "$plan" > "$work/sta_plan_no_stages/fl_block.plan"
+  sta_expect plan_no_stages 'incomplete' "$sta_lib" "$sta_spef"
+  sta_copy plan_stage_cut; awk -v k=$k_mid '$1 == "stage" && $2 == k {print $1, $2, $3, $4; next} {print}' "$plan" > "$work/sta_plan_stage_cut/fl_block.plan"
+  sta_expect plan_stage_cut "STA_FAIL stage $k_mid .*no arc" "$sta_lib" "$sta_spef"
+  sta_copy plan_stage_net; awk -v k=$k_last '$1 == "stage" && $2 == k {$8 = "no_such_net"} {print}' "$plan" > "$work/sta_plan_stage_net/fl_block.plan"
+  sta_expect plan_stage_net "STA_FAIL stage $k_last .*no arc .*no_such_net" "$sta_lib" "$sta_spef"
+  # the budget (config/corners.env SDC_STAGE_NS, through FLBOOST_SPEC): missing, not a number
+  sta_copy budget_missing; grep -v '^SDC_STAGE_NS=' "$root/config/corners.env" > "$work/budget_missing.env"
+  sta_expect budget_missing 'no SDC_STAGE_NS' "$sta_lib" "$sta_spef" FLBOOST_SPEC="$work/budget_missing.env"
+  for b in nan abc; do
+    sta_copy budget_$b; sed "s/^SDC_STAGE_NS=.*/SDC_STAGE_NS=$b/" "$root/config/corners.env" > "$work/budget_$b.env"
+    sta_expect budget_$b "STA_FAIL stage 0 .*budget '$b'" "$sta_lib" "$sta_spef" FLBOOST_SPEC="$work/budget_$b.env"
+  done
+  # the SPEF cut in half; the Liberty with the middle stage's driver stripped of its timing arcs
+  sta_copy spef_cut; cut_half "$sta_spef" "$work/sta_cut.spef"
+  sta_expect spef_cut 'Error.*sta_cut.spef' "$sta_lib" "$work/sta_cut.spef"
+  mid_cell=$(awk -v k=$k_mid '$1 == "stage" && $2 == k {print $4}' "$plan")
+  awk -v c="($mid_cell)" '$1 == "cell" {on = ($2 == c)}
+    on && $1 == "timing" && !skip {skip = 1; d = 0}
+    skip {d += gsub(/\{/, "{") - gsub(/\}/, "}"); if (d <= 0 && /\}/) skip = 0; next} {print}' "$sta_lib" > "$work/sta_no_arcs.lib"
+  grep -q 'timing ()' "$work/sta_no_arcs.lib" && [ "$(grep -c 'timing ()' "$work/sta_no_arcs.lib")" -lt "$(grep -c 'timing ()' "$sta_lib")" ] \
+    || miss "block_sta_lib_no_arcs: no timing group of $mid_cell removed"
+  sta_copy lib_no_arcs
+  sta_expect lib_no_arcs "STA_FAIL stage $k_mid .*no arc" "$work/sta_no_arcs.lib" "$sta_spef"
+else miss "block STA inputs: no built block in $blk or no $sta_lib (make block)"; fi
 
 # the tap gap (block/checks.tcl) of a block with no row: an error, never a gap of 0
 printf 'VERSION 5.8 ;\nDESIGN empty ;\nUNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 20000 20000 ) ;\nEND DESIGN\n' > "$work/norows.def"

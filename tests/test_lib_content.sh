@@ -116,6 +116,13 @@ check() {  # $1 lib  $2 vdd  $3 temp ; prints misses, returns their count
       if (nr != 1 || nf != 1 || nc != 1) {print "  " c ": not one capacitance, rise_capacitance, fall_capacitance each"; continue}
       mx = (r > f) ? r : f
       if (cp != mx) printf "  %s: capacitance %s is not max(rise_capacitance %s, fall_capacitance %s)\n", c, cp, r, f
+      # no internal energy of an edge below 0 (every such cell draws energy each cycle; the
+      # definition, char/make_lib.py, books half the input charge to each edge)
+      tp = ""; for (i=1; i<=k; i++) {
+        if (ln[i] ~ /^ *(rise|fall)_power \(/) {tp=ln[i]; sub(/^ */, "", tp); sub(/ .*/, "", tp); continue}
+        if (tp != "" && ln[i] ~ /^ *}/) {tp=""; continue}
+        if (tp != "" && ln[i] ~ /^ *"/) {row=ln[i]; gsub(/[" \\]/, "", row); nv=split(row, vv, ",")
+          for (j=1; j<=nv; j++) if (vv[j] != "" && vv[j]+0 < 0) {printf "  %s: %s value %s below 0\n", c, tp, vv[j]; break}}}
       if (ns != 2 || ncl != 1) {print "  " c ": not two leakage_power states and one cell_leakage_power"; continue}
       d = cl - s / 2; if (d < 0) d = -d
       if (d > 1e-5 * s / 2) printf "  %s: cell_leakage_power %s is not the mean of the states, %s\n", c, cl, s / 2}}' "$root/cells/CELLS" "$lib")
@@ -147,6 +154,10 @@ md="/^  cell ($mid_driver) {/,/^  }/"
 caps() { echo "${md}{s/^      rise_capacitance : .*/      rise_capacitance : $1;/;s/^      fall_capacitance : .*/      fall_capacitance : $2;/;s/^      capacitance : .*/      capacitance : $3;/}"; }
 leaks() { echo "${md}{/when : \"!/{n;s/value : .*/value : $1;/};/when : \"[^!]/{n;s/value : .*/value : $2;/};s/^    cell_leakage_power : .*/    cell_leakage_power : $3;/}"; }
 no_table() { echo "${md}{/^        $1 (/,/^        }/d}"; }
+# a table's first value (first row) or last value (last row) of a cell set to $4
+first_value() { echo "/^  cell ($1) {/,/^  }/{/^        $2 (/,/^        }/{/^            \"/{x;/^x/!{s/^/x/;x;s/\"[-0-9.e]*,/\"$3,/;b};x}}}"; }
+last_value() { echo "/^  cell ($1) {/,/^  }/{/^        $2 (/,/^        }/{/^            \".*\" \\\\\$/s/, [-0-9.e]*\" \\\\\$/, $3\" \\\\/}}"; }
+last_driver=$(awk '!/^#/ && ($2=="driver" || $2=="logic") {c=$1} END {print c}' "$root/cells/CELLS")
 while IFS='|' read -r name expect script; do
   sed "$script" "$typ" > "$out/$name.lib"
   if cmp -s "$typ" "$out/$name.lib"; then echo "FAIL: edge case $name did not change the file"; fail=1; continue; fi
@@ -185,6 +196,10 @@ capacitance_2e-6_over_max|fail|$(caps 0.05 0.04 0.0500001)
 cell_leakage_mean_notA_larger|pass|$(leaks 300 100 200)
 cell_leakage_max_notA_larger|fail|$(leaks 300 100 300)
 cell_leakage_mean_A_larger|pass|$(leaks 100 300 200)
+fall_power_negative_first_${mid_driver}|fail|$(first_value "$mid_driver" fall_power -1e-06)
+rise_power_negative_last_${last_driver}|fail|$(last_value "$last_driver" rise_power -1e-06)
+fall_power_zero_first_${mid_driver}|pass|$(first_value "$mid_driver" fall_power 0)
+rise_power_zero_last_${last_driver}|pass|$(last_value "$last_driver" rise_power 0)
 cell_leakage_min_A_larger|fail|$(leaks 100 300 100)
 cell_leakage_mean_1.05e-5_over|fail|$(leaks 300 100 200.0021)
 cell_leakage_mean_1.05e-5_under|fail|$(leaks 300 100 199.9979)
@@ -200,8 +215,9 @@ CASES
 # What char/make_lib.py writes where it takes a largest value or a mean, and its check of the
 # corner's limits against the table axes, fed made-up measurements (tests/cases/lib/
 # make_lib_cases.py); each copy of make_lib.py with a deliberate test bug (tests/cases/lib/
-# make_lib_*.sed: a max turned min, the mean turned max, the limits' comparison reversed) must
-# be caught by the same cases.
+# make_lib_*.sed: a max turned min, the mean turned max, the limits' comparison reversed, the
+# input's lead left out of the leakage or counted while low, the input's half charge left out of
+# the energy or its DC charge kept in it) must be caught by the same cases.
 py="$root/.venv/bin/python"
 . "$root/tests/cases/lib/patched_copy.sh"
 if "$py" "$root/tests/cases/lib/make_lib_cases.py" "$root/char/make_lib.py" > "$out/make_lib.txt" 2>&1; then
@@ -216,6 +232,10 @@ reason() {
     make_lib_rise_table_min) echo ': rise_capacitance [0-9.]*, want' ;;
     make_lib_leakage_max) echo 'cell_leakage_power, ' ;;
     make_lib_limits_reversed) echo 'past the [a-z]* axis: want refused' ;;
+    make_lib_input_lead_left_out) echo 'every lead: leakage_power A [0-9.]* pW' ;;
+    make_lib_input_lead_low_counted) echo 'every lead: leakage_power !A [0-9.]* pW' ;;
+    make_lib_input_charge_left_out) echo 'input charge: rise_power [-0-9.e]* pJ' ;;
+    make_lib_input_dc_kept) echo 'input charge: rise_power [-0-9.e]* pJ' ;;
   esac
 }
 for p in "$root"/tests/cases/lib/make_lib_*.sed; do

@@ -19,6 +19,8 @@
 #   3d. One figure among many, the rest exact, each term of check.sh at its tolerance's edges
 #       (check.sh fed entries made from a measurement), and copies of tol.awk and check.sh with
 #       a max turned min (deliberate test bugs) caught.
+#   3e. Every lead: the measurement worked out again with the input's lead left out of the
+#       leakage and, apart, its charge left out of the energy must fail the committed file.
 #   4. Tie cells: their function and leakage against verify/tie.sh, with damaged copies; 4b.
 #      tie.sh fed values at its tolerances' edges, and a copy with its max turned min caught.
 set -u
@@ -200,6 +202,29 @@ for st in 0 1; do
   kcl_case "relative_inside_$st" pass $st -4.57e-10 0.96
 done
 kcl_case one_solution fail 0 -1e-15 0
+# Every lead's power: the supply's 100 pA and, in state 1, 20 pA the input's source feeds (its
+# i(va) -2e-11 A) give 0.6 x 120 pA = 72 pW; in state 0 the input, at the ground's level, adds
+# nothing: 60 pW. Copies of kcl.awk with the input's lead left out, or counted while low
+# (tests/cases/lib/kcl_*.sed, deliberate test bugs), must get a case wrong.
+lead_cases() {  # KCL_AWK: prints "ok"/"MISS" lines, one a state
+  local awkf="$1" st want got
+  for st in 0 1; do
+    want=$([ $st = 1 ] && echo 7.2e-11 || echo 6e-11)
+    got="$(printf 'leakop %s vss 5e-9 1.2e-10 -2e-11\nleakop %s vdd -1e-10 7e-9 -2e-11\n' $st $st |
+      awk -v st=$st -v vdd=0.6 -v fl="$VERIFY_IFLOOR_DC" -f "$awkf" | awk '$1 == "leak" {print $3}')"
+    awk -v g="$got" -v w="$want" 'BEGIN {exit !(g != "" && (g - w) * (g - w) < 1e-30)}' \
+      && echo "ok: lead state $st: $got W" || echo "MISS: lead state $st: '$got' W, want $want"
+  done
+}
+lead_cases "$root/verify/kcl.awk" > "$out/kcl_lead.txt"
+if grep -q '^MISS' "$out/kcl_lead.txt"; then miss "kcl.awk every lead: $(grep '^MISS' "$out/kcl_lead.txt" | tr '\n' ' ')"
+else echo "ok: kcl.awk counts every lead: $(tr '\n' ' ' < "$out/kcl_lead.txt")"; fi
+for p in "$root"/tests/cases/lib/kcl_*.sed; do
+  n=$(basename "$p" .sed); sed -f "$p" "$root/verify/kcl.awk" > "$out/$n.awk"
+  if cmp -s "$root/verify/kcl.awk" "$out/$n.awk"; then miss "$n plants nothing"; continue; fi
+  lead_cases "$out/$n.awk" > "$out/$n.txt"
+  grep -q '^MISS' "$out/$n.txt" && echo "ok: the copy $n is caught: $(grep -m1 '^MISS' "$out/$n.txt")" || miss "the copy $n passed"
+done
 
 # 3d. One figure among many, the rest exact: verify/check.sh fed an entries dump (--entries)
 #     that is the middle driver's typical measurement itself (with the corner's nom_voltage and
@@ -326,6 +351,64 @@ if [ -s "$ubase" ]; then
     done
   done
 else miss "3d: no measurement $meas"; fi
+
+# 3e. Every lead, on the real cells: the measurement of each driver at each corner worked out
+#     again (verify/entries.awk on its kept raw file) with the input's lead left out of the
+#     leakage (its leak lines' power set to the supply's alone) and, apart, with the input's
+#     charge left out of the energy (its pt lines' input charges set to 0), i.e. the conventions
+#     before both leads were counted. The committed file must fail against the first wherever
+#     the input's power moves state A's leakage by more than 1.5 of its tolerance, naming
+#     leakage_power, and pass where by less than half; likewise the second on rise_power and
+#     fall_power, by the largest move over the points. Each kind must be caught at some cell and
+#     corner (else the lead would go unnoticed everywhere: a miss).
+lead_jobs="$out/lead_jobs"; : > "$lead_jobs"; caught_leak=0; caught_energy=0
+for corner in $corners; do
+  . "$root/config/corners.sh"; corner "$corner" || continue
+  lib="$root/views/lib/$c_lib"
+  for cell in $drivers; do
+    raw="$root/build/verify/meas/$corner/$cell.raw"; meas="${raw%.raw}.meas"
+    [ -s "$raw" ] && [ -s "$meas" ] || { miss "3e: $corner $cell: no kept measurement $raw"; continue; }
+    . "$root/char/cell_logic.sh"; cell_logic "$cell" || { miss "3e: $cell not in cells/CELLS"; continue; }
+    npts=$(grep -c '^pt ' "$raw")
+    for kind in lead charge; do
+      case $kind in
+        lead) prog='$1 == "leak" { $3 = $8 } { print }' ;;
+        charge) prog='$1 == "pt" { $19 = 0; $20 = 0 } { print }' ;;
+      esac
+      awk "$prog" "$raw" > "$out/$corner-$cell-no_$kind.raw"
+      awk -v vdd="$c_vdd" -v inp="$in_pin" -v cell="$cell" -v corner="$corner" -v npts="$npts" -f "$root/verify/entries.awk" \
+        "$out/$corner-$cell-no_$kind.raw" > "$out/$corner-$cell-no_$kind.meas" || { miss "3e: $corner $cell: entries.awk on the $kind copy"; continue; }
+      # the largest move against the tolerance of the moved value, over the entries the kind moves
+      moved=$(awk -v env="$root/verify/verify.env" -v kind=$kind -f "$root/verify/tol.awk" -f /dev/stdin \
+          "$meas" "$out/$corner-$cell-no_$kind.meas" <<'AWK'
+BEGIN { tol_init(env) }
+FNR == 1 { f++ }
+kind == "lead" && $1 == "leakage_power" { k = $1 " " $2; v = $3 }
+kind == "charge" && $1 ~ /^(rise|fall)_power$/ { k = $1 " " $2 " " $3; v = $4 }
+(kind == "lead" && $1 == "leakage_power") || (kind == "charge" && $1 ~ /^(rise|fall)_power$/) {
+  if (f == 1) A[k] = v; else { d = (v - A[k]) / tol($1, v, 0, 1); d = d < 0 ? -d : d; if (d > m) { m = d; at = k } } }
+END { printf "%.3g %s\n", m, at }
+AWK
+)
+      echo "$cell $corner $lib $out/$corner-$cell-no_$kind.meas $kind $moved" >> "$lead_jobs"
+    done
+  done
+done
+while read -r cell corner lib meas kind k at; do
+  tag="3e: $corner $cell, the input's $kind left out (largest move $k tolerances, $at)"
+  bash "$root/verify/check.sh" "$cell" "$corner" "$meas" "$lib" > "$meas.txt"; rc=$?
+  want=$([ $kind = lead ] && echo "leakage_power" || echo "rise_power fall_power")
+  named="$(awk '$1=="MISS" {print $2}' "$meas.txt" | sort -u | xargs)"
+  if awk -v k="$k" 'BEGIN {exit !(k > 1.5)}'; then
+    if [ $rc -ne 0 ] && [ -n "$named" ] && [ -z "$(for t in $named; do case " $want cell_leakage_power " in *" $t "*) ;; *) echo x ;; esac; done)" ]; then
+      echo "ok: $tag: caught, naming $named"; [ $kind = lead ] && caught_leak=$((caught_leak + 1)) || caught_energy=$((caught_energy + 1))
+    else miss "$tag: not caught as it should be (rc $rc, naming: $named)"; fi
+  elif awk -v k="$k" 'BEGIN {exit !(k < 0.5)}'; then
+    [ $rc -eq 0 ] && echo "ok: $tag: within half a tolerance, passes" || miss "$tag: should pass, fails naming $named"
+  else echo "   $tag: between half and 1.5 tolerances, no verdict asked (rc $rc)"; fi
+done < "$lead_jobs"
+[ $caught_leak -gt 0 ] || miss "3e: the input's lead left out of the leakage is caught at no cell and corner"
+[ $caught_energy -gt 0 ] || miss "3e: the input's charge left out of the energy is caught at no cell and corner"
 
 # 4. Tie cells (verify/tie.sh: a DC sweep of the supply, the leakage from the ground lead): the
 #    committed entries pass; the function turned to the other constant fails on function, the

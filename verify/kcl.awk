@@ -6,8 +6,11 @@
 # vdd, the ground's from vss, the input's from vss when it is low (state 0) and from vdd when
 # it is high (state 1). The supply's current must equal the return through the ground lead and
 # the input within 0.5 % of itself or fl (verify/verify.env says where fl comes from).
-# Prints "leak STATE POWER_W kcl RESIDUAL_A ALLOWED_A", or "unsettled leak STATE: ..." when
-# either operating point is missing or KCL is missed (measure.sh stops on "unsettled").
+# The state's leakage is every lead's power: the supply's (VDD times its current) and the input's
+# (VDD times its current in state 1, where it is high; none in state 0, at the ground's level).
+# Prints "leak STATE POWER_W kcl RESIDUAL_A ALLOWED_A psup SUPPLY_POWER_W iin INPUT_A" (INPUT_A
+# the current into the input), or "unsettled leak STATE: ..." when either operating point is
+# missing or KCL is missed (measure.sh stops on "unsettled").
 $1 == "leakop" && $2 == st {
   if ($3 == "vdd") { is = $4; if (st == 1) ii = $6 } else { ig = $5; if (st == 0) ii = $6 }
   if (!(($3) in ref)) n++
@@ -19,5 +22,7 @@ END {
   p = -vdd * is; k = is + ig + ii; if (k < 0) k = -k; a = (is < 0) ? -is : is
   allowed = 5e-3 * a + fl
   if (k > allowed) { printf "unsettled leak %s: supply %g A, ground %g A, input %g A (KCL residual %g A, allowed %g A)\n", st, is, ig, ii, k, allowed; exit }
-  printf "leak %s %.6g kcl %.3g %.3g\n", st, p, k, allowed
+  # the input source's current ii is negative when it feeds the cell
+  pin = (st == 1) ? -vdd * ii : 0
+  printf "leak %s %.6g kcl %.3g %.3g psup %.6g iin %.6g\n", st, p + pin, k, allowed, p, -ii
 }

@@ -112,55 +112,9 @@ SPICE
   cat "$run/leak$st.txt" >> "$run/raw.txt"
 done
 if grep -E '^(unsettled|nocross)' "$run/raw.txt" >&2; then echo "measure: $cell $corner: see $run" >&2; exit 1; fi
-# Raw lines -> Liberty entries. Energy of a window = supply energy - leakage of the state held
-# (old state to the input's 50 % point, new state after) - VDD * the charge the load took from
-# the pull-up in the window (the supply's share for the load, STA adds it back as switching
-# power; in the window where the output falls, what the rise before left unsettled).
-awk -v vdd="$c_vdd" -v inp="$in_pin" -v cell="$cell" -v corner="$corner" -v npts="$(wc -l <<< "$pts")" '
-  function dir(a, b) { return (b > a) ? "rise" : "fall" }
-  $1 == "dc" { X[$2] = $3; ndc++ }
-  $1 == "leak" { P[$2] = $3; nleak++ }
-  # cin EDGE RAMP C V0: V0, the input where the ramp starts, must sit on its rail
-  $1 == "cin" { e = $2 + 0; if (!(e in C) || $4 > C[e]) C[e] = $4; ncin++
-                if ((e == 0 && (($5 < 0) ? -$5 : $5) > 1e-3 * vdd) || (e == 1 && (($5 > vdd) ? $5 - vdd : vdd - $5) > 1e-3 * vdd)) bad0 = 1 }
-  $1 == "pt" { n++; s[n] = $2; l[n] = $3; tr[n] = $4; win[n] = $5; xa[n] = $6; xb[n] = $7
-               da[n] = $8; sa[n] = $9; db[n] = $10; sb[n] = $11; qsa[n] = $12; qsb[n] = $13
-               xc[n] = $14; alo[n] = $15; ahi[n] = $16; blo[n] = $17; bhi[n] = $18 }
-  END {
-    if (nleak != 2 || ncin != 6 || n != npts || ndc != 2) { print "measure: incomplete raw file" > "/dev/stderr"; exit 1 }
-    if (bad0) { print "measure: an input-capacitance ramp did not start from its rail" > "/dev/stderr"; exit 1 }
-    # sense from the DC levels; the edges must agree
-    if (X[1] - X[0] > 0.5 * vdd) sense = "positive_unate"; else if (X[0] - X[1] > 0.5 * vdd) sense = "negative_unate"; else sense = "non_unate"
-    printf "# %s %s: measured by verify/bench_verify.sp.in\n", cell, corner
-    print "timing_sense " sense
-    for (k = 1; k <= n; k++) {
-      # oa, ob: the output edge of window a (input rises) and of window b (input falls)
-      oa = dir(xa[k], xb[k]); ob = dir(xb[k], xa[k])
-      es = (oa == "rise") ? "positive_unate" : "negative_unate"
-      if (es != sense) { printf "measure: edge at %s ns %s pF: input rise -> output %s, DC says %s\n", s[k], l[k], oa, sense > "/dev/stderr"; exit 1 }
-      ea = -vdd * qsa[k] - P[0] * tr[k] / 2 - P[1] * (win[k] - tr[k] / 2)
-      eb = -vdd * qsb[k] - P[1] * tr[k] / 2 - P[0] * (win[k] - tr[k] / 2)
-      # the charge of the load from the pull-up: C times the rise of the output in the window
-      # (where it falls: from the start of the window to its highest, the unsettled rest of
-      # the rise before)
-      c = l[k] * 1e-12
-      if (oa == "rise") { qla = c * (xb[k] - alo[k]); qlb = c * (bhi[k] - xb[k]) }
-      else              { qla = c * (ahi[k] - xa[k]); qlb = c * (xc[k] - blo[k]) }
-      ea -= vdd * qla; eb -= vdd * qlb
-      printf "cell_%s %s %s %.6g\n", oa, s[k], l[k], da[k] * 1e9
-      printf "cell_%s %s %s %.6g\n", ob, s[k], l[k], db[k] * 1e9
-      printf "%s_transition %s %s %.6g\n", oa, s[k], l[k], sa[k] * 1e9
-      printf "%s_transition %s %s %.6g\n", ob, s[k], l[k], sb[k] * 1e9
-      printf "%s_power %s %s %.6g\n", oa, s[k], l[k], ea * 1e12
-      printf "%s_power %s %s %.6g\n", ob, s[k], l[k], eb * 1e12
-    }
-    printf "rise_capacitance %.6g\n", C[0] * 1e12
-    printf "fall_capacitance %.6g\n", C[1] * 1e12
-    printf "capacitance %.6g\n", ((C[0] > C[1]) ? C[0] : C[1]) * 1e12
-    printf "leakage_power !%s %.6g\n", inp, P[0] * 1e12
-    printf "leakage_power %s %.6g\n", inp, P[1] * 1e12
-    printf "cell_leakage_power %.6g\n", (P[0] + P[1]) / 2 * 1e12
-  }' "$run/raw.txt" > "$out.tmp"
+# Raw lines -> Liberty entries (verify/entries.awk says how each is worked out).
+awk -v vdd="$c_vdd" -v inp="$in_pin" -v cell="$cell" -v corner="$corner" -v npts="$(wc -l <<< "$pts")" \
+  -f "$here/entries.awk" "$run/raw.txt" > "$out.tmp"
 mv "$out.tmp" "$out"
 cp "$run/raw.txt" "${out%.meas}.raw"
 rm -rf "$run"

@@ -7,7 +7,7 @@
 # char/char.env (the axes the committed files are written on); one ngspice run per (corner,
 # driver), so -j2 runs two at once.
 VERIFY_BUILD := $(BUILD)/verify
-VERIFY_SRC := $(addprefix $(ROOT)/verify/,bench_verify.sp.in measure.sh kcl.awk verify.env) \
+VERIFY_SRC := $(addprefix $(ROOT)/verify/,bench_verify.sp.in measure.sh kcl.awk entries.awk verify.env) \
               $(addprefix $(ROOT)/,char/char.env char/cell_logic.sh config/corners.env config/corners.sh \
               sim/spiceinit.sh sim/subckt.sh sim/nodeset.sh)
 # the last corner (the slow one) and the largest cells first: their runs are the longest, so

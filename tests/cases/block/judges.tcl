@@ -14,9 +14,9 @@ proc tap_rows {rows} {
   }
   return [tap $gaps]
 }
-proc stage {delays} {
-  set v [judge_stage_delays $delays 50]
-  if {$v eq {}} { return none }
+# a stage's delays against a budget (50 ns unless given); an error is a fail
+proc stage {delays {budget 50}} {
+  if {[catch {judge_stage_delays $delays $budget} v]} { return "fail $v" }
   return [format "%.3f %s" {*}$v]
 }
 # the largest gap over the rows, first and last; one row at the limit (20.00 um) among rows
@@ -35,7 +35,7 @@ puts "row gaps: [row_tap_gaps 0 100000 {{80000 80000} {18000 18000} {40000 62000
 puts "rows 20.00 at a row end: [tap_rows {{r0 0 60000 {{10000 10000} {28000 28000} {46000 46000}}} {r1 0 100000 {{18000 18000} {36000 36000} {40000 62000} {80000 80000}}}}]"
 puts "rows 19.99 at a row end: [tap_rows {{r0 0 60000 {{10000 10000} {28000 28000} {46000 46000}}} {r1 0 100000 {{18000 18000} {36000 36000} {40000 62000} {80010 80010}}}}]"
 # a stage's worst delay (budget 50 ns) over its edges and loads, first and last; one delay
-# 1 ps over the budget in the middle and last; the same at the budget; nothing timed
+# 1 ps over the budget in the middle and last; the same at the budget; nothing timed (fails)
 puts "stage worst first: [stage {9.000 1.000 2.000}]"
 puts "stage worst last: [stage {1.000 2.000 9.000}]"
 puts "stage 50.001 middle: [stage {1.200 50.001 3.400}]"
@@ -43,3 +43,15 @@ puts "stage 50.001 last: [stage {1.200 3.400 50.001}]"
 puts "stage 50.000 middle: [stage {1.200 50.000 3.400}]"
 puts "stage 50.000 last: [stage {1.200 3.400 50.000}]"
 puts "stage none timed: [stage {}]"
+# garbled delays and budgets fail, never pass or give nothing: a delay "nan" first and in the
+# middle, "abc" in the middle and last, an empty one in the middle; the budget empty, "abc",
+# "nan", 0
+puts "stage nan first: [stage {nan 1.000 2.000}]"
+puts "stage nan middle: [stage {1.200 nan 3.400}]"
+puts "stage abc middle: [stage {1.200 abc 3.400}]"
+puts "stage abc last: [stage {1.200 3.400 abc}]"
+puts "stage empty middle: [stage {1.200 {} 3.400}]"
+puts "stage budget empty: [stage {1.200 3.400} {}]"
+puts "stage budget abc: [stage {1.200 3.400} abc]"
+puts "stage budget nan: [stage {1.200 3.400} nan]"
+puts "stage budget 0: [stage {1.200 3.400} 0]"

@@ -72,6 +72,8 @@ until it is built. `tests/test_mission.sh` holds this table and GAPS.md to each 
 | fault: LVS, one device's W or L just past the tolerance | fault | built | tests/test_lvs.sh (section 7) | test_lvs |
 | fault: LVS, two ports swapped in the .subckt line | fault | built | tests/test_lvs.sh (sections 2 and 7) | test_lvs |
 | fault: device-less cells, a port renamed or added, the tap cut | fault | built | tests/test_lvs.sh (section 8) | test_lvs |
+| fault: a tap or source/drain contact removed where its node stays contacted | fault | built | tests/cases/template/damage.py | test_template |
+| fault: a gate contact removed where its gate stays contacted | fault | not built | - | - |
 | CI: .ci/run on a clean clone, empty HOME, N passed, N failed | ci | built | `bash .ci/run` | .ci/run |
 | CI: mission table and GAPS.md agree | ci | built | tests/test_mission.sh | test_mission |
 | CI: every tolerance listed with its source | ci | built | tests/GATES.md | test_lib_verify, test_resim |
@@ -83,6 +85,9 @@ until it is built. `tests/test_mission.sh` holds this table and GAPS.md to each 
 | CI: worst values tested in both orders | ci | built | tests/GATES.md (the cases of each gate) | test_block, test_pins, test_xor, test_corner_temp, test_boost, test_lib_content, test_lib_verify, test_reports, test_extract_sim |
 | CI: one item failing among many | ci | built | tests/GATES.md (the cases of each gate) | test_block, test_drc, test_lef, test_pins, test_spec, test_lvs, test_lib_compare, test_resim, test_lib_verify, test_extract_sim |
 | CI: forward bias over the whole settled cycle | ci | built | `make sim` (sim/line_bench.sh, sim/fwd_verdict.sh) | test_extract_sim |
+| CI: the template's tap and source/drain contact policies | ci | built | `make contacts` (signoff/template/contacts.py) | test_template |
+| CI: internal power never below 0, leakage of every lead | ci | built | `make char` (char/make_lib.py) | test_lib_content, test_lib_verify |
+| CI: one extraction from two Magic runs | ci | built | `make extract` (signoff/extract/canonical_netlist.sh) | test_extract_sim |
 | CI: the measurement reports' picks and figures checked | ci | not built | - | - |
 | Monte Carlo on sg13_lv mismatch | next release | not built | - | - |
 | full temperature sweep behind a make target | next release | not built | - | - |
@@ -106,7 +111,8 @@ Regenerate, check, then publish (`flow/flow.mk`):
 1. **Regenerate** every view from the cells into `build/` only: GDS and Magic views
    (`build/gds`, `build/mag`), and under `build/views/` the LEF, the Liberty of every corner
    (areas from that LEF), the Verilog (from the typical Liberty) and the SPICE view.
-2. **Check** every cell and the block: LVS, XOR against the kit, DRC (each cell's array, below),
+2. **Check** every cell and the block: the template's tap and source/drain contacts, LVS, XOR
+   against the kit, DRC (each cell's array, below),
    LEF pins against the layout and their router access, extraction and the line bench (a DC
    bench for the ties) at every corner, the studies, and the routed block built from the
    `build/` views.
@@ -124,7 +130,8 @@ stage delay by 1 ps (two builds of one layout, compared when the canonical order
 introduced), and a value at times 1 off in its sixth digit (one of fl_bufrc_ee_16's 241
 capacitors between two clean clones), which moved a figure of reports/kit_alternatives.md in its
 last digit; tests/test_extract_sim.sh holds the order and the rounding on two Magic runs kept in
-tests/cases/extract.
+tests/cases/extract, and also extracts fl_bufrc_ee_16 twice afresh and asks both netlists to
+equal the one `make extract` made, byte for byte.
 
 Long steps print one line each (`-- DRC of fl_tap ... (log: build/drc/single_fl_tap.log)`); the
 main job's last line names the report. Rules depend on `build/cells.list` (rewritten only when
@@ -186,6 +193,28 @@ Fixed for every cell; its facts are stated once in `config/template.env` and dra
   instance, nothing beside it: `make drc-alone`, a column of reports/signoff.md, judged by
   tests/test_drc.sh): every cell is clean alone but fl_fill_1, whose one-site p-tap pSD is under
   pSD.k's area (a listed miss of GAPS.md, with what was tried).
+  The contacts are checked on every cell's GDS by `make contacts` (`signoff/template/contacts.py`,
+  the first of the main job's checks; tests/test_template.sh). A piece of a tap strip (Activ in
+  the rail's RAIL_W band: p-tap in pSD outside NWell, n-tap in NWell outside pSD) spans a site
+  when it holds the place of a contact centred on the site's middle (Cnt.a with Cnt.c round it);
+  each site a piece spans carries a Cont of that piece centred in the site's column. The p-tap
+  strip is one piece from edge to edge, so it spans every site; the n-tap strip spans at least
+  one. A count per piece (contacts at least its length in sites) would fail the drawn cells where
+  a crossing line cuts the n-tap strip off the site grid: fl_bufrc_conv_4's piece at x 5.615 ..
+  6.575 (two sites long) holds one site's place and one contact, and its piece at 7.295 .. 7.750
+  holds none, 5 nm short of one (grown 5 nm in the test, it owes a contact and fails).
+- **Source/drain contacts**: every strip of a transistor's diffusion (a piece of Activ - GatPoly
+  touching a gate, the rails' tap strips aside) that holds a Cont has no room for one more: no
+  place where a Cont keeps Cnt.c inside the strip, Cnt.f from GatPoly, Cnt.b from every Cont,
+  Cnt.g2 inside pSD (or Cnt.g1 outside it) and lies under Metal1 of the strip's net (its
+  contacts' Metal1 and what joins it through other contacts and diffusion) with M1.c1 on two
+  opposite sides. That is the column the generators draw, as many contacts as the kit's rules fit
+  in the span, centred; the Metal1 term leaves out the places they keep free on purpose (a drain's
+  Metal1 keeps its space from the VDD rail, a source's from the A bar). fl_tap's blocks (tap
+  Activ beyond the rails' strips) are held the same way. The rule values are the kit's, read from
+  its DRC deck's rule table. A strip without a Cont (a series node) is left to LVS, as is a
+  node's only contact; neither the kit's DRC nor LVS sees one of several contacts missing. Same
+  check and test.
 - **Abutment** is proven by the kit's DRC on one array per cell (`signoff/drc/make_arrays.py`):
   the cell between two `fl_tap`, a 45 um tap-free row of it, the cell beside every kit standard
   cell, and the cell against itself and every cell before it in `cells/CELLS` in R0/MX/MY/R180
@@ -394,17 +423,20 @@ point (input slew, load) where it sits (`make kit-anchor`, reports/kit_anchor.md
 | cell_fall | -3.38 / +1.65 / +1.16 | +20.93, sg13g2_inv_1 at (2.5074 ns, 0.001 pF) | +6.10, sg13g2_buf_4 at (2.5074 ns, 0.001 pF) |
 | rise_transition | -2.03 / +0.18 / +0.49 | +14.20, sg13g2_inv_1 at (2.5074 ns, 0.001 pF) | +12.41, sg13g2_buf_4 at (0.0186 ns, 0.001 pF) |
 | fall_transition | -3.41 / +0.23 / +0.52 | -18.16, sg13g2_inv_1 at (1.263 ns, 0.18 pF) | +11.41, sg13g2_buf_4 at (0.0186 ns, 0.001 pF) |
-| rise_power | +195.97 / -12.14 / -14.73 | +274.40, sg13g2_inv_1 at (0.3294 ns, 0.3 pF) | -23.94, sg13g2_buf_16 at (0.0186 ns, 0.624 pF) |
-| fall_power | -172.33 / +20.96 / +22.82 | -221.65, sg13g2_inv_1 at (0.0186 ns, 0.3 pF) | +35.69, sg13g2_buf_16 at (0.0186 ns, 0.001 pF) |
-| rise_power + fall_power | +16.35 / +4.95 / +4.79 | +49.04, sg13g2_inv_1 at (0.3294 ns, 0.3 pF) | +17.29, sg13g2_buf_4 at (1.263 ns, 1.2 pF) |
+| rise_power | +21.57 / +7.05 / +5.99 | +53.35, sg13g2_inv_1 at (0.6408 ns, 0.3 pF) | +22.09, sg13g2_buf_4 at (1.263 ns, 1.2 pF) |
+| fall_power | +11.87 / +3.07 / +2.52 | +45.75, sg13g2_inv_1 at (0.3294 ns, 0.3 pF) | +13.53, sg13g2_buf_16 at (1.263 ns, 4.8 pF) |
+| rise_power + fall_power | +16.34 / +4.95 / +4.79 | +49.04, sg13g2_inv_1 at (0.3294 ns, 0.3 pF) | +17.29, sg13g2_buf_4 at (1.263 ns, 1.2 pF) |
 | rise_capacitance | +49.57 / +40.12 / +39.60 | (one figure a cell) | |
 | fall_capacitance | +55.05 / +52.53 / +44.33 | (one figure a cell) | |
-| cell_leakage_power | -24.80 / -8.55 / -10.08 | (one figure a cell) | |
+| cell_leakage_power | -4.62 / -4.69 / -4.57 | (one figure a cell) | |
 
 The delays and transitions of the buffers agree within 1.7 % by median; the largest deviations
 sit at the tables' corners: the slowest ramp into 1 fF (sg13g2_inv_1, and not through the
-input's shape: below) and the fastest ramp into 1 fF (output edges of 10-20 ps). The per-edge internal power and the pin
-capacitance differ by definition, and the leakage by what is counted (below). The limits of
+input's shape: below) and the fastest ramp into 1 fF (output edges of 10-20 ps). The pin
+capacitance differs by definition (below). The internal power of each edge books VDD/2 times the
+input's charge of the window to it, as the kit splits a cycle's energy between its edges (below),
+and the leakage counts every lead, the input's too: the kit's cell_leakage_power is then 4.6-4.7 %
+above the project's on all three cells (with VDD's lead alone, as before, 8.5-25 %). The limits of
 config/kit_anchor.env are these figures widened by 2 points on each side: the anchor fails when
 the method moves (a factor of 2, a swapped edge, a wrong threshold), and each limit has its cases
 just past and just inside it (tests/GATES.md, "Kit anchor").
@@ -449,25 +481,34 @@ first look's targets).
 
 Pin capacitance and internal power, by definition (char/README.md, "Conventions"): the project's
 pin capacitance is the whole input charge of a settled edge over VDD, the largest over the
-table; its internal energy of an edge is the supply energy of the half window less the leakage
-of the states held and VDD times the charge the load takes from the pull-up, so the charge the
-input pushes through a gate into VDD is booked to the edge whose VDD current carries it.
-Measured on the three anchor cells (`make kit-pin-power`, not part of `make all`, its report
-build/reports/kit_pin_power.md, a copy in reports/kit_pin_power.md), each as the project's
-extraction, as the kit's unextracted netlist and as that netlist with every multi-finger device
-split into single fingers: the kit's rise_capacitance and fall_capacitance, and their _range,
-follow the input's charge from the start of the ramp to its 50 % crossing over 0.5 VDD, on the
-single-finger netlist (-3.7..-1.2 % of the kit's figure, mean over the table; the range's ends
-within -3.8..-0.4 %). The project's +40..+55 % is that longer window (x 1.28..1.40), the
-extraction (x 1.08..1.16) and, on the unextracted netlist, the finger count (x 1.00..1.21). The
-kit's rise_power and fall_power follow the mean of VDD's and VSS's energy of the edge less
-0.5 VDD times the load's charge swing and the leakage (median |deviation| 3.4 % over the 294
-figures on the single-finger netlist, 14.5 % on the extraction); by charge conservation that is
-the project's figure plus VDD times half the input's charge of the window. It moves that charge
-between the edges: sg13g2_inv_1's rising input pushes its gate charge back into VDD through the
-PMOS (VDD's energy of that window is -1.12 fJ at the fastest ramp into 1 fF), so the project's
-fall_power of an inverter is negative where the kit's is about +1.5 fJ, while the sum of the two
-edges stays within +4.8..+16 % by median (the anchor's power_sum). Every comparison of input
+table; its internal energy of an edge is VDD's energy of the half window less VDD's leakage over
+the states held, plus VDD/2 times the input's charge of the window (its DC leakage charge over
+the states held taken out), less VDD times the charge the load takes from the pull-up: half the
+charge the input pushes through a gate is booked to each edge, the mean of what the VDD and VSS
+leads carry of it. A state's leakage is every lead's power: VDD's and, with the input high, the
+input's. Measured on the three anchor cells (`make kit-pin-power`, not part of `make all`, its
+report build/reports/kit_pin_power.md, a copy in reports/kit_pin_power.md), each as the
+project's extraction, as the kit's unextracted netlist and as that netlist with every
+multi-finger device split into single fingers: the kit's rise_capacitance and fall_capacitance,
+and their _range, follow the input's charge from the start of the ramp to its 50 % crossing over
+0.5 VDD, on the single-finger netlist (-3.7..-1.2 % of the kit's figure, mean over the table; the
+range's ends within -3.8..-0.4 %). The project's +40..+55 % is that longer window
+(x 1.28..1.40), the extraction (x 1.08..1.16) and, on the unextracted netlist, the finger count
+(x 1.00..1.21). The kit's rise_power and fall_power follow the mean of VDD's and VSS's energy of
+the edge less 0.5 VDD times the load's charge swing and the leakage (median |deviation| 3.4 % over
+the 294 figures on the single-finger netlist, 14.5 % on the extraction); by charge conservation
+that mean is the project's figure up to the load's charge (the project's from the output's own
+levels) and the input's DC leakage charge, so the project's per-edge tables follow the kit's
+split: median |deviation| 6.0 % on the single-finger netlist and 6.9 % on the extraction (per
+cell and edge +2.6..+21.6 % by median), where the VDD lead's energy alone (the definition before)
+gave 22.8 and 22.4 % (-172..+196 % by median per cell and edge). sg13g2_inv_1's rising input
+pushes its gate charge back into VDD through the PMOS (VDD's energy of that window is -1.12 fJ at
+the fastest ramp into 1 fF), which the VDD lead alone booked as a negative fall_power (-1.27 fJ
+there); the project adds VDD/2 times the input's charge (3.14 fJ) and books +1.87 fJ where the
+kit's is +1.55 fJ, its inv_1 fall_power +1.51..+11.38 fJ over the table on the extraction, and
+none of its 294 figures there is below 0 (37 of the VDD lead's were). The input's term only moves
+energy between the two edges: rise + fall per point moves by at most 0.05 % of the kit's sum, and
+stays within +4.8..+16.3 % of it by median on the extraction. Every comparison of input
 capacitance or energy with a kit cell in the studies is simulated on both sides by the same
 bench, so neither definition biases it.
 
@@ -509,7 +550,7 @@ case 3, not built: GAPS.md) may move VDD_TYP / VDD_MIN.
 | flow/ | the main job's spine: the cell set file, steps with their logs, publishing |
 | layout/ | Magic Tcl template, the generators (fl_plain.tcl, fl_boost.tcl, fl_logic.tcl), build drivers, LEF writer |
 | cells/ | one folder per cell: layout script and schematic written from the circuit; `CELLS` lists them |
-| signoff/ | DRC arrays, LVS (Magic + netgen), RC extraction, LEF-vs-layout and pin access, XOR against the kit |
+| signoff/ | DRC arrays, LVS (Magic + netgen), RC extraction, LEF-vs-layout and pin access, XOR against the kit, the template's contacts |
 | sim/ | ngspice set-up, the RC ladder (R from the process specification, C from the tech LEF), the line bench, the tie cells' DC bench, the hold bench |
 | verify/ | every Liberty entry type held against a simulation of its own (drivers: verify/check.sh; ties: verify/tie.sh) |
 | char/ | Liberty characterisation (ngspice benches, Python table assembly), Verilog, re-simulation |
@@ -567,8 +608,10 @@ re-runs them; tests/GATES.md lists every setting with its source):
   160 s); charges come from the running trapezoidal integral of each current (ngspice's `meas
   integ` takes Simpson's rules over runs of equal steps, which the trapezoidal method's ringing
   after a ramp corner biased by up to 30 %); every entry within verify/'s tolerances (verify/
-  keeps its step limit of a fifth of the ramp: without it its 0.01 % settling test sees the
-  ringing of a 1 fF output); the re-simulation of the delay tables runs
+  keeps a step limit of a tenth of the ramp: without one its 0.01 % settling test sees the
+  ringing of a 1 fF output, and at a fifth fl_inv_1's slow fall energy at 0.5 ns and 1.44 pF,
+  with half the input's charge booked to each edge, came out 6 % off against 1.4 % at a tenth;
+  the ramp cut in 8 breakpoint pieces instead left a 1 fF output unsettled at the fastest ramp); the re-simulation of the delay tables runs
   one transient per table point (a settling cycle, then a measured rise and fall), steps at most
   1/1500 of it (RESIM_STEP_DIV, char/char.env) under the same truncation control (every delay
   within 0.63 % of the characterisation against a 5 % tolerance; 1/400 took 0.6 x the time but

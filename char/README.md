@@ -37,16 +37,26 @@ Conventions (also in each Liberty header):
 - A point counts only once the output sits within 0.1 % of the rails at both ends of its window
   (the window doubles, at most MAX_TRIES times); looser settling shifted slow-corner small-load
   figures by 3 %.
-- Internal energy (pJ) = supply energy of the half window - leakage of the held states
-  - VDD x the charge the load takes from the pull-up in the window: C times the output's rise
-  in it, from its own levels (rising: end - lowest, ~C*VDD; falling: highest - start, the
-  rest the rise before left unsettled). STA adds 0.5*C*VDD^2 per toggle: a cycle sums to the
-  supply energy. Subtracting the nominal C*VDD^2 instead left up to 0.2 % of C*VDD^2 (the
-  settling rest) in the internal energy, several times fl_inv_1's own at 0.18 pF (verify/
-  caught it). The positive part of the load current instead follows the trapezoidal
-  integration's ringing, and is not used. Input capacitance = largest input charge per edge / VDD over the table.
-  Leakage per input state from DC operating points (pW) with VDD as the 0 V reference (a
-  lead's current is exact only where its node sits at 0 V); cell_leakage_power is their mean.
+- Internal energy (pJ) = supply energy of the half window - the supply's leakage of the held
+  states + VDD/2 x the input's charge of the window (its DC leakage charge over the held states
+  taken out) - VDD x the charge the load takes from the pull-up in the window: C times the
+  output's rise in it, from its own levels (rising: end - lowest, ~C*VDD; falling: highest -
+  start, the rest the rise before left unsettled). STA adds 0.5*C*VDD^2 per toggle: a cycle
+  sums to the supply energy (the input's charge over a settled cycle is 0). The half of the
+  input's charge is the mean of what the VDD and the VSS leads carry of it: a rising input
+  pushes its PMOS gates' charge back into VDD (fl_inv_1's VDD energy of that window is below 0)
+  and draws it again on the fall, so the VDD lead alone books a negative energy to one edge and
+  too much to the other; so booked, no table of a cell that draws energy is below 0
+  (tests/test_lib_content.sh holds every rise_power and fall_power value >= 0). Subtracting the
+  nominal C*VDD^2 instead left up to 0.2 % of C*VDD^2 (the settling rest) in the internal
+  energy, several times fl_inv_1's own at 0.18 pF (verify/ caught it). The positive part of the
+  load current instead follows the trapezoidal integration's ringing, and is not used. Input
+  capacitance = largest input charge per edge / VDD over the table.
+  Leakage per input state from DC operating points (pW), every lead's power: VDD's, and the
+  input's (VDD times the current its source feeds the gates while it is high; while low it sits
+  at VSS's level and brings none), taken with VDD as the 0 V reference (a lead's current is exact
+  only where its node sits at 0 V: VDD's in both states, the input's when high);
+  cell_leakage_power is their mean.
 - Cells of kind driver and logic are characterised alike (fl_inv_1 negative unate). Tie cells:
   their output's constant function and the leakage of the tie bench (sim/tie_bench.sh, DC on
   the extracted cell, its file in build/char/<corner>/<tie>.raw).

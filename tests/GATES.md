@@ -11,10 +11,11 @@ test time from the real results or from inputs in tests/cases/.
 | DRC of every cell (its array: between taps, tap-free 45 um row, beside every kit cell unless a cell before it looks the same to kit cells within 1 um of its edges, against itself and every cell before it in cells/CELLS) | 0 items of the kit's `run_drc.py --no_density`, each array's part of its group's combined run (DRC_GROUPS, signoff/drc/drc.mk) | signoff/drc/run_drc.sh, signoff/drc/make_arrays.py, signoff/drc/run_group.sh (combine.py, split.py), signoff/drc/part_count.sh | fail: per cell with a function a Metal1 gap of 0.175 um (5 nm under M1.b; the cell's mark m1_gap, gap measured before the run), which must give M1.b items at that gap (items counted by their own category, tests/cases/drc/rule_items.py); reports written for the test that only list M1.b, have an M1.b item at the 0.180 gap, or one away from the cut (tests/cases/drc/report_*.xml on judge_boxes.txt); the judge over a made-up cell of three fail and two pass boxes (tests/cases/drc/many_*.xml, judge_many_boxes.txt), one wrong item among right ones: the middle fail box without its item, the last one's item 0.025 um off, an M1.b or an M1.a item at the last pass box, an M1.b item away from every box ; the damaged copies in one combined run, each judged on its own part; split.py on reports written for the test over three parts (tests/cases/drc/split_manifest.txt): an item of the first, the middle, the last part's copy of a cell counted for that part alone, the rest 0; an item of the combined top outside every box, across a box's edge, naming a cell of no part, the report cut short, the manifest without its end line: exit 2, no part written; part_count.sh: a part with an item, its count garbled, its report cut short, its done mark missing, no part / pass: the same copy's gap of exactly 0.180 um (mark m1_gap_ok) draws no item; the cells as drawn; the same with the last fail box's item 0.015 um off, and with all items right; split.py: no item (0 0 0), an item of the combined top inside the middle part's box, counted there and moved into its coordinates, the cell's own name given back; part_count.sh: a clean part, a part's item as a figure (--items) | test_drc.sh |
 | DRC of every cell alone | 0 items of the kit's `run_drc.py --no_density` on one instance of the cell with nothing beside it, or a listed miss of GAPS.md (`<cell> DRC alone`) | signoff/drc/drc.mk (drc-alone), tests/test_drc.sh (alone_verdict) | fail: an unlisted cell with 2 items; a listed cell with 0 items (a stale row); the count missing, empty, not a number; over five cells (two listed): one unlisted cell with 1 item in the middle, last; one listed cell clean (second, fourth): that cell's MISS alone / pass: a listed cell with items (said as a listed miss); the cells as drawn (fl_fill_1 listed); the five cells as listed (alone_all) | test_drc.sh |
 | Near copy of a kit cell | similarity (shared / joint area of Activ, GatPoly, Metal1 outside the rail bands, best over windows every 80 nm, rows, 8 orientations, shifts +-40 nm in 5 nm steps) < 0.95 | signoff/xor/xor_kit.py (SIM_LIMIT) | fail: sg13g2_buf_4 renamed, traced into the lower row 2 sites in, off the site grid (+250 nm), mirrored into the upper row, rotated 180 into the upper row, mirrored, every shape moved 10 nm (0.996), one gate moved 10 nm (0.994), Metal1 added to 0.960; the greatest (tests/cases/xor/make_greatest.py, small kit GDS): one kit cell at 0.960 among cells at 0.930 and 0.900, listed first and last, matched by our only, first or last window: copy at 0.960 to that cell; a copy of the check keeping the least (least_not_greatest.sed) must get it wrong / pass: Metal1 added to 0.940; our cells: fl_bufrc_plain_4 0.912 (sg13g2_inv_1), fl_bufrc_ee_4 0.806 (sg13g2_inv_2), fl_tap 0.484, fillers 0; the same with that kit cell at 0.940: unique at 0.940 to it | test_xor.sh |
+| Template contacts (tap policy, source/drain contacts) | every site a tap strip piece spans (holds a contact's place centred on the site's middle: Cnt.a with Cnt.c round it) carries a Cont of that piece centred in the site's column; each VSS rail's p-tap strip one piece from edge to edge, the n-tap spanning a site; no contacted S/D strip (nor fl_tap block) has room for one more Cont (Cnt.c, Cnt.f, Cnt.b, Cnt.g1/g2, under its net's Metal1 with M1.c1): the kit's rule values | signoff/template/contacts.py (make contacts, signoff/template/template.mk) | fail (tests/cases/template/damage.py, each on its one miss, naming the strip and site): fl_fill_1 without its p-tap Cont under the bottom, the top rail; fl_bufrc_ee_16 without one S/D Cont of its first, middle, last strip of two or more; fl_bufrc_ee_4 without its last n-tap Cont, fl_bufrc_plain_4 without its only one; fl_bufrc_ee_16 without its last site's p-tap Cont (one short), with site 1's moved into site 0 (as many contacts as sites), with its p-tap strip 1 nm short of the right edge; fl_bufrc_conv_4's n-tap piece 5 nm short of site 15's contact place grown 5 nm (it spans the site); fl_bufrc_ee_16's exact place (a 0.34 um end strip: Cnt.c, Cnt.a, Cnt.f) left empty; the library with one damaged cell: that cell alone; copies of the check with the site's comparison (site_at_most.sed) or the strip's (room_at_least.sed) turned round, deliberate test bugs, pass a damage / pass: the cells as drawn (one contact per site, no room); that n-tap piece grown 4 nm; the exact place with its Activ 1 nm short | test_template.sh |
 | Liberty states the corner | nom_voltage, nom_temperature, voltage_map (VDD), one operating_conditions group with voltage and temperature, default_operating_conditions naming it: equal to config/corners.env, each read whole in its own group | tests/test_lib_content.sh (lib_facts, check) | fail: operating conditions of 0.9 V / 125 C; its voltage 1 mV off; its temperature 0.1 C off; nom_voltage 1 mV off; nom_temperature 0.1 C off; voltage_map 1 mV off; voltage only at library level; default naming no group / pass: the same values written 0.600 and 27.0 | test_lib_content.sh |
 | Liberty units and thresholds | table_lookup, 1ns, (1, pf), delay 50 %, slew 20 / 80 %, slew_derate_from_library 1 | tests/test_lib_content.sh | fail: input_threshold_pct_rise 51, slew_upper_threshold_pct_fall 79, slew_derate 0.99 / pass: the committed files | test_lib_content.sh |
 | Liberty load axis | last index_2 >= C of 10 mm of 2 um TopMetal2 (tech LEF, 0.9006 pF) | tests/test_lib_content.sh | fail: one axis ending 0.1 fF short (0.9005), an axis ending at 0.72 pF / pass: every axis ending at 0.9006 | test_lib_content.sh |
-| Liberty cell content | area, pg_pin VDD/VSS on every cell; delay, transition, power, capacitance, leakage, timing_sense on every driver; capacitance = max(rise_capacitance, fall_capacitance), cell_leakage_power = the mean of the states (1e-5) | tests/test_lib_content.sh | fail: a cell without pg_pin (VSS) (the first, fl_tap); the middle cell (fl_bufrc_ee_8) without pg_pin (VDD); the last (fl_bufrc_plain_4) without pg_pin (VSS); the first driver without rise_power; the middle driver (fl_bufrc_conv_4) without each table type in turn (cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power); its capacitance the smaller of rise / fall capacitance, rise larger then fall larger, or 2e-6 over the larger; its cell_leakage_power the larger state (!A larger) or the smaller (A larger), or 1.05e-5 over / under the states' mean; copies of char/make_lib.py with a deliberate test bug (tests/cases/lib/make_lib_*.sed: capacitance the min, either table's smallest charge, cell_leakage_power the larger state, the limits' check reversed) on made-up measurements (tests/cases/lib/make_lib_cases.py) / pass: capacitance the larger, both orders; cell_leakage_power the mean, both orders, 0.95e-5 over / under; make_lib.py itself on those measurements (the largest charge first, middle or last in the table, rise then fall larger; states unequal both ways; a corner limit at the axis end passes, 1 ps / 0.1 fF past it is refused); the committed files | test_lib_content.sh |
+| Liberty cell content | area, pg_pin VDD/VSS on every cell; delay, transition, power, capacitance, leakage, timing_sense on every driver; capacitance = max(rise_capacitance, fall_capacitance), cell_leakage_power = the mean of the states (1e-5); no rise_power or fall_power value below 0; leakage every lead's (VDD's, and the input's at VDD while high), internal energy with VDD/2 x the input's dynamic charge of the window (char/make_lib.py) | tests/test_lib_content.sh | fail: the middle driver's first fall_power value -1e-06, the last driver's last rise_power value -1e-06; copies of char/make_lib.py (deliberate test bugs, tests/cases/lib/make_lib_input_*.sed) with the input's lead left out of the leakage, counted while low, the input's half charge left out of the energy, its DC leakage charge kept in it, each caught by its own case on made-up measurements (every lead: state A 160 pW of VDD's 100 and the input's 100 pA, state !A 100 pW with -5 pA into the low input; input charge: +-0.003 pJ from 10 fC with 100 nA of DC input current while high); a cell without pg_pin (VSS) (the first, fl_tap); the middle cell (fl_bufrc_ee_8) without pg_pin (VDD); the last (fl_bufrc_plain_4) without pg_pin (VSS); the first driver without rise_power; the middle driver (fl_bufrc_conv_4) without each table type in turn (cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power); its capacitance the smaller of rise / fall capacitance, rise larger then fall larger, or 2e-6 over the larger; its cell_leakage_power the larger state (!A larger) or the smaller (A larger), or 1.05e-5 over / under the states' mean; copies of char/make_lib.py with a deliberate test bug (tests/cases/lib/make_lib_*.sed: capacitance the min, either table's smallest charge, cell_leakage_power the larger state, the limits' check reversed) on made-up measurements (tests/cases/lib/make_lib_cases.py) / pass: those two values 0; capacitance the larger, both orders; cell_leakage_power the mean, both orders, 0.95e-5 over / under; make_lib.py itself on those measurements (the largest charge first, middle or last in the table, rise then fall larger; states unequal both ways; a corner limit at the axis end passes, 1 ps / 0.1 fF past it is refused); the committed files | test_lib_content.sh |
 | Committed Liberty = regenerated | every figure within 1 % of the larger, or 0.5 ps on time figures | char/compare_lib.py | fail: a delay 1.05 % over / under; a 20 ps delay 0.51 ps over / under; a capacitance 0.49 fF (2.45 %) off; a load axis point 0.49 fF off (0.5 ps is for time only); a delay 5 % off; one figure among many, the rest exact, named alone: rise_power (5, 2) of the middle driver 1.05 % over / under (the 1 % term, one code path for every figure), fall_transition (2, 5) of the last driver at 20 ps 0.51 ps over / under (the 0.5 ps term); a copy of compare_lib.py taking 1 % of the smaller figure (tests/cases/lib/compare_lib_min.sed, deliberate test bug) on the two cases next / pass: 0.95 % over / under; 0.49 ps over / under; a capacitance 0.95 % off; the same single figures 0.95 % and 0.49 ps over / under; cell_leakage_power 1.01 % larger in the candidate, then in the reference | test_lib_compare.sh |
 | Re-simulation of the delay tables | every point of RESIM_POINTS (char/char.env: the tables' corners, centre and every point a case moves) within max(5 % of the simulation, 2 ps); every point of every table by `make resim-full` (reports/resim_full.md) | char/resim.sh (edge cases judged against the simulation make resim kept, RESIM_SIM) | fail, per driver whose committed tables pass: a cell_rise value 5.2 % over / under; where the simulation is 20 ps, 2.1 ps over / under; a cell_fall value halved; a kept simulation offered for another cell (refused); the middle driver against a copy of its simulation holding the file's own delays (the rest exact), each missing on its one value alone: cell_fall (6, 3) 5.2 % over / under, cell_rise (4, 5) at 20 ps 2.1 ps over / under; a copy of resim.sh taking the smaller of 5 % and 2 ps (tests/cases/lib/resim_tol_min.sed, deliberate test bug) on the 4.8 % and 1.9 ps cases ; RESIM_POINTS without one of the corners, the centre or a case's point; RESIM_POINTS naming a point past the table or not i:j (exit 2); the full re-simulation's greatest deviation (char/resim_greatest.awk) on four lines, the greatest first and last, by a copy keeping the least (resim_greatest_least.sed, deliberate test bug); no point line / pass: 4.8 % over / under; 1.9 ps over / under; the committed file; the committed file with no miss against its own delays, the single values 4.8 % and 1.9 ps over / under; the greatest deviation picked first and last | test_resim.sh |
 | Verilog models | views/verilog = regenerated from views/lib; the testbench output follows the logic, each edge within 2 ps of the specify value | tests/test_verilog.sh (testbench) | fail: per driver and edge a specify value 3 ps over / under (1 ps is the models' resolution), missing on that arc alone; an inverted gate; one arc among many 1 ps over / under (the middle driver's rise, the last driver's fall) against the regenerated file / pass: every value 1 ps over, every value 1 ps under | test_verilog.sh |
@@ -31,7 +32,7 @@ test time from the real results or from inputs in tests/cases/.
 | Line bench: steps | the peak forward bias at half the steps (1/(2 LINE_STEP_DIV), LINE_RELTOL / 8) within LINE_STEP_TOL_V (1 mV) | sim/line_step.sh | fail: a pair 0.01 mV past LINE_STEP_TOL_V either way round; a peak not a number / pass: 0.01 mV inside either way round, equal; fl_bufrc_ee_4 at the typical corner, run (0.2 mV) | test_extract_sim.sh |
 | RC ladder of the bench | R and C totals within 1e-4 of the tech LEF's; LINE_SEGS segments | tests/test_extract_sim.sh (ladder_ok) | fail: the first R 1.5e-4 of the total over / under; the first C 1.5e-4 over; a segment left out / pass: R 0.5e-4 over, C 0.5e-4 under | test_extract_sim.sh |
 | Extraction | the extracted netlist holds R and C elements | tests/test_extract_sim.sh (parasitics_ok) | fail: a copy without R, without C / pass: the extracted netlists | test_extract_sim.sh |
-| Extraction: one element order | every extracted netlist is in the order signoff/extract/canonical_netlist.sh gives, its R and C values to 4 significant digits (Magic's order changes from run to run, and a value's sixth digit at times: either moves ngspice's last digits, and published figures could not be recomputed equal); the order keeps every R, C (to 4 digits) and other line | tests/test_extract_sim.sh | fail: a netlist as Magic wrote it; two Magic runs of one layout (tests/cases/extract) giving two netlists, or changed elements, or fl_inv_1 other than expected; a changed capacitance giving the same netlist; a value moved in its 4th digit giving the same netlist / pass: the two runs, the extracted netlists; a value moved 1 in its 6th digit gives the same netlist | test_extract_sim.sh |
+| Extraction: one element order | every extracted netlist is in the order signoff/extract/canonical_netlist.sh gives, its R and C values to 4 significant digits (Magic's order changes from run to run, and a value's sixth digit at times: either moves ngspice's last digits, and published figures could not be recomputed equal); the order keeps every R, C (to 4 digits) and other line | tests/test_extract_sim.sh | fail: a netlist as Magic wrote it; two Magic runs of one layout (tests/cases/extract) giving two netlists, or changed elements, or fl_inv_1 other than expected; a changed capacitance giving the same netlist; a value moved in its 4th digit giving the same netlist; two fresh extractions of fl_bufrc_ee_16 (276 R, 241 C; signoff/extract/run_extract.sh, make extract's script, each in its own folder under build/tests/) differing from each other or from make extract's netlist in any byte, or writing no netlist with R and C; a copy of run_extract.sh keeping Magic's own order (tests/cases/extract/raw_order.sed, deliberate test bug) must give two netlists in two fresh runs / pass: the two runs, the extracted netlists; a value moved 1 in its 6th digit gives the same netlist; the two fresh extractions, equal byte for byte to each other and to make extract's | test_extract_sim.sh |
 | Slow corner temperature | SLOW_TEMP gives the largest worst far-end delay of TEMP_MIN, 27 C, TEMP_MAX (ties pass) | tests/test_corner_temp.sh (slowest_ok) | fail: 27 C, or TEMP_MAX, 1 ps slower on the rising edge, on the falling edge; a delay missing; each with SLOW_TEMP's worst edge the rise and the fall, the temperatures listed in both orders; copies of slowest_ok taking the least edge or the fastest temperature (tests/cases/corner_temp/*.sed) must get a case wrong / pass: SLOW_TEMP 1 ps slower, or level; the same orders and edges | test_corner_temp.sh |
 | Cell LVS | netgen match against the schematic, W and L within the kit setup's 1 %, the .subckt pin order equal, every pin paired in netgen's pin table; a cell without devices: netgen's 'Not checked' verdict with its pin lists equivalent and no unpaired pin, and every node of the extraction a port | signoff/lvs/run_lvs.sh | fail, per cell with a function (ties: the output for the input): pins swapped, a gate moved, a width doubled, the input contact removed, the inner node cut (mark inner_cut), each boost capacitor plate's only contact removed (marks cap_*); for fl_bufrc_plain_4, fl_bufrc_ee_4, fl_bufrc_conv_4, fl_inv_1, fl_tiehi, fl_tielo: the first device's W x 1.015, x 0.985, its L x 1.015, x 0.985, VDD and VSS swapped in the .subckt line; per tap and filler: VSS renamed, a port added, every n-tap contact erased; fl_bufrc_ee_4 with every device's W x 1.005 and MN6's (a middle one) x 1.015: netgen's one property error, MN6's / pass: the cells; the same devices' W x 1.005, L x 0.995; fl_bufrc_ee_4 with every W x 1.005 and L x 0.995 | test_lvs.sh (owner) |
 | Study reports (first look, kit alternatives), tabulated from per-bench results | one bench's result missing, or ending "verdict fail" (the first, a middle, the last bench): exit 1, no report; an unchanged copy gives the report made | test_reports.sh (study_inputs) |
@@ -46,13 +47,13 @@ test time from the real results or from inputs in tests/cases/.
 | Block: tap gap | largest tap gap of a row < 20 um (LU.a / LU.b) | block/checks.tcl (check_tap_gap) | fail: 20.00 um in the routed block; judge_tap_gaps fed rows: one row at 20.00 um among rows under it, in the middle and last; a row end 20.00 um past its last tap (row_tap_gaps); no gap at all; the largest first and last on checks.tcl with largest and least swapped (tests/cases/block/swap_largest.sed, must be caught) / pass: 19.99 um in the routed block; 19.99 um in the middle and last; a row end 19.99 um past its last tap; unequal gaps with the largest (19.50) first and last, picked both times (tests/cases/block/judges.tcl, judges.want) | test_block.sh (owner) |
 | Block: long nets | every driver stage drives >= 500 um of routed net | block/lib.sh (block_net_long_enough) | fail: 499.9 um; over every stage's net (block_shortest_net on a copy of pnr.log): one net at 499.9 um among longer ones, in the middle and last; a net without a length, in the middle; the shortest first and last on lib.sh with least and greatest swapped (tests/cases/block/swap_least.sed, must be caught) / pass: 500.0 um; 500.0 um in the middle and last; the shortest (500.5 um) first and last, picked both times; the block's nets | test_block.sh (owner) |
 | Block: slack | worst slack >= 0 at every corner | block/lib.sh (block_slack_ok) | fail: clock 2 ps under the path; -0.001, -0.000, FAIL, none; over corners (block_corners_slack on a summary of three): -0.001 in the middle and last, -0.000 in the middle, FAIL last, a corner without a line; the least first and last on lib.sh with least and greatest swapped (swap_least.sed, must be caught) / pass: 2 ps over; 0.000; over corners: 0.000 in the middle and last, every corner 0.000, unequal slacks with the least first and last, picked both times; the block's corners | test_block.sh (owner) |
-| Block: stage delay | each stage's worst delay within its budget (SDC_STAGE_NS, config/corners.env) | block/sta.tcl (judge_stage_delays, block/checks.tcl) | fail: a stage's worst delay 1 ps over its budget, in the middle and last of its delays; the worst first and last with largest and least swapped (swap_largest.sed, must be caught) / pass: a stage delay at its budget, in the middle and last; the worst first and last, picked both times | test_block.sh (owner) |
+| Block: stage delay | each stage's worst delay within its budget (SDC_STAGE_NS, config/corners.env); every delay and the budget a number (the budget > 0), at least one delay per stage | block/sta.tcl (judge_stage_delays, block/checks.tcl) | fail: a stage's worst delay 1 ps over its budget, in the middle and last of its delays; the worst first and last with largest and least swapped (swap_largest.sed, must be caught); no delay at all; a delay "nan" first and in the middle, "abc" in the middle and last, empty in the middle; the budget empty, "abc", "nan", 0 (each an error, never a pass; tests/cases/block/judges.tcl) / pass: a stage delay at its budget, in the middle and last; the worst first and last, picked both times | test_block.sh (owner) |
 | Block: LVS | netgen match with no property errors (kit tolerance 1 %) | block/lib.sh | fail: a device 1.2 % wider, doubled; TopMetal2 removed; the block's report with one cell (the second, the last) matching "with property errors", with netgen's list of cells with property errors appended, with the final result of a failed top / pass: 0.8 % wider; the block; the block's report as it is | test_block.sh (owner) |
 | Block: DRC | 0 items | signoff/drc/run_drc.sh via block/run.sh | fail: a Metal1 sliver 0.08 um from the rail (M1.b) / pass: the block | test_block.sh (owner) |
 | Block: route, placement | 0 route violations; every cell placed on a VSS-bottom row | block/lib.sh, block/checks.tcl | fail: a 1-violation report, a 3-violation report (counts 3), a driver one row up (the first; the middle stage's up, the last stage's down), a driver UNPLACED (the first; the middle stage's, the last stage's: that one reported), no filler left / pass: one filler left; the middle and last stages' drivers one double row off; the block | test_block.sh (owner) |
 | Spec | config/corners.env agrees with the process spec, cornerCAP.lib, the SDC, the Liberty files, the ladders, the RCX rules, the SPEF and STA | config/spec_check.sh | fail: each kind of value changed in a copy of each side; one corner's value (the last corner's Liberty: last pin's max_transition, max_capacitance, nom_voltage; its MIM section) 1e-5 over, under, the other corner agreeing; the slow ladder's last R moving the total 1.5e-5 over, under; a block run written for the test: the last corner's SPEF with its first or last resistance 2.5e-4 over, under off its factor (others 0.5e-4), its last C 2e-6 over, under, its STA reading the first corner's SPEF; a copy taking the least deviation (least_deviation.sed) must pass it / pass: the files as made; the same values 1e-7 over, under; the ladder R 0.5e-5 over, under; SPEF resistances 1.5e-4 over and under, C 5e-7 over (test_spec.sh, section 5) | test_spec.sh, test_block.sh (owner) |
 | Reports | every published figure recomputed equal; Liberty area = LEF SIZE | tests/test_reports.sh | fail: one figure changed; one area changed; min and max (or < and >) swapped in a copy of each pick (tests/cases/reports/*.sed: the retention look's droop range, the EE study's fastest option, largest plates, greatest forward bias, C range, the reason of FWD_BIAS_MAX_V, the state check's NMOS and PMOS drive, device_width.py's span and sites, the kit alternatives' fastest kit-built device and fastest rival: kit_alt_*.sed); retention: vneg2 of fl_bufrc_ee_4 at 27 C without its peak, end or droop, that bench without a result; conv_reading at slow: the drawn reading's rise or fall delay nan or missing, the rail reading's v1n 0.1 mV over VDD/2, nan or missing, either bench not run; EE study: one result of three (second or last) with each kind of miss (forward bias, boost, swing, a value missing, bench error, no verdict, no result), the cell missing a limit at one corner and line of four (third or last), the fastest option missing a limit (each kind) or its delay, the largest plates with forward bias, a junction current 0.01 % over or equal to the static current (each side), a boosted level missing; T1/T2 states: MN5 at T1 and MP5 at T2 0.1 mV under VDD/2, MN1 at T2 and MP5 at T1 0.1 mV over OFF_MAX_V, a measure missing; device_width.py: 1 nm past 4 sites / pass: the regenerated reports; each pick with its extreme first and last (retention_droops.txt, device_width_cells.txt, the EE study's picks, kit_alt_figures.txt); every edge 0.1 mV (0.01 %) inside, with a conducting device's drain 0.4 V from its source; exactly 4 sites; a forward-bias miss alone (reported, not failed) | test_reports.sh (owner) |
-| Liberty verification | every Liberty entry type of every driver at every corner within verify/verify.env's tolerances of an independent simulation | verify/check.sh | fail: each recipe of tests/cases/lib_damage, every figure moved by 1.5 tolerances from its measured value; one figure among many, the rest exact (check.sh fed a dump of the middle driver's typical measurement, section 3d), 1.04 of its tolerance over / under, naming its type alone, per term: cell_rise (relative), cell_fall (2 ps floor), fall_transition (relative), rise_transition (floor), rise_power, rise_capacitance (under), fall_capacitance (over, capacitance with it), one leakage state, cell_leakage_power, the state difference, nom_voltage / nom_temperature 2e-6 off; capacitance the smaller of rise / fall capacitance (rise larger, then fall larger), 2.1e-6 over / under the larger; copies of verify/tol.awk and check.sh taking the smaller (tests/cases/lib/tol_min.sed, check_cap_min.sed, deliberate test bugs) on the cases inside / pass: every figure moved by half its tolerance from its measured value; a recipe whose damage the file cannot show (rise and fall capacitance one value to its digits, or within a quarter tolerance: if-digits, if-distinct); the committed files; the single figures 0.96 of the tolerance over / under; 0.5e-6 off; capacitance the larger, both orders, 1.9e-6 over / under | test_lib_verify.sh (owner) |
+| Liberty verification | every Liberty entry type of every driver at every corner within verify/verify.env's tolerances of an independent simulation | verify/check.sh | fail: each recipe of tests/cases/lib_damage, every figure moved by 1.5 tolerances from its measured value; one figure among many, the rest exact (check.sh fed a dump of the middle driver's typical measurement, section 3d), 1.04 of its tolerance over / under, naming its type alone, per term: cell_rise (relative), cell_fall (2 ps floor), fall_transition (relative), rise_transition (floor), rise_power, rise_capacitance (under), fall_capacitance (over, capacitance with it), one leakage state, cell_leakage_power, the state difference, nom_voltage / nom_temperature 2e-6 off; capacitance the smaller of rise / fall capacitance (rise larger, then fall larger), 2.1e-6 over / under the larger; copies of verify/tol.awk and check.sh taking the smaller (tests/cases/lib/tol_min.sed, check_cap_min.sed, deliberate test bugs) on the cases inside; every lead (section 3e): each driver's measurement worked out again by verify/entries.awk from its kept raw file with the input's lead left out of the leakage, and apart with the input's charge left out of the energy, fails the committed file naming leakage_power (rise_power, fall_power) wherever that moves a figure by over 1.5 tolerances, each kind caught at one cell and corner at least; verify/kcl.awk fed one state's operating points (72 pW with the input high: VDD's 100 pA and the input's 20 pA; 60 pW low), copies leaving the input's lead out or counting it while low (tests/cases/lib/kcl_input_lead_*.sed, deliberate test bugs) get a state wrong / pass: every figure moved by half its tolerance from its measured value; a recipe whose damage the file cannot show (rise and fall capacitance one value to its digits, or within a quarter tolerance: if-digits, if-distinct); the committed files; the single figures 0.96 of the tolerance over / under; 0.5e-6 off; capacitance the larger, both orders, 1.9e-6 over / under | test_lib_verify.sh (owner) |
 | Kit anchor | every point of each table type of the project's characterisation of the kit's sg13g2_inv_1, sg13g2_buf_4, sg13g2_buf_16 (extracted by the project's Magic flow, char/ with its settings, the kit's typical corner and axes) against the kit's typical Liberty: the median deviation within ANCHOR_<TYPE>_MEDIAN_PCT, every point within ANCHOR_<TYPE>_POINT_PCT (cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power, power_sum), the pin capacitances and the leakage within ANCHOR_<FIGURE>_PCT (config/kit_anchor.env: the measurement widened by 2 points each side) | kitref/anchor_judge.py | fail, on the middle cell's file (the others as made), each missing on its own line and on no line of another cell: per table type the median 0.01 point past each end; one point 0.01 past each end, first (0, 0) and last (6, 6) in the table (power_sum: the rise edge moved for over, the fall edge for under); the pin capacitances and the leakage 0.01 past each end; the first cell and the last cell alone one point past; copies of the judge with the greatest over and under turned round (tests/cases/kit_anchor/over_is_least.sed) and the median read as the mean (median_is_mean.sed), deliberate test bugs, get cases wrong / pass: each of them 0.01 inside; 25 points 0.01 inside the median's limit with 24 far over it inside the point limit (the median, not the mean); the three cells as made | test_kit_anchor.sh (owner) |
 | No kit | every sign-off target and test fails saying nokit | config/kit.sh | fail: PDK_ROOT empty or unset-to-empty, for every target and test / pass: the kit | test_nokit.sh (owner) |
 | Main job | publishes only when every check passed; a killed DRC leaves no count | flow/ | fail: a DRC killed, a part of a parallel run killed, a new driver with a spacing cut, a failing pip install / pass: a new, a wider and a removed driver | test_flow.sh (owner) |
@@ -68,6 +69,7 @@ LVS that could not run gives the verdict "error", so neither reads as a caught d
 |---|---|---|
 | DRC of every cell, DRC alone | the GDS cut to 300 bytes: no count; KLayout's Python not found: no count; a DRC killed; a count missing, empty or not a number | test_inputs.sh (drc_gds_cut, drc_no_python), test_flow.sh, test_drc.sh |
 | Near copy of a kit cell | the GDS cut short | test_inputs.sh (xor_gds_cut) |
+| Template contacts | the GDS cut in half; the GDS missing; a cell not in cells/CELLS; no Cont; a driver without GatPoly; the kit's rule table missing: exit 2, "CANNOT JUDGE" | test_template.sh (gds_cut_short, gds_missing, cell_not_in_table, fill_1_no_cont, ee_4_no_gatpoly, kit_rules_missing) |
 | Liberty states the corner, units, load axis, cell content | a threshold line, the time unit, a load axis deleted; the file cut at line 700 | test_lib_content.sh (threshold_line_deleted, units_line_deleted, load_axis_deleted, file_cut_short) |
 | Committed Liberty = regenerated | the regenerated file cut in half | test_inputs.sh (compare_lib_cut) |
 | Re-simulation | the Liberty cut in half | test_inputs.sh (resim_lib_cut) |
@@ -85,8 +87,9 @@ LVS that could not run gives the verdict "error", so neither reads as a caught d
 | Words | the phrase list missing or empty (a miss before the scan) | test_mission.sh |
 | Liberty read by OpenSTA | the Liberty cut in half | test_inputs.sh (sta_read_lib_cut) |
 | Block: route, LVS, DRC, slack, long nets, placement | the route report missing; an empty LVS report; the GDS cut short; an empty slack; an empty length; an empty DEF | test_inputs.sh (block_*) |
+| Block: stage delay (block/sta.tcl) | on copies of make block's results, the copy as it is passing first: the plan without its stage lines; the middle stage's line cut after its cell (no arc, STA_FAIL); the last stage's output net one the netlist lacks (no arc); SDC_STAGE_NS missing from the spec, "nan", "abc" (the judge's STA_FAIL); the SPEF cut in half; the Liberty with the middle stage's driver stripped of its timing group (no arc); the judge fed no delay, delays and budgets that are no number (judges.tcl) | test_inputs.sh (block_sta_*), test_block.sh |
 | Reports | a regenerated report missing (a miss before the comparison) | test_reports.sh |
-| Liberty verification | a .meas with one cell_rise line deleted (check.sh now holds every table type to VERIFY_POINTS); an empty .meas | test_inputs.sh (verify_meas_line_deleted, verify_meas_empty) |
+| Liberty verification | a .meas with one cell_rise line deleted (check.sh now holds every table type to VERIFY_POINTS); an empty .meas; a raw leak or pt line of the wrong length (verify/entries.awk stops, measure.sh writes no .meas) | test_inputs.sh (verify_meas_line_deleted, verify_meas_empty) |
 | Kit anchor | our file cut in half, a table deleted, the cell missing, the kit's Liberty missing, a limit missing, a limit not a number: the judge exits 2 (cannot judge); the characterisation on an empty netlist fails and writes no Liberty | test_kit_anchor.sh |
 | No kit | PDK_ROOT empty or unset-to-empty | test_nokit.sh |
 | Main job | a DRC killed; a failing pip install | test_flow.sh |
@@ -100,7 +103,8 @@ CI ends within the 40 minutes asked: each test's share of run J of reports/ci_ti
 quiet cores, 2918 s in all), scaled to 2400 s in all, at least 10 s, up to the next 5 s. tests/run
 prints a warning line for a test over its budget and for a test without one; time is noisy, so
 it never fails on time. "Measured" is run J. Every large test is over: GAPS.md, the CI time row,
-and reports/ci_time.md for why.
+and reports/ci_time.md for why. test_template came after run J: its figure is `taskset -c 0,1 bash
+tests/test_template.sh` on cores shared with other runs (load 7; 9.5 s, 13.1 s of CPU), rounded up.
 
 | test | budget (s) | measured (s) |
 |---|---|---|
@@ -122,6 +126,7 @@ and reports/ci_time.md for why.
 | test_pins | 10 | 9 |
 | test_reports | 355 | 428 |
 | test_spec | 25 | 28 |
+| test_template | 10 | 10 |
 | test_verilog | 10 | 3 |
 | test_xor | 10 | 8 |
 | test_kit_anchor | 70 | 85 |
@@ -141,21 +146,21 @@ measured it.
 
 | setting | value | used in | where the value comes from |
 |---|---|---|---|
-| TOL_LEAK_REL, TOL_LEAK_PW | 1 % or 0.005 pW (was 0.02 pW) | verify/check.sh via verify/tol.awk: leakage_power per state, cell_leakage_power | measured, `make verify` (the check lines, build/verify/check-CORNER-CELL.txt; 60 figures): at typ 0.007 pW (0.002 %, fl_bufrc_ee_16 input high, 349 pW); at -40 C, where the floor decides (under 0.5 pW), 0.0008 pW (fl_bufrc_conv_8 input high, 0.1282 against 0.1274 pW): the floor is 6 x that, 15 x under the smallest state difference (0.073 pW, fl_bufrc_plain_16 at -40 C) and under a factor 2 on the smallest state (fl_inv_1 input high, 0.0064 pW at -40 C). The 0.02 pW was twice a transient's 1e-14 A resolution, gone with the operating points. Edges (test_lib_verify.sh 3b): wherever both states and the mean lie under 0.5 pW (fl_inv_1, fl_bufrc_ee_4, fl_bufrc_conv_4, fl_bufrc_plain_4 at -40 C) the three moved 1.04 floors up or down fail, 0.96 floors pass |
+| TOL_LEAK_REL, TOL_LEAK_PW | 1 % or 0.005 pW (was 0.02 pW) | verify/check.sh via verify/tol.awk: leakage_power per state, cell_leakage_power | measured, `make verify` (the check lines, build/verify/check-CORNER-CELL.txt; 60 figures): at typ 0.007 pW (0.002 %, fl_bufrc_ee_16 input high, 353 pW); at -40 C, where the floor decides (under 0.5 pW), 0.00053 pW (fl_bufrc_conv_8 input high, 0.2588 against 0.2583 pW): the floor is 9 x that, 13 x under the smallest state difference (0.068 pW, fl_inv_1 at -40 C) and under a factor 2 on the smallest state (fl_inv_1 input high, 0.032 pW at -40 C); every lead counted (the input's while high). The 0.02 pW was twice a transient's 1e-14 A resolution, gone with the operating points. Edges (test_lib_verify.sh 3b): wherever both states and the mean lie under 0.5 pW (fl_inv_1, fl_bufrc_ee_4, fl_bufrc_conv_4, fl_bufrc_plain_4 at -40 C) the three moved 1.04 floors up or down fail, 0.96 floors pass |
 | KCL of a leakage operating point, VERIFY_IFLOOR_DC | 0.5 % of the supply's current or 1e-14 A (was 1e-13 A) | verify/kcl.awk (verify/measure.sh) | measured, `make verify-measure` (the "leak STATE POWER kcl RESIDUAL ALLOWED" lines of build/verify/meas/CORNER/CELL.raw; 40 states): largest residual 6.9e-14 A (fl_bufrc_conv_16 typ input high, 1.5e-4 of its 457 pA: the 0.5 % holds it), 6.6e-16 A at -40 C; no residual over 0.35 % of its supply's current (fl_bufrc_conv_4 -40 C input high, 4.1e-16 of 118 fA); the smallest allowance is 21 x its residual (fl_bufrc_conv_4 -40 C input low, 6.6e-16 of 742 fA). 1e-13 A was set for 4e-14 A residuals at -40 C while the supply's current was taken with VSS at 0 V, since put down to the solver's pivoting (verify.env). Edges (test_lib_verify.sh 3c): a residual 1.04 x the allowance fails, 0.96 x passes, with a 1 fA supply (the floor rules) and a 457 pA one (the 0.5 % rules), either sign, both input states; one solution of the two missing fails |
 | RESIM_STEP_DIV | steps at most 1/1500 of each run (was 1/400); print step 1/4000; reltol 1e-5, trtol 1 | char/char.env, char/resim.sh, char/resim_bench.sp.in | measured with char/resim_step.sh (every index point of every timed cell at both corners, at two step limits, each from a copy of char/): 1/400 against 1/1500 moved fl_inv_1's typical delay at 25 ns and 1 fF by 0.73 % (5.568 against 5.608 ns, 15 % of the 5 % tolerance), where finer steps converge (5.613, 5.616, 5.617 ns at 1/3000, 1/6000, 1/12000); every driver within 0.21 % (`bash char/resim_step.sh build/tolfloor/resim_step_400 build/tolfloor/resim_step_400.md 400 1500`). 1/1500 against 1/6000: within 0.72 % (14 % of the tolerance) at fl_inv_1's typical 0.05 ns, 1 fF point (147.3 against 146.2 ps; 146.7 and 146.0 ps at 1/3000 and 1/12000: the truncation control's own scatter there), every other row within 0.2 % (3.9 % of the tolerance) (`bash char/resim_step.sh build/tolfloor/resim_step build/tolfloor/resim_step.md`; `bash char/resim_step.sh build/tolfloor/resim_step_3000 build/tolfloor/resim_step_3000.md 3000 12000`). Cost: 750 s against 446 s over the 20 runs, 8 at once (1.7 x) |
 | re-simulation tolerance | max(5 % of the simulation, 2 ps) per point | char/resim.sh | what it is for: a halved delay, or a table a few % off, anywhere; the committed files lie within 0.63 % (fl_inv_1 -40 C, 0.5 ns, 1 fF; the 1/1500 runs of `bash char/resim_step.sh build/tolfloor/resim_step build/tolfloor/resim_step.md`) |
 | re-simulation settling | the output within 0.1 % of the rail before each measured edge, the half period doubled up to 8 times | char/resim_bench.sp.in | at 1 % a fl_inv_1 slow-corner fall came out 2.4 % early (resim_bench.sp.in; no run recorded) |
 | TOL_DELAY_REL, TOL_DELAY_NS | 2 % or 2 ps | check.sh: cell_rise, cell_fall | seen (`make verify`) 0.21 % on the drivers, 0.72-1.05 % at fl_inv_1's 1 fF points with the fastest input (1.788 against 1.769 ns at -40 C), where the re-simulation's own delay moves by 0.7 % between step limits of 1/400 and 1/12000 (RESIM_STEP_DIV runs); a halved delay is 50 % off |
 | TOL_SLEW_REL, TOL_SLEW_NS | 3 % or 2 ps | check.sh: rise_transition, fall_transition | seen (`make verify`) 0.99 % (fl_bufrc_conv_4 typ, 25 ns, 1 fF) |
-| TOL_POWER_REL | 5 % | check.sh: rise_power, fall_power | seen (`make verify`) 1.9 % (fl_inv_1's -0.00037 pJ fall at 1.44 pF, -40 C); the two tables differ by 23-45 %, a doubled one is 100 % off |
+| TOL_POWER_REL | 5 % | check.sh: rise_power, fall_power | seen (`make verify`, half the input's charge on each edge, steps a tenth of the ramp) 2.1 % (fl_bufrc_plain_4's fall at 250 ns, 1.44 pF, -40 C), 2.0 % (fl_inv_1's rise at 25 ns, 0.18 pF, typ); the two tables differ by 1.1-23 % over the points measured, a doubled one is 100 % off |
 | TOL_CAP_REL | 5 % | check.sh: rise_capacitance, fall_capacitance, capacitance | seen (`make verify`) 0.70 % (fl_bufrc_ee_4's fall at -40 C; verify.env states 1.0 %); a factor 2 is 100 % off |
 | TOL_CAP_DIGITS | 2e-6 | check.sh: capacitance = max(rise_capacitance, fall_capacitance) | the 6 digits the Liberty is written with |
 | TOL_LEAK_DIFF_REL, TOL_LEAK_DIFF_MIN | the state difference (sign and size) within 25 % of itself, judged where it exceeds 2 % of the mean | check.sh | holds which state leaks more (damage 04, the states swapped) apart from the per-state tolerance, which tells fl_bufrc_ee_4's states (3.4 % apart at typ) only while under 1.7 % (verify.env; no run recorded for the 25 %) |
 | TOL_TIE_LEAK_PW | 0.001 pW | verify/tie.sh | seen 0.00006 pW (fl_tiehi -40 C; test_lib_verify.sh's tie lines); a factor 2 on fl_tielo's 0.0036 pW at -40 C is caught |
 | index point match | 1e-4 relative | check.sh (same) | a measured point must be an index point of the file, whose axes carry 6 digits |
 | VERIFY_POINTS | 9 of 49: the table's corners, edge middles, centre | verify/measure.sh | coverage, not accuracy: every point's delay is also re-simulated |
-| verify: hold and steps | each state held 2 tr + 12 tau C (VERIFY_TAU_TYP 8, VERIFY_TAU_SLOW 100 ns/pF; at least HOLD_MIN), doubled until the output sits within 0.01 % of its rails; steps at most 1/2000 of the run and a fifth of the input ramp; trap, reltol 1e-5, trtol 1, abstol 1e-12 A, vntol 1e-6 V | verify/bench_verify.sp.in | tau: fl_bufrc_plain_4's 1.44 pF edge, 11.5 ns typ and 157 ns slow for 20-80 % (1.4 tau); at half the ramp fl_inv_1's slow fall energy at 1.44 pF came out 5 % off, and without the ramp limit the 0.01 % test sees a 1 fF output's ringing (bench_verify.sp.in, README.md; no run recorded) |
+| verify: hold and steps | each state held 2 tr + 12 tau C (VERIFY_TAU_TYP 8, VERIFY_TAU_SLOW 100 ns/pF; at least HOLD_MIN), doubled until the output sits within 0.01 % of its rails; steps at most 1/2000 of the run and a tenth of the input ramp; trap, reltol 1e-5, trtol 1, abstol 1e-12 A, vntol 1e-6 V | verify/bench_verify.sp.in | tau: fl_bufrc_plain_4's 1.44 pF edge, 11.5 ns typ and 157 ns slow for 20-80 % (1.4 tau); at half the ramp fl_inv_1's slow fall energy at 1.44 pF came out 5 % off, and without the ramp limit the 0.01 % test sees a 1 fF output's ringing (bench_verify.sp.in, README.md; no run recorded); with half the input's charge booked to each edge, that energy at 0.5 ns came out 0.0002132 pJ at a fifth of the ramp (6 % off the Liberty's 0.0002004), 0.0002064-0.0002040 at a tenth to a fiftieth with or without the ramp cut in 8 breakpoint pieces (a copy of the bench on those points; the pieces alone left a 1 fF output unsettled at 0.05 ns), so a tenth: 1.4-2.0 x the time of fl_inv_1's run, 1.4 x fl_bufrc_ee_4's (typ) |
 | verify: input capacitance ramps | VERIFY_CAPRAMP_TYP 10 ns, VERIFY_CAPRAMP_SLOW 100 ns, also 2 x and 4 x, the largest kept | bench_verify.sp.in | 10 x the cell's smallest-load delay (0.6 ns typ, 7 ns slow), so the charge the switching cell pulls back through its gates is counted |
 | leakage operating points | reltol 1e-3, abstol 1e-16 A, started from a settled transient (gear, reltol 1e-6, abstol 1e-16 A, vntol 1e-9 V) held VERIFY_LEAKHOLD (1e4 x HOLD_MIN) in verify, LEAKHOLD_TYP / LEAKHOLD_SLOW (1 ms) in char | verify/measure.sh, verify/bench_verify.sp.in, char/char_cell.sh, char/bench_char.sp.in | a tighter reltol does not always converge at fA-pA at -40 C; fl_bufrc_ee_4's boosted nodes decay for ~1 ms at typ (verify/README.md; no run recorded). The seed transient's options: no run recorded |
 | characterisation steps | at most 1/2000 of a run, reltol 1e-5, trtol 1; each input ramp a PWL of RAMP_SEGS (5) pieces | char/bench_char.sp.in | held by verify/ to the figures above (`make verify`); the step limit of a fifth of the ramp over the whole run it replaced cost 30-60 % more time (README.md) |

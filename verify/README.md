@@ -8,6 +8,7 @@ Liberty file against them, so a file with swapped, doubled or misplaced entries 
 | --- | --- |
 | `bench_verify.sp.in` | the ngspice bench: one run per (driver, corner), every section from settled states |
 | `measure.sh` | fills and runs the bench, writes `<driver>.meas` (Liberty entry names and values) |
+| `entries.awk` | the raw lines of a run -> Liberty entry values (measure.sh; tests/test_lib_verify.sh runs it on kept raw files) |
 | `kcl.awk` | the KCL judgement of the leakage operating points (measure.sh; tests/test_lib_verify.sh feeds it edge cases) |
 | `lib_entries.py` | reads a Liberty file (liberty-parser): one driver's entries, one value a line |
 | `check.sh` | holds a file against a `.meas`: `ok`/`MISS <entry type> ...`, `note` lines, exit 1 on a miss |
@@ -30,9 +31,9 @@ What is measured, and how (conventions as the Liberty header of char/make_lib.py
 | --- | --- |
 | `timing_sense` | output level at the DC operating points with the input low and high; every edge must agree |
 | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | one transient per point (PWL input, a full settling cycle, then the measured rise and fall); 50 % delays, 20-80 % slews; the output edge named by the direction the output moves |
-| `rise_power`, `fall_power` | the same windows: supply energy - leakage (measured below) - VDD x the charge the load takes from the pull-up in the window (C times the output's rise in it, from its extremes) |
+| `rise_power`, `fall_power` | the same windows: supply energy - the supply's leakage (measured below) + VDD/2 x the input source's charge of the window, less its DC leakage charge (the input's current measured below) - VDD x the charge the load takes from the pull-up in the window (C times the output's rise in it, from its extremes) |
 | `rise_capacitance`, `fall_capacitance`, `capacitance` | a constant current into the input after a settled cycle (the driving source switched off): C = I x (time rail to rail) / VDD, at three ramp times, the largest kept; `capacitance` = the larger of the two |
-| `leakage_power` per state, `cell_leakage_power` | the DC operating point of the state, started from the node voltages after a settled cycle and a hold of this bench's (measure.sh), the input through the bench's switch; solved with VSS and with VDD as the 0 V reference, each lead's current taken where its node sits at 0 V (the supply's for the power); KCL checked |
+| `leakage_power` per state, `cell_leakage_power` | the DC operating point of the state, started from the node voltages after a settled cycle and a hold of this bench's (measure.sh), the input through the bench's switch; solved with VSS and with VDD as the 0 V reference, each lead's current taken where its node sits at 0 V; the power every lead's: the supply's, and the input's while high (VDD times its current; low, at the ground's level, none); KCL checked |
 
 Points: the corners, edge middles and centre of each table (VERIFY_POINTS, 9 of 49). Delays are
 also re-simulated at every point by char/resim.sh; the other tables are checked at these 9.
@@ -43,7 +44,7 @@ Findings made on the way (the committed files pass):
   apart, so the min-for-max damage of `capacitance` is caught by the rule it publishes
   (`capacitance` = max of the two, to 6 digits), and a rise/fall swap is harmless (the test
   asserts the swapped file passes while the two are that close).
-- fl_bufrc_ee_4's leakage states differ by 3.4 % at typ: the leakage tolerance is 1 %, and the
+- fl_bufrc_ee_4's leakage states differ by 2.3 % at typ: the leakage tolerance is 1 %, and the
   state difference (!A - A) is held to 25 % of itself.
 - fl_bufrc_ee_4's boosted nodes decay back to their DC levels in ~1 ms at typ and for seconds at
   -40 C; the Liberty's leakage (DC operating point) is the end of that decay. Before it, the

@@ -8,3 +8,6 @@
 - `fl_inv_1_canonical.rc.spice`: what signoff/extract/canonical_netlist.sh must make of either
   fl_inv_1 run (written by it, then checked by reading it against the run: every R and C of the run, nodes in byte order,
   R then C lines sorted, renumbered; the devices and the .subckt line as written).
+- `raw_order.sed`: a deliberate test bug, applied to a copy of signoff/extract/run_extract.sh:
+  the copy leaves out canonical_netlist.sh, so two fresh extractions of fl_bufrc_ee_16 in
+  Magic's own order must differ (they did in 6 of 6 runs, by 42-43 coupling capacitor lines).
