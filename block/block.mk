@@ -30,9 +30,11 @@ BLOCK_LIBNAMES   := $(shell bash $(ROOT)/config/corners.sh libnames)
 # Block geometry: a long low die so that each driver output crosses about 1 mm. Any whole
 # number of sites will do for the width: fillers are chosen per gap (block/pnr.tcl).
 BLOCK_CORE_X0    ?= 17.28
-# one double row (CELL_H of the template) of margin below and above the core (pins, power)
+# three double rows (CELL_H of the template) of margin below and above the core, and 17.28 um
+# left and right: room for the platform grid's ring (4.5 um from the core, two 5 um rings 2 um
+# apart: 16.5 um)
 ifeq ($(origin BLOCK_CORE_Y0),undefined)
-BLOCK_CORE_Y0    := $(shell awk -F= '$$1=="CELL_H" {print $$2}' $(BLOCK_TEMPLATE))
+BLOCK_CORE_Y0    := $(shell awk -F= '$$1=="CELL_H" {print 3 * $$2}' $(BLOCK_TEMPLATE))
 endif
 BLOCK_CORE_W     ?= 1104.00
 # The chain (block/make_block.sh): at least BLOCK_MIN_STAGES stages (one more than the number
@@ -40,12 +42,15 @@ BLOCK_CORE_W     ?= 1104.00
 # need them: one stage per double row at each end). The constraints (clock per stage, input
 # and output delays, input transition, load, derates) are the spec's (config/corners.env SDC_*).
 BLOCK_MIN_STAGES ?= 4
-BLOCK_MIN_DOUBLE_ROWS ?= 4
+# 8 double rows: the platform's grid script needs a core over 53.6 um tall for its TopMetal2
+# stripes (pdngen: "Insufficient width (52.92 um) ... total strap width 40.0 um and offset 13.6").
+BLOCK_MIN_DOUBLE_ROWS ?= 8
 # tap pitch along a row (tapcell -distance); the kit's LU.a/LU.b limit is 20 um.
 BLOCK_TAP_PITCH  ?= 18
-# TopMetal1 strap pitch (block/pnr.tcl). At 75.6 no strap crosses the east driver column; 77.34
-# runs straps over it, a stress case for the grid's keep-out of cells with shapes above Metal1.
-BLOCK_STRAP_PITCH ?= 75.6
+# The power grid: the platform's own grid script (TopMetal1 stripes every 75.6 um, 13.6 um from
+# the core's edge: the west drivers sit under the first), rebuilt around the bootstrapped drivers
+# by openroad/fl_pdn_keepout.tcl (block/pnr.tcl).
+BLOCK_PDN_TCL    ?= $(BLOCK_PLATFORM)/pdn.tcl
 # The kit DRC of the block in one process (run_drc.py --mp=1): its parallel mode runs each of
 # the deck's ~40 tables in a process of its own, each reading the layout. On the routed block of
 # dbd35c4 (0 items either way): one process 48 s on one core and on two; two parts 77 s on two
@@ -54,7 +59,7 @@ BLOCK_DRC_MP     ?= 1
 
 BLOCK_VARS := FLOW_HOME BLOCK_OUT BLOCK_TECH_LEF BLOCK_SITE_LEF BLOCK_RCX_RULES BLOCK_LAYER_MAP \
   FL_LEF FL_LIB_DIR FL_SPICE FL_GDS_DIR BLOCK_CORE_X0 BLOCK_CORE_Y0 BLOCK_CORE_W \
-  BLOCK_MIN_STAGES BLOCK_MIN_DOUBLE_ROWS BLOCK_TAP_PITCH BLOCK_STRAP_PITCH BLOCK_DRC_MP
+  BLOCK_MIN_STAGES BLOCK_MIN_DOUBLE_ROWS BLOCK_TAP_PITCH BLOCK_PDN_TCL BLOCK_DRC_MP
 # Given to block/run.sh on its command line, not exported: an exported variable would reach
 # every recipe, and through it any make a test runs in another copy of the repository.
 BLOCK_ENV = $(foreach v,$(BLOCK_VARS),$(v)='$($(v))')
@@ -69,7 +74,7 @@ BLOCK_INPUTS = $(FL_LEF) $(BLOCK_LIBNAMES:%=$(FL_LIB_DIR)/%) $(FL_SPICE) \
   $(ROOT)/config/kit.sh $(ROOT)/config/corners.sh $(ROOT)/config/envfile.sh $(ROOT)/config/rc.tcl \
   $(ROOT)/signoff/drc/run_drc.sh \
   $(BLOCK_TECH_LEF) $(BLOCK_SITE_LEF) $(BLOCK_RCX_RULES) $(BLOCK_LAYER_MAP) \
-  $(BLOCK_PLATFORM)/make_tracks.tcl $(BLOCK_PLATFORM)/setRC.tcl
+  $(BLOCK_PLATFORM)/make_tracks.tcl $(BLOCK_PLATFORM)/setRC.tcl $(BLOCK_PDN_TCL) $(ROOT)/openroad/fl_pdn_keepout.tcl
 
 # run.sh removes BLOCK_OUT first (with any old pass) and fails on any miss: pass is written
 # only after a run that passed, and holds its summary.

@@ -18,6 +18,15 @@ block_drc_count() {   # gds topcell run_dir
   echo "$n"
 }
 
+# The kit's antenna rules (run_drc.py --antenna_only) through the same run_drc.sh, its report
+# read the same way; prints the number of items, returns 1 when no count was written.
+block_antenna_count() {   # gds topcell run_dir
+  bash "$BLOCK_DIR/../signoff/drc/run_drc.sh" "$1" "$2" "$3" 1 antenna >&2 || true
+  local n; n=$(cat "$3/count" 2>/dev/null)
+  [[ "$n" =~ ^[0-9]+$ ]] || { echo "run_drc.sh wrote no antenna count in $3" >&2; return 1; }
+  echo "$n"
+}
+
 # Magic extraction of the merged GDS + netgen against the block netlist from the cell
 # schematics. Prints "match" or "mismatch": netgen exits 0 either way, the report decides.
 block_lvs_verdict() {   # gds powered_verilog run_dir
@@ -37,6 +46,35 @@ block_lvs_netgen() {   # run_dir powered_verilog
   LVS_DIR="$dir" LVS_PG_V="$pgv" netgen -batch source "$BLOCK_DIR/lvs.tcl" > "$dir/netgen.log" 2>&1 || return 1
   [ -s "$dir/lvs.rpt" ] || { echo "netgen wrote no report" >&2; return 1; }
   block_lvs_report_verdict "$dir/lvs.rpt"
+}
+
+# The nets a short pulled out of a cell: Magic's hierarchical extraction makes a port of every
+# internal node that wiring of the block touches (a grid's via stack on a capacitor plate, say),
+# so a cell's extracted .subckt has ports its schematic (FL_SPICE) has not. Prints one line per
+# such port of each instance, "short INST CELL PORT NET" (NET: the block's net it meets; an
+# instance whose extra port stays a net of its own, INST/PORT, is not shorted there); nothing
+# when no cell gained a port. Exit 1 when the netlist cannot be read.
+block_lvs_shorts() {   # extracted_spice
+  [ -s "$1" ] && [ -s "$FL_SPICE" ] || { echo "block_lvs_shorts: no netlist $1 or $FL_SPICE" >&2; return 1; }
+  awk 'function flush() { if (line != "") inst_line(line); line = "" }
+    # an instance line of the block: X<inst> nets... cell (the cell defined above it)
+    function inst_line(l,    w, n, c, k, p) {
+      n = split(l, w, " "); c = w[n]
+      if (!(c in sch) || !(c in nport) || nport[c] <= sch[c]) return
+      if (n - 2 != nport[c]) { print "block_lvs_shorts: " w[1] " has " n - 2 " nets for the " nport[c] " ports of " c > "/dev/stderr"; bad = 1; return }
+      for (k = sch[c] + 1; k <= nport[c]; k++) {
+        p = port[c, k]
+        if (w[k + 1] != substr(w[1], 2) "/" p) print "short", substr(w[1], 2), c, p, w[k + 1]
+      }
+    }
+    FNR == 1 { f++ }
+    f == 1 && tolower($1) == ".subckt" { sch[$2] = NF - 2; next }
+    f == 2 && tolower($1) == ".subckt" { flush(); top = ($2 == "fl_block"); nport[$2] = NF - 2
+      for (i = 3; i <= NF; i++) port[$2, i - 2] = $i; next }
+    f == 2 && tolower($1) == ".ends" { flush(); top = 0; next }
+    f == 2 && top && /^\+/ { line = line " " substr($0, 2); next }
+    f == 2 && top && /^X/ { flush(); line = $0; next }
+    END { flush(); exit bad }' "$FL_SPICE" "$1"
 }
 
 # The verdict of a netgen report: "match" only when the last verdict (the top cell's) is a

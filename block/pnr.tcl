@@ -36,6 +36,12 @@ initialize_floorplan -site [template KIT_SITE] -additional_sites $site_name \
   -core_area [list $core_x0 $core_y0 [expr {$core_x0 + $core_w}] [expr {$core_y0 + $core_h}]]
 source $::env(FLOW_HOME)/platforms/ihp-sg13g2/make_tracks.tcl
 
+# --- power: the platform's own grid script, at floorplan, as the flow scripts run it ---------
+# (its ring, Metal1 rails, TopMetal1 / TopMetal2 stripes and their via stacks); rebuilt around
+# the bootstrapped drivers once they are placed (the library's fix, below)
+source [env BLOCK_PDN_TCL]
+pdngen
+
 # --- IO pins at the two far edges of the die: in, out, then the tie ports, in the plan's order,
 # each at its own height (5.04 um below the middle, 5.04 above, 10.08 below, ...) ------------
 set mid [expr {$die_h / 2.0}]
@@ -90,38 +96,13 @@ set gap [check_tap_gap $plan(tap)]
 puts [format "TAP GAP: %.2f um" $gap]
 puts "PLACEMENT OK"
 
-# --- power: Metal1 rails on every kit row edge, TopMetal1 straps with via stacks ------------
-set rail_layer  Metal1
-set strap_layer TopMetal1
-add_global_connection -net VDD -pin_pattern {^VDD$} -power
-add_global_connection -net VSS -pin_pattern {^VSS$} -ground
-global_connect
-# The straps and their via stacks stay off every cell whose LEF has shapes on a layer above
-# the rails up to the straps (checks.tcl, grid_keepout_insts): a bootstrapped driver with MIM
-# caps and their Metal2..Metal5 and TopMetal1 plates, say. A strap over such a cell shorts
-# the supplies to the cap plates, and the via stacks at its rails land on the cell's metals.
-# pdngen does not cut its straps at instance OBS (it ran a TopMetal1 strap straight over the
-# caps), but it does cut them at a routing blockage, keeping the layer's spacing from it and
-# dropping no via stack inside: so each such instance gets a blockage of its whole footprint
-# on the strap layer. The rule follows the LEF, not a cell name, and holds for any cell
-# width and any strap pitch or offset; the plain cells (Metal1 only) get none. The blockage
-# stays while routing: the router sees no MIM layer, and the kit asks 0.6 um from TopMetal1
-# to MIM (MIM.e); MIM lies 0.6 um inside its Metal5 plate (MIM.c), within the footprint, so
-# TopMetal1 kept off the footprint keeps that space even where the cell's OBS would not.
-set keepouts [grid_keepout_insts $rail_layer $strap_layer]
-foreach inst $keepouts {
-  set ib [$inst getBBox]
-  create_obstruction -layer $strap_layer -region [list [expr {double([$ib xMin]) / $dbu}] \
-    [expr {double([$ib yMin]) / $dbu}] [expr {double([$ib xMax]) / $dbu}] [expr {double([$ib yMax]) / $dbu}]]
-}
-set_voltage_domain -name CORE -power VDD -ground VSS
-define_pdn_grid -name grid -voltage_domains CORE -pins $strap_layer
-add_pdn_stripe -grid grid -layer $rail_layer -width [template RAIL_W] -followpins
-add_pdn_stripe -grid grid -layer $strap_layer -width 2.2 -pitch [env BLOCK_STRAP_PITCH] -offset 10 -spacing 4
-add_pdn_connect -grid grid -layers [list $rail_layer $strap_layer]
-pdngen
-# no grid shape above the rails over a kept-out cell (error otherwise); run.sh reads the line
-puts "GRID KEEPOUT: [check_grid_keepouts $keepouts $rail_layer $strap_layer]"
+# --- power: the library's grid keep-out (openroad/fl_pdn_keepout.tcl): the grid rebuilt by the
+# same platform script with its TopMetal1 stripes cut around every cell whose LEF has shapes
+# above the rails (the bootstrapped drivers' MIM plates and via stacks), no via stack on them;
+# without it a driver under a stripe has its plates shorted to the supplies (tests/test_block.sh
+# runs a copy without it). run.sh reads the line.
+source [file join [file dirname [info script]] .. openroad fl_pdn_keepout.tcl]
+puts "GRID KEEPOUT: [fl_pdn_keepout [env BLOCK_PDN_TCL]]"
 
 # --- route ----------------------------------------------------------------------------------
 source $::env(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl

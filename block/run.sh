@@ -68,7 +68,7 @@ fills=$(awk '/^FILLERS:/ {for (i = 2; i < NF; i += 2) printf "%s%s x%s", (i > 2 
 say "placement: ok (check_placement clean, double-height cells on even kit rows, largest tap gap $gap um; fillers $fills)"
 keep=$(sed -n 's/^GRID KEEPOUT: //p' "$out/pnr.log")
 [ -n "$keep" ] || fail "no grid keep-out report in $out/pnr.log"
-say "power grid: kept off $keep"
+say "power grid: the platform's grid script, kept off $keep (openroad/fl_pdn_keepout.tcl)"
 viol=$(block_route_violations "$out/route_drc.rpt") || fail "no detailed route report"
 drvs=$(awk '/^ROUTE DRC:/ {print $3}' "$out/pnr.log")
 [[ "$drvs" =~ ^[0-9]+$ ]] || fail "no ROUTE DRC count in $out/pnr.log"
@@ -122,18 +122,39 @@ rm -f "$out/lvs.verdict" "$out/lvs.rc"
 ( rc=0; block_lvs_verdict "$out/fl_block.gds" "$out/fl_block_pg.v" "$out/lvs" > "$out/lvs.verdict" || rc=$?
   echo "$rc" > "$out/lvs.rc" ) &
 lvs_pid=$!
-# 4. DRC: the kit's run_drc.py, --no_density only
+# 4. DRC: the kit's run_drc.py, --no_density only; beside it the kit's antenna rules
+# (run_drc.py --antenna_only, a deck of their own, ~10 s), in the background with their count,
+# exit status and seconds kept in files, judged after the DRC. A run that wrote no count fails.
+echo "-- antenna rules: run_drc.py --antenna_only (log: $out/antenna/run_drc.out)"
+rm -f "$out/antenna.count" "$out/antenna.rc"
+( t0=$(date +%s); rc=0
+  block_antenna_count "$out/fl_block.gds" fl_block "$out/antenna" > "$out/antenna.count" 2> "$out/antenna.log" || rc=$?
+  echo "$rc $(( $(date +%s) - t0 ))" > "$out/antenna.rc" ) &
+ant_pid=$!
 echo "-- DRC: run_drc.py (log: $out/drc/run_drc.out)"
-n=$(block_drc_count "$out/fl_block.gds" fl_block "$out/drc") || { wait "$lvs_pid"; fail "run_drc.py did not run, see $out/drc"; }
+n=$(block_drc_count "$out/fl_block.gds" fl_block "$out/drc") || { wait "$ant_pid" "$lvs_pid"; fail "run_drc.py did not run, see $out/drc"; }
 say "DRC items: $n (run_drc.py --no_density)"
-[ "$n" = 0 ] || { wait "$lvs_pid"; fail "DRC"; }
+[ "$n" = 0 ] || { wait "$ant_pid" "$lvs_pid"; fail "DRC"; }
+wait "$ant_pid"
+read -r arc asec <<< "$(cat "$out/antenna.rc" 2>/dev/null)" || true
+[ "${arc:-}" = 0 ] || { wait "$lvs_pid"; fail "the antenna rules did not run, see $out/antenna.log, $out/antenna"; }
+a=$(cat "$out/antenna.count")
+echo "antenna rules run time: $asec s"    # the log only, as the block's run time
+say "antenna items: $a (run_drc.py --antenna_only)"
+[ "$a" = 0 ] || { wait "$lvs_pid"; fail "antenna rules, see $out/antenna.log"; }
 
 # 5. LVS: Magic extraction + netgen against the netlist from the cell schematics
 wait "$lvs_pid"
 [ "$(cat "$out/lvs.rc" 2>/dev/null)" = 0 ] || fail "LVS did not run, see $out/lvs"
 v=$(cat "$out/lvs.verdict")
 say "LVS: $v (Magic + netgen vs fl_block_pg.v + $(basename "$FL_SPICE"))"
-[ "$v" = match ] || fail "LVS"
+# a cell's internal net shorted to the block's wiring (a grid stack on a capacitor plate) is
+# named (block/lib.sh, block_lvs_shorts)
+if [ "$v" != match ]; then
+  shorts=$(block_lvs_shorts "$out/lvs/fl_block_layout.spice" | awk '{printf "%s%s %s %s to %s", (n++ ? ", " : ""), $2, $3, $4, $5}')
+  [ -z "$shorts" ] || say "LVS shorts: $shorts"
+  fail "LVS"
+fi
 
 # run time goes to the log only, so the committed report does not change from run to run
 echo "block run time: $(( $(date +%s) - start )) s"

@@ -43,6 +43,7 @@ if spec_check_sdc "$root/config/corners.env" "$out/fl_block.sdc" "$(grep -c '^st
   ok "the block's SDC, per-corner SPEF and STA inputs agree with the spec"
 else miss "the block disagrees with the spec: $(cat "$out/spec_sdc.txt" "$out/spec_block.txt" | tr '\n' ' ')"; fi
 expect '^DRC items: 0 '                          "DRC 0"            DRC
+expect '^antenna items: 0 \(run_drc.py --antenna_only\)$' "antenna rules 0" antenna
 expect '^LVS: match '                            "LVS match"        LVS
 [ -s "$out/pass" ] && ok "pass file written" || miss "no $out/pass after the block ran"
 # every driver of the table drives a long net; every stage of the plan has its long net
@@ -107,6 +108,9 @@ last_inst=$(awk -v k=$((n_stages - 1)) '$1 == "stage" && $2 == k {print $3}' "$p
 cat > "$dmg/odd_row.tcl" <<TCL
 read_db $out/fl_block.odb
 source $root/block/checks.tcl
+# the grid keep-out left the bootstrapped drivers FIRM, which odb will not move: the damage
+# moves them as placed cells
+foreach j [[ord::get_db_block] getInsts] { if {[\$j getPlacementStatus] eq "FIRM"} { \$j setPlacementStatus PLACED } }
 set i [[ord::get_db_block] findInst $first_inst]
 set xy [\$i getLocation]
 set row_dbu [expr {round([template ROW_H] * [[ord::get_db_tech] getDbUnitsPerMicron])}]
@@ -174,6 +178,54 @@ fi
 wait "$lvs_pid"
 v=$(cat "$dmg/lvs.verdict" 2>/dev/null)
 [ "$v" = mismatch ] && ok "LVS catches the opened long nets" || miss "LVS passed opened long nets ($v)"
+
+# Antenna rules: two floating gates (GatPoly 0.2 um across Activ 0.5 um, no diffusion on the net)
+# below the die, each with a contact, a Metal1 pad and a Metal2 wire, the wire's length setting
+# the cumulative Metal2 to gate area ratio 0.5 over the kit's Ant.b (no diode; its rule table
+# read from the kit), and 0.5 under it: items at the first gate only, Ant.b_Metal2 among them.
+ant_b=$("$PYTHON_EXE" -c "import json, sys; print(json.load(open(sys.argv[1]))['drc_rules']['Ant_b'])" \
+  "$KIT/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+"$PYTHON_EXE" - "$out/fl_block.gds" "$dmg" "$ant_b" <<'PY'
+import sys, pya
+src, dmg, ant_b = sys.argv[1], sys.argv[2], float(sys.argv[3])
+ly = pya.Layout(); ly.read(src); top = ly.top_cell(); bb = top.dbbox()
+L = lambda n: top.shapes(ly.layer(n, 0))
+gate, m1 = 0.2 * 0.5, 0.4 * 0.4
+boxes = []
+for k, (name, r) in enumerate((("over", ant_b + 0.5), ("under", ant_b - 0.5))):
+    x, y = bb.left + 20 + 100 * k, bb.bottom - 30
+    wire = round((r * gate - m1) / 0.4 / 0.005) * 0.005      # Metal2 0.4 um wide, on the 5 nm grid
+    L(1).insert(pya.DBox(x, y, x + 1.0, y + 0.5))                        # Activ, no contact
+    L(5).insert(pya.DBox(x + 0.4, y - 0.2, x + 0.6, y + 1.0))            # GatPoly across it
+    L(5).insert(pya.DBox(x + 0.3, y + 0.8, x + 0.7, y + 1.2))            # its contact pad
+    L(6).insert(pya.DBox(x + 0.42, y + 0.92, x + 0.58, y + 1.08))        # Cont
+    L(8).insert(pya.DBox(x + 0.3, y + 0.8, x + 0.7, y + 1.2))            # Metal1
+    L(19).insert(pya.DBox(x + 0.405, y + 0.905, x + 0.595, y + 1.095))   # Via1
+    L(10).insert(pya.DBox(x + 0.3, y + 0.8, x + 0.3 + wire, y + 1.2))    # Metal2 wire
+    boxes.append(f"{name} {x - 1} {y - 1} {x + wire + 1} {y + 2} {(m1 + 0.4 * wire) / gate:.2f}")
+ly.write(f"{dmg}/antenna.gds")
+open(f"{dmg}/antenna_boxes.txt", "w").write("\n".join(boxes) + "\n")
+PY
+n=$(block_antenna_count "$dmg/antenna.gds" fl_block "$dmg/antenna")
+# where the items are: the rules that fired at each gate's box, and away from both
+at=$("$PYTHON_EXE" - "$dmg/antenna/antenna_fl_block_antenna.lyrdb" "$dmg/antenna_boxes.txt" <<'PY'
+import sys, re, xml.etree.ElementTree as ET
+box = {l.split()[0]: [float(v) for v in l.split()[1:5]] for l in open(sys.argv[2])}
+at = {"over": set(), "under": set(), "elsewhere": set()}
+for it in ET.parse(sys.argv[1]).getroot().find("items"):
+    pts = [tuple(map(float, p.split(","))) for v in it.iter("value") if re.match(r"(polygon|box|edge|path)", v.text or "")
+           for p in re.findall(r"-?[\d.]+,-?[\d.]+", v.text)]
+    where = next((k for k in ("over", "under") if pts and all(box[k][0] <= x <= box[k][2] and box[k][1] <= y <= box[k][3] for x, y in pts)), "elsewhere")
+    at[where].add(it.findtext("category").strip("'"))
+print(" ".join(f"{k}:{','.join(sorted(v)) or '-'}" for k, v in at.items()))
+PY
+)
+ratios=$(awk '{printf "%s%s %s", (NR > 1 ? ", " : ""), $1, $6}' "$dmg/antenna_boxes.txt" 2>/dev/null)
+if [ -n "$n" ] && [ "$n" -gt 0 ] 2>/dev/null && [[ "$at" =~ ^over:Ant\.b_Metal2(,Ant\.b_[A-Za-z0-9]+)*\ under:-\ elsewhere:-$ ]]; then
+  ok "antenna rules catch a gate's Metal2 ratio over Ant.b ($ant_b), pass it under ($ratios: $n items, $at)"
+else
+  miss "antenna rules on a gate's Metal2 ratio over / under Ant.b ($ant_b; $ratios): ${n:-no} items, ${at:-no report}"
+fi
 
 # --- 3. the spec: each corner's own parasitics and STA inputs (config/spec_check.sh) ------------
 # copies of the block's results with one thing wrong: each must fail the spec check
@@ -383,7 +435,7 @@ caught=$(. "$dmg/lib_swapped.sh"; for x in "${net_cases[@]:0:2}"; do [ "$(nets_c
 # UNPLACED fails; a filler cell down to its last instance passes, with none left fails.
 def="$out/fl_block.def"
 inst0=$(awk '$1 == "stage" && $2 == 0 {print $3}' "$plan")
-sed "s/^\( *- $inst0 [^ ]* .*\)+ PLACED /\1+ UNPLACED /" "$def" > "$dmg/unplaced.def"
+sed "s/^\( *- $inst0 [^ ]* .*\)+ \(PLACED\|FIXED\) /\1+ UNPLACED /" "$def" > "$dmg/unplaced.def"
 block_cells_placed "$dmg/unplaced.def" $(awk '!/^#/ && NF {print $1}' "$root/cells/CELLS") > "$dmg/unplaced.txt" \
   && miss "an UNPLACED $inst0 passed" || ok "an UNPLACED driver fails ($(head -n 1 "$dmg/unplaced.txt"))"
 fill=$(awk '!/^#/ && $2 == "filler" {print $1; exit}' "$root/cells/CELLS")
@@ -398,11 +450,54 @@ block_cells_placed "$def" $cells_all > /dev/null && ok "the routed DEF: every ce
 # one driver UNPLACED among the placed ones, in the middle and last of the chain: that one
 # alone is reported unplaced (its cell missing too when it is the cell's only instance)
 for inst in $mid_inst $last_inst; do
-  sed "s/^\( *- $inst [^ ]* .*\)+ PLACED /\1+ UNPLACED /" "$def" > "$dmg/unplaced_$inst.def"
+  sed "s/^\( *- $inst [^ ]* .*\)+ \(PLACED\|FIXED\) /\1+ UNPLACED /" "$def" > "$dmg/unplaced_$inst.def"
   want="unplaced $inst $(awk -v i="$inst" '$1 == "stage" && $3 == i {print $4}' "$plan")"
   block_cells_placed "$dmg/unplaced_$inst.def" $cells_all > "$dmg/unplaced_$inst.txt" && miss "an UNPLACED $inst passed" || {
     [ "$(grep '^unplaced ' "$dmg/unplaced_$inst.txt")" = "$want" ] && ok "one UNPLACED driver of $n_stages fails: $want" \
       || miss "UNPLACED $inst: '$(tr '\n' ';' < "$dmg/unplaced_$inst.txt")', want '$want'"; }
 done
+
+# --- 5. the platform's grid kept off the bootstrapped drivers (openroad/fl_pdn_keepout.tcl) -----
+# The block builds its grid with the platform's own script at floorplan, and the library's fix
+# rebuilds it around every cell with shapes above the rails once they are placed; its west-end
+# drivers sit under the grid's first TopMetal1 stripe. Copies of block/pnr.tcl, each placed,
+# routed, merged and LVS'd in a run folder of its own: without the fix (tests/cases/block/
+# no_grid_keepout.sed, a deliberate test bug) LVS must fail, naming the shorted nets of every
+# bootstrapped driver at the west end and of no other; with the drivers moved off the stripe
+# (off_stripe.sed, a variant) it must match with and without the fix.
+expect '^power grid: the platform.s grid script, kept off [1-9][0-9]* cells' "the platform's grid kept off the cells above the rails" "power grid"
+. "$root/tests/cases/lib/patched_copy.sh"
+gds_all=(); for c in $cells_all; do gds_all+=("$FL_GDS_DIR/$c.gds"); done
+# the bootstrapped drivers at the west end: every stage there whose cell has OBS above Metal1
+west_boot=$(awk '$1 == "stage" && $5 == "west" {print $4}' "$plan" | sort -u | while read -r c; do
+  awk -v c="$c" '$1 == "MACRO" {on = ($2 == c)} on && $1 == "LAYER" && $2 ~ /^(Metal[2-5]|TopMetal1|Via[1-4]|TopVia1)$/ {f = 1} END {exit !f}' "$FL_LEF" && echo "$c"; done | xargs)
+[ -n "$west_boot" ] && ok "bootstrapped drivers at the west end, under the first stripe: $west_boot" || miss "no bootstrapped driver at the west end"
+grid_case() {   # NAME: place, route, merge and LVS the block with a copy of pnr.tcl patched by NAME's seds
+  local name=$1 d="$dmg/grid_$1" seds="" f pnr
+  case $name in nofix) seds="no_grid_keepout" ;; off_fix) seds="off_stripe" ;; off_nofix) seds="no_grid_keepout off_stripe" ;; esac
+  for f in $seds; do cat "$root/tests/cases/block/$f.sed"; done > "$dmg/grid_$name.sed"
+  pnr=$(patched_copy block/pnr.tcl "$dmg/grid_$name.sed" "$dmg/grid_${name}_farm") || { miss "grid $name: the patch changes nothing"; return; }
+  rm -rf "$d"; mkdir -p "$d"
+  bash "$root/block/make_block.sh" "$root/cells/CELLS" "$d" > "$d/make_block.log" 2>&1 || { miss "grid $name: make_block.sh"; return; }
+  BLOCK_OUT="$d" BLOCK_LIB="$first_lib" openroad -no_init -exit "$pnr" > "$d/pnr.log" 2>&1 < /dev/null || { miss "grid $name: openroad, see $d/pnr.log"; return; }
+  "$PYTHON_EXE" "$root/block/merge_gds.py" "$d/fl_block.def" "$d/fl_block.gds" "$BLOCK_LAYER_MAP" "$BLOCK_TECH_LEF" "$FL_LEF" "${gds_all[@]}" \
+    > "$d/merge.log" 2>&1 || { miss "grid $name: merge, see $d/merge.log"; return; }
+  block_lvs_verdict "$d/fl_block.gds" "$d/fl_block_pg.v" "$d/lvs" > "$d/lvs.verdict" || { miss "grid $name: LVS did not run, see $d/lvs"; return; }
+  block_lvs_shorts "$d/lvs/fl_block_layout.spice" > "$d/shorts.txt" || { miss "grid $name: the extracted netlist could not be read"; return; }
+  echo "grid $name: LVS $(cat "$d/lvs.verdict"), $(grep -c '^short ' "$d/shorts.txt") shorted nets: $(awk '{printf "%s%s %s to %s", (n++ ? ", " : ""), $3, $4, $5}' "$d/shorts.txt")"
+}
+par_each grid_case nofix off_fix off_nofix
+v() { cat "$dmg/grid_$1/lvs.verdict" 2>/dev/null; }
+named=$(awk '{print $3}' "$dmg/grid_nofix/shorts.txt" 2>/dev/null | sort -u | xargs)
+if [ "$(v nofix)" = mismatch ] && [ "$named" = "$(tr ' ' '\n' <<< "$west_boot" | sort -u | xargs)" ]; then
+  ok "without the keep-out, a driver under a stripe: LVS mismatch naming $(awk '{printf "%s%s %s to %s", (n++ ? ", " : ""), $3, $4, $5}' "$dmg/grid_nofix/shorts.txt")"
+else miss "without the keep-out: LVS '$(v nofix)', shorted cells '$named', want mismatch naming exactly '$west_boot'"; fi
+for c in off_fix off_nofix; do
+  [ "$(v $c)" = match ] && [ ! -s "$dmg/grid_$c/shorts.txt" ] && ok "drivers off the stripe ($c): LVS match, no short" \
+    || miss "drivers off the stripe ($c): LVS '$(v $c)', shorts: $(tr '\n' ';' < "$dmg/grid_$c/shorts.txt" 2>/dev/null)"
+done
+# the shorts' namer (block/lib.sh) on the block as made: a match names nothing
+block_lvs_shorts "$out/lvs/fl_block_layout.spice" > "$dmg/shorts_made.txt" && [ ! -s "$dmg/shorts_made.txt" ] \
+  && ok "the block as made: no shorted net" || miss "the block as made: shorts $(tr '\n' ';' < "$dmg/shorts_made.txt")"
 
 finish

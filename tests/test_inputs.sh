@@ -104,6 +104,38 @@ expect block_route_report_missing any block_route_violations "$work/no_such.rpt"
 : > "$work/empty.rpt"
 expect block_lvs_report_empty any bash -c ". '$root/config/kit.sh'; . '$root/block/lib.sh'; [ \"\$(block_lvs_report_verdict '$work/empty.rpt')\" = match ]"
 DRC_TRIES=1 expect block_drc_gds_cut any block_drc_count "$work/cut.gds" $cell "$work/block_drc_cut"
+# the kit's antenna rules (block_antenna_count, run_drc.sh's antenna deck): the GDS cut short or
+# missing, and its report spoilt after the run, each fail with no count written (never a 0)
+DRC_TRIES=1 expect block_antenna_gds_cut any block_antenna_count "$work/cut.gds" $cell "$work/block_ant_cut"
+[ ! -e "$work/block_ant_cut/count" ] || miss "block_antenna_gds_cut: a count was written ($(cat "$work/block_ant_cut/count"))"
+expect block_antenna_gds_missing any block_antenna_count "$work/no_such.gds" $cell "$work/block_ant_missing"
+[ ! -e "$work/block_ant_missing/count" ] || miss "block_antenna_gds_missing: a count was written"
+# spoilt_py NAME EDIT: a KLayout Python that runs the real one and, after run_drc.py, applies EDIT
+# (shell, on "$r") to each report it wrote: a deliberate test bug, written here, first line says so
+spoilt_py() {
+  mkdir -p "$work/spoilt_$1"
+  cat > "$work/spoilt_$1/python3" <<SH
+#!/bin/sh
+# Deliberate test bug: spoils run_drc.py's report after the run ($1).
+"$PYTHON_EXE" "\$@"; rc=\$?
+case "\$1" in *run_drc.py) for a in "\$@"; do case "\$a" in --run_dir=*) d="\${a#--run_dir=}";; esac; done
+  for r in "\$d"/*.lyrdb; do $2; done;; esac
+exit \$rc
+SH
+  chmod +x "$work/spoilt_$1/python3"; echo "$work/spoilt_$1/python3"
+}
+# ant_spoilt NAME EDIT WHY: the antenna rules on the cell through that Python must fail, write no
+# count, and say WHY in their log
+ant_spoilt() {
+  PYTHON_EXE="$(spoilt_py "$1" "$2")" DRC_TRIES=1 expect "block_antenna_report_$1" any block_antenna_count "$build/gds/$cell.gds" $cell "$work/block_ant_report_$1"
+  [ ! -e "$work/block_ant_report_$1/count" ] || miss "block_antenna_report_$1: a count was written ($(cat "$work/block_ant_report_$1/count"))"
+  grep -q "$3" "$work/block_antenna_report_$1.log" || miss "block_antenna_report_$1: no '$3' in its log"
+}
+# emptied; an entry that is no item; the last rule (Ant.i) gone: the last two fail in the report
+# reader, past a run that ended well, so the stand-in does run the deck
+ant_spoilt empty ': > "$r"' 'incomplete'
+ant_spoilt entry_unknown 'sed -i "s#<items>#<items><itme><category>x</category></itme>#" "$r"' 'no item of a listed rule'
+ant_spoilt rule_lost 'sed -i "/<name>Ant[.]i<[/]name>/d" "$r"' 'antenna rules missing from the report: Ant.i'
 expect block_slack_empty any block_slack_ok ""
 expect block_net_length_empty any block_net_long_enough ""
 expect block_def_empty any block_cells_placed "$work/empty.rpt" $cell
@@ -160,6 +192,17 @@ if [ -s "$blk/fl_block.v" ] && [ -s "$blk/fl_block.sdc" ] && [ -s "$sta_spef" ] 
   sta_copy lib_no_arcs
   sta_expect lib_no_arcs "STA_FAIL stage $k_mid .*no arc" "$work/sta_no_arcs.lib" "$sta_spef"
 else miss "block STA inputs: no built block in $blk or no $sta_lib (make block)"; fi
+
+# the grid keep-out (openroad/fl_pdn_keepout.tcl) without its grid script: an error before
+# anything is removed; the shorts' namer (block_lvs_shorts) on an empty netlist and on one whose
+# instance has fewer nets than its cell's ports: exit 1, never "no short"
+printf 'source %s\nfl_pdn_keepout %s\n' "$root/openroad/fl_pdn_keepout.tcl" "$work/no_such_pdn.tcl" > "$work/keepout_nogrid.tcl"
+expect grid_keepout_no_script any openroad -no_init -exit "$work/keepout_nogrid.tcl"
+grep -q 'no grid script' "$work/grid_keepout_no_script.log" || miss "grid_keepout_no_script: no 'no grid script' in its log"
+: > "$work/empty_layout.spice"
+expect lvs_shorts_empty any block_lvs_shorts "$work/empty_layout.spice"
+printf '.subckt fl_bufrc_ee_4 A X VDD VSS vx\n.ends\n.subckt fl_block in out VDD VSS\nXu in out VDD VSS fl_bufrc_ee_4\n.ends\n' > "$work/short_nets.spice"
+expect lvs_shorts_nets_missing any block_lvs_shorts "$work/short_nets.spice"
 
 # the tap gap (block/checks.tcl) of a block with no row: an error, never a gap of 0
 printf 'VERSION 5.8 ;\nDESIGN empty ;\nUNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 20000 20000 ) ;\nEND DESIGN\n' > "$work/norows.def"

@@ -74,6 +74,7 @@ until it is built. `tests/test_mission.sh` holds this table and GAPS.md to each 
 | fault: device-less cells, a port renamed or added, the tap cut | fault | built | tests/test_lvs.sh (section 8) | test_lvs |
 | fault: a tap or source/drain contact removed where its node stays contacted | fault | built | tests/cases/template/damage.py | test_template |
 | fault: a gate contact removed where its gate stays contacted | fault | not built | - | - |
+| fault: the platform's power grid over a bootstrapped driver | fault | built | tests/cases/block/no_grid_keepout.sed | test_block |
 | CI: .ci/run on a clean clone, empty HOME, N passed, N failed | ci | built | `bash .ci/run` | .ci/run |
 | CI: mission table and GAPS.md agree | ci | built | tests/test_mission.sh | test_mission |
 | CI: every tolerance listed with its source | ci | built | tests/GATES.md | test_lib_verify, test_resim |
@@ -88,6 +89,8 @@ until it is built. `tests/test_mission.sh` holds this table and GAPS.md to each 
 | CI: the template's tap and source/drain contact policies | ci | built | `make contacts` (signoff/template/contacts.py) | test_template |
 | CI: internal power never below 0, leakage of every lead | ci | built | `make char` (char/make_lib.py) | test_lib_content, test_lib_verify |
 | CI: one extraction from two Magic runs | ci | built | `make extract` (signoff/extract/canonical_netlist.sh) | test_extract_sim |
+| CI: the block's grid from the platform's own script, kept off the drivers | ci | built | `make block` (openroad/fl_pdn_keepout.tcl) | test_block, test_inputs |
+| CI: the kit's antenna rules on the block | ci | built | `make block` (signoff/drc/run_drc.sh) | test_block, test_inputs |
 | CI: the measurement reports' picks and figures checked | ci | not built | - | - |
 | Monte Carlo on sg13_lv mismatch | next release | not built | - | - |
 | full temperature sweep behind a make target | next release | not built | - | - |
@@ -171,7 +174,7 @@ Fixed for every cell; its facts are stated once in `config/template.env` and dra
   output is a second shape of its pin. NMOS fingers stay within row-local y 0.48 .. 1.44 (0.96 um
   at most): their gates keep 0.33 um from the p-tap strip under the rail, also the next row's. A bootstrapped cell uses Metal2..Metal5 only in
   the via stacks of its MIM capacitors (over the cell, Metal5 / TopMetal1); its LEF carries them
-  as OBS.
+  as OBS, and a power grid must be kept off them ("The cells in a flow", below).
 - **NWell** spans y 1.75 .. 5.81 and runs 0.24 um past both cell edges (as the kit's cells).
 - **pSD** is derived by Magic from p+ Activ and PMOS gates. PMOS Activ keeps 0.65 um from the cell
   edges, so our pSD keeps the 0.31 um pSD space to the up to 0.16 um a kit cell's pSD band reaches
@@ -388,6 +391,52 @@ rail the output stays within 1 % of VDD of its own (`TIE_LOAD_NA`, `TIE_TOL`, si
 `make sim`, the levels in reports/signoff.md).
 Their Liberty has the constant and the leakage; `verify/tie.sh` checks both by a DC sweep.
 
+## The cells in a flow: layers above Metal2 and the power grid
+
+Layers each cell uses (views/lef/flboost.lef, pins and OBS): the plain buffers, fl_inv_1, the
+ties, fl_tap and the fillers Metal1 only, like the kit's cells; the six bootstrapped drivers
+(fl_bufrc_conv_N, fl_bufrc_ee_N) Metal1 to Metal5 and TopMetal1: each MIM capacitor (cap_cmim)
+has its bottom plate on Metal5, reached by a Via1..Via4 stack, and its top plate contacted from
+TopMetal1 over the cell. A power grid must stay off those shapes: a grid script run at floorplan
+(the platform's pdn.tcl runs TopMetal1 and TopMetal2 stripes every 75.6 um, 13.6 um from the
+core's edge, and drops a via stack from each TopMetal1 stripe to every Metal1 rail it crosses)
+does not know where the drivers will go, and the placer ignores their OBS: a driver under a
+stripe gets the stripe on its TopMetal1 plate and the stack's Metal5 pad on its Metal5 plate,
+its boosted nodes shorted to a supply.
+
+What a flow must do: after placement, source `openroad/fl_pdn_keepout.tcl` and call
+`fl_pdn_keepout $::env(PDN_TCL)` (in the flow scripts, for example, as PRE_GLOBAL_ROUTE_TCL or
+POST_DETAIL_PLACE_TCL). It makes every instance whose LEF has shapes above Metal1 up to
+TopMetal1 FIRM (a later legalisation cannot move it under a stripe), removes the grid, blocks
+TopMetal1 over each such instance and runs the same grid script again: pdngen cuts its stripes
+at the blockages and drops no via stack in them; then no grid shape from Metal2 to TopMetal1 may
+overlap such an instance (an error otherwise; TopMetal2 stripes may pass over, no via reaches
+down there). The blockages stay for the router. The cells with Metal1 only need nothing.
+
+The block (`make block`, block/pnr.tcl) is built that way: the platform's own pdn.tcl at
+floorplan, the fix after placement; its west-end drivers (fl_bufrc_ee_4, fl_bufrc_ee_16,
+fl_bufrc_conv_8) sit under the grid's first TopMetal1 stripe, the east-end ones off the stripes.
+The core has 8 double rows (the grid's TopMetal2 stripes need a core over 53.6 um tall) and
+17.28 / 22.68 um margins (its ring). Measured (`make block`, reports/signoff.md; tests/test_block.sh
+section 5, each case placed, routed, merged and LVS'd):
+- with the fix: 7 bootstrapped instances kept off, 3 TopMetal1 stripe crossings cut around them,
+  0 route violations, DRC 0, antenna 0, LVS match; no area lost and no cell moved (the grid is
+  rebuilt around the placement);
+- without it (a copy of pnr.tcl, a deliberate test bug): LVS mismatch, the west-end drivers'
+  v2n and vx (fl_bufrc_conv_8), vneg1 and vx (fl_bufrc_ee_16), vpos1 and vx (fl_bufrc_ee_4)
+  shorted to VSS, named from the extracted netlist (block/lib.sh, block_lvs_shorts); the kit's
+  DRC found 10 items (TopMetal1 and Metal4 spacing) in one run of that copy through
+  block/run.sh while the fix was made (the tests do not run DRC on it);
+- the west-end drivers moved 19.2 um into the core, off the stripe: LVS match with the fix and
+  without it.
+The options not taken: placement blockages 2 um either side of every TopMetal1 stripe (made
+before the rows, for every cell) keep 6.2 of every 75.6 um of each row empty, 8.2 % before
+the rows' fragmentation, for the few cells that need it; a capacitor layout leaving the via
+landing free does not help, since the stripe itself crosses the TopMetal1 top plate wherever
+it runs over the cell; MOS capacitors instead of the MIM (reports/ee_design.md, "In the
+circuit") lose the boost at the slow corner: on 16 mm 11.6-30.6 ns against the MIM's 6.91 ns,
+and four of the six sizings leave a boost under BOOST_MIN_V.
+
 ## Studies (reports/, written by the main job)
 
 | report | target | what |
@@ -555,6 +604,7 @@ case 3, not built: GAPS.md) may move VDD_TYP / VDD_MIN.
 | verify/ | every Liberty entry type held against a simulation of its own (drivers: verify/check.sh; ties: verify/tie.sh) |
 | char/ | Liberty characterisation (ngspice benches, Python table assembly), Verilog, re-simulation |
 | block/ | a routed OpenROAD block using every cell, with STA, DRC and LVS |
+| openroad/ | what the library ships for a user's OpenROAD flow: the power grid's keep-out (`fl_pdn_keepout.tcl`) |
 | kitref/ | kit cells as references: extracted by the project's flow for every comparison with a kit cell, and the kit anchor (the characterisation held to the kit's Liberty) |
 | studies/ | comparisons and design studies of the rivals, written into reports/ (first look, kit alternatives, EE design, conv reading, retention) |
 | views/ | LEF, Liberty, Verilog, SPICE views (committed, regenerated by the main job) |
@@ -634,7 +684,10 @@ re-runs them; tests/GATES.md lists every setting with its source):
   benches, the temperature test, the damages and the studies all run it;
 - the block places its taps round the drivers, and runs DRC in one process (run_drc.py's
   parallel mode reads the layout once per table: 77 s against 48 s on two cores, `bash
-  signoff/drc/run_drc.sh` on run A's block, reports/ci_time.md) with its LVS beside it;
+  signoff/drc/run_drc.sh` on run A's block, reports/ci_time.md) with its LVS beside it, and
+  beside both the kit's antenna rules (`run_drc.py --antenna_only`, Ant.a..Ant.i, a deck of
+  their own, its report read as the DRC's): 0 items in 10 s on the routed block of `make all`
+  (`bash signoff/drc/run_drc.sh fl_block.gds fl_block DIR 1 antenna`, alone and beside its DRC);
 - test_flow runs last, so its scratch copy starts from everything the other tests built; its
   killed-DRC cases re-run one cell's DRC, not every array, with two tries instead of three, and
   keep that group's results aside, so the cases after them need not run it again;

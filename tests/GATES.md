@@ -49,7 +49,8 @@ test time from the real results or from inputs in tests/cases/.
 | Block: slack | worst slack >= 0 at every corner | block/lib.sh (block_slack_ok) | fail: clock 2 ps under the path; -0.001, -0.000, FAIL, none; over corners (block_corners_slack on a summary of three): -0.001 in the middle and last, -0.000 in the middle, FAIL last, a corner without a line; the least first and last on lib.sh with least and greatest swapped (swap_least.sed, must be caught) / pass: 2 ps over; 0.000; over corners: 0.000 in the middle and last, every corner 0.000, unequal slacks with the least first and last, picked both times; the block's corners | test_block.sh (owner) |
 | Block: stage delay | each stage's worst delay within its budget (SDC_STAGE_NS, config/corners.env); every delay and the budget a number (the budget > 0), at least one delay per stage | block/sta.tcl (judge_stage_delays, block/checks.tcl) | fail: a stage's worst delay 1 ps over its budget, in the middle and last of its delays; the worst first and last with largest and least swapped (swap_largest.sed, must be caught); no delay at all; a delay "nan" first and in the middle, "abc" in the middle and last, empty in the middle; the budget empty, "abc", "nan", 0 (each an error, never a pass; tests/cases/block/judges.tcl) / pass: a stage delay at its budget, in the middle and last; the worst first and last, picked both times | test_block.sh (owner) |
 | Block: LVS | netgen match with no property errors (kit tolerance 1 %) | block/lib.sh | fail: a device 1.2 % wider, doubled; TopMetal2 removed; the block's report with one cell (the second, the last) matching "with property errors", with netgen's list of cells with property errors appended, with the final result of a failed top / pass: 0.8 % wider; the block; the block's report as it is | test_block.sh (owner) |
-| Block: DRC | 0 items | signoff/drc/run_drc.sh via block/run.sh | fail: a Metal1 sliver 0.08 um from the rail (M1.b) / pass: the block | test_block.sh (owner) |
+| Block: DRC, antenna rules | 0 items of the kit's `run_drc.py --no_density`; 0 items of the kit's antenna rules (`run_drc.py --antenna_only`, Ant.a..Ant.i), each report read whole (it parses, lists its rules, the antenna report each of Ant.a..Ant.i, and holds only items of a listed rule) | signoff/drc/run_drc.sh (deck full, antenna) via block/run.sh (block/lib.sh: block_drc_count, block_antenna_count) | fail: a Metal1 sliver 0.08 um from the rail (M1.b); below the die of a copy, a floating gate (0.1 um^2 of GatPoly on Activ, no diffusion on its net) whose Metal2 wire sets its cumulative Metal2 to gate area ratio 0.5 over the kit's Ant.b (200.5 against 200, read from the kit): Ant.b_Metal2 (and the cumulative Ant.b of the layers above) at that gate and nowhere else / pass: the block; in the same copy a second such gate 0.5 under Ant.b (199.5), no item | test_block.sh (owner) |
+| Block: power grid kept off the bootstrapped drivers | the platform's grid script (its pdn.tcl) at floorplan, rebuilt after placement by openroad/fl_pdn_keepout.tcl: no grid shape from Metal2 to TopMetal1 over an instance whose LEF has shapes there (an error otherwise); LVS match with no cell's internal net pulled out to the block's wiring (block_lvs_shorts) | openroad/fl_pdn_keepout.tcl (fl_check_grid_keepouts), block/lib.sh (block_lvs_shorts) | fail: a copy of block/pnr.tcl without the keep-out (tests/cases/block/no_grid_keepout.sed, deliberate test bug), the west-end drivers under the first TopMetal1 stripe: LVS mismatch naming shorted nets of exactly the bootstrapped drivers at the west end (fl_bufrc_ee_4, fl_bufrc_ee_16, fl_bufrc_conv_8) / pass: the block as made (no shorted net); the west-end drivers moved 19.2 um into the core, off the stripe (off_stripe.sed, a variant), with and without the keep-out: LVS match, no short | test_block.sh (section 5) |
 | Block: route, placement | 0 route violations; every cell placed on a VSS-bottom row | block/lib.sh, block/checks.tcl | fail: a 1-violation report, a 3-violation report (counts 3), a driver one row up (the first; the middle stage's up, the last stage's down), a driver UNPLACED (the first; the middle stage's, the last stage's: that one reported), no filler left / pass: one filler left; the middle and last stages' drivers one double row off; the block | test_block.sh (owner) |
 | Spec | config/corners.env agrees with the process spec, cornerCAP.lib, the SDC, the Liberty files, the ladders, the RCX rules, the SPEF and STA | config/spec_check.sh | fail: each kind of value changed in a copy of each side; one corner's value (the last corner's Liberty: last pin's max_transition, max_capacitance, nom_voltage; its MIM section) 1e-5 over, under, the other corner agreeing; the slow ladder's last R moving the total 1.5e-5 over, under; a block run written for the test: the last corner's SPEF with its first or last resistance 2.5e-4 over, under off its factor (others 0.5e-4), its last C 2e-6 over, under, its STA reading the first corner's SPEF; a copy taking the least deviation (least_deviation.sed) must pass it / pass: the files as made; the same values 1e-7 over, under; the ladder R 0.5e-5 over, under; SPEF resistances 1.5e-4 over and under, C 5e-7 over (test_spec.sh, section 5) | test_spec.sh, test_block.sh (owner) |
 | Reports | every published figure recomputed equal; Liberty area = LEF SIZE | tests/test_reports.sh | fail: one figure changed; one area changed; min and max (or < and >) swapped in a copy of each pick (tests/cases/reports/*.sed: the retention look's droop range, the EE study's fastest option, largest plates, greatest forward bias, C range, the reason of FWD_BIAS_MAX_V, the state check's NMOS and PMOS drive, device_width.py's span and sites, the kit alternatives' fastest kit-built device and fastest rival: kit_alt_*.sed); retention: vneg2 of fl_bufrc_ee_4 at 27 C without its peak, end or droop, that bench without a result; conv_reading at slow: the drawn reading's rise or fall delay nan or missing, the rail reading's v1n 0.1 mV over VDD/2, nan or missing, either bench not run; EE study: one result of three (second or last) with each kind of miss (forward bias, boost, swing, a value missing, bench error, no verdict, no result), the cell missing a limit at one corner and line of four (third or last), the fastest option missing a limit (each kind) or its delay, the largest plates with forward bias, a junction current 0.01 % over or equal to the static current (each side), a boosted level missing; T1/T2 states: MN5 at T1 and MP5 at T2 0.1 mV under VDD/2, MN1 at T2 and MP5 at T1 0.1 mV over OFF_MAX_V, a measure missing; device_width.py: 1 nm past 4 sites / pass: the regenerated reports; each pick with its extreme first and last (retention_droops.txt, device_width_cells.txt, the EE study's picks, kit_alt_figures.txt); every edge 0.1 mV (0.01 %) inside, with a conducting device's drain 0.4 V from its source; exactly 4 sites; a forward-bias miss alone (reported, not failed) | test_reports.sh (owner) |
@@ -86,8 +87,9 @@ LVS that could not run gives the verdict "error", so neither reads as a caught d
 | Unmet targets listed, mission and GAPS.md | GAPS.md without the row; README or GAPS.md missing, empty, a table garbled | test_reports.sh, test_mission.sh |
 | Words | the phrase list missing or empty (a miss before the scan) | test_mission.sh |
 | Liberty read by OpenSTA | the Liberty cut in half | test_inputs.sh (sta_read_lib_cut) |
-| Block: route, LVS, DRC, slack, long nets, placement | the route report missing; an empty LVS report; the GDS cut short; an empty slack; an empty length; an empty DEF | test_inputs.sh (block_*) |
+| Block: route, LVS, DRC, antenna rules, slack, long nets, placement | the route report missing; an empty LVS report; the GDS cut short; the antenna rules on the GDS cut short and on a missing GDS; their report, after a run that ended well, emptied, with an entry that is no item, without its last rule (Ant.i): no count written, never 0 (a stand-in KLayout Python spoils the report, a deliberate test bug); an empty slack; an empty length; an empty DEF | test_inputs.sh (block_*: block_antenna_gds_cut, block_antenna_gds_missing, block_antenna_report_empty, block_antenna_report_entry_unknown, block_antenna_report_rule_lost) |
 | Block: stage delay (block/sta.tcl) | on copies of make block's results, the copy as it is passing first: the plan without its stage lines; the middle stage's line cut after its cell (no arc, STA_FAIL); the last stage's output net one the netlist lacks (no arc); SDC_STAGE_NS missing from the spec, "nan", "abc" (the judge's STA_FAIL); the SPEF cut in half; the Liberty with the middle stage's driver stripped of its timing group (no arc); the judge fed no delay, delays and budgets that are no number (judges.tcl) | test_inputs.sh (block_sta_*), test_block.sh |
+| Block: power grid keep-out, shorted nets | fl_pdn_keepout given no grid script: an error before the grid is touched; block_lvs_shorts on an empty netlist and on one whose instance has fewer nets than its cell's ports: exit 1 | test_inputs.sh (grid_keepout_no_script, lvs_shorts_empty, lvs_shorts_nets_missing) |
 | Reports | a regenerated report missing (a miss before the comparison) | test_reports.sh |
 | Liberty verification | a .meas with one cell_rise line deleted (check.sh now holds every table type to VERIFY_POINTS); an empty .meas; a raw leak or pt line of the wrong length (verify/entries.awk stops, measure.sh writes no .meas) | test_inputs.sh (verify_meas_line_deleted, verify_meas_empty) |
 | Kit anchor | our file cut in half, a table deleted, the cell missing, the kit's Liberty missing, a limit missing, a limit not a number: the judge exits 2 (cannot judge); the characterisation on an empty netlist fails and writes no Liberty | test_kit_anchor.sh |
