@@ -27,15 +27,16 @@ LONG_PREP += $(CELLS:%=$(BUILD)/rows/%)
 
 # Every view of the library, regenerated into build/views (same tree as views/).
 VIEW_FILES := $(VIEWS)/lef/flboost.lef $(LIBNAMES:%=$(VIEWS)/lib/%) \
-              $(VIEWS)/verilog/flboost.v $(VIEWS)/spice/flboost.spice
+              $(VIEWS)/verilog/flboost.v $(VIEWS)/spice/flboost.spice \
+              $(VIEWS)/cdl/flboost.cdl
 .PHONY: views checks publish
 views: $(VIEW_FILES)
 
 
 # Every check of the main job, cheap ones first so that a failing cell stops the run early.
-# Each is a target of its concern's .mk (contacts: signoff/template; lvs, xor: signoff; drc;
-# lefcheck; sim; block).
-CHECK_ORDER := contacts lvs xor drc lefcheck sim block
+# Each is a target of its concern's .mk (contacts: signoff/template; lvs, xor: signoff; cdl-lvs:
+# signoff/cdl; drc; lefcheck; sim; block).
+CHECK_ORDER := contacts lvs cdl-lvs xor drc lefcheck sim block
 checks: $(CHECK_ORDER)
 
 # Publish: copy the regenerated views over the committed ones (removing views of cells or

@@ -12,7 +12,7 @@ check() {  # label command...
   elif ! grep -q nokit <<< "$out"; then echo "MISS: $1 failed ($rc) without saying nokit"; misses=$((misses+1))
   else echo "ok: $1 ($rc, nokit)"; fi
 }
-for target in kit cells lef drc drc-alone lefcheck lvs extract sim xor rcline char resim block all; do
+for target in kit cells lef drc drc-alone lefcheck lvs extract sim xor rcline char resim block contacts cdl-lvs all; do
   check "make $target" make -C "$root" "$target"
 done
 # PDK_ROOT set but empty is no kit either (never the default path).

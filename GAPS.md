@@ -14,7 +14,6 @@ tables to README, config/ and tests/.
 | clock buffers at drive 2 | no cell: a plain and, where the boost capacitor fits, a bootstrapped clock buffer at drive 2 with rise and fall within 5 % of each other, marked as clock buffers in the Liberty and used by OpenROAD's clock tree in a block with registers |
 | Liberty, fast corner | no mos_ff corner: VDD 0.66 V at the temperature end that gives the least delay, its RC corner, characterised, verified, timed in the block |
 | Liberty limits from the tables | every cell states max_capacitance 1.44 pF; no limit is derived per cell from where its output transition reaches the corner's max_transition |
-| CDL view for the kit's KLayout LVS | no views/cdl (M-devices); GDS labels on internal nodes would be seen as ports by the kit's LVS |
 | datasheet per cell | no page per cell with its layout picture, pins, area, input capacitance, delay and energy per corner, window and toggle limit |
 | use case 1: rivals against the kit buffers at every corner | the first look runs the typical corner from an ideal input (reports/first_look.md) and the kit-alternatives study the typical and slow corners behind a kit buf_2 on 2 and 16 mm (reports/kit_alternatives.md); no mos_ff corner, no -40/150 C at the typical models, no lengths 1-24 mm, no one ngspice session per corner, no plots, no second deck sharing no code |
 | use case 2: retention of every bootstrapped cell at -40, 27, 125, 150 C | retention is run for fl_bufrc_ee_4 and fl_bufrc_conv_4 at 27 and 125 C only, over 1 us; not the other four cells, -40 and 150 C, holds to 1 ms, the first edge after a hold, or a second deck |

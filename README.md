@@ -41,7 +41,7 @@ until it is built. `tests/test_mission.sh` holds this table and GAPS.md to each 
 | Liberty limits from the tables | view | not built | - | - |
 | Verilog views/verilog/flboost.v | view | built | `make all` | test_verilog |
 | SPICE views/spice/flboost.spice | view | built | `make all` | test_lvs (each schematic against its layout) |
-| CDL view for the kit's KLayout LVS | view | not built | - | - |
+| CDL view for the kit's KLayout LVS | view | built | `make all` (views/cdl/flboost.cdl), `make cdl-lvs` | test_cdl |
 | datasheet per cell | view | not built | - | - |
 | sign-off report reports/signoff.md | view | built | `make all` | test_reports |
 | use case 1: first look at typ, 2 and 16 mm, ideal input | study | built | `make studies` (reports/first_look.md) | test_reports |
@@ -113,7 +113,7 @@ says `nokit`. `make help` lists the targets, `make clean` removes `build/`, and
 Regenerate, check, then publish (`flow/flow.mk`):
 1. **Regenerate** every view from the cells into `build/` only: GDS and Magic views
    (`build/gds`, `build/mag`), and under `build/views/` the LEF, the Liberty of every corner
-   (areas from that LEF), the Verilog (from the typical Liberty) and the SPICE view.
+   (areas from that LEF), the Verilog (from the typical Liberty), the SPICE view and the CDL view.
 2. **Check** every cell and the block: the template's tap and source/drain contacts, LVS, XOR
    against the kit, DRC (each cell's array, below),
    LEF pins against the layout and their router access, extraction and the line bench (a DC
@@ -123,6 +123,28 @@ Regenerate, check, then publish (`flow/flow.mk`):
    (a view no longer produced is removed) and `reports/signoff.md` and the study reports are
    written. A failing run leaves `views/` and `reports/` as they were and ends naming the step,
    the cell and its log.
+
+The CDL view (`views/cdl/flboost.cdl`, `signoff/cdl/make_cdl.py`) is the schematics in the form
+the kit's KLayout LVS reads: the SPICE view's X calls of the kit's device subcircuits are no
+devices to it. Each cell is a `.SUBCKT` with the schematic's pin order and a `*.PININFO` line, a
+MOS an M line as the kit's sg13g2_stdcell.cdl writes it (`m w l ng`, w the total of the fingers;
+the kit compares W x m and L, not ng), a cap_cmim a C line `C<name> <top> <bottom> cap_cmim w= l=
+m=` (plates not interchangeable; a 0.02 um change of a side is a mismatch). `make cdl-lvs`
+(`signoff/cdl/run_cdl_lvs.sh`, one of the main job's checks) runs the kit's `run_lvs.py` on each cell's GDS alone against it
+and reads the verdict from its log and its report (it exits 0 on a mismatch): the twelve cells
+with devices match, 4.9-6.5 s each (36 s for all on 2 cores). The kit's LVS makes no circuit of
+a cell without devices (its own sg13g2_fill_2 against its own CDL alike): fl_tap and the fillers
+are "unjudged" there and held by the project's LVS. The labels on internal nets (vx, vneg1,
+vpos1 of the ee cells; vx, v2p, v2n of the conv cells, Metal2 text) become ports of the kit's
+extracted cell that pair with no schematic pin; the match is the same with them, without them,
+and with two of them swapped (ee_4, conv_4): the kit neither breaks on them nor checks them,
+while a swap of two pin labels is a mismatch (its strict port check). The kit's LVS also
+matches a cell from a CDL cut just before its `.ENDS`, so the run script asks for the whole
+`.SUBCKT` itself. tests/test_cdl.sh (about 130 s on 2 cores) holds the committed view to the
+regenerated one, every match, the internal labels as the only unpaired pins, and damaged copies
+(a MOS line dropped, a pmos made an nmos, a cap_cmim dropped, in the first, a middle and the
+last cell holding one): each a mismatch of that cell, with the cells beside it still matching
+(that subset, not every cell, for time).
 
 The published figures are recomputed equal by the tests, so every step gives the same bytes from
 the same sources: ngspice runs one thread, OpenROAD routes with a fixed seed, and the
@@ -599,7 +621,7 @@ case 3, not built: GAPS.md) may move VDD_TYP / VDD_MIN.
 | flow/ | the main job's spine: the cell set file, steps with their logs, publishing |
 | layout/ | Magic Tcl template, the generators (fl_plain.tcl, fl_boost.tcl, fl_logic.tcl), build drivers, LEF writer |
 | cells/ | one folder per cell: layout script and schematic written from the circuit; `CELLS` lists them |
-| signoff/ | DRC arrays, LVS (Magic + netgen), RC extraction, LEF-vs-layout and pin access, XOR against the kit, the template's contacts |
+| signoff/ | DRC arrays, LVS (Magic + netgen), the CDL view and the kit's KLayout LVS on it, RC extraction, LEF-vs-layout and pin access, XOR against the kit, the template's contacts |
 | sim/ | ngspice set-up, the RC ladder (R from the process specification, C from the tech LEF), the line bench, the tie cells' DC bench, the hold bench |
 | verify/ | every Liberty entry type held against a simulation of its own (drivers: verify/check.sh; ties: verify/tie.sh) |
 | char/ | Liberty characterisation (ngspice benches, Python table assembly), Verilog, re-simulation |
@@ -607,7 +629,7 @@ case 3, not built: GAPS.md) may move VDD_TYP / VDD_MIN.
 | openroad/ | what the library ships for a user's OpenROAD flow: the power grid's keep-out (`fl_pdn_keepout.tcl`) |
 | kitref/ | kit cells as references: extracted by the project's flow for every comparison with a kit cell, and the kit anchor (the characterisation held to the kit's Liberty) |
 | studies/ | comparisons and design studies of the rivals, written into reports/ (first look, kit alternatives, EE design, conv reading, retention) |
-| views/ | LEF, Liberty, Verilog, SPICE views (committed, regenerated by the main job) |
+| views/ | LEF, Liberty, Verilog, SPICE, CDL views (committed, regenerated by the main job) |
 | reports/ | signoff.md and the study reports, regenerated by the main job |
 | tests/ | the test runner and tests; tests/cases (inputs written for the tests), tests/fixtures (taken from elsewhere) |
 

@@ -33,26 +33,27 @@ capacitors sit over the cell; the kit peer: sg13g2_buf_N for drive N, the kit's 
 
 ```
 constraints: clock 500 ns, input delay 0 ns, output delay 0 ns, input transition 1.5 ns, load 0.005 pF, derates none (fl_block.sdc from config/corners.env)
-block: 10 driver stages on 5 double rows, drivers fl_bufrc_ee_4 fl_bufrc_ee_8 fl_bufrc_ee_16 fl_bufrc_conv_4 fl_bufrc_conv_8 fl_bufrc_conv_16 fl_bufrc_plain_16 fl_bufrc_plain_8 fl_bufrc_plain_4; logic cells fl_inv_1; ties fl_tiehi fl_tielo; tap fl_tap; fillers fl_fill_1 fl_fill_2
-placement: ok (check_placement clean, double-height cells on even kit rows, largest tap gap 17.76 um; fillers fl_fill_2 x5141, fl_fill_1 x18)
-power grid: kept off 7 cells with LEF shapes above Metal1 (fl_bufrc_ee_4 x2, fl_bufrc_ee_8 x1, fl_bufrc_ee_16 x1, fl_bufrc_conv_4 x1, fl_bufrc_conv_8 x1, fl_bufrc_conv_16 x1); 6 TopMetal1 strap crossings cut around them
+block: 10 driver stages on 8 double rows, drivers fl_bufrc_ee_4 fl_bufrc_ee_8 fl_bufrc_ee_16 fl_bufrc_conv_4 fl_bufrc_conv_8 fl_bufrc_conv_16 fl_bufrc_plain_16 fl_bufrc_plain_8 fl_bufrc_plain_4; logic cells fl_inv_1; ties fl_tiehi fl_tielo; tap fl_tap; fillers fl_fill_1 fl_fill_2
+placement: ok (check_placement clean, double-height cells on even kit rows, largest tap gap 17.76 um; fillers fl_fill_2 x8306, fl_fill_1 x21)
+power grid: the platform's grid script, kept off 7 cells with LEF shapes above Metal1 (fl_bufrc_ee_4 x2, fl_bufrc_ee_8 x1, fl_bufrc_ee_16 x1, fl_bufrc_conv_4 x1, fl_bufrc_conv_8 x1, fl_bufrc_conv_16 x1); 3 TopMetal1 stripe crossings cut around them (openroad/fl_pdn_keepout.tcl)
 route violations: 0 (detailed_route reports 0)
-long net n1: stage 0 fl_bufrc_ee_4 at the west end, 1086 um (98% TopMetal2)
-long net n2: stage 1 fl_bufrc_ee_8 at the east end, 1084 um (94% TopMetal2)
-long net n3: stage 2 fl_bufrc_ee_16 at the west end, 1118 um (91% TopMetal2)
-long net n4: stage 3 fl_bufrc_conv_4 at the east end, 1092 um (95% TopMetal2)
-long net n5: stage 4 fl_bufrc_conv_8 at the west end, 1126 um (98% TopMetal2)
-long net n6: stage 5 fl_bufrc_conv_16 at the east end, 1088 um (93% TopMetal2)
-long net n7: stage 6 fl_bufrc_plain_16 at the west end, 1127 um (89% TopMetal2)
-long net n8: stage 7 fl_bufrc_plain_8 at the east end, 1100 um (97% TopMetal2)
-long net n9: stage 8 fl_bufrc_plain_4 at the west end, 1098 um (98% TopMetal2)
-long net out: stage 9 fl_bufrc_ee_4 at the east end, 1118 um (99% TopMetal2)
+long net n1: stage 0 fl_bufrc_ee_4 at the west end, 1090 um (97% TopMetal2)
+long net n2: stage 1 fl_bufrc_ee_8 at the east end, 1079 um (95% TopMetal2)
+long net n3: stage 2 fl_bufrc_ee_16 at the west end, 1095 um (92% TopMetal2)
+long net n4: stage 3 fl_bufrc_conv_4 at the east end, 1166 um (89% TopMetal2)
+long net n5: stage 4 fl_bufrc_conv_8 at the west end, 1104 um (98% TopMetal2)
+long net n6: stage 5 fl_bufrc_conv_16 at the east end, 1103 um (91% TopMetal2)
+long net n7: stage 6 fl_bufrc_plain_16 at the west end, 1088 um (93% TopMetal2)
+long net n8: stage 7 fl_bufrc_plain_8 at the east end, 1107 um (95% TopMetal2)
+long net n9: stage 8 fl_bufrc_plain_4 at the west end, 1119 um (94% TopMetal2)
+long net out: stage 9 fl_bufrc_ee_4 at the east end, 1120 um (94% TopMetal2)
 parasitics typ: RC corner typ (TopMetal2 2.00 um: Rs 11.01 mOhm/sq at 27 C, dW -0.14 um), R x 1.0759 of the RCX extraction, C x 1 -> fl_block_typ.spef
-worst slack typ: 486.045 ns (longest path in -> out 13.955 ns, flboost_typ_0p60V_27C.lib, fl_block_typ.spef)
-stage delays typ: 1.343 1.082 0.822 0.997 1.073 0.874 0.874 1.237 2.312 2.055 ns (budget 50 ns each)
+worst slack typ: 486.689 ns (longest path in -> out 13.311 ns, flboost_typ_0p60V_27C.lib, fl_block_typ.spef)
+stage delays typ: 1.394 1.104 0.865 0.916 0.984 0.855 0.798 1.214 2.040 1.820 ns (budget 50 ns each)
 parasitics slow: RC corner max (TopMetal2 2.00 um: Rs 10.82 mOhm/sq at -40 C, dW -0.34 um), R x 1.1847 of the RCX extraction, C x 1 -> fl_block_slow.spef
-worst slack slow: 353.658 ns (longest path in -> out 146.342 ns, flboost_slow_0p54V_m40C.lib, fl_block_slow.spef)
-stage delays slow: 14.501 9.458 7.900 8.692 9.108 7.823 10.332 16.244 30.404 27.223 ns (budget 50 ns each)
+worst slack slow: 361.613 ns (longest path in -> out 138.387 ns, flboost_slow_0p54V_m40C.lib, fl_block_slow.spef)
+stage delays slow: 14.694 9.523 8.173 8.247 8.759 7.772 9.487 15.730 27.268 23.082 ns (budget 50 ns each)
 DRC items: 0 (run_drc.py --no_density)
+antenna items: 0 (run_drc.py --antenna_only)
 LVS: match (Magic + netgen vs fl_block_pg.v + flboost.spice)
 ```

@@ -35,6 +35,7 @@ test time from the real results or from inputs in tests/cases/.
 | Extraction: one element order | every extracted netlist is in the order signoff/extract/canonical_netlist.sh gives, its R and C values to 4 significant digits (Magic's order changes from run to run, and a value's sixth digit at times: either moves ngspice's last digits, and published figures could not be recomputed equal); the order keeps every R, C (to 4 digits) and other line | tests/test_extract_sim.sh | fail: a netlist as Magic wrote it; two Magic runs of one layout (tests/cases/extract) giving two netlists, or changed elements, or fl_inv_1 other than expected; a changed capacitance giving the same netlist; a value moved in its 4th digit giving the same netlist; two fresh extractions of fl_bufrc_ee_16 (276 R, 241 C; signoff/extract/run_extract.sh, make extract's script, each in its own folder under build/tests/) differing from each other or from make extract's netlist in any byte, or writing no netlist with R and C; a copy of run_extract.sh keeping Magic's own order (tests/cases/extract/raw_order.sed, deliberate test bug) must give two netlists in two fresh runs / pass: the two runs, the extracted netlists; a value moved 1 in its 6th digit gives the same netlist; the two fresh extractions, equal byte for byte to each other and to make extract's | test_extract_sim.sh |
 | Slow corner temperature | SLOW_TEMP gives the largest worst far-end delay of TEMP_MIN, 27 C, TEMP_MAX (ties pass) | tests/test_corner_temp.sh (slowest_ok) | fail: 27 C, or TEMP_MAX, 1 ps slower on the rising edge, on the falling edge; a delay missing; each with SLOW_TEMP's worst edge the rise and the fall, the temperatures listed in both orders; copies of slowest_ok taking the least edge or the fastest temperature (tests/cases/corner_temp/*.sed) must get a case wrong / pass: SLOW_TEMP 1 ps slower, or level; the same orders and edges | test_corner_temp.sh |
 | Cell LVS | netgen match against the schematic, W and L within the kit setup's 1 %, the .subckt pin order equal, every pin paired in netgen's pin table; a cell without devices: netgen's 'Not checked' verdict with its pin lists equivalent and no unpaired pin, and every node of the extraction a port | signoff/lvs/run_lvs.sh | fail, per cell with a function (ties: the output for the input): pins swapped, a gate moved, a width doubled, the input contact removed, the inner node cut (mark inner_cut), each boost capacitor plate's only contact removed (marks cap_*); for fl_bufrc_plain_4, fl_bufrc_ee_4, fl_bufrc_conv_4, fl_inv_1, fl_tiehi, fl_tielo: the first device's W x 1.015, x 0.985, its L x 1.015, x 0.985, VDD and VSS swapped in the .subckt line; per tap and filler: VSS renamed, a port added, every n-tap contact erased; fl_bufrc_ee_4 with every device's W x 1.005 and MN6's (a middle one) x 1.015: netgen's one property error, MN6's / pass: the cells; the same devices' W x 1.005, L x 0.995; fl_bufrc_ee_4 with every W x 1.005 and L x 0.995 | test_lvs.sh (owner) |
+| CDL view in the kit's KLayout LVS | views/cdl/flboost.cdl = the one make_cdl.py regenerates (cmp); every cell with devices matches: the kit's run_lvs.py on the cell's GDS alone against the CDL, its log saying "Congratulations! Netlists match." and its report (.lvsdb) every circuit, pin, net and device pair matched with no error entry (its strict port check writes there); the cell's .SUBCKT ... .ENDS whole in the CDL; a cell without devices: the kit's "unjudged" outcome (no circuit in the report, "don't match" in the log); the only unpaired pins of the extracted cell are its GDS labels on internal nets | signoff/cdl/run_cdl_lvs.sh, signoff/cdl/lvsdb_verdict.py, signoff/cdl/make_cdl.py (make cdl-lvs) | fail: copies of the CDL (tests/cases/cdl/damage.awk) with the first M line dropped, the first sg13_lv_pmos made an sg13_lv_nmos (each in fl_tiehi, fl_bufrc_ee_16, fl_bufrc_plain_4: the first, middle and last cell with such a line), the first cap_cmim dropped (fl_bufrc_ee_4, fl_bufrc_ee_16, fl_bufrc_conv_16): a mismatch of that cell; a copy of run_cdl_lvs.sh reading run_lvs.py's exit code (exit_code_only.sed, deliberate test bug) passes the first damage, which shows the verdict is read / pass: the twelve cells with devices; against each damaged copy the cells beside the damaged one in cells/CELLS order (not every cell: time); fl_tap, fl_fill_1, fl_fill_2 unjudged | test_cdl.sh |
 | Study reports (first look, kit alternatives), tabulated from per-bench results | one bench's result missing, or ending "verdict fail" (the first, a middle, the last bench): exit 1, no report; an unchanged copy gives the report made | test_reports.sh (study_inputs) |
 | Bootstrapped faults | a fault is caught by LVS, the re-simulation, the line bench, or a droop >= intact + 0.02 V over 1000 ns; the EE design study's T1/T2 state check reports a mismatch | tests/test_boost.sh, studies/ee_design/states.sh | fail: tests/cases/boost/faults.txt (marks: ee_4 MN6's drain cut: LVS, resim, droop; conv_4 the node between MN3 and Cbp cut: LVS, line bench); fl_bufrc_ee_4's schematic with MN6 cut off vneg2 (tests/cases/boost/mn6_cut_states.sed, a patch to a copy): the state check; the hold bench on a stand-in cell (tests/cases/boost/hold_stub.*: per side the extreme early and late in the hold, deeper levels outside it) must give droops 0.10/0.03 V; a copy with the peaks turned round (peak_swapped.sed) must not; the droop judge: the named node, third of four, 0.1 mV short of intact + 0.02 V, another node far over, the node missing: not caught / pass: the intact cell; the schematic as drawn; the droop judge: the named node 0.1 mV past, third or last of four: caught | test_boost.sh (owner) |
 | Tie cells at DC | with TIE_LOAD_NA (1 nA) toward the other rail, and unloaded, the output within TIE_TOL (1 %) of VDD of its rail, every corner, extracted | sim/tie_verdict.sh (sim/tie_bench.sh) | fail: each level 0.1 mV past TIE_TOL x VDD, hi and lo, loaded and unloaded, both corners; a level missing / pass: 0.1 mV inside | test_extract_sim.sh |
@@ -81,6 +82,7 @@ LVS that could not run gives the verdict "error", so neither reads as a caught d
 | Extraction, one element order | Magic not found; an empty netlist to order | test_inputs.sh (extract_no_magic, canonical_empty) |
 | Slow corner temperature | a delay missing | test_corner_temp.sh |
 | Cell LVS | Magic not found, netgen not found (verdict error); an empty schematic (verdict error) | test_inputs.sh (lvs_no_magic, lvs_no_netgen, lvs_schematic_empty) |
+| CDL view in the kit's KLayout LVS | the CDL cut in half (the cell cut and the last cell), cut just before the last cell's .ENDS (the kit alone matches it), missing; an empty GDS; KLayout's Python not found: verdict error, never match; make cdl-lvs on the cut CDL fails and writes no result; the kit's report cut in half: lvsdb_verdict.py exits 2 (error); make_cdl.py on a schematic with an R line, with a pin cells/CELLS does not name, without a cell's schematic: exit 2, no file | test_cdl.sh |
 | Bootstrapped faults | ngspice not found in the hold bench (exit 2); a line bench that did not run is no catch (test_boost.sh asks exit 1 and verdict fail) | test_inputs.sh (hold_no_ngspice), test_boost.sh |
 | Tie cells at DC, tie cells' Liberty | ngspice not found in the tie bench (exit 2) and in verify/tie.sh; a level missing | test_inputs.sh (tie_no_ngspice, verify_tie_no_ngspice), test_extract_sim.sh |
 | Pin access | an empty LEF | test_inputs.sh (pin_access_empty) |
@@ -106,7 +108,10 @@ quiet cores, 2918 s in all), scaled to 2400 s in all, at least 10 s, up to the n
 prints a warning line for a test over its budget and for a test without one; time is noisy, so
 it never fails on time. "Measured" is run J. Every large test is over: GAPS.md, the CI time row,
 and reports/ci_time.md for why. test_template came after run J: its figure is `taskset -c 0,1 bash
-tests/test_template.sh` on cores shared with other runs (load 7; 9.5 s, 13.1 s of CPU), rounded up.
+tests/test_template.sh` on cores shared with other runs (load 7; 9.5 s, 13.1 s of CPU), rounded up. test_cdl too:
+its figure is `taskset -c 0,1 bash tests/test_cdl.sh` with `make cdl-lvs` from scratch (12 kit LVS
+runs of 4.9-6.5 s each, then 26 more on the damaged copies and the cells without devices), on
+cores shared with other runs: 127 s at load 2 (201 s of CPU), 138 s at load 8-10, rounded up.
 
 | test | budget (s) | measured (s) |
 |---|---|---|
@@ -129,6 +134,7 @@ tests/test_template.sh` on cores shared with other runs (load 7; 9.5 s, 13.1 s o
 | test_reports | 355 | 428 |
 | test_spec | 25 | 28 |
 | test_template | 10 | 10 |
+| test_cdl | 140 | 138 |
 | test_verilog | 10 | 3 |
 | test_xor | 10 | 8 |
 | test_kit_anchor | 70 | 85 |
