@@ -16,6 +16,23 @@ export PDK_ROOT
 FLB_STEP_TIMES ?= $(BUILD)/step_times.tsv
 export FLB_STEP_TIMES
 
+# Targets that need no kit; every other one stops at once with "nokit" when there is none.
+NOKIT_GOALS := help clean distclean venv test print-%
+ifneq ($(filter-out $(NOKIT_GOALS),$(or $(MAKECMDGOALS),all)),)
+  ifneq ($(shell bash -c '. $(ROOT)/config/kit.sh' 2>&1 >/dev/null),)
+    $(error $(shell bash -c '. $(ROOT)/config/kit.sh' 2>&1 >/dev/null))
+  endif
+endif
+# The files a library designer edits (cells/CELLS, the cells' sources, config/*.env), checked
+# before anything reads them (config/check_inputs.sh, 20-35 ms): a garbled one stops every target
+# but clean and distclean here, on one line naming the file and line, with nothing built.
+ifneq ($(filter-out clean distclean,$(or $(MAKECMDGOALS),all)),)
+  INPUTS_FAULT := $(shell bash $(ROOT)/config/check_inputs.sh $(ROOT) 2>&1)
+  ifneq ($(.SHELLSTATUS)$(INPUTS_FAULT),0)
+    $(error $(or $(INPUTS_FAULT),check_inputs: config/check_inputs.sh failed without a word))
+  endif
+endif
+
 # The cell table (cells/CELLS) is the one source of cell names and kinds.
 CELL_TABLE := $(ROOT)/cells/CELLS
 CELLS    := $(shell awk '!/^#/ && NF {print $$1}' $(CELL_TABLE))
@@ -50,14 +67,6 @@ field = $(word $(2),$(subst :, ,$(1)))
 # One step of the flow: says what it runs and where its log is, names both on a failure.
 #   $(call step,WHAT,LOG) command...
 step = @bash $(ROOT)/flow/step.sh "$(1)" "$(2)"
-
-# Targets that need no kit; every other one stops at once with "nokit" when there is none.
-NOKIT_GOALS := help clean distclean venv test print-%
-ifneq ($(filter-out $(NOKIT_GOALS),$(or $(MAKECMDGOALS),all)),)
-  ifneq ($(shell bash -c '. $(ROOT)/config/kit.sh' 2>&1 >/dev/null),)
-    $(error $(shell bash -c '. $(ROOT)/config/kit.sh' 2>&1 >/dev/null))
-  endif
-endif
 
 .PHONY: all test kit venv help clean distclean
 # The main job: publish depends on every check (flow/flow.mk), and reports last. (Its

@@ -55,7 +55,7 @@ block_lvs_netgen() {   # run_dir powered_verilog
 # instance whose extra port stays a net of its own, INST/PORT, is not shorted there); nothing
 # when no cell gained a port. Exit 1 when the netlist cannot be read.
 block_lvs_shorts() {   # extracted_spice
-  [ -s "$1" ] && [ -s "$FL_SPICE" ] || { echo "block_lvs_shorts: no netlist $1 or $FL_SPICE" >&2; return 1; }
+  [ -s "$1" ] && [ -s "${FL_SPICE:-}" ] || { echo "block_lvs_shorts: no netlist $1 or ${FL_SPICE:-(FL_SPICE unset)}" >&2; return 1; }
   awk 'function flush() { if (line != "") inst_line(line); line = "" }
     # an instance line of the block: X<inst> nets... cell (the cell defined above it)
     function inst_line(l,    w, n, c, k, p) {

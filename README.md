@@ -83,6 +83,7 @@ until it is built. `tests/test_mission.sh` holds this table and GAPS.md to each 
 | CI: faults as patches to copies, none in the product | ci | built | tests/cases/boost/mn6_cut_states.sed, tests/cases/flow/extend_right.tcl | test_boost, test_flow |
 | CI: a bench or tool that cannot run fails, never reads as a result | ci | built | tests/test_inputs.sh | test_inputs, test_boost, test_extract_sim |
 | CI: every gate fails on a missing or garbled input | ci | built | tests/GATES.md ("Inputs missing or garbled") | test_inputs, test_spec, test_lib_content, test_mission |
+| CI: the edited inputs checked before any work | ci | built | `make help` (config/check_inputs.sh) | test_config |
 | CI: worst values tested in both orders | ci | built | tests/GATES.md (the cases of each gate) | test_block, test_pins, test_xor, test_corner_temp, test_boost, test_lib_content, test_lib_verify, test_reports, test_extract_sim |
 | CI: one item failing among many | ci | built | tests/GATES.md (the cases of each gate) | test_block, test_drc, test_lef, test_pins, test_spec, test_lvs, test_lib_compare, test_resim, test_lib_verify, test_extract_sim |
 | CI: forward bias over the whole settled cycle | ci | built | `make sim` (sim/line_bench.sh, sim/fwd_verdict.sh) | test_extract_sim |
@@ -613,11 +614,44 @@ Near threshold the cells are slowest when cold; `tests/test_corner_temp.sh` chec
 that -40 C is the slowest of -40, 27 and 150 C at the slow corner. The safe supply window (use
 case 3, not built: GAPS.md) may move VDD_TYP / VDD_MIN.
 
+## Adding a cell, a drive or a corner
+
+- **A cell**: a folder `cells/<name>/` with `<name>.tcl`, whose first command draws it
+  (`fl::begin <name> SITES`, or a generator's call naming it), and `<name>.spice`, one
+  `.subckt <name>` with the pins of its row and VDD, VSS; and a row of `cells/CELLS` (its header
+  gives the columns; the row's place sets its DRC array, above).
+- **A drive**: a cell of that topology's generator called with the new drive (and caps), its
+  schematic sized for it (table above), and its row.
+- **A corner**: its name in `CORNERS` of `config/corners.env` with its keys (KEY_MODEL,
+  KEY_TEMP, KEY_VDD, KEY_CAP, KEY_RC, KEY_CMIM, KEY_MAX_TRANSITION_NS, KEY_MAX_CAPACITANCE_PF),
+  and its SLEW_, SETTLE_, HOLD_MIN_, LEAKHOLD_ keys in char/char.env and VERIFY_TAU_,
+  VERIFY_CAPRAMP_ in verify/verify.env.
+
+Every make target but `clean` and `distclean` (`make all`, `make test`, each step, `make help`,
+`make -n`, `make -s print-VAR`) first runs `config/check_inputs.sh` (rules in
+`config/check_inputs.awk`, ~20-35 ms a run, tests/test_config.sh): a garbled input stops make
+at once, nothing built, on one line `check_inputs: FILE:LINE: what is wrong`. It holds
+`cells/CELLS` (a name once only; a known kind; the columns each kind needs: tap and filler "-",
+tie no input, an output, hi|lo, driver and logic an input, an output, buf|inv and a boost
+column of nodes each ending + or -; the cell's folder with its .tcl drawing it, in whole sites,
+and its .spice whose `.subckt` pins are the row's and VDD, VSS; each boosted node a net of the
+schematic, no pin, and a name in the Tcl that draws it, where the layout labels it),
+`config/corners.env` (every key the readers use, of its type; models and MIM corners sections
+of the kit's cornerMOSlv.lib and cornerCAP.lib; temperatures within TEMP_MIN..TEMP_MAX;
+supplies within 0.41..1.20 V, the range stated with its reasons in check_inputs.sh: the thin
+oxide's 1.2 V logic supply down to the least short-channel threshold of the kit's process
+specification; the spec's MIN <= TYP <= MAX; the derates early <= late), `config/template.env`
+(every length on the kit's 0.005 um grid, SITE_W x ROW_H the kit's site, CELL_H two rows),
+`config/line.env`, `config/targets.env` (its cells drivers of the table) and
+`config/kit_anchor.env` (numbers where numbers belong, every ANCHOR_ range lo <= hi, its
+corner's sections and Liberty file in the kit). Without the kit it says nokit. char/char.env,
+verify/verify.env and sim/limits.env are not checked by it.
+
 ## Layout of the repository
 
 | folder | concern |
 |---|---|
-| config/ | kit paths (`kit.sh`, the `nokit` check), corners, the template's facts, the RC line |
+| config/ | kit paths (`kit.sh`, the `nokit` check), corners, the template's facts, the RC line, the check of the edited inputs (`check_inputs.sh`) |
 | flow/ | the main job's spine: the cell set file, steps with their logs, publishing |
 | layout/ | Magic Tcl template, the generators (fl_plain.tcl, fl_boost.tcl, fl_logic.tcl), build drivers, LEF writer |
 | cells/ | one folder per cell: layout script and schematic written from the circuit; `CELLS` lists them |

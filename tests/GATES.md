@@ -58,6 +58,7 @@ test time from the real results or from inputs in tests/cases/.
 | Liberty verification | every Liberty entry type of every driver at every corner within verify/verify.env's tolerances of an independent simulation | verify/check.sh | fail: each recipe of tests/cases/lib_damage, every figure moved by 1.5 tolerances from its measured value; one figure among many, the rest exact (check.sh fed a dump of the middle driver's typical measurement, section 3d), 1.04 of its tolerance over / under, naming its type alone, per term: cell_rise (relative), cell_fall (2 ps floor), fall_transition (relative), rise_transition (floor), rise_power, rise_capacitance (under), fall_capacitance (over, capacitance with it), one leakage state, cell_leakage_power, the state difference, nom_voltage / nom_temperature 2e-6 off; capacitance the smaller of rise / fall capacitance (rise larger, then fall larger), 2.1e-6 over / under the larger; copies of verify/tol.awk and check.sh taking the smaller (tests/cases/lib/tol_min.sed, check_cap_min.sed, deliberate test bugs) on the cases inside; every lead (section 3e): each driver's measurement worked out again by verify/entries.awk from its kept raw file with the input's lead left out of the leakage, and apart with the input's charge left out of the energy, fails the committed file naming leakage_power (rise_power, fall_power) wherever that moves a figure by over 1.5 tolerances, each kind caught at one cell and corner at least; verify/kcl.awk fed one state's operating points (72 pW with the input high: VDD's 100 pA and the input's 20 pA; 60 pW low), copies leaving the input's lead out or counting it while low (tests/cases/lib/kcl_input_lead_*.sed, deliberate test bugs) get a state wrong / pass: every figure moved by half its tolerance from its measured value; a recipe whose damage the file cannot show (rise and fall capacitance one value to its digits, or within a quarter tolerance: if-digits, if-distinct); the committed files; the single figures 0.96 of the tolerance over / under; 0.5e-6 off; capacitance the larger, both orders, 1.9e-6 over / under | test_lib_verify.sh (owner) |
 | Kit anchor | every point of each table type of the project's characterisation of the kit's sg13g2_inv_1, sg13g2_buf_4, sg13g2_buf_16 (extracted by the project's Magic flow, char/ with its settings, the kit's typical corner and axes) against the kit's typical Liberty: the median deviation within ANCHOR_<TYPE>_MEDIAN_PCT, every point within ANCHOR_<TYPE>_POINT_PCT (cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power, power_sum), the pin capacitances and the leakage within ANCHOR_<FIGURE>_PCT (config/kit_anchor.env: the measurement widened by 2 points each side) | kitref/anchor_judge.py | fail, on the middle cell's file (the others as made), each missing on its own line and on no line of another cell: per table type the median 0.01 point past each end; one point 0.01 past each end, first (0, 0) and last (6, 6) in the table (power_sum: the rise edge moved for over, the fall edge for under); the pin capacitances and the leakage 0.01 past each end; the first cell and the last cell alone one point past; copies of the judge with the greatest over and under turned round (tests/cases/kit_anchor/over_is_least.sed) and the median read as the mean (median_is_mean.sed), deliberate test bugs, get cases wrong / pass: each of them 0.01 inside; 25 points 0.01 inside the median's limit with 24 far over it inside the point limit (the median, not the mean); the three cells as made | test_kit_anchor.sh (owner) |
 | No kit | every sign-off target and test fails saying nokit | config/kit.sh | fail: PDK_ROOT empty or unset-to-empty, for every target and test / pass: the kit | test_nokit.sh (owner) |
+| Edited inputs checked before any work | every make target but clean and distclean stops while the Makefile is read, on one line `check_inputs: FILE:LINE: what`, nothing built: cells/CELLS (a name once; kind driver, logic, tie, tap or filler; each kind's columns; the cell's .tcl drawing it in whole sites, its .spice's `.subckt` pins = the row's + VDD, VSS; boost "-" or nodes ending + or -, each a net of the schematic, no pin, named in the Tcl that draws it), config/corners.env (every key read, of its type; models and MIM corners sections of the kit's cornerMOSlv.lib / cornerCAP.lib; temperature within TEMP_MIN..TEMP_MAX; supply within 0.41..1.20 V; MIN <= TYP <= MAX; derates early <= late), config/template.env (lengths on the 0.005 um grid, SITE_W x ROW_H the kit's CoreSite, CELL_H = 2 ROW_H), config/line.env, config/targets.env, config/kit_anchor.env (numbers, ranges lo <= hi, the kit's sections and Liberty file); every .env line KEY=VALUE, each key once | config/check_inputs.sh, config/check_inputs.awk, the top Makefile | fail (`make help` on a copy, each on its line and reason, within 5 s): a cell listed twice; kind logik; 7 columns; a DOS line end; a row starting with a blank; a '#' in a row; a name with '-'; a tap's input, a filler's logic or boost not "-"; a tie with an input, output "-", logic high, a boost; a driver without its boost column, logic bufx; input VDD; input = output; output Z the .subckt lacks; a port VNW the row lacks; the .subckt of another name, none; boost without a sign, split by ';', a node no net (vneg3), a pin (X), a net the layout does not name (vneg2 renamed in the schematic alone); a row without its folder; the .tcl or .spice removed; the .tcl drawing another cell, 3.5 sites; TYP_VDD 1.21, SLOW_VDD 0.40, 0.60V; SLOW_TEMP -40.1 (0.1 under TEMP_MIN), TYP_TEMP 150.1; model mos_tx, MIM cap_xcs; SLOW_CAP deleted; TYP_VDD twice, "TYP_VDD =", a blank after its value; corner Slow; TYP_RC mid; RC_RS_MOHM_TYP 14.51 (over MAX); SDC_LOAD_PF 5fF; SLOW_MAX_TRANSITION_NS 0; SDC_DERATE 1.06,1.05; TEMP_MAX -40.1; RAIL_W 0.443, PSD_ZONE_EDGE 0.351; SITE_W 0.485; ROW_H 3.775 with CELL_H 7.55; CELL_H 7.555; KIT_SITE NoSite; KIT_PSD_Y1 3.785 (over ROW_H); PIN_ACCESS_MIN 2.5; LINE_W 2.003, LINE_LAYER TopMetal1, LINE_SEGS 0; TARGET_CELL fl_inv_1, a ratio 0.35x, PLAIN_PREFIX matching no driver; an ANCHOR_ range 3.01,3.0 and one number; KIT_MODEL mos_typ; a Liberty file the kit lacks; SETTLE_KIT 0 / pass: the committed inputs; fl::begin 4 sites; TYP_VDD 1.20, SLOW_VDD 0.41 (the range's ends); SLOW_TEMP -40 (TEMP_MIN, committed), TYP_TEMP 150 (TEMP_MAX); model mos_ff, MIM cap_wcs; RC_RS_MOHM_TYP = MAX; SDC_DERATE 1.05,1.05; RAIL_W 0.445; KIT_PSD_Y1 = ROW_H; an ANCHOR_ range 3.0,3.0; views/, reports/ and build/ of the copy unchanged after every case | test_config.sh (owner) |
 | Main job | publishes only when every check passed; a killed DRC leaves no count | flow/ | fail: a DRC killed, a part of a parallel run killed, a new driver with a spacing cut, a failing pip install / pass: a new, a wider and a removed driver | test_flow.sh (owner) |
 
 ## Inputs missing or garbled
@@ -96,6 +97,7 @@ LVS that could not run gives the verdict "error", so neither reads as a caught d
 | Liberty verification | a .meas with one cell_rise line deleted (check.sh now holds every table type to VERIFY_POINTS); an empty .meas; a raw leak or pt line of the wrong length (verify/entries.awk stops, measure.sh writes no .meas) | test_inputs.sh (verify_meas_line_deleted, verify_meas_empty) |
 | Kit anchor | our file cut in half, a table deleted, the cell missing, the kit's Liberty missing, a limit missing, a limit not a number: the judge exits 2 (cannot judge); the characterisation on an empty netlist fails and writes no Liberty | test_kit_anchor.sh |
 | No kit | PDK_ROOT empty or unset-to-empty | test_nokit.sh |
+| Edited inputs checked before any work | each checked file removed (cells/CELLS, config/corners.env, template.env, line.env, targets.env, kit_anchor.env), corners.env emptied, a cell's .tcl or .spice removed, a row without its folder, the kit's cornerMOSlv.lib absent (says nokit), a DOS line end, a line not KEY=VALUE; on a broken copy make all, make -n all, make -j2 all, make test, make drc, make char, make -s print-CELLS and make help each exit 2 on the one line | test_config.sh |
 | Main job | a DRC killed; a failing pip install | test_flow.sh |
 | Spec | a key deleted from the spec (SDC_LOAD_PF, RC_RS_MOHM_MAX, TYP_MAX_TRANSITION_NS, SLOW_RC); the SDC's set_load deleted; a Liberty's default_max_transition deleted | test_spec.sh (spec_no_*, sdc_no_load, lib_no_default_max_transition) |
 | Block: tap gap | a block with no row of the site (an error, never a gap of 0) | test_inputs.sh (block_tap_gap_no_rows) |
@@ -111,7 +113,9 @@ and reports/ci_time.md for why. test_template came after run J: its figure is `t
 tests/test_template.sh` on cores shared with other runs (load 7; 9.5 s, 13.1 s of CPU), rounded up. test_cdl too:
 its figure is `taskset -c 0,1 bash tests/test_cdl.sh` with `make cdl-lvs` from scratch (12 kit LVS
 runs of 4.9-6.5 s each, then 26 more on the damaged copies and the cells without devices), on
-cores shared with other runs: 127 s at load 2 (201 s of CPU), 138 s at load 8-10, rounded up.
+cores shared with other runs: 127 s at load 2 (201 s of CPU), 138 s at load 8-10, rounded up. test_config
+too: `taskset -c 0,1 bash tests/test_config.sh` at load 11, 24.5 s (13.5 s of CPU), rounded up; 86
+make runs on broken copies end in 13-120 ms each, the 14 on passing copies read every make file.
 
 | test | budget (s) | measured (s) |
 |---|---|---|
@@ -138,6 +142,7 @@ cores shared with other runs: 127 s at load 2 (201 s of CPU), 138 s at load 8-10
 | test_verilog | 10 | 3 |
 | test_xor | 10 | 8 |
 | test_kit_anchor | 70 | 85 |
+| test_config | 25 | 25 |
 | test_flow | 355 | 427 |
 
 ## Tolerances and simulation settings
