@@ -42,9 +42,12 @@ BLOCK_CORE_W     ?= 1104.00
 # need them: one stage per double row at each end). The constraints (clock per stage, input
 # and output delays, input transition, load, derates) are the spec's (config/corners.env SDC_*).
 BLOCK_MIN_STAGES ?= 4
-# 8 double rows: the platform's grid script needs a core over 53.6 um tall for its TopMetal2
-# stripes (pdngen: "Insufficient width (52.92 um) ... total strap width 40.0 um and offset 13.6").
-BLOCK_MIN_DOUBLE_ROWS ?= 8
+# 10 double rows: the platform's grid script needs a core over 53.6 um tall for its TopMetal2
+# stripes (pdngen: "Insufficient width (52.92 um) ... total strap width 40.0 um and offset 13.6"),
+# and the long nets their TopMetal2 tracks beside those stripes: on 8 double rows the block of
+# test_flow (one driver more, 11 long nets) routed to 0 violations only after 1150 log lines of
+# repair and then had 19 DRC items; on 10 it is clean at once.
+BLOCK_MIN_DOUBLE_ROWS ?= 10
 # tap pitch along a row (tapcell -distance); the kit's LU.a/LU.b limit is 20 um.
 BLOCK_TAP_PITCH  ?= 18
 # The power grid: the platform's own grid script (TopMetal1 stripes every 75.6 um, 13.6 um from

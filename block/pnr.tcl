@@ -132,6 +132,26 @@ set band [list [expr {$west_x1 + 25}] 0 [expr {$east_x0 - 25}] $die_h]
 foreach layer {Metal2 Metal3 Metal4 Metal5} {
   create_obstruction -region $band -layer $layer -except_pg
 }
+# No signal on TopMetal1 / TopMetal2 beyond the grid's ring (between its outer edge and the die's
+# edge): a net run there past a stripe's end left TopMetal1 spacing violations (test_flow's
+# block with one driver more); the pins, on Metal3, reach in below. (Blocking them on the whole
+# margin outside the core instead left the global router overflowing.)
+set gx0 $die_w; set gy0 $die_h; set gx1 0; set gy1 0
+foreach net [[ord::get_db_block] getNets] {
+  if {[$net getSigType] ni {POWER GROUND}} continue
+  foreach sw [$net getSWires] { foreach b [$sw getWires] {
+    if {[$b isVia] || [[$b getTechLayer] getName] ni {TopMetal1 TopMetal2}} continue
+    set gx0 [expr {min($gx0, double([$b xMin]) / $dbu)}]; set gy0 [expr {min($gy0, double([$b yMin]) / $dbu)}]
+    set gx1 [expr {max($gx1, double([$b xMax]) / $dbu)}]; set gy1 [expr {max($gy1, double([$b yMax]) / $dbu)}]
+  } }
+}
+if {$gx1 <= $gx0 || $gy1 <= $gy0} { error "no TopMetal1 / TopMetal2 grid shape: the ring's edge is unknown" }
+foreach layer {TopMetal1 TopMetal2} {
+  foreach r [list [list 0 0 $die_w $gy0] [list 0 $gy1 $die_w $die_h] [list 0 $gy0 $gx0 $gy1] [list $gx1 $gy0 $die_w $gy1]] {
+    lassign $r x0 y0 x1 y1
+    if {$x1 > $x0 && $y1 > $y0} { create_obstruction -region $r -layer $layer -except_pg }
+  }
+}
 global_route -verbose
 detailed_route -output_drc $out/route_drc.rpt -or_seed 42 -verbose 1
 if {![design_is_routed]} { error "fl_block has unrouted nets" }

@@ -439,8 +439,10 @@ down there). The blockages stay for the router. The cells with Metal1 only need 
 The block (`make block`, block/pnr.tcl) is built that way: the platform's own pdn.tcl at
 floorplan, the fix after placement; its west-end drivers (fl_bufrc_ee_4, fl_bufrc_ee_16,
 fl_bufrc_conv_8) sit under the grid's first TopMetal1 stripe, the east-end ones off the stripes.
-The core has 8 double rows (the grid's TopMetal2 stripes need a core over 53.6 um tall) and
-17.28 / 22.68 um margins (its ring). Measured (`make block`, reports/signoff.md; tests/test_block.sh
+The core has 10 double rows (the grid's TopMetal2 stripes need a core over 53.6 um tall, and
+the long nets TopMetal2 tracks beside them) and 17.28 / 22.68 um margins (its ring); no signal
+runs on TopMetal1 or TopMetal2 beyond the ring (a net there past a stripe's end left TopMetal1
+spacing violations). Measured (`make block`, reports/signoff.md; tests/test_block.sh
 section 5, each case placed, routed, merged and LVS'd):
 - with the fix: 7 bootstrapped instances kept off, 3 TopMetal1 stripe crossings cut around them,
   0 route violations, DRC 0, antenna 0, LVS match; no area lost and no cell moved (the grid is
