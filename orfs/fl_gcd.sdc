@@ -1,7 +1,7 @@
 # The platform's gcd constraints (its constraint.sdc: 2.8 ns clock, 20 % of it as input and
 # output delay), for the wrapper fl_gcd. The flboost cells' paths are timed as any other:
 # their Liberty is the 0.60 V typical one, the kit's the 1.20 V one, so a path through them
-# mixes two supplies no chip has at once (orfs/README.md says what the figures mean).
+# mixes two supplies no chip has at once (orfs/run.sh's summary reads the two apart).
 current_design fl_gcd
 
 set clk_name core_clock

@@ -1,6 +1,6 @@
 // fl_gcd: the platform's gcd with one instance of every flboost driver, fl_inv_1 and the two
 // ties (orfs/orfs.mk, `make orfs-gcd`). Each driver takes a gcd output bit (the bit still
-// reaches its own port) and drives a port of its own at the far die edge (orfs/fl_io.tcl):
+// reaches its own port) and drives a port of its own at the far die edge (hooks/fl_io.tcl):
 // a line over 1 mm. fl_inv_1 sits in front of fl_bufrc_ee_16, so it is in a timed path; the
 // ties drive two constant ports.
 module fl_gcd (

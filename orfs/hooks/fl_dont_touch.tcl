@@ -1,4 +1,4 @@
-# PRE_FLOORPLAN_TCL (orfs/config.mk). The floorplan step removes or resizes buffers (remove_buffers,
+# PRE_FLOORPLAN_TCL (orfs/fl_gcd.config). The floorplan step removes or resizes buffers (remove_buffers,
 # repair_timing's unbuffer), and to the resizer every fl_bufrc_* is a buffer: each flboost
 # instance is made dont_touch here, before that, and so is the net it drives (no buffer may cut
 # a driver's line short). The supplies are connected first, with the platform's own patterns:

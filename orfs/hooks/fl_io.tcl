@@ -1,6 +1,6 @@
-# IO_CONSTRAINTS (orfs/config.mk), sourced at the end of the floorplan step, after fl_place.tcl.
+# IO_CONSTRAINTS (orfs/fl_gcd.config), sourced at the end of the floorplan step, after fl_place.tcl.
 # - each port a flboost cell drives: a fixed Metal3 pin on the die's east edge at the height of
-#   its cell's middle rail, 1 mm and more from the cell (the die runs 981 um past the core)
+#   its cell's middle rail, over 1 mm from the cell (the die runs 1 mm past the core)
 # - every other port (gcd's): on the west edge, where place_pins may put it; the logic is
 #   pulled west and the drivers' lines cross the whole die
 source [file join [file dirname [info script]] fl_lib.tcl]

@@ -1,4 +1,4 @@
-# POST_FLOORPLAN_TCL (orfs/config.mk): every flboost instance gets a fixed place, held near the
+# POST_FLOORPLAN_TCL (orfs/fl_gcd.config): every flboost instance gets a fixed place, held near the
 # gcd logic at the core's east side, so that the placer works round them and its wirelength
 # pull cannot shorten the drivers' lines (their pins sit 1 mm further east, orfs/fl_io.tcl).
 # - drivers (kind driver, cells/CELLS order): one per double row from FL_FIRST_ROW up, left
@@ -6,7 +6,7 @@
 #   column lies under its third TopMetal1 stripe, so the library's keep-out has work to do
 # - a logic cell (fl_inv_1): abutting the west side of the driver it feeds
 # - ties: side by side on the double row above the last driver, a site apart
-# All R0 on a double row (kit rows 2r and 2r+1: VSS at both outer edges), FIXED. The places
+# All R0 on a double row (kit rows 2r and 2r+1: VSS at both outer edges), FIRM (DEF FIXED). The places
 # go to RESULTS_DIR/fl_places.txt; orfs/fl_check.tcl holds the final layout to them.
 source [file join [file dirname [info script]] fl_lib.tcl]
 
@@ -61,10 +61,10 @@ proc fl_place_all {} {
   set f [open [fl_places_file] w]
   foreach inst $insts {
     lassign [dict get $place [$inst getName]] px py
-    if {[$inst getPlacementStatus] in {FIXED FIRM LOCKED}} { error "fl_place: [$inst getName] is already fixed" }
+    if {[$inst getPlacementStatus] in {FIRM LOCKED COVER}} { error "fl_place: [$inst getName] is already fixed" }
     $inst setOrient R0
     $inst setLocation $px $py
-    $inst setPlacementStatus FIXED
+    $inst setPlacementStatus FIRM
     puts $f "[$inst getName] [[$inst getMaster] getName] $px $py R0"
     puts [format "FL PLACE: %-12s %-18s x %.2f y %.2f" [$inst getName] [[$inst getMaster] getName] [expr {double($px) / $dbu}] [expr {double($py) / $dbu}]]
   }

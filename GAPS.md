@@ -21,7 +21,7 @@ tables to README, config/ and tests/.
 | use case 4: bootstrap sizing rule from extracted Cpar | the sizing rule of Embabi's "Bootstrap Circuits" is not computed: no Cpar from the extracted netlists, no VT from the models, no comparison with the chosen capacitors |
 | use case 4: delay and energy against supply, toggle-rate limit | no sweep of the supply (0.40-0.90 V) and none of the input period; no toggle limit is stated |
 | use case 5: OpenSTA against SPICE on the block | the block's OpenSTA delays are not compared with a SPICE simulation of its extracted stages |
-| use case 5: the cells in an OpenROAD-flow-scripts design | no recipe or make target places the cells in a design of the flow scripts with the kit's platform |
+| use case 5: the cells in an OpenROAD-flow-scripts design | `make orfs-gcd` (orfs/, README "The cells in an OpenROAD-flow-scripts design", reports/orfs_gcd.md) runs the platform's gcd with every driver on a line of over 1 mm, fl_inv_1 and the ties, the grid keep-out after placement, and signs off its final GDS (the kit's DRC 0, antenna 0, KLayout LVS match); CI runs none of it: the run takes 531 s on 2 cores, more than CI has left; its reduced form through placement (`orfs/run.sh --placed`: the hooks, dont_touch, the keep-out, 70 s on 2 cores) is measured but not in CI yet; no equivalence check of the synthesized netlist |
 | fault: MN6 cut, retention and delay at every temperature | the MN6 cut is caught at the Liberty corners (test_boost) but not run at -40, 27, 125 and 150 C |
 | CI: within its time budget on 2 cores | levers taken and measured (reports/ci_time.md): the longest runs first, per-cell work side by side, the block's LVS beside its DRC, the kit DRC on combined layouts, the block's DRC in one process, the re-simulation on a stated point set (RESIM_POINTS, 5 points a table; `make resim-full` for every point), each study bench a make step of its own, make -jN all making the block's inputs first, test_kit_anchor's cases in one process; KLU measured on every bench and not taken (`make verify` fails under it, and it is slower over all benches); the verification's step limit over the ramp only measured and not taken (energies moved by up to 4.5 %). Run J, a clean clone of 9ecbd5d on `taskset -c 0,1` with an empty HOME: 22 passed in 2918 s (48 min 38 s), over the 40 minutes asked (run A, dbd35c4, on a host 10 % faster: 2826 s); `make all -j8` of 9ecbd5d: 335 s, within the 6 minutes. What is left is the work itself: run J's two cores were busy 5227 core-seconds, 2614 s on two cores with none idle; fewer checks or looser simulation settings are not taken. Since then checks were added and not yet measured on 2 cores: the template's contacts (test_template, 10 s), the CDL view and the kit's KLayout LVS of every cell (test_cdl, 48 s on 8 cores), the edited inputs (test_config, 13 s), the block's grid keep-out with three more placed, routed and LVS'd copies (test_block section 5, about 2 min on 8 cores), the kit's antenna rules on the block (10 s), the verification's step limit of a tenth of the ramp (its ngspice CPU time 12 % up over all drivers). CI of a8b2f48 in a clean clone, empty HOME, on 8 cores shared with two other jobs (up to 5 busy cores): 3019 s, test_flow 749 s, test_block 655 s, test_lib_verify 509 s, test_reports 251 s |
 | CI: the measurement reports' picks and figures checked | `make driven-input` (reports/driven_input.md) and `make kit-pin-power` (reports/kit_pin_power.md) run outside `make all` and CI: their largest and closest picks (the largest deviation of a table, the candidate closest to the kit) have no case on made-up inputs in both orders, and their figures no second deck sharing no code; the copies in reports/ are of one run each, not recomputed by any test. The kit-alternatives bench (studies/kit_alternatives/bench.sh, part of `make all`) fails a device whose far end misses its rail by FAR_TOL or that does not settle within SETTLE_FRAC in SETTLE_TRIES runs, but no test plants a case just past or inside either limit, one device failing among many, or a garbled result (its picks are tested: test_reports); driven_input.sh repeats the deviation statistics of kitref/anchor_judge.py in code of its own (one function would serve both) |

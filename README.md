@@ -462,6 +462,50 @@ it runs over the cell; MOS capacitors instead of the MIM (reports/ee_design.md, 
 circuit") lose the boost at the slow corner: on 16 mm 11.6-30.6 ns against the MIM's 6.91 ns,
 and four of the six sizings leave a boost under BOOST_MIN_V.
 
+## The cells in an OpenROAD-flow-scripts design
+
+`make orfs-gcd` (orfs/orfs.mk, orfs/run.sh; not part of `make all` or CI, 531 s on 2 cores)
+runs the platform's gcd through the flow scripts' own Makefile with the platform ihp-sg13g2,
+inside a wrapper (orfs/fl_gcd.v) that adds one instance of every driver, fl_inv_1 and the two
+ties, and signs off the final GDS with the kit's own decks; its figures are in
+reports/orfs_gcd.md (`make orfs-gcd-study`, which also measures the fillers and the tap). The
+recipe, as orfs/fl_gcd.config sets it:
+- **Views**: `ADDITIONAL_LEFS += views/lef/flboost.lef` (it defines FlDoubleSite),
+  `ADDITIONAL_SITES = FlDoubleSite`, the Liberty of the design's supply in `ADDITIONAL_LIBS` and
+  `ADDITIONAL_TYP_LIBS` (the first alone does not reach the flow's LIB_FILES), every cell's GDS
+  in `ADDITIONAL_GDS`; every flboost cell in `DONT_USE_CELLS` (the drivers are placed by the
+  design, not picked by synthesis or the resizer).
+- **Hooks**: PRE_FLOORPLAN_TCL (orfs/hooks/fl_dont_touch.tcl): the platform's supply patterns,
+  `global_connect`, then `set_dont_touch` on each flboost instance and the net it drives (to the
+  resizer a driver is a buffer: the floorplan step's buffer removal would take it out);
+  POST_FLOORPLAN_TCL places them (orfs/hooks/fl_place.tcl: FIRM, one driver per double row,
+  the bootstrapped ones under the grid's third TopMetal1 stripe); IO_CONSTRAINTS puts their
+  ports on the die's far edge, 1 mm away; POST_DETAIL_PLACE_TCL (orfs/hooks/fl_keepout.tcl)
+  runs the library's grid keep-out, `fl_pdn_keepout $::env(FL_PDN_TCL)` (the place steps erase
+  PDN_TCL, so the config keeps a copy). The drivers stay FIRM and dont_touch through CTS, timing
+  repair, fillers and metal fill (orfs/fl_check.tcl holds it on the final database).
+- **Die**: the platform's grid needs a core over 53.6 um tall (its TopMetal2 stripes) and room
+  for its ring; with the core 36 sites from the die's edge the ring's via stacks left Metal3 pads
+  beside the pins there (7 M3.b items), 58 sites gave none.
+- **Sign-off** (orfs/run.sh): the kit's `run_drc.py --no_density` and `--antenna_only` on the
+  final GDS, 0 items each; the kit's KLayout LVS (`run_lvs.py --run_mode=deep`) of it against
+  the flow's `write_cdl -include_fillers` after the kit's sg13g2_stdcell.cdl and
+  views/cdl/flboost.cdl: match (flat, the cells' own pin labels join the names of the top nets
+  and the kit's strict port check fails every port). Every line routed 1058-1067 um.
+- **Fillers and tap**: fl_fill_1 / fl_fill_2 cannot serve as the flow's fillers (its filler step
+  fills the kit's rows one at a time and stops, `DPL-0002 Could not fill gap`, given them alone;
+  beside the kit's it places none of them); the kit's fillers fill the double rows' gaps half-row
+  by half-row, an abutment the DRC arrays of `make all` hold. fl_tap is not needed: every cell
+  carries its taps, the platform inserts none (its tapcell.tcl only cuts rows), and the kit's
+  latch-up rules (LU.a, LU.b) find 0 items; with fl_tap every 18 um (95 of them) the DRC is 0 too
+  but the flow's incremental global route stops on congestion.
+- **Timing at one supply**: the kit's Liberty is at 1.20 V, the flboost files at 0.60 V and 0.54 V.
+  A design has one VDD: a block at the reduced supply is timed only with cells characterised at
+  that supply (the flboost files, and the kit's cells would need a 0.60 V characterisation of
+  their own); in the run above the two load together with no warning, and a path through a
+  flboost cell mixes a 0.60 V characterisation with 1.20 V kit logic, neither supply's figure
+  (reports/orfs_gcd.md gives the slacks so read).
+
 ## Studies (reports/, written by the main job)
 
 | report | target | what |
