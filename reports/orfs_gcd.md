@@ -63,9 +63,10 @@ the devices and nets match, but the cells' own pin labels join the names of the 
 The flow times with its LIB_FILES: the kit's typical Liberty at 1.20 V and flboost's at 0.60 V.
 The design has one VDD net, so no chip runs both at once: a path through a flboost cell is the
 0.60 V characterisation driven by 1.20 V kit logic, neither a 1.20 V nor a 0.60 V figure of the
-chip. At 1.20 V the flboost cells would be faster than their Liberty says (they are not
-characterised there, and the bootstrapped nodes would pass the rails by far more than the
-forward-bias limit they are sized for); at 0.60 V the kit's cells would be far slower than theirs.
+chip. At 1.20 V the flboost cells would be faster than their Liberty says, and they are not
+characterised there (their boosted nodes pass the rails by about a third of VDD at 0.60 V; at
+the same share of 1.20 V, an extrapolation not simulated, that is past the 0.30 V forward-bias
+limit); at 0.60 V the kit's cells would be far slower than their 1.20 V Liberty says.
 - gcd's own paths (kit cells only, 1.20 V typical): worst setup slack -0.415 ns at resp_msg[7]
   (a bit that also feeds fl_bufrc_ee_8's input), hold +0.391 ns, clock 2.8 ns.
 - Through the flboost cells (slack; from the flboost cell's input to the port, routed RC):
@@ -99,12 +100,12 @@ fl_fill_1/fl_fill_2 keep a use where a flow fills the double rows itself (block/
   -tapcell_master fl_tap -distance 18): 95 fl_tap, one every 18 um on each of the 16 double
   rows, all 95 in the final layout; DRC 0 (LU.a 0, LU.b 0), antenna 0, LVS match.
 - Its incremental global route after timing repair stopped with `[ERROR GRT-0116] Global routing
-  finished with congestion` (taps every 18 um, and in a run through global routing every 36 um,
-  44 taps), though a whole global route of the same placement (the 36 um run's state after the
-  repair, routed apart) had no overflow at 1.67 % usage. The tap run therefore sets SKIP_INCREMENTAL_REPAIR=1
-  (the repair changes no tap).
+  finished with congestion` (taps every 18 um; also every 36 um, 44 taps, in a run through
+  global routing outside run.sh), though a whole global route of the same placement (the 36 um
+  run's state after the repair, routed apart) had no overflow at 1.67 % usage. The tap run
+  therefore sets SKIP_INCREMENTAL_REPAIR=1 (the repair changes no tap).
 So fl_tap is not needed beside cells that carry their own taps: without it the kit's latch-up
-rules find nothing in this design, and it costs the flow its incremental routing.
+rules find nothing in this design, and with it the flow's incremental global route failed.
 
 ## Times
 
@@ -128,9 +129,13 @@ two cores (`taskset -c 0,1`, ORFS_CORES=2, `bash orfs/run.sh OUT`):
 | tap run (flow 339, CDL 1, DRC 129 beside antenna 13 and LVS 19) | 469 | - |
 | total | 943 | 531 |
 
-Of a step's wall time, ORFS's own make and start-up take 2-4 s a sub-step (synth: 2 s of yosys
-in 15 s); global route (69 s of the tool: pin access 37, timing repair 25) and detailed route
-(142 s) are the tools' time.
+In the study run, global route's 73 s are 69 s of the tool (pin access 37, timing repair 25) and
+detailed route's 146 s are 142 s of it; the other steps are mostly ORFS's own make and tool
+start-up, 2-4 s a sub-step (synth: 2 s of yosys in 15 s). That part grows with the machine's
+load: a later `make orfs-gcd` of the same files, while other jobs kept the 8 cores busy (load
+average about 8), gave the same figures in 927 s (synth 54, floorplan 94, place 115, cts 39,
+global route 95, detailed route 165, fillers 61, finish 162, DRC 141), and `--placed` (below)
+313 s instead of 70.
 
 ### CI
 
